@@ -1,6 +1,11 @@
 # OPHAB build
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2, for example export PDK_ROOT=/opt/pdk)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit)
+endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3

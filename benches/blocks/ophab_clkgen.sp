@@ -46,7 +46,7 @@ cl14 pdab 0 20f
 + v(xdut.cmrn) v(xdut.cmxoff) v(xdut.cmxon) v(xdut.mode1)
 
 .control
-* write the waveforms for clkgen_check.py
+* write the waveforms for meas.clkgen
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -13,7 +13,8 @@ def ktc_uv(celsius):
 
 @pytest.mark.parametrize("temp", ["27", "-40", "125"])
 def test_noise_sum(tmp_path, temp):
-    (tmp_path / "noise.txt").write_text("onoise_total = 2.600000e-04\ninoise_total = 1.300000e-04\n")
+    # Give an inoise referred to the OTA gate, so a figure taken from it instead of onoise / 2 is caught
+    (tmp_path / "noise.txt").write_text("onoise_total = 2.600000e-04\ninoise_total = 8.125000e-05\n")
     result = run("noise", tmp_path, temp=temp)
     assert result.returncode == 0, result.stderr
     ktc = ktc_uv(float(temp))

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.tests.helpers import NS, Timeline, fast, held, run, write_wave
+from meas.tests.helpers import NS, Timeline, fast, run, write_wave
 
 AT = 40 * NS
 
@@ -16,11 +16,11 @@ def expected_error(tau, length):
     return 100 * abs(v_at - v_end) / v_end
 
 
-def settle_file(folder, steps, o1_values, drop=None):
+def settle_file(folder, steps, o1_values, drop=None, held_length=1000 * NS):
     # Reset the output to 0 before each step, given as (final vod, tau, held)
     lengths = []
     for final, tau, is_held in steps:
-        lengths += held() if is_held else fast(1)
+        lengths += [(48 * NS, held_length)] if is_held else fast(1)
     line = Timeline(lengths)
     vod = np.zeros_like(line.time)
     vid = np.zeros_like(line.time)
@@ -79,6 +79,15 @@ def test_one_sign_missing(tmp_path):
     settle_file(tmp_path, steps, O1[:4])
     result = run("settle", tmp_path, "--at", AT)
     assert result.returncode != 0
+    assert result.figures == {}
+
+
+@pytest.mark.parametrize("length", [998 * NS, 600 * NS])
+def test_short_held_phase(tmp_path, length):
+    settle_file(tmp_path, standard_steps(8 * NS, 6 * NS), O1, held_length=length)
+    result = run("settle", tmp_path, "--at", AT)
+    assert result.returncode != 0
+    assert "less than 1 us" in result.stderr
     assert result.figures == {}
 
 

@@ -43,6 +43,17 @@ def test_skip_drops_early_phases(tmp_path):
     assert abs(result.figures["gain"] - 2.0) > 0.05
 
 
+@pytest.mark.parametrize("skip, exact", [(8, True), (7, False)])
+def test_skip_count_is_exact(tmp_path, skip, exact):
+    transfer_file(tmp_path, 2.0, 0.0, skip_junk=8)
+    result = run("transfer", tmp_path, "--skip", skip)
+    assert result.returncode == 0, result.stderr
+    if exact:
+        assert result.figures["gain"] == pytest.approx(2.0, abs=1e-4)
+    else:
+        assert abs(result.figures["gain"] - 2.0) > 0.01
+
+
 def test_too_few_levels(tmp_path):
     transfer_file(tmp_path, 2.0, 0.0)
     result = run("transfer", tmp_path, "--skip", "6")
