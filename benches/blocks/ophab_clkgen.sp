@@ -38,7 +38,7 @@ cl13 pda 0 20f
 cl14 pdab 0 20f
 
 .option method=gear reltol=1e-4
-.tran 0.05n 2950n
+.tran 0.05n 2950n 0 1n
 .save v(p1) v(p2) v(pd) v(mode) v(p1e) v(p1eb) v(p1d) v(p1db) v(p2d) v(p2db) v(cmr) v(cmrb)
 + v(cmx) v(cmxb) v(modeq) v(modeqb) v(pda) v(pdab) i(vidd)
 + v(xdut.p1en) v(xdut.p2en) v(xdut.p1gb) v(xdut.p1g) v(xdut.p2gb) v(xdut.p2g) v(xdut.p1late)
