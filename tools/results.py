@@ -13,31 +13,44 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 RUN = os.path.join("build", "signoff", "ophab")
+CONFIGS = ["signoff/ophab.limits.toml", "signoff/ophab.toml"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-# row name, bench, figure, limit as written in the specification, unit
-ROWS = [
-    ("gain", "transfer", "gain", "1.96 to 2.04", "V/V"),
-    ("settle_fast", "settle_fast", "err_pct", "at most 0.1", "%"),
-    ("settle_lp", "settle_lp", "err_pct", "at most 0.1", "%"),
-    ("wake", "wake", "err_pct", "at most 0.1", "%"),
-    ("wake_release_p1", "wake_p1", "err_pct", "at most 0.1", "%"),
-    ("wake_mode_change", "wake_mode", "err_pct", "at most 0.1", "%"),
-    ("startup", "startup", "err_pct", "at most 0.1", "%"),
-    ("pm_fast", "loop_fast", "pm_deg", "at least 55", "deg"),
-    ("pm_lp", "loop_lp", "pm_deg", "at least 55", "deg"),
-    ("cm1_pm_fast", "loop_fast", "cm1_pm_deg", "at least 45", "deg"),
-    ("cm1_pm_lp", "loop_lp", "cm1_pm_deg", "at least 45", "deg"),
-    ("cm2_pm_fast", "loop_fast", "cm2_pm_deg", "at least 45", "deg"),
-    ("cm2_pm_lp", "loop_lp", "cm2_pm_deg", "at least 45", "deg"),
-    ("idd_fast", "supply_fast", "idd_ma", "at most 1.2 (tt only)", "mA"),
-    ("idd_lp", "supply_lp", "idd_ma", "at most 0.3 (tt only)", "mA"),
-    ("ipd", "supply_pd", "idd_ua", "at most 5 (ff_hot only)", "uA"),
-    ("dc_gain_fast", "loop_fast", "gain_db", "stretch, at least 66", "dB"),
-    ("dc_gain_lp", "loop_lp", "gain_db", "stretch, at least 66", "dB"),
-    ("noise", "noise", "vn_uvrms", "stretch, reported", "uVrms"),
-]
+LABELS = {"noise": "noise, a .noise estimate"}
+
+
+def config_entries(key):
+    """Every entry of one kind in the configuration and its locked limits, in their order."""
+    entries = []
+    for path in CONFIGS:
+        with open(path, "rb") as handle:
+            entries += tomllib.load(handle).get(key, [])
+    return entries
+
+
+def spec_rows():
+    benches = {bench["name"] for bench in config_entries("bench")}
+    return [row for row in config_entries("spec") if row["figure"].split(".", 1)[0] in benches]
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}"
+    elif "max" in row:
+        text = f"at most {row['max']:g}"
+    elif "min" in row:
+        text = f"at least {row['min']:g}"
+    else:
+        text = "reported"
+    if row.get("stretch"):
+        text = f"stretch, {text}"
+    if "corners" in row:
+        text += f" ({', '.join(row['corners'])} only)"
+    return text
+
+
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -76,15 +89,26 @@ def main(out, run_name="the last `signoff run signoff/ophab.toml` in build/signo
              f"Figures of {run_name} (signoff {report['version']}, verdict "
              f"{report['verdict']}), every one from the schematic netlists with estimated wire loads; no layout "
              "is drawn yet. A cell reads 'failed' where the bench ran at that corner and gave no figure, and 'not run' where the row does not run there. "
-             "Each row whose verdict is error or fail stands in signoff/pending with its reason.", "",
+             "Each row whose verdict is error or fail stands in signoff/pending with its reason. Rows whose bench is not "
+             "built yet are left out here and listed there. Noise is an estimate from .noise with the sampled kT/C "
+             "added, since ngspice has no periodic noise analysis.", "",
              "| row | limit | " + " | ".join(CORNERS) + " | verdict |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for name, bench, figure, limit, unit in ROWS:
-        cells = [cell(bench, corner, figure) for corner in CORNERS]
-        item = items.get(name)
-        verdict = "stretch" if "stretch" in limit else (item["status"] if item else "not in report")
-        lines.append(f"| {name} ({unit}) | {limit} | " + " | ".join(cells) + f" | {verdict} |")
-    for name in ("settle_fast_mismatch", "offset"):
+    for row in spec_rows():
+        bench, figure = row["figure"].split(".", 1)
+        if row.get("samples"):
+            continue
+        cells = [cell(bench, corner, figure) if corner in row.get("corners", CORNERS) else "not run"
+                 for corner in CORNERS]
+        item = items.get(row["name"])
+        verdict = "stretch" if row.get("stretch") else (item["status"] if item else "not in report")
+        label = LABELS.get(row["name"], row["name"])
+        unit = f" ({row['unit']})" if "unit" in row else ""
+        lines.append(f"| {label}{unit} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} |")
+    for row in spec_rows():
+        if not row.get("samples"):
+            continue
+        name = row["name"]
         item = items.get(name)
         if item is None:
             stretch = [note for note in report["checks"]["spec"]["notes"] if f"stretch row {name}," in note]
