@@ -14,7 +14,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst cells/src/%.cir,%,$(wildcard cells/src/*.cir))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics stimulus check-schematics check-stimulus test check settle ron spread crossings cputime results clean
+.PHONY: all netlists schematics stimulus check-schematics check-stimulus test check settle ron spread crossings mismatch cputime results clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -76,7 +76,10 @@ spread: build/netlist/ophab_ota.spice build/netlist/ophab_bias.spice
 	$(PYTHON) tools/branch_spread.py doc/branch_spread.md
 
 crossings: netlists
-	$(PYTHON) tools/crossings.py doc/crossings.md bsw scnet clkgen settle_fast loop_fast
+	$(PYTHON) tools/record.py records/crossings.toml doc/crossings.md bsw scnet clkgen settle_fast loop_fast
+
+mismatch: netlists
+	$(PYTHON) tools/record.py records/mismatch.toml doc/lp_mismatch.md settle_lp loop_lp --corners tt,ss_cold --samples 10
 
 cputime: netlists
 	$(PYTHON) tools/cputime.py README.md
