@@ -81,8 +81,9 @@ crossings: netlists
 mismatch: netlists
 	$(PYTHON) tools/record.py records/mismatch.toml doc/lp_mismatch.md settle_lp loop_lp --corners tt,ss_cold --samples 10
 
-cputime: netlists
-	$(PYTHON) tools/cputime.py README.md
+# CPU table from a whole run: make cputime RUN=folder WALL=s CPU=s NAME="the run"
+cputime:
+	$(PYTHON) tools/cputime.py $(RUN) --wall $(WALL) --cpu $(CPU) --name "$(NAME)"
 
 # README table of results from the last whole signoff run
 results:
