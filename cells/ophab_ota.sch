@@ -32,7 +32,7 @@ C {lab_pin.sym} 680 0 0 0 {name=l_M2_G lab=inn}
 C {lab_pin.sym} 720 -30 0 0 {name=l_M2_S lab=tail}
 C {lab_pin.sym} 720 0 0 0 {name=l_M2_B lab=vdd}
 T {matched to M1, body on vdd so that body effect lifts the tail above the folding node at ff_hot} 820 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MT1 model=sg13_lv_pmos w=16u l=0.5u ng=4 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MT1 model=sg13_lv_pmos w=16u l=0.5u ng=8 spiceprefix=X m=1}
 C {lab_pin.sym} 1420 30 0 0 {name=l_MT1_D lab=tail}
 C {lab_pin.sym} 1380 0 0 0 {name=l_MT1_G lab=vbpt}
 C {lab_pin.sym} 1420 -30 0 0 {name=l_MT1_S lab=vdd}
@@ -44,13 +44,13 @@ C {lab_pin.sym} 2080 0 0 0 {name=l_MT2_G lab=ctl1}
 C {lab_pin.sym} 2120 -30 0 0 {name=l_MT2_S lab=vdd}
 C {lab_pin.sym} 2120 0 0 0 {name=l_MT2_B lab=vdd}
 T {20 uA steered by CMFB1, a third of the tail keeps the CM loop below the folding pole} 2220 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M3 model=sg13_lv_nmos w=24u l=0.5u ng=4 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M3 model=sg13_lv_nmos w=24u l=0.5u ng=12 spiceprefix=X m=1}
 C {lab_pin.sym} 20 230 0 0 {name=l_M3_D lab=fn}
 C {lab_pin.sym} -20 260 0 0 {name=l_M3_G lab=vbn}
 C {lab_pin.sym} 20 290 0 0 {name=l_M3_S lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l_M3_B lab=vss}
 T {60 uA at 2.5 uA/um leaves Vdsat near 0.12 V under the 0.2 V folding node} 120 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=M4 model=sg13_lv_nmos w=24u l=0.5u ng=4 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=M4 model=sg13_lv_nmos w=24u l=0.5u ng=12 spiceprefix=X m=1}
 C {lab_pin.sym} 720 230 0 0 {name=l_M4_D lab=fp}
 C {lab_pin.sym} 680 260 0 0 {name=l_M4_G lab=vbn}
 C {lab_pin.sym} 720 290 0 0 {name=l_M4_S lab=vss}
@@ -68,37 +68,37 @@ C {lab_pin.sym} 2080 260 0 0 {name=l_M6_G lab=vbnc}
 C {lab_pin.sym} 2120 290 0 0 {name=l_M6_S lab=fp}
 C {lab_pin.sym} 2120 260 0 0 {name=l_M6_B lab=vss}
 T {matched to M5} 2220 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M7 model=sg13_lv_pmos w=24u l=2u ng=4 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M7 model=sg13_lv_pmos w=24u l=2u ng=12 spiceprefix=X m=1}
 C {lab_pin.sym} 20 550 0 0 {name=l_M7_D lab=o1n}
 C {lab_pin.sym} -20 520 0 0 {name=l_M7_G lab=vbpl}
 C {lab_pin.sym} 20 490 0 0 {name=l_M7_S lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l_M7_B lab=vdd}
 T {30 uA, long for about 600 kohm at o1 since the loads are not cascoded} 120 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 520 0 0 {name=M8 model=sg13_lv_pmos w=24u l=2u ng=4 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 520 0 0 {name=M8 model=sg13_lv_pmos w=24u l=2u ng=12 spiceprefix=X m=1}
 C {lab_pin.sym} 720 550 0 0 {name=l_M8_D lab=o1p}
 C {lab_pin.sym} 680 520 0 0 {name=l_M8_G lab=vbpl}
 C {lab_pin.sym} 720 490 0 0 {name=l_M8_S lab=vdd}
 C {lab_pin.sym} 720 520 0 0 {name=l_M8_B lab=vdd}
 T {matched to M7} 820 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=M9 model=sg13_lv_pmos w=60u l=0.3u ng=10 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=M9 model=sg13_lv_pmos w=60u l=0.3u ng=30 spiceprefix=X m=1}
 C {lab_pin.sym} 1420 550 0 0 {name=l_M9_D lab=outp}
 C {lab_pin.sym} 1380 520 0 0 {name=l_M9_G lab=o1n}
 C {lab_pin.sym} 1420 490 0 0 {name=l_M9_S lab=vdd}
 C {lab_pin.sym} 1420 520 0 0 {name=l_M9_B lab=vdd}
 T {150 uA when o1 sits at vref1, 30 times the replica in the bias cell} 1520 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 520 0 0 {name=M10 model=sg13_lv_pmos w=60u l=0.3u ng=10 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 520 0 0 {name=M10 model=sg13_lv_pmos w=60u l=0.3u ng=30 spiceprefix=X m=1}
 C {lab_pin.sym} 2120 550 0 0 {name=l_M10_D lab=outn}
 C {lab_pin.sym} 2080 520 0 0 {name=l_M10_G lab=o1p}
 C {lab_pin.sym} 2120 490 0 0 {name=l_M10_S lab=vdd}
 C {lab_pin.sym} 2120 520 0 0 {name=l_M10_B lab=vdd}
 T {matched to M9} 2220 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M11 model=sg13_lv_pmos w=12u l=0.3u ng=2 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M11 model=sg13_lv_pmos w=12u l=0.3u ng=6 spiceprefix=X m=1}
 C {lab_pin.sym} 20 810 0 0 {name=l_M11_D lab=m13}
 C {lab_pin.sym} -20 780 0 0 {name=l_M11_G lab=o1p}
 C {lab_pin.sym} 20 750 0 0 {name=l_M11_S lab=vdd}
 C {lab_pin.sym} 20 780 0 0 {name=l_M11_B lab=vdd}
 T {30 uA, a fifth of M9, feeds the active mirror from the opposite o1} 120 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 780 0 0 {name=M12 model=sg13_lv_pmos w=12u l=0.3u ng=2 spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 780 0 0 {name=M12 model=sg13_lv_pmos w=12u l=0.3u ng=6 spiceprefix=X m=1}
 C {lab_pin.sym} 720 810 0 0 {name=l_M12_D lab=m14}
 C {lab_pin.sym} 680 780 0 0 {name=l_M12_G lab=o1n}
 C {lab_pin.sym} 720 750 0 0 {name=l_M12_S lab=vdd}

@@ -1,89 +1,84 @@
 #!/usr/bin/env python3
 # Class AB branch-current spread
+import glob
 import math
 import os
 import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from results import source_commit  # noqa: E402
-from switch_ron import MODELS, ROOT, ngspice_failure, run_ngspice  # noqa: E402
 
-WORK = os.path.join(ROOT, "build", "branch_spread")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "signoff/ophab.toml"
+BENCH = "bias_op"
 SAMPLES = 30
-CORNERS = [("tt", "mos_tt_mismatch", "cap_typ", "res_typ", 1.2, 27),
-           ("ss_cold", "mos_ss_mismatch", "cap_wcs", "res_wcs", 1.08, -40)]
-CURRENTS = {"i9": "@n.xota.xm9.nsg13_lv_pmos[ids]", "i15": "@n.xota.xm15.nsg13_lv_nmos[ids]",
-            "imc": "@n.xota.xmc1.nsg13_lv_nmos[ids]"}
+CORNERS = ["tt", "ss_cold"]
+MODES = [("fast", "fast"), ("lp", "low power")]
 
 
-def deck(corner, mode, seed):
-    name, mos, cap, res, vdd, temp = corner
-    saved = " ".join(CURRENTS.values())
-    return f"""* class AB spread, {name}, mode {mode}, seed {seed}
-.lib {MODELS}/cornerMOSlv.lib {mos}
-.lib {MODELS}/cornerCAP.lib {cap}
-.lib {MODELS}/cornerRES.lib {res}
-.option seed={seed}
-.temp {temp}
-.param vdd={vdd}
-.include {ROOT}/build/netlist/ophab_ota.spice
-.include {ROOT}/build/netlist/ophab_bias.spice
-vdd vdd 0 {{vdd}}
-iref 0 iref 10u
-vmode mode 0 {{{mode}*vdd}}
-vpda pda 0 0
-vpdab pdab 0 {{vdd}}
-xbias iref mode pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vdd 0 ophab_bias
-xota inp inn outp outn o1p o1n ctl1 ctl2 vbpt vbn vbnc vbpl pdab vdd 0 ophab_ota
-* Stand-ins for the clocked loops, in this operating point only: the
-* differential loop closed at beta 0.3 and both CMFB loops at a gain of 20.
-einp inp 0 vol='-0.15*(v(outp)-v(outn))'
-einn inn 0 vol='0.15*(v(outp)-v(outn))'
-ecmfb1 ctl1 0 vol='max(0, min(vdd, v(vb1) + 20*((v(o1p)+v(o1n))/2 - v(vref1))))'
-ecmfb2 ctl2 0 vol='max(0, min(vdd, v(vb2) + 20*((v(outp)+v(outn))/2 - v(vcmo))))'
-.control
-save {saved}
-op
-print {saved}
-.endc
-.end
-"""
+def simulate(corner):
+    """Run the bias bench over the mismatch samples of one corner through signoff; return its folder."""
+    out = os.path.join("build", "branch_spread", corner)
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(SAMPLES),
+               "-j", "2", "--out", out]
+    print(f"branch_spread: {' '.join(command)}", file=sys.stderr, flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"branch_spread: signoff sim failed at {corner}:\n{result.stdout}{result.stderr}")
+    return os.path.join(ROOT, out)
 
 
-def run(corner, mode, seed):
-    folder = os.path.join(WORK, f"{corner[0]}_mode{mode}_{seed}")
-    result = run_ngspice(folder, deck(corner, mode, seed))
-    failure = ngspice_failure(result)
-    if failure:
-        raise SystemExit(f"branch_spread: {failure} in {folder}")
+def read_sample(log):
     values = {}
-    for key, vector in CURRENTS.items():
-        match = re.search(re.escape(vector) + r"\s*=\s*(\S+)", result.stdout)
-        if not match:
-            raise SystemExit(f"branch_spread: no {vector} in {folder}")
-        values[key] = float(match.group(1)) * 1e6
+    with open(log) as handle:
+        for line in handle:
+            match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    values[match.group(1).lower()] = float(match.group(2))
+                except ValueError:
+                    pass
     return values
+
+
+def samples(folder, corner):
+    logs = sorted(glob.glob(os.path.join(folder, "spec", BENCH, f"{corner}_sample_*", "run.log")))
+    if len(logs) != SAMPLES:
+        raise SystemExit(f"branch_spread: {len(logs)} sample logs at {corner} in {folder}, expected {SAMPLES}")
+    found = []
+    for log in logs:
+        values = read_sample(log)
+        for mode, _ in MODES:
+            for key in (f"imc1_ua_{mode}", f"i9_ua_{mode}"):
+                if not math.isfinite(values.get(key, math.nan)) or values[key] <= 0:
+                    raise SystemExit(f"branch_spread: no positive {key} in {log}")
+        found.append(values)
+    return found
+
+
+def row(corner, mode, label, values):
+    imc = [sample[f"imc1_ua_{mode}"] for sample in values]
+    mean = sum(imc) / len(imc)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in imc) / (len(imc) - 1))
+    i9 = sum(sample[f"i9_ua_{mode}"] for sample in values) / len(values)
+    return f"| {corner} | {label} | {i9:.1f} | {mean:.1f} | {sigma:.2f} | {mean / sigma:.1f} | {min(imc):.1f} |"
 
 
 def main(out):
     rows = []
     for corner in CORNERS:
-        for mode in (1, 0):
-            print(f"branch_spread: {corner[0]}, mode {mode}, {SAMPLES} samples", file=sys.stderr)
-            samples = [run(corner, mode, seed) for seed in range(1, SAMPLES + 1)]
-            imc = [sample["imc"] for sample in samples]
-            mean = sum(imc) / len(imc)
-            sigma = math.sqrt(sum((value - mean) ** 2 for value in imc) / (len(imc) - 1))
-            i9 = sum(sample["i9"] for sample in samples) / len(samples)
-            rows.append(f"| {corner[0]} | {'fast' if mode else 'low power'} | {i9:.1f} | {mean:.1f} | "
-                        f"{sigma:.2f} | {mean / sigma:.1f} | {min(imc):.1f} |")
+        values = samples(simulate(corner), corner)
+        rows += [row(corner, mode, label, values) for mode, label in MODES]
+        print("\n".join(rows[-2:]), file=sys.stderr, flush=True)
     lines = ["<!-- generated by tools/branch_spread.py (make spread); edit that file -->", "",
              "# Class AB branch-current spread", "",
-             f"Operating points of ophab_ota with ophab_bias over {SAMPLES} fixed-seed mismatch samples, "
-             "with the differential loop and both CMFB loops replaced by ideal stand-ins in the deck. "
-             "Mc1 carries I9 - I15, so its spread is that of the class AB branch, and design review R9 "
-             "asks for a mean of at least four sigma in low-power mode.", "",
+             f"Operating points of ophab_ota with ophab_bias (the bias_op testbench) over {SAMPLES} fixed-seed "
+             "mismatch samples, run through signoff at each corner, with the differential loop and both CMFB "
+             "loops replaced by ideal stand-ins in the testbench. Mc1 carries I9 - I15, so its spread is that "
+             "of the class AB branch, and design review R9 asks for a mean of at least four sigma in "
+             "low-power mode.", "",
              f"Run by `make spread` on {source_commit()}.", "",
              "| corner | mode | I9 mean (uA) | Mc1 mean (uA) | Mc1 sigma (uA) | mean / sigma | Mc1 lowest (uA) |",
              "|---|---|---|---|---|---|---|"] + rows

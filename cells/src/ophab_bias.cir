@@ -1,22 +1,27 @@
 * OPHAB bias generator
 .subckt ophab_bias iref mode pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vdd vss
 
-* reference input
+* reference input, cascoded as the mode legs
 MS0 iref pdab ng0 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; opens iref at power-down, drops under 20 mV at 10 uA
-MN0 ng0 ng0 vss vss sg13_lv_nmos w=4u l=1u ng=1 ; 10 uA at 2.5 uA/um, long for mirror accuracy
+MN0 n0 ng0 vss vss sg13_lv_nmos w=4u l=1u ng=4 ; 10 uA, four fingers of the 1 um unit that the mode legs repeat
+MN0C ng0 vbnc n0 vss sg13_lv_nmos w=3.333u l=0.13u ng=4 ; gate on the cascode drain, four fingers of the unit cascode, so MN0 sees the drain voltage of the units
 
 * mode-scaled master leg
-MNM1 vbp0 ng0 vss vss sg13_lv_nmos w=1u l=1u ng=1 ; unit 2.5 uA, the low-power current
+MNM1 mm1 ng0 vss vss sg13_lv_nmos w=1u l=1u ng=1 ; unit 2.5 uA, the low-power current
 MNM2 mm2 ng0 vss vss sg13_lv_nmos w=1u l=1u ng=1 ; unit switched in by mode
 MNM3 mm3 ng0 vss vss sg13_lv_nmos w=1u l=1u ng=1 ; unit switched in by mode
 MNM4 mm4 ng0 vss vss sg13_lv_nmos w=1u l=1u ng=1 ; unit switched in by mode
-MSM2 vbp0 mode mm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; mode switch, a few mV drop
-MSM3 vbp0 mode mm3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; mode switch
-MSM4 vbp0 mode mm4 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; mode switch
-MP0 vbp0 vbp0 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 10 uA fast or 2.5 uA low power sets every line below
+MSM2 mc2 mode mm2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; mode switch under its cascode, a few mV drop
+MSM3 mc3 mode mm3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; mode switch
+MSM4 mc4 mode mm4 vss sg13_lv_nmos w=2u l=0.13u ng=1 ; mode switch
+MNMC1 vbp0 vbnc mm1 vss sg13_lv_nmos w=0.833u l=0.13u ng=1 ; one cascode a unit at the density of MN0C, so the unit drains sit at n0 in both modes
+MNMC2 vbp0 vbnc mc2 vss sg13_lv_nmos w=0.833u l=0.13u ng=1 ; unit cascode
+MNMC3 vbp0 vbnc mc3 vss sg13_lv_nmos w=0.833u l=0.13u ng=1 ; unit cascode
+MNMC4 vbp0 vbnc mc4 vss sg13_lv_nmos w=0.833u l=0.13u ng=1 ; unit cascode
+MP0 vbp0 vbp0 vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ; 10 uA fast or 2.5 uA low power sets every line below
 
 * cascode leg
-MNM5 vbpf ng0 vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 5 uA fixed, so the folding node does not fall to 0.1 V in low-power mode
+MNM5 vbpf ng0 vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 5 uA fixed, so the folding node does not fall to 0.1 V in low-power mode
 MPF vbpf vbpf vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; fixed master
 MPC vbnc vbpf vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; 5 uA into the cascode stack in both modes
 
@@ -24,20 +29,24 @@ MPC vbnc vbpf vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; 5 uA into the cascode stack 
 MPA vbn vbp0 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; 5 uA into the sink diode
 MPD vb2 vbp0 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; 5 uA into the Mc diode
 
-* NMOS diodes
-MNB vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; unit of M3 and M4 (12 units, 60 uA)
+* NMOS diode, cascoded so its drain sits at the folding-node level
+MNB nb vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; gate on the cascode drain: unit of M3 and M4 (12 fingers, 60 uA)
+MNBC vbn vbnc nb vss sg13_lv_nmos w=1.667u l=0.2u ng=1 ; longer than the M5 replica because its drain sits 0.35 V lower, so nb lands on the folding node and MNB on the drain voltage of M3
 MNC vbnc vbnc mc vss sg13_lv_nmos w=1.667u l=0.13u ng=1 ; replica of M5 at its current density
 MNC2 mc vbnc vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ; narrow triode foot that holds the folding node near 0.17 V in fast mode
 MND vb2 vb2 vss vss sg13_lv_nmos w=1.9u l=0.4u ng=1 ; reference of Mc1 and Mc2 and of CMFB2: at vb2 Mc1 (10.5 times this diode) draws about 70 uA at its higher drain voltage, the I9 - I15 that the class AB branch leaves, so ctl2 - vb2 stays within 15 mV
 
-* NMOS legs
-MNE vbpt vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 5 uA from the tail diode
-MNF vbpl vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 5 uA from the load diode
-MNG vref1 vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 5 uA from the replica
+* NMOS legs, cascoded as the diode
+MNE ne vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 5 uA from the tail diode
+MNEC vbpt vbnc ne vss sg13_lv_nmos w=1.667u l=0.13u ng=1 ; holds the drain of MNE at that of MNB
+MNF nf vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 5 uA from the load diode
+MNFC vbpl vbnc nf vss sg13_lv_nmos w=1.667u l=0.13u ng=1 ; as MNEC
+MNG ng vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ; 5 uA from the replica
+MNGC vref1 vbnc ng vss sg13_lv_nmos w=1.667u l=0.13u ng=1 ; as MNEC
 
 * PMOS diodes
 MPT vbpt vbpt vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; unit of the tail (MT1 8 units, MT2 4 units)
-MPL vbpl vbpl vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ; unit of M7 and M8 (6 units, 30 uA)
+MPL vbpl vbpl vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; unit of M7 and M8 (6 units, 30 uA)
 MPR vref1 vref1 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ; replica of M9 at a thirtieth, its Vsg sets the o1 level
 
 * first-stage replica: a quarter of one half of the folded cascode, with its
@@ -46,9 +55,9 @@ MPR vref1 vref1 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ; replica of M9 at a thirt
 MRT1 rt vbpt vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; an eighth of MT1, the replica carries half a tail
 MRT2 rt vb1 vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 ; a tenth of MT2, its gate is the servoed vb1; trimmed from an eighth so that ctl1 - vb1 stays within 25 mV at the four corners in both modes
 MRI rf vss rt vdd sg13_lv_pmos w=12u l=0.2u ng=2 ; a quarter of M1, gate at the input common mode, body on vdd as M1
-MRS rf vbn vss vss sg13_lv_nmos w=6.1u l=0.5u ng=1 ; a quarter of M3, 2% wide to centre ctl1 - vb1 over the corners
+MRS rf vbn vss vss sg13_lv_nmos w=6.1u l=0.5u ng=3 ; a quarter of M3, 2% wide to centre ctl1 - vb1 over the corners
 MRC vb1 vbnc rf vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; a quarter of M5
-MRL vb1 vbpl vdd vdd sg13_lv_pmos w=6u l=2u ng=1 ; a quarter of M7, its drain is the replica o1
+MRL vb1 vbpl vdd vdd sg13_lv_pmos w=6u l=2u ng=3 ; a quarter of M7, its drain is the replica o1
 CR1 vb1 vss cap_cmim w=18.3u l=18.3u ; 0.5 pF, dominant pole of the replica loop near 20 MHz and a reservoir for the CMFB1 refresh
 
 * input common-mode reference vcmi, 0.15 V above vss
