@@ -18,8 +18,10 @@ C {iopin.sym} -400 360 0 0 {name=p9 lab=vref1}
 C {iopin.sym} -400 400 0 0 {name=p10 lab=vb2}
 C {iopin.sym} -400 440 0 0 {name=p11 lab=vcmo}
 C {iopin.sym} -400 480 0 0 {name=p12 lab=vcmi}
-C {iopin.sym} -400 520 0 0 {name=p13 lab=vdd}
-C {iopin.sym} -400 560 0 0 {name=p14 lab=vss}
+C {iopin.sym} -400 520 0 0 {name=p13 lab=vb1gate}
+C {iopin.sym} -400 560 0 0 {name=p14 lab=vcmisource}
+C {iopin.sym} -400 600 0 0 {name=p15 lab=vdd}
+C {iopin.sym} -400 640 0 0 {name=p16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS0 model=sg13_lv_nmos w=2u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l_MS0_D lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l_MS0_G lab=pdab}
@@ -109,13 +111,13 @@ C {lab_pin.sym} 1420 810 0 0 {name=l_MP0_D lab=vbp0}
 C {lab_pin.sym} 1380 780 0 0 {name=l_MP0_G lab=vbp0}
 C {lab_pin.sym} 1420 750 0 0 {name=l_MP0_S lab=vdd}
 C {lab_pin.sym} 1420 780 0 0 {name=l_MP0_B lab=vdd}
-T {10 uA fast or 2.5 uA low power sets every line below} 1520 740 0 0 0.25 0.25 {}
+T {10 uA fast or 2.5 uA low power sets every line below, reads 1.01 and 1.02 of it at tt, 0.99 and 1.00 at ss_cold (bias_op testbench, fast and low power)} 1520 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=MNM5 model=sg13_lv_nmos w=2u l=1u ng=2 spiceprefix=X m=1}
 C {lab_pin.sym} 2120 750 0 0 {name=l_MNM5_D lab=vbpf}
 C {lab_pin.sym} 2080 780 0 0 {name=l_MNM5_G lab=ng0}
 C {lab_pin.sym} 2120 810 0 0 {name=l_MNM5_S lab=vss}
 C {lab_pin.sym} 2120 780 0 0 {name=l_MNM5_B lab=vss}
-T {5 uA fixed, so the folding node does not fall to 0.1 V in low-power mode} 2220 740 0 0 0.25 0.25 {}
+T {5 uA fixed, so the folding node does not fall to 0.1 V in low-power mode; uncascoded because vbnc comes from this leg, so its drain at vbpf gives it 1.2 times its current at tt} 2220 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPF model=sg13_lv_pmos w=1u l=1u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 20 1070 0 0 {name=l_MPF_D lab=vbpf}
 C {lab_pin.sym} -20 1040 0 0 {name=l_MPF_G lab=vbpf}
@@ -145,7 +147,7 @@ C {lab_pin.sym} 20 1270 0 0 {name=l_MNB_D lab=nb}
 C {lab_pin.sym} -20 1300 0 0 {name=l_MNB_G lab=vbn}
 C {lab_pin.sym} 20 1330 0 0 {name=l_MNB_S lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l_MNB_B lab=vss}
-T {gate on the cascode drain: unit of M3 and M4 (12 fingers, 60 uA)} 120 1260 0 0 0.25 0.25 {}
+T {gate on the cascode drain, unit of M3 and M4 (12 fingers, 60 uA), reads 1.02 and 1.04 of 5 uA at tt, 0.99 and 1.01 at ss_cold (bias_op testbench, fast and low power)} 120 1260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1300 0 0 {name=MNBC model=sg13_lv_nmos w=1.667u l=0.2u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 720 1270 0 0 {name=l_MNBC_D lab=vbn}
 C {lab_pin.sym} 680 1300 0 0 {name=l_MNBC_G lab=vbnc}
@@ -163,19 +165,19 @@ C {lab_pin.sym} 2120 1270 0 0 {name=l_MNC2_D lab=mc}
 C {lab_pin.sym} 2080 1300 0 0 {name=l_MNC2_G lab=vbnc}
 C {lab_pin.sym} 2120 1330 0 0 {name=l_MNC2_S lab=vss}
 C {lab_pin.sym} 2120 1300 0 0 {name=l_MNC2_B lab=vss}
-T {narrow triode foot that holds the folding node near 0.17 V in fast mode} 2220 1260 0 0 0.25 0.25 {}
+T {narrow triode foot that holds the folding node at 0.21 V fast and 0.26 V low power at tt, 0.16 and 0.21 V at ss_cold (bias_op testbench, fast and low power)} 2220 1260 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MND model=sg13_lv_nmos w=1.9u l=0.4u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 20 1530 0 0 {name=l_MND_D lab=vb2}
 C {lab_pin.sym} -20 1560 0 0 {name=l_MND_G lab=vb2}
 C {lab_pin.sym} 20 1590 0 0 {name=l_MND_S lab=vss}
 C {lab_pin.sym} 20 1560 0 0 {name=l_MND_B lab=vss}
-T {reference of Mc1 and Mc2 and of CMFB2: at vb2 Mc1 (10.5 times this diode) draws about 70 uA at its higher drain voltage, the I9 - I15 that the class AB branch leaves, so ctl2 - vb2 stays within 15 mV} 120 1520 0 0 0.25 0.25 {}
+T {reference of Mc1 and Mc2 and of CMFB2, Mc1 (10.5 times this diode) draws about I9 - I15 near ctl2 = vb2, and ctl2 - vb2 reads -15 and -28 mV at tt, -6 and -15 mV at ss_cold, -23 and -44 mV at ff_hot (bias_op testbench, fast and low power)} 120 1520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1560 0 0 {name=MNE model=sg13_lv_nmos w=2u l=0.5u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 720 1530 0 0 {name=l_MNE_D lab=ne}
 C {lab_pin.sym} 680 1560 0 0 {name=l_MNE_G lab=vbn}
 C {lab_pin.sym} 720 1590 0 0 {name=l_MNE_S lab=vss}
 C {lab_pin.sym} 720 1560 0 0 {name=l_MNE_B lab=vss}
-T {5 uA from the tail diode} 820 1520 0 0 0.25 0.25 {}
+T {5 uA from the tail diode, reads 0.99 and 1.04 of it at tt, 0.94 and 0.96 at ss_cold (bias_op testbench, fast and low power)} 820 1520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1560 0 0 {name=MNEC model=sg13_lv_nmos w=1.667u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1420 1530 0 0 {name=l_MNEC_D lab=vbpt}
 C {lab_pin.sym} 1380 1560 0 0 {name=l_MNEC_G lab=vbnc}
@@ -187,7 +189,7 @@ C {lab_pin.sym} 2120 1530 0 0 {name=l_MNF_D lab=nf}
 C {lab_pin.sym} 2080 1560 0 0 {name=l_MNF_G lab=vbn}
 C {lab_pin.sym} 2120 1590 0 0 {name=l_MNF_S lab=vss}
 C {lab_pin.sym} 2120 1560 0 0 {name=l_MNF_B lab=vss}
-T {5 uA from the load diode} 2220 1520 0 0 0.25 0.25 {}
+T {5 uA from the load diode, 0.99 and 1.04 at tt, 0.93 and 0.96 at ss_cold} 2220 1520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MNFC model=sg13_lv_nmos w=1.667u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 20 1790 0 0 {name=l_MNFC_D lab=vbpl}
 C {lab_pin.sym} -20 1820 0 0 {name=l_MNFC_G lab=vbnc}
@@ -199,7 +201,7 @@ C {lab_pin.sym} 720 1790 0 0 {name=l_MNG_D lab=ng}
 C {lab_pin.sym} 680 1820 0 0 {name=l_MNG_G lab=vbn}
 C {lab_pin.sym} 720 1850 0 0 {name=l_MNG_S lab=vss}
 C {lab_pin.sym} 720 1820 0 0 {name=l_MNG_B lab=vss}
-T {5 uA from the replica} 820 1780 0 0 0.25 0.25 {}
+T {5 uA from the replica, 0.99 and 1.04 at tt, 0.94 and 0.96 at ss_cold} 820 1780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1820 0 0 {name=MNGC model=sg13_lv_nmos w=1.667u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1420 1790 0 0 {name=l_MNGC_D lab=vref1}
 C {lab_pin.sym} 1380 1820 0 0 {name=l_MNGC_G lab=vbnc}
@@ -211,19 +213,19 @@ C {lab_pin.sym} 2120 1850 0 0 {name=l_MPT_D lab=vbpt}
 C {lab_pin.sym} 2080 1820 0 0 {name=l_MPT_G lab=vbpt}
 C {lab_pin.sym} 2120 1790 0 0 {name=l_MPT_S lab=vdd}
 C {lab_pin.sym} 2120 1820 0 0 {name=l_MPT_B lab=vdd}
-T {unit of the tail (MT1 8 units, MT2 4 units)} 2220 1780 0 0 0.25 0.25 {}
+T {unit of the tail (MT1 8 fingers, MT2 4 units)} 2220 1780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MPL model=sg13_lv_pmos w=4u l=2u ng=2 spiceprefix=X m=1}
 C {lab_pin.sym} 20 2110 0 0 {name=l_MPL_D lab=vbpl}
 C {lab_pin.sym} -20 2080 0 0 {name=l_MPL_G lab=vbpl}
 C {lab_pin.sym} 20 2050 0 0 {name=l_MPL_S lab=vdd}
 C {lab_pin.sym} 20 2080 0 0 {name=l_MPL_B lab=vdd}
-T {unit of M7 and M8 (6 units, 30 uA)} 120 2040 0 0 0.25 0.25 {}
+T {unit of M7 and M8 (2 um fingers, 6 units, 30 uA)} 120 2040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 2080 0 0 {name=MPR model=sg13_lv_pmos w=2u l=0.3u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 720 2110 0 0 {name=l_MPR_D lab=vref1}
 C {lab_pin.sym} 680 2080 0 0 {name=l_MPR_G lab=vref1}
 C {lab_pin.sym} 720 2050 0 0 {name=l_MPR_S lab=vdd}
 C {lab_pin.sym} 720 2080 0 0 {name=l_MPR_B lab=vdd}
-T {replica of M9 at a thirtieth, its Vsg sets the o1 level} 820 2040 0 0 0.25 0.25 {}
+T {replica of M9 at a thirtieth, drawn as one of its 2 um fingers, its Vsg sets the o1 level} 820 2040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2080 0 0 {name=MRT1 model=sg13_lv_pmos w=2u l=0.5u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1420 2110 0 0 {name=l_MRT1_D lab=rt}
 C {lab_pin.sym} 1380 2080 0 0 {name=l_MRT1_G lab=vbpt}
@@ -232,10 +234,10 @@ C {lab_pin.sym} 1420 2080 0 0 {name=l_MRT1_B lab=vdd}
 T {an eighth of MT1, the replica carries half a tail} 1520 2040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2080 0 0 {name=MRT2 model=sg13_lv_pmos w=0.8u l=0.5u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 2120 2110 0 0 {name=l_MRT2_D lab=rt}
-C {lab_pin.sym} 2080 2080 0 0 {name=l_MRT2_G lab=vb1}
+C {lab_pin.sym} 2080 2080 0 0 {name=l_MRT2_G lab=vb1gate}
 C {lab_pin.sym} 2120 2050 0 0 {name=l_MRT2_S lab=vdd}
 C {lab_pin.sym} 2120 2080 0 0 {name=l_MRT2_B lab=vdd}
-T {a tenth of MT2, its gate is the servoed vb1; trimmed from an eighth so that ctl1 - vb1 stays within 25 mV at the four corners in both modes} 2220 2040 0 0 0.25 0.25 {}
+T {a tenth of MT2, its gate is the servoed vb1 (tied at the top level, and opened by the bias_loops testbench); ctl1 - vb1 reads 4 to 11 mV at the four corners in both modes (bias_op testbench, fast and low power)} 2220 2040 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=MRI model=sg13_lv_pmos w=12u l=0.2u ng=2 spiceprefix=X m=1}
 C {lab_pin.sym} 20 2370 0 0 {name=l_MRI_D lab=rf}
 C {lab_pin.sym} -20 2340 0 0 {name=l_MRI_G lab=vss}
@@ -263,7 +265,7 @@ T {a quarter of M7, its drain is the replica o1} 2220 2300 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CR1 model=cap_cmim w=18.3u l=18.3u spiceprefix=X m=1}
 C {lab_pin.sym} 0 2570 0 0 {name=l_CR1_c0 lab=vb1}
 C {lab_pin.sym} 0 2630 0 0 {name=l_CR1_c1 lab=vss}
-T {0.5 pF, dominant pole of the replica loop near 20 MHz and a reservoir for the CMFB1 refresh} 120 2560 0 0 0.25 0.25 {}
+T {0.5 pF, dominant pole of the replica loop, which crosses over at 4.0 MHz fast and 1.8 MHz low power at tt with 99 and 96 deg of margin (bias_loops testbench), and a reservoir for the CMFB1 refresh} 120 2560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 2600 0 0 {name=MPG model=sg13_lv_pmos w=0.5u l=1u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 720 2630 0 0 {name=l_MPG_D lab=vgf}
 C {lab_pin.sym} 680 2600 0 0 {name=l_MPG_G lab=vbpf}
@@ -279,13 +281,13 @@ T {replica of the follower at its current density} 1520 2560 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2100 2600 0 0 {name=RCM model=rppd body=vss w=0.5u l=115u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2570 0 0 {name=l_RCM_P lab=vrc}
 C {lab_pin.sym} 2100 2630 0 0 {name=l_RCM_M lab=vss}
-T {60 kohm, sets vcmi near 0.15 V} 2220 2560 0 0 0.25 0.25 {}
+T {60 kohm, sets vcmi at 0.22 V at tt and 0.21 V at ss_cold (bias_op testbench)} 2220 2560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MNFL model=sg13_lv_nmos w=2u l=0.5u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 20 2830 0 0 {name=l_MNFL_D lab=vdd}
 C {lab_pin.sym} -20 2860 0 0 {name=l_MNFL_G lab=vgf}
-C {lab_pin.sym} 20 2890 0 0 {name=l_MNFL_S lab=vcmi}
+C {lab_pin.sym} 20 2890 0 0 {name=l_MNFL_S lab=vcmisource}
 C {lab_pin.sym} 20 2860 0 0 {name=l_MNFL_B lab=vss}
-T {follower, sources the summing-node charge each p1} 120 2820 0 0 0.25 0.25 {}
+T {follower, sources the summing-node charge each p1, its source tied to vcmi at the top level} 120 2820 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 2860 0 0 {name=MNSK model=sg13_lv_nmos w=1u l=1u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 720 2830 0 0 {name=l_MNSK_D lab=vcmi}
 C {lab_pin.sym} 680 2860 0 0 {name=l_MNSK_G lab=ng0}
@@ -295,7 +297,7 @@ T {2.5 uA bias of the follower, off asleep with ng0} 820 2820 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 2860 0 0 {name=CCM model=cap_cmim w=25.8u l=25.8u spiceprefix=X m=1}
 C {lab_pin.sym} 1400 2830 0 0 {name=l_CCM_c0 lab=vcmi}
 C {lab_pin.sym} 1400 2890 0 0 {name=l_CCM_c1 lab=vss}
-T {1 pF reservoir: sharing the 0.2 pC that the summing nodes take in each p1 drops vcmi by under 50 mV before the follower restores it} 1520 2820 0 0 0.25 0.25 {}
+T {1 pF reservoir for the 0.2 pC that the summing nodes take in each p1. With the network on vcmi the follower crosses over at 2.4 MHz at tt (bias_loops testbench), a time constant near 65 ns, so vcmi recovers over a few phases and not within one p1} 1520 2820 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2860 0 0 {name=MQ10 model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 2120 2830 0 0 {name=l_MQ10_D lab=vgf}
 C {lab_pin.sym} 2080 2860 0 0 {name=l_MQ10_G lab=pda}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 320 60 320 {}
-L 4 -60 -20 -60 320 {}
-L 4 60 -20 60 320 {}
+L 4 -60 360 60 360 {}
+L 4 -60 -20 -60 360 {}
+L 4 60 -20 60 360 {}
 T {@symname} -50 -40 0 0 0.2 0.2 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=iref dir=inout}
 L 4 -80 0 -60 0 {}
@@ -48,9 +48,15 @@ T {vcmo} -55 215 0 0 0.15 0.15 {}
 B 5 -62.5 237.5 -57.5 242.5 {name=vcmi dir=inout}
 L 4 -80 240 -60 240 {}
 T {vcmi} -55 235 0 0 0.15 0.15 {}
-B 5 -62.5 257.5 -57.5 262.5 {name=vdd dir=inout}
+B 5 -62.5 257.5 -57.5 262.5 {name=vb1gate dir=inout}
 L 4 -80 260 -60 260 {}
-T {vdd} -55 255 0 0 0.15 0.15 {}
-B 5 -62.5 277.5 -57.5 282.5 {name=vss dir=inout}
+T {vb1gate} -55 255 0 0 0.15 0.15 {}
+B 5 -62.5 277.5 -57.5 282.5 {name=vcmisource dir=inout}
 L 4 -80 280 -60 280 {}
-T {vss} -55 275 0 0 0.15 0.15 {}
+T {vcmisource} -55 275 0 0 0.15 0.15 {}
+B 5 -62.5 297.5 -57.5 302.5 {name=vdd dir=inout}
+L 4 -80 300 -60 300 {}
+T {vdd} -55 295 0 0 0.15 0.15 {}
+B 5 -62.5 317.5 -57.5 322.5 {name=vss dir=inout}
+L 4 -80 320 -60 320 {}
+T {vss} -55 315 0 0 0.15 0.15 {}

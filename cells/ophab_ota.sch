@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l_M1_D lab=fn}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_G lab=inp}
 C {lab_pin.sym} 20 -30 0 0 {name=l_M1_S lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l_M1_B lab=vdd}
-T {30 uA at 0.6 uA/um keeps the pair near weak inversion, gm about 0.55 mS with gates at vss} 120 -40 0 0 0.25 0.25 {}
+T {30 uA at 0.6 uA/um keeps the pair near weak inversion, gm 0.66 mS fast at tt with its gates at vcmi (0.22 V, bias_op testbench)} 120 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M2 model=sg13_lv_pmos w=48u l=0.2u ng=8 spiceprefix=X m=1}
 C {lab_pin.sym} 720 30 0 0 {name=l_M2_D lab=fp}
 C {lab_pin.sym} 680 0 0 0 {name=l_M2_G lab=inn}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 1420 30 0 0 {name=l_MT1_D lab=tail}
 C {lab_pin.sym} 1380 0 0 0 {name=l_MT1_G lab=vbpt}
 C {lab_pin.sym} 1420 -30 0 0 {name=l_MT1_S lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l_MT1_B lab=vdd}
-T {fixed 40 uA, 8 units of the 5 uA bias diode} 1520 -40 0 0 0.25 0.25 {}
+T {fixed 40 uA, 8 fingers of the bias diode, reads 0.99 and 1.06 of it (fast and low power) at tt, 0.89 and 0.93 at ss_cold (bias_op testbench)} 1520 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MT2 model=sg13_lv_pmos w=8u l=0.5u ng=2 spiceprefix=X m=1}
 C {lab_pin.sym} 2120 30 0 0 {name=l_MT2_D lab=tail}
 C {lab_pin.sym} 2080 0 0 0 {name=l_MT2_G lab=ctl1}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 230 0 0 {name=l_M3_D lab=fn}
 C {lab_pin.sym} -20 260 0 0 {name=l_M3_G lab=vbn}
 C {lab_pin.sym} 20 290 0 0 {name=l_M3_S lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l_M3_B lab=vss}
-T {60 uA at 2.5 uA/um leaves Vdsat near 0.12 V under the 0.2 V folding node} 120 220 0 0 0.25 0.25 {}
+T {60 uA, 12 fingers of the 2 um bias diode, reads 1.01 and 1.06 of it (fast and low power) at tt, 0.96 and 0.99 at ss_cold; the folding node sits 65 and 145 mV above its Vdsat at tt, 43 and 113 mV at ss_cold, the least of the four corners (bias_op testbench)} 120 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=M4 model=sg13_lv_nmos w=24u l=0.5u ng=12 spiceprefix=X m=1}
 C {lab_pin.sym} 720 230 0 0 {name=l_M4_D lab=fp}
 C {lab_pin.sym} 680 260 0 0 {name=l_M4_G lab=vbn}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 1420 230 0 0 {name=l_M5_D lab=o1n}
 C {lab_pin.sym} 1380 260 0 0 {name=l_M5_G lab=vbnc}
 C {lab_pin.sym} 1420 290 0 0 {name=l_M5_S lab=fn}
 C {lab_pin.sym} 1420 260 0 0 {name=l_M5_B lab=vss}
-T {30 uA, short for a folding-node pole above 1 GHz} 1520 220 0 0 0.25 0.25 {}
+T {30 uA, short for a folding-node pole above 1 GHz, reads 0.98 and 1.03 of it at tt} 1520 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=M6 model=sg13_lv_nmos w=10u l=0.13u ng=2 spiceprefix=X m=1}
 C {lab_pin.sym} 2120 230 0 0 {name=l_M6_D lab=o1p}
 C {lab_pin.sym} 2080 260 0 0 {name=l_M6_G lab=vbnc}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 20 550 0 0 {name=l_M7_D lab=o1n}
 C {lab_pin.sym} -20 520 0 0 {name=l_M7_G lab=vbpl}
 C {lab_pin.sym} 20 490 0 0 {name=l_M7_S lab=vdd}
 C {lab_pin.sym} 20 520 0 0 {name=l_M7_B lab=vdd}
-T {30 uA, long for about 600 kohm at o1 since the loads are not cascoded} 120 480 0 0 0.25 0.25 {}
+T {30 uA, long for about 600 kohm at o1 since the loads are not cascoded, 2 um fingers of the bias diode, reads 0.98 and 1.03 of it at tt, 0.93 and 0.96 at ss_cold} 120 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 520 0 0 {name=M8 model=sg13_lv_pmos w=24u l=2u ng=12 spiceprefix=X m=1}
 C {lab_pin.sym} 720 550 0 0 {name=l_M8_D lab=o1p}
 C {lab_pin.sym} 680 520 0 0 {name=l_M8_G lab=vbpl}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1420 550 0 0 {name=l_M9_D lab=outp}
 C {lab_pin.sym} 1380 520 0 0 {name=l_M9_G lab=o1n}
 C {lab_pin.sym} 1420 490 0 0 {name=l_M9_S lab=vdd}
 C {lab_pin.sym} 1420 520 0 0 {name=l_M9_B lab=vdd}
-T {150 uA when o1 sits at vref1, 30 times the replica in the bias cell} 1520 480 0 0 0.25 0.25 {}
+T {150 uA when o1 sits at vref1, 30 fingers of the 2 um replica in the bias cell, reads 1.01 and 1.08 of it at tt, 0.93 and 0.97 at ss_cold (bias_op testbench)} 1520 480 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 520 0 0 {name=M10 model=sg13_lv_pmos w=60u l=0.3u ng=30 spiceprefix=X m=1}
 C {lab_pin.sym} 2120 550 0 0 {name=l_M10_D lab=outn}
 C {lab_pin.sym} 2080 520 0 0 {name=l_M10_G lab=o1p}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 20 810 0 0 {name=l_M11_D lab=m13}
 C {lab_pin.sym} -20 780 0 0 {name=l_M11_G lab=o1p}
 C {lab_pin.sym} 20 750 0 0 {name=l_M11_S lab=vdd}
 C {lab_pin.sym} 20 780 0 0 {name=l_M11_B lab=vdd}
-T {30 uA, a fifth of M9, feeds the active mirror from the opposite o1} 120 740 0 0 0.25 0.25 {}
+T {30 uA, a fifth of M9, feeds the active mirror from the opposite o1, reads 1.04 and 1.14 of it at tt} 120 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 780 0 0 {name=M12 model=sg13_lv_pmos w=12u l=0.3u ng=6 spiceprefix=X m=1}
 C {lab_pin.sym} 720 810 0 0 {name=l_M12_D lab=m14}
 C {lab_pin.sym} 680 780 0 0 {name=l_M12_G lab=o1n}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 20 1010 0 0 {name=l_M15_D lab=outp}
 C {lab_pin.sym} -20 1040 0 0 {name=l_M15_G lab=m13}
 C {lab_pin.sym} 20 1070 0 0 {name=l_M15_S lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l_M15_B lab=vss}
-T {gain-scaled by 2.5, the output sits 0.2 V above the diode and draws about 15% more, so I9 - I15 matches the 70 uA that Mc1 draws at ctl2 = vb2 and the output common mode lands on vcmo} 120 1000 0 0 0.25 0.25 {}
+T {gain-scaled by 2.5, the output sits 0.2 V above the diode and draws about 15% more, so I9 - I15 is the standing current of Mc1 and the output common mode lands on vcmo} 120 1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1040 0 0 {name=M16 model=sg13_lv_nmos w=20u l=0.4u ng=10 spiceprefix=X m=1}
 C {lab_pin.sym} 720 1010 0 0 {name=l_M16_D lab=outn}
 C {lab_pin.sym} 680 1040 0 0 {name=l_M16_G lab=m14}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1420 1010 0 0 {name=l_Mc1_D lab=outp}
 C {lab_pin.sym} 1380 1040 0 0 {name=l_Mc1_G lab=ctl2}
 C {lab_pin.sym} 1420 1070 0 0 {name=l_Mc1_S lab=vss}
 C {lab_pin.sym} 1420 1040 0 0 {name=l_Mc1_B lab=vss}
-T {about 70 uA at ctl2 = vb2 in fast mode and 19 uA in low-power mode, the standing current of design review R9} 1520 1000 0 0 0.25 0.25 {}
+T {61 uA fast and 12.5 uA low power at tt (bias_op testbench), 5.0 and 4.7 sigma of its mismatch spread in low-power mode at tt and ss_cold (branch-current spread record), the standing current of design review R9} 1520 1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1040 0 0 {name=Mc2 model=sg13_lv_nmos w=20u l=0.4u ng=5 spiceprefix=X m=1}
 C {lab_pin.sym} 2120 1010 0 0 {name=l_Mc2_D lab=outn}
 C {lab_pin.sym} 2080 1040 0 0 {name=l_Mc2_G lab=ctl2}

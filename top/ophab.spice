@@ -10,7 +10,7 @@
 xclk p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pda pdab vdd vss ophab_clkgen
 
 * bias
-xbias iref modeq pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vdd vss ophab_bias
+xbias iref modeq pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vb1 vcmi vdd vss ophab_bias
 
 * amplifier and common-mode loops
 xota gp gn voutp voutn o1p o1n ctl1i ctl2i vbpt vbn vbnc vbpl pdab vdd vss ophab_ota

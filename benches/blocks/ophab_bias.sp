@@ -9,7 +9,7 @@ vmode mode 0 {vdd}
 vpda pda 0 0
 vpdab pdab 0 {vdd}
 
-xbias iref mode pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vdd 0 ophab_bias
+xbias iref mode pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vb1 vcmi vdd 0 ophab_bias
 xota inp inn outp outn o1p o1n ctl1 ctl2 vbpt vbn vbnc vbpl pdab vdd 0 ophab_ota
 
 * Stand in for the clocked loops in this operating point only: the
@@ -53,11 +53,13 @@ foreach mode 1 0
   let ratio_m11_$name = abs(@n.xota.xm11.nsg13_lv_pmos[ids]) / (30u*scale)
   let i9_ua_$name = 1e6*abs(@n.xota.xm9.nsg13_lv_pmos[ids])
   let imc1_ua_$name = 1e6*abs(@n.xota.xmc1.nsg13_lv_nmos[ids])
+  let gm_m1_ms_$name = 1e3*@n.xota.xm1.nsg13_lv_pmos[gm]
+  let vdsat_m3_$name = @n.xota.xm3.nsg13_lv_nmos[vdss]
   let idd_ua_$name = -1e6*i(vvdd)
   print fold_$name tail_$name nb_$name vbn_$name o1_$name
   print ratio_mp0_$name ratio_mnb_$name ratio_mne_$name ratio_mnf_$name ratio_mng_$name ratio_mpd_$name
   print ratio_mt1_$name ratio_mt2_$name ratio_m3_$name ratio_m5_$name ratio_m7_$name ratio_m9_$name ratio_m11_$name
-  print i9_ua_$name imc1_ua_$name idd_ua_$name
+  print i9_ua_$name imc1_ua_$name idd_ua_$name gm_m1_ms_$name vdsat_m3_$name
 end
 .endc
 .end
