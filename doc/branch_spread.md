@@ -2,13 +2,13 @@
 
 # Class AB branch-current spread
 
-Operating points of ophab_ota with ophab_bias over 30 fixed-seed mismatch samples, with the differential loop and both CMFB loops replaced by ideal stand-ins in the deck. Mc1 carries I9 - I15, so its spread is that of the class AB branch, and design review R9 asks for a mean of at least four sigma in low-power mode.
+Operating points of ophab_ota with ophab_bias (the bias_op testbench) over 30 fixed-seed mismatch samples, run through signoff at each corner, with the differential loop and both CMFB loops replaced by ideal stand-ins in the testbench. Mc1 carries I9 - I15, so its spread is that of the class AB branch, and design review R9 asks for a mean of at least four sigma in low-power mode.
 
-Run by `make spread` on commit 77c285b, 2026-12-25.
+Run by `make spread` on commit e5166d8, 2026-12-25.
 
 | corner | mode | I9 mean (uA) | Mc1 mean (uA) | Mc1 sigma (uA) | mean / sigma | Mc1 lowest (uA) |
 |---|---|---|---|---|---|---|
-| tt | fast | 171.9 | 70.5 | 8.80 | 8.0 | 55.6 |
-| tt | low power | 58.8 | 19.8 | 4.34 | 4.6 | 11.8 |
-| ss_cold | fast | 112.9 | 51.2 | 8.19 | 6.3 | 37.7 |
-| ss_cold | low power | 36.1 | 14.6 | 3.92 | 3.7 | 7.8 |
+| tt | fast | 150.9 | 60.6 | 6.81 | 8.9 | 45.2 |
+| tt | low power | 40.5 | 12.5 | 2.50 | 5.0 | 6.9 |
+| ss_cold | fast | 138.9 | 64.0 | 7.88 | 8.1 | 46.7 |
+| ss_cold | low power | 36.5 | 14.7 | 3.15 | 4.7 | 8.3 |
