@@ -243,7 +243,7 @@ C {lab_pin.sym} 20 2370 0 0 {name=l_MRI_D lab=rf}
 C {lab_pin.sym} -20 2340 0 0 {name=l_MRI_G lab=vss}
 C {lab_pin.sym} 20 2310 0 0 {name=l_MRI_S lab=rt}
 C {lab_pin.sym} 20 2340 0 0 {name=l_MRI_B lab=vdd}
-T {a quarter of M1, gate at the input common mode, body on vdd as M1} 120 2300 0 0 0.25 0.25 {}
+T {a quarter of M1 with its gate at vss, 0.22 V under the gates of the pair at vcmi at tt, which the sizes of MRT2 and MRS take up; body on vdd as M1} 120 2300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 2340 0 0 {name=MRS model=sg13_lv_nmos w=6.1u l=0.5u ng=3 spiceprefix=X m=1}
 C {lab_pin.sym} 720 2310 0 0 {name=l_MRS_D lab=rf}
 C {lab_pin.sym} 680 2340 0 0 {name=l_MRS_G lab=vbn}

@@ -56,7 +56,7 @@ MPR vref1 vref1 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 ; replica of M9 at a thirt
 * stage, and CMFB1 then holds o1 at vref1 at every corner and mode
 MRT1 rt vbpt vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ; an eighth of MT1, the replica carries half a tail
 MRT2 rt vb1gate vdd vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 ; a tenth of MT2, its gate is the servoed vb1 (tied at the top level, and opened by the bias_loops testbench); ctl1 - vb1 reads 4 to 11 mV at the four corners in both modes (bias_op testbench, fast and low power)
-MRI rf vss rt vdd sg13_lv_pmos w=12u l=0.2u ng=2 ; a quarter of M1, gate at the input common mode, body on vdd as M1
+MRI rf vss rt vdd sg13_lv_pmos w=12u l=0.2u ng=2 ; a quarter of M1 with its gate at vss, 0.22 V under the gates of the pair at vcmi at tt, which the sizes of MRT2 and MRS take up; body on vdd as M1
 MRS rf vbn vss vss sg13_lv_nmos w=6.1u l=0.5u ng=3 ; a quarter of M3, 2% wide to centre ctl1 - vb1 over the corners
 MRC vb1 vbnc rf vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ; a quarter of M5
 MRL vb1 vbpl vdd vdd sg13_lv_pmos w=6u l=2u ng=3 ; a quarter of M7, its drain is the replica o1
