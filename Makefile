@@ -67,7 +67,7 @@ settle: netlists
 ron: build/netlist/ophab_bsw.spice
 	$(PYTHON) tools/switch_ron.py doc/switch_ron.md
 
-spread: build/netlist/ophab_ota.spice build/netlist/ophab_bias.spice
+spread: netlists
 	$(PYTHON) tools/branch_spread.py doc/branch_spread.md
 
 cputime: netlists
