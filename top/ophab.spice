@@ -9,7 +9,7 @@
 * clocks and power-down
 xclk p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pda pdab vdd vss ophab_clkgen
 
-* bias
+* bias, its two loop pins closed on vb1 and vcmi
 xbias iref modeq pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vb1 vcmi vdd vss ophab_bias
 
 * amplifier and common-mode loops
