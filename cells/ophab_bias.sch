@@ -117,7 +117,7 @@ C {lab_pin.sym} 2120 750 0 0 {name=l_MNM5_D lab=vbpf}
 C {lab_pin.sym} 2080 780 0 0 {name=l_MNM5_G lab=ng0}
 C {lab_pin.sym} 2120 810 0 0 {name=l_MNM5_S lab=vss}
 C {lab_pin.sym} 2120 780 0 0 {name=l_MNM5_B lab=vss}
-T {5 uA fixed, so the folding node does not fall to 0.1 V in low-power mode; uncascoded because vbnc comes from this leg, so its drain at vbpf gives it 1.2 times its current at tt} 2220 740 0 0 0.25 0.25 {}
+T {5 uA fixed, so the folding node does not fall to 0.1 V in low-power mode; uncascoded because vbnc comes from this leg, so its drain at vbpf gives it 1.20 times its current at tt and 1.16 at ss_cold (bias_op testbench)} 2220 740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPF model=sg13_lv_pmos w=1u l=1u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 20 1070 0 0 {name=l_MPF_D lab=vbpf}
 C {lab_pin.sym} -20 1040 0 0 {name=l_MPF_G lab=vbpf}

@@ -39,6 +39,7 @@ foreach mode 1 0
   let vbn_$name = v(vbn)
   let o1_$name = (v(o1p) + v(o1n))/2
   let ratio_mp0_$name = abs(@n.xbias.xmp0.nsg13_lv_pmos[ids]) / (10u*scale)
+  let ratio_mnm5_$name = abs(@n.xbias.xmnm5.nsg13_lv_nmos[ids]) / 5u
   let ratio_mnb_$name = abs(@n.xbias.xmnb.nsg13_lv_nmos[ids]) / (5u*scale)
   let ratio_mne_$name = abs(@n.xbias.xmne.nsg13_lv_nmos[ids]) / (5u*scale)
   let ratio_mnf_$name = abs(@n.xbias.xmnf.nsg13_lv_nmos[ids]) / (5u*scale)
@@ -57,7 +58,7 @@ foreach mode 1 0
   let vdsat_m3_$name = @n.xota.xm3.nsg13_lv_nmos[vdss]
   let idd_ua_$name = -1e6*i(vvdd)
   print fold_$name tail_$name nb_$name vbn_$name o1_$name
-  print ratio_mp0_$name ratio_mnb_$name ratio_mne_$name ratio_mnf_$name ratio_mng_$name ratio_mpd_$name
+  print ratio_mp0_$name ratio_mnm5_$name ratio_mnb_$name ratio_mne_$name ratio_mnf_$name ratio_mng_$name ratio_mpd_$name
   print ratio_mt1_$name ratio_mt2_$name ratio_m3_$name ratio_m5_$name ratio_m7_$name ratio_m9_$name ratio_m11_$name
   print i9_ua_$name imc1_ua_$name idd_ua_$name gm_m1_ms_$name vdsat_m3_$name
 end

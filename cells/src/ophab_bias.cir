@@ -21,7 +21,7 @@ MNMC4 vbp0 vbnc mc4 vss sg13_lv_nmos w=0.833u l=0.13u ng=1 ; unit cascode
 MP0 vbp0 vbp0 vdd vdd sg13_lv_pmos w=2u l=1u ng=2 ; 10 uA fast or 2.5 uA low power sets every line below, reads 1.01 and 1.02 of it at tt, 0.99 and 1.00 at ss_cold (bias_op testbench, fast and low power)
 
 * cascode leg
-MNM5 vbpf ng0 vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 5 uA fixed, so the folding node does not fall to 0.1 V in low-power mode; uncascoded because vbnc comes from this leg, so its drain at vbpf gives it 1.2 times its current at tt
+MNM5 vbpf ng0 vss vss sg13_lv_nmos w=2u l=1u ng=2 ; 5 uA fixed, so the folding node does not fall to 0.1 V in low-power mode; uncascoded because vbnc comes from this leg, so its drain at vbpf gives it 1.20 times its current at tt and 1.16 at ss_cold (bias_op testbench)
 MPF vbpf vbpf vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; fixed master
 MPC vbnc vbpf vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ; 5 uA into the cascode stack in both modes
 
