@@ -47,6 +47,9 @@ check-stimulus:
 	@$(PYTHON) tools/stimgen.py build/stimcheck >/dev/null
 	@for file in build/stimcheck/*.inc; do \
 	  cmp -s $$file benches/stim/$$(basename $$file) || { echo "benches/stim/$$(basename $$file) differs from tools/stimgen.py"; exit 1; }; \
+	done
+	@for file in benches/stim/*.inc; do \
+	  test -f build/stimcheck/$$(basename $$file) || { echo "$$file is not typed by tools/stimgen.py"; exit 1; }; \
 	done; echo "check-stimulus: stimuli match tools/stimgen.py"
 
 test:

@@ -39,10 +39,10 @@ xresetn nextcm nextn p1 p1b vbench 0 ophab_bsw
 xloadp nextp 0 cap_cmim w=25.8u l=25.8u
 xloadn nextn 0 cap_cmim w=25.8u l=25.8u
 
-* A 100 Gohm shunt from every node to ground. The switched-capacitor nodes
-* (summing nodes, CMFB control and refresh plates, boost capacitors) have no
-* DC path, and at ss_cold the junction leakage that places them at the other
-* corners is too small: the operating point failed at every bench there.
-* The shunt carries under 13 pA at 1.32 V, far below the leakage at 125 C, and
-* moves a 0.4 pF node by under 30 uV in a microsecond.
+* A 100 Gohm shunt from every node to ground. It keeps the matrix regular at
+* ss_cold, where off devices leave nodes of the logic and the bias cell asleep
+* with almost no conductance: the power-down operating point of the settle_fast
+* deck fails without it there (gmin and source stepping), and converges with it.
+* It places no stored charge, which the deck sets by .ic. The shunt carries under
+* 13 pA at 1.32 V and moves a 0.4 pF node by under 30 uV in a microsecond.
 .option rshunt=1e11

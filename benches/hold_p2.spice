@@ -4,14 +4,15 @@
 * floats in an operating point, where leakage of the open switches would set it,
 * so each gets a path to the value that the clocked stage holds. A 1 Mohm
 * resistor beats that leakage, and a 1e12 H inductor in series opens the path
-* above a few hundred hertz. The loop decks start with hold_r = 1e15 and
-* hold_l = 1 nH, so the paths are open in their transients, and alter both
-* before the operating point, since a 1e12 H inductor stalls a transient.
+* above a few hundred hertz. hold_r sets the CMFB paths, which both held phases
+* share, and hold_r2 the paths of p2 alone. The loop decks start with them at
+* 1e15 and hold_l = 1 nH, so the paths are open in their transients, and raise
+* hold_l only for the operating point, since a 1e12 H inductor stalls a transient.
 
 * CMFB sense capacitors charged to the reference difference. The clocked
 * CMFB settles a few millivolts from it, by the charge its switches leave;
 * a loop deck measures that offset at the end of its transient and sets
-* vhold1off and vhold2off to it before the operating point.
+* vhold1off and vhold2off to it before each operating point.
 bhold1 hold1 0 v=(v(o1p)+v(o1n))/2 - (v(vref1)-v(vb1))
 vhold1off hold1 hold1s dc 0
 rhold1 hold1s lhold1 {hold_r}
@@ -23,27 +24,27 @@ lhold2 lhold2 ctl2o {hold_l}
 
 * feedback capacitors charged to the output common mode less vcmi
 bholdfp holdfp 0 v=v(voutp) - v(vcmo) + v(xdut.vcmi)
-rholdfp holdfp lholdfp {hold_r}
+rholdfp holdfp lholdfp {hold_r2}
 lholdfp lholdfp xn {hold_l}
 bholdfn holdfn 0 v=v(voutn) - v(vcmo) + v(xdut.vcmi)
-rholdfn holdfn lholdfn {hold_r}
+rholdfn holdfn lholdfn {hold_r2}
 lholdfn lholdfn xp {hold_l}
 
 * bottom plates at the input common mode
-rholdbp vinp lholdbp {hold_r}
+rholdbp vinp lholdbp {hold_r2}
 lholdbp lholdbp xdut.bp {hold_l}
-rholdbn vinn lholdbn {hold_r}
+rholdbn vinn lholdbn {hold_r2}
 lholdbn lholdbn xdut.bn {hold_l}
 
 * boost capacitors of the switches that are on in p2
 bholdbot holdbot 0 v=v(xdut.bp) + 0.87*{vdd}
-rholdbot holdbot lholdbot {hold_r}
+rholdbot holdbot lholdbot {hold_r2}
 lholdbot lholdbot xdut.xsbot.ctop {hold_l}
 bholdnp holdnp 0 v=v(voutp) + 0.87*{vdd}
-rholdnp holdnp lholdnp {hold_r}
+rholdnp holdnp lholdnp {hold_r2}
 lholdnp lholdnp xnextp.ctop {hold_l}
 bholdnn holdnn 0 v=v(voutn) + 0.87*{vdd}
-rholdnn holdnn lholdnn {hold_r}
+rholdnn holdnn lholdnn {hold_r2}
 lholdnn lholdnn xnextn.ctop {hold_l}
 
 * Force the latches and flops of the clock logic to their running p2 state

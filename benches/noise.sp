@@ -9,7 +9,8 @@ OPHAB noise bench
 .include top/ophab.spice
 .include benches/fixture.spice
 .include benches/stim/loop_fast.inc
-.param held_mode=1 hold_r=1e6 hold_rm=100 hold_l=1e12
+.param held_mode=1 hold_r=1e6 hold_r2=1e6 hold_rm=100 hold_l=1e12
+.param held_p1=0 held_p2=1 held_pd=0
 .include benches/hold_p2.spice
 
 * stage held in p2

@@ -13,13 +13,14 @@ OPHAB offset bench
 * stage
 vsupplysource vsupply 0 {vdd}
 xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
+.include benches/start.spice
 
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save voutp voutn p2
-tran 0.5n 1500n
+tran 0.5n 1700n 0 2n
 let vod = v(voutp) - v(voutn)
 wrdata offset.txt vod p2
 .endc

@@ -13,13 +13,14 @@ OPHAB settle_lp bench
 * stage
 vsupplysource vsupply 0 {vdd}
 xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
+.include benches/start.spice
 
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save voutp voutn vid p1 p2 xdut.o1p xdut.o1n
-tran 0.5n 4800n
+tran 0.5n 5000n 0 1n
 let vod = v(voutp) - v(voutn)
 let o1d = v(xdut.o1p) - v(xdut.o1n)
 wrdata settle.txt vod vid p2 p1 o1d

@@ -13,13 +13,14 @@ OPHAB startup bench
 * stage on a supply ramped from 0 V in 1 us
 vsupplysource vsupply 0 pwl(0 0 1u {vdd})
 xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
+.include benches/start_ramp.spice
 
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save voutp voutn vid p2
-tran 0.5n 4900n
+tran 0.5n 4900n 0 1n
 let vod = v(voutp) - v(voutn)
 wrdata phases.txt vod vid p2
 .endc

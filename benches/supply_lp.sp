@@ -13,13 +13,14 @@ OPHAB supply_lp bench
 * stage
 vsupplysource vsupply 0 {vdd}
 xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
+.include benches/start.spice
 
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save vidd#branch viref#branch
-tran 0.5n 6000n
+tran 0.5n 6200n 0 2n
 let ivdd = i(vidd)
 let iiref = i(viref)
 wrdata supply.txt ivdd iiref

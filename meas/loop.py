@@ -54,14 +54,21 @@ def margin(frequency, ratio, name):
     return 180 + phase_at, crossing
 
 
-def probe_margin(folder, file_name):
-    wave = WaveFile(os.path.join(folder, file_name))
-    frequency = wave.axis("frequency")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasError(f"{file_name}: frequencies are not positive and rising")
-    vectors = [wave.phasor(name) for name in ("va1", "vb1", "i1", "va2", "vb2", "i2")]
-    pm, crossing = margin(frequency, return_ratio(*vectors), file_name)
-    progress(TOOL, f"{file_name} crosses unity at {crossing / 1e6:.2f} MHz, margin {pm:.1f} deg")
+def probe_margin(folder, name):
+    # Each loop is written as two files, one for the voltage and one for the current injection
+    runs, frequency = [], None
+    for run in ("v", "i"):
+        file_name = f"{name}_{run}.txt"
+        wave = WaveFile(os.path.join(folder, file_name))
+        axis = wave.axis("frequency")
+        if np.any(axis <= 0) or np.any(np.diff(axis) <= 0):
+            raise MeasError(f"{file_name}: frequencies are not positive and rising")
+        if frequency is not None and (axis.size != frequency.size or np.any(axis != frequency)):
+            raise MeasError(f"{name}_v.txt and {file_name} have different frequencies")
+        frequency = axis
+        runs += [wave.phasor(vector) for vector in ("va", "vb", "iv")]
+    pm, crossing = margin(frequency, return_ratio(*runs), name)
+    progress(TOOL, f"{name} crosses unity at {crossing / 1e6:.2f} MHz, margin {pm:.1f} deg")
     return pm, crossing
 
 
@@ -74,14 +81,14 @@ def open_loop_gain(folder):
     return 20 * math.log10(abs(vout / vgate))
 
 
-def operating_point_difference(folder):
-    ac = read_values(os.path.join(folder, "loop_op.txt"))
-    transient = read_values(os.path.join(folder, "loop_tran.txt"))
+def operating_point_difference(folder, op_file, tran_file):
+    ac = read_values(os.path.join(folder, op_file))
+    transient = read_values(os.path.join(folder, tran_file))
     missing = sorted(set(ac) ^ set(transient))
     if missing:
-        raise MeasError(f"nodes not in both loop_op.txt and loop_tran.txt: {', '.join(missing)}")
+        raise MeasError(f"nodes not in both {op_file} and {tran_file}: {', '.join(missing)}")
     worst = max(ac, key=lambda name: abs(ac[name] - transient[name]))
-    progress(TOOL, f"{len(ac)} operating-point nodes compared, largest difference at {worst}")
+    progress(TOOL, f"{op_file}: {len(ac)} operating-point nodes compared, largest difference at {worst}")
     return abs(ac[worst] - transient[worst]) * 1e3
 
 
@@ -93,9 +100,11 @@ def measure(argv):
 
     # Print every figure that can be computed before failing on the rest
     steps = [
-        ("loop_dm.txt", ("pm_deg", "ugf_mhz")),
-        ("loop_cm1.txt", ("cm1_pm_deg", "cm1_ugf_mhz")),
-        ("loop_cm2.txt", ("cm2_pm_deg", "cm2_ugf_mhz")),
+        ("loop_dm", ("pm_deg", "ugf_mhz")),
+        ("loop_cm1", ("cm1_pm_deg", "cm1_ugf_mhz")),
+        ("loop_cm2", ("cm2_pm_deg", "cm2_ugf_mhz")),
+        ("loop_cm1_p1", ("cm1_pm_p1_deg", "cm1_ugf_p1_mhz")),
+        ("loop_cm2_p1", ("cm2_pm_p1_deg", "cm2_ugf_p1_mhz")),
     ]
     for file_name, (pm_name, ugf_name) in steps:
         try:
@@ -109,13 +118,17 @@ def measure(argv):
         figure("gain_db", open_loop_gain(folder))
     except MeasError as error:
         errors.append(str(error))
-    try:
-        op_diff = operating_point_difference(folder)
-        figure("op_diff_mv", op_diff)
+    # Compare each held operating point with the transient at the end of its phase
+    for name, op_file, tran_file in (("op_diff_mv", "loop_op.txt", "loop_tran.txt"),
+                                     ("op_diff_p1_mv", "loop_op_p1.txt", "loop_tran_p1.txt")):
+        try:
+            op_diff = operating_point_difference(folder, op_file, tran_file)
+        except MeasError as error:
+            errors.append(str(error))
+            continue
+        figure(name, op_diff)
         if op_diff > OP_LIMIT_MV:
-            errors.append(f"AC operating point is {op_diff:.2f} mV from the transient, above {OP_LIMIT_MV:g} mV")
-    except MeasError as error:
-        errors.append(str(error))
+            errors.append(f"{op_file}: operating point is {op_diff:.2f} mV from the transient, above {OP_LIMIT_MV:g} mV")
 
     if errors:
         raise MeasError("; ".join(errors))

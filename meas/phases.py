@@ -3,6 +3,8 @@
 import argparse
 import os
 
+import numpy as np
+
 from meas.clocks import NS, edges, phases, sample
 from meas.runner import figure, main, progress, run_dir
 from meas.wavefile import MeasError, WaveFile
@@ -31,6 +33,13 @@ def references(time, vod, held):
 
 def power_down(time, pd):
     rises, falls = edges(time, pd, "pd")
+
+    # Drop the release of a deck that starts in power-down, so the sleep is what remains
+    if pd[0] > np.max(pd) / 2:
+        if not falls.size:
+            raise MeasError("pd is high from the start and never falls")
+        progress(TOOL, f"pd high from the start, released at {falls[0] * 1e9:.1f} ns")
+        falls = falls[1:]
     if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
         raise MeasError(f"pd must rise once and then fall once, found {rises.size} rises and {falls.size} falls")
     return float(rises[0]), float(falls[0])
@@ -41,9 +50,9 @@ def measure(argv):
     parser.add_argument("--at", type=float, required=True)
     parser.add_argument("--anchor", choices=["pd_fall", "start"], required=True)
     parser.add_argument("--first", type=int, required=True)
-    parser.add_argument("--last", type=int, required=True)
+    parser.add_argument("--last", type=int)
     args = parser.parse_args(argv)
-    if args.at <= 0 or args.first < 1 or args.last < args.first:
+    if args.at <= 0 or args.first < 1 or (args.last is not None and args.last < args.first):
         raise MeasError("need --at > 0 and 1 <= --first <= --last")
 
     wave = WaveFile(os.path.join(run_dir(), "phases.txt"))
@@ -63,12 +72,13 @@ def measure(argv):
         held_levels = {"h1": wave.real("h1"), "h2": wave.real("h2")}
     counted = [phase for phase in all_phases if phase[0] > anchor and phase not in held]
     progress(TOOL, f"anchor at {anchor * 1e9:.1f} ns, {len(counted)} phases counted after it")
-    if len(counted) < args.last:
-        raise MeasError(f"only {len(counted)} phases after the anchor, phase {args.last} is needed")
+    last = len(counted) if args.last is None else args.last
+    if len(counted) < max(last, args.first):
+        raise MeasError(f"only {len(counted)} phases after the anchor, phase {max(last, args.first)} is needed")
 
-    # Compare each phase with the held reference of its own sign
+    # Compare each phase to the end, or to --last, with the held reference of its own sign
     worst, worst_phase = -1.0, 0
-    for number in range(args.first, args.last + 1):
+    for number in range(args.first, last + 1):
         rise, fall = counted[number - 1]
         if rise + args.at >= fall:
             raise MeasError(f"--at {args.at:g} s reaches the end of phase {number}")

@@ -11,25 +11,47 @@ FAST = 100e-9
 SLOW = 400e-9
 HELD = 1e-6
 SLEEP = 5e-6
+START = 200e-9
+DIGITS = 4
+
+
+class StimulusError(Exception):
+    pass
 
 
 class Sequence:
-    def __init__(self):
+    # Start in power-down with the clocks stopped, as the stage is powered, unless told not to
+    def __init__(self, mode=1, start=START):
         self.time = 0.0
         self.p1 = [(0.0, 0)]
         self.p2 = [(0.0, 0)]
         self.vid = [(0.0, 0.0)]
-        self.pd = [(0.0, 0)]
-        self.mode = [(0.0, 1)]
+        self.pd = [(0.0, 1 if start else 0)]
+        self.mode = [(0.0, mode)]
+        if start:
+            self.level("pd", start - GAP, 0)
+            self.time = start
+
+    def add(self, name, time, value):
+        points = getattr(self, name)
+        last_time, last_value = points[-1]
+        if time == last_time and value == last_value:
+            return
+        if time <= last_time:
+            raise StimulusError(f"{name}: point at {time * 1e9:.4f} ns does not follow {last_time * 1e9:.4f} ns")
+        points.append((time, value))
 
     def cycle(self, vid, period=FAST, amplify=None):
         half = period / 2
         amplify = half if amplify is None else amplify
         start = self.time
-        self.vid += [(start, self.vid[-1][1]), (start + RAMP, vid)]
-        self.p1 += [(start, 0), (start + EDGE, 1), (start + half - GAP, 1), (start + half - GAP + EDGE, 0)]
-        self.p2 += [(start + half, 0), (start + half + EDGE, 1),
-                    (start + half + amplify - GAP, 1), (start + half + amplify - GAP + EDGE, 0)]
+        self.add("vid", start, self.vid[-1][1])
+        self.add("vid", start + RAMP, vid)
+        for time, value in ((start, 0), (start + EDGE, 1), (start + half - GAP, 1), (start + half - GAP + EDGE, 0)):
+            self.add("p1", time, value)
+        for time, value in ((start + half, 0), (start + half + EDGE, 1),
+                            (start + half + amplify - GAP, 1), (start + half + amplify - GAP + EDGE, 0)):
+            self.add("p2", time, value)
         self.time = start + half + amplify
         return start
 
@@ -43,32 +65,37 @@ class Sequence:
         self.cycle(-FULL, period, HELD)
 
     def level(self, name, at, value):
-        points = getattr(self, name)
-        points += [(at, points[-1][1]), (at + EDGE, value)]
+        self.add(name, at, getattr(self, name)[-1][1])
+        self.add(name, at + EDGE, value)
 
 
-def pwl(points, scale):
-    pairs = []
-    last = None
-    for time, value in points:
-        if last is not None and time <= last:
-            time = last + 1e-12
-        pairs.append(f"{time:.4e} {scale(value)}")
-        last = time
+def pwl(name, points, scale):
+    # Check the times as printed, since two points that print alike are one point to ngspice
+    times = [f"{time * 1e9:.{DIGITS}f}n" for time, _ in points]
+    for index in range(1, len(times)):
+        if float(times[index][:-1]) <= float(times[index - 1][:-1]):
+            raise StimulusError(f"{name}: time {times[index]} repeats or goes back after {times[index - 1]}")
+    pairs = [f"{time} {scale(value)}" for time, (_, value) in zip(times, points)]
     return "\n".join("+ " + " ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4))
 
 
-def write(name, seq, note, out_dir):
+def write(name, seq, note, out_dir, held=False):
     logic = lambda v: "{vdd}" if v else "0"
     lines = [f"* {name} stimulus, typed by tools/stimgen.py, edit that file",
              f"* {note}", f"* ends at {seq.time * 1e9:.1f} ns"]
-    # DC values hold the p2 configuration for operating points, the transient starts from the PWL
-    for source, node, points, scale, held in (("vp1s", "p1s", seq.p1, logic, "0"), ("vp2s", "p2s", seq.p2, logic, "{vdd}"),
-                                              ("vpds", "pds", seq.pd, logic, logic(seq.pd[0][1])),
-                                              ("vmodes", "modes", seq.mode, logic, logic(seq.mode[0][1])),
-                                              ("vids", "vid", seq.vid, lambda v: f"{v:g}", "0")):
-        lines.append(f"{source} {node} 0 dc {held} pwl(")
-        lines.append(pwl(points, scale) + " )")
+
+    # Give every DC value of a transient deck its time-zero level, because ngspice takes
+    # the DC value for the transient's operating point. A deck that also runs an operating
+    # point of its own sets the levels of the held state by the parameters held_p1,
+    # held_p2 and held_pd.
+    for source, node, points, scale, level in (("vp1s", "p1s", seq.p1, logic, "held_p1"),
+                                               ("vp2s", "p2s", seq.p2, logic, "held_p2"),
+                                               ("vpds", "pds", seq.pd, logic, "held_pd"),
+                                               ("vmodes", "modes", seq.mode, logic, None),
+                                               ("vids", "vid", seq.vid, lambda v: f"{v:g}", None)):
+        start = f"{{vdd*{level}}}" if held and level else scale(points[0][1])
+        lines.append(f"{source} {node} 0 dc {start} pwl(")
+        lines.append(pwl(f"{name} {source}", points, scale) + " )")
     with open(os.path.join(out_dir, name + ".inc"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"stimgen: {name}: {seq.time * 1e6:.3f} us")
@@ -80,16 +107,15 @@ def transfer():
     for vid in (-FULL, -FULL / 2, 0.0, FULL / 2, FULL):
         for _ in range(4):
             seq.cycle(vid)
-    return seq, "fast mode, 8 alternating cycles, then five levels of 4 cycles each"
+    return seq, "fast mode, 200 ns of power-down, 8 alternating cycles, then five levels of 4 cycles each"
 
 
 def settle(period):
-    seq = Sequence()
-    if period == SLOW:
-        seq.mode = [(0.0, 0)]
-    seq.alternate(10 if period == FAST else 6, period)
+    seq = Sequence(mode=1 if period == FAST else 0)
+    seq.alternate(6, period)
     seq.held_pair(period)
-    return seq, "alternating full scale, then one amplification phase of each sign held 1 us"
+    return seq, ("200 ns of power-down, alternating full scale, "
+                 "then one amplification phase of each sign held 1 us")
 
 
 def wake(release, mode_change=False):
@@ -126,20 +152,21 @@ def wake(release, mode_change=False):
     if mode_change:
         note = ("held references in fast mode, then low-power mode at 2.5 MS/s, power-down, "
                 f"mode and clock rate raised to fast while asleep, release {where}")
-    return seq, note
+    return seq, "200 ns of power-down at the start, then " + note
 
 
-def startup():
-    seq = Sequence()
-    seq.alternate(28)
-    seq.held_pair()
-    return seq, "fast mode, 28 alternating cycles from the supply ramp, then held references"
+def startup(period):
+    # Ramp the supply with pd low, so the stage starts from whatever the ramp leaves
+    seq = Sequence(mode=1 if period == FAST else 0, start=0)
+    count = 28 if period == FAST else 16
+    seq.alternate(count, period)
+    seq.held_pair(period)
+    mode = "fast mode" if period == FAST else "low-power mode at 2.5 MS/s"
+    return seq, f"{mode}, {count} alternating cycles from the supply ramp, then held references"
 
 
 def steady(count, period, vid=FULL, pd=0):
-    seq = Sequence()
-    if period == SLOW:
-        seq.mode = [(0.0, 0)]
+    seq = Sequence(mode=1 if period == FAST else 0, start=0 if pd else START)
     if pd:
         seq.pd = [(0.0, 1)]
     if vid:
@@ -158,14 +185,20 @@ def main(out_dir):
     write("wake", *wake("p2"), out_dir)
     write("wake_p1", *wake("p1"), out_dir)
     write("wake_mode", *wake("p2", mode_change=True), out_dir)
-    write("startup", *startup(), out_dir)
-    write("supply_fast", steady(30, FAST), "fast mode, alternating full scale", out_dir)
-    write("supply_lp", steady(15, SLOW), "low-power mode, alternating full scale", out_dir)
+    write("startup", *startup(FAST), out_dir)
+    write("startup_lp", *startup(SLOW), out_dir)
+    write("supply_fast", steady(30, FAST), "fast mode, 200 ns of power-down, alternating full scale", out_dir)
+    write("supply_lp", steady(15, SLOW), "low-power mode, 200 ns of power-down, alternating full scale", out_dir)
     write("supply_pd", steady(30, FAST, pd=1), "power-down from the start, fast clocks running", out_dir)
-    write("offset", steady(15, FAST, vid=0.0), "fast mode, zero input", out_dir)
-    write("loop_fast", steady(20, FAST, vid=0.0), "fast mode, zero input, for the operating-point comparison", out_dir)
-    write("loop_lp", steady(16, SLOW, vid=0.0), "low-power mode, zero input, for the operating-point comparison", out_dir)
+    write("offset", steady(15, FAST, vid=0.0), "fast mode, 200 ns of power-down, zero input", out_dir)
+    write("loop_fast", steady(20, FAST, vid=0.0),
+          "fast mode, 200 ns of power-down, zero input, for the operating-point comparison", out_dir, held=True)
+    write("loop_lp", steady(12, SLOW, vid=0.0),
+          "low-power mode, 200 ns of power-down, zero input, for the operating-point comparison", out_dir, held=True)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "benches/stim")
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else "benches/stim")
+    except StimulusError as error:
+        sys.exit(f"stimgen: {error}")

@@ -1,43 +1,33 @@
 * settle_fast stimulus, typed by tools/stimgen.py, edit that file
-* alternating full scale, then one amplification phase of each sign held 1 us
-* ends at 3100.0 ns
+* 200 ns of power-down, alternating full scale, then one amplification phase of each sign held 1 us
+* ends at 2900.0 ns
 vp1s p1s 0 dc 0 pwl(
-+ 0.0000e+00 0 1.0000e-12 0 2.0000e-10 {vdd} 4.8000e-08 {vdd}
-+ 4.8200e-08 0 1.0000e-07 0 1.0020e-07 {vdd} 1.4800e-07 {vdd}
-+ 1.4820e-07 0 2.0000e-07 0 2.0020e-07 {vdd} 2.4800e-07 {vdd}
-+ 2.4820e-07 0 3.0000e-07 0 3.0020e-07 {vdd} 3.4800e-07 {vdd}
-+ 3.4820e-07 0 4.0000e-07 0 4.0020e-07 {vdd} 4.4800e-07 {vdd}
-+ 4.4820e-07 0 5.0000e-07 0 5.0020e-07 {vdd} 5.4800e-07 {vdd}
-+ 5.4820e-07 0 6.0000e-07 0 6.0020e-07 {vdd} 6.4800e-07 {vdd}
-+ 6.4820e-07 0 7.0000e-07 0 7.0020e-07 {vdd} 7.4800e-07 {vdd}
-+ 7.4820e-07 0 8.0000e-07 0 8.0020e-07 {vdd} 8.4800e-07 {vdd}
-+ 8.4820e-07 0 9.0000e-07 0 9.0020e-07 {vdd} 9.4800e-07 {vdd}
-+ 9.4820e-07 0 1.0000e-06 0 1.0002e-06 {vdd} 1.0480e-06 {vdd}
-+ 1.0482e-06 0 2.0500e-06 0 2.0502e-06 {vdd} 2.0980e-06 {vdd}
-+ 2.0982e-06 0 )
-vp2s p2s 0 dc {vdd} pwl(
-+ 0.0000e+00 0 5.0000e-08 0 5.0200e-08 {vdd} 9.8000e-08 {vdd}
-+ 9.8200e-08 0 1.5000e-07 0 1.5020e-07 {vdd} 1.9800e-07 {vdd}
-+ 1.9820e-07 0 2.5000e-07 0 2.5020e-07 {vdd} 2.9800e-07 {vdd}
-+ 2.9820e-07 0 3.5000e-07 0 3.5020e-07 {vdd} 3.9800e-07 {vdd}
-+ 3.9820e-07 0 4.5000e-07 0 4.5020e-07 {vdd} 4.9800e-07 {vdd}
-+ 4.9820e-07 0 5.5000e-07 0 5.5020e-07 {vdd} 5.9800e-07 {vdd}
-+ 5.9820e-07 0 6.5000e-07 0 6.5020e-07 {vdd} 6.9800e-07 {vdd}
-+ 6.9820e-07 0 7.5000e-07 0 7.5020e-07 {vdd} 7.9800e-07 {vdd}
-+ 7.9820e-07 0 8.5000e-07 0 8.5020e-07 {vdd} 8.9800e-07 {vdd}
-+ 8.9820e-07 0 9.5000e-07 0 9.5020e-07 {vdd} 9.9800e-07 {vdd}
-+ 9.9820e-07 0 1.0500e-06 0 1.0502e-06 {vdd} 2.0480e-06 {vdd}
-+ 2.0482e-06 0 2.1000e-06 0 2.1002e-06 {vdd} 3.0980e-06 {vdd}
-+ 3.0982e-06 0 )
-vpds pds 0 dc 0 pwl(
-+ 0.0000e+00 0 )
++ 0.0000n 0 200.0000n 0 200.2000n {vdd} 248.0000n {vdd}
++ 248.2000n 0 300.0000n 0 300.2000n {vdd} 348.0000n {vdd}
++ 348.2000n 0 400.0000n 0 400.2000n {vdd} 448.0000n {vdd}
++ 448.2000n 0 500.0000n 0 500.2000n {vdd} 548.0000n {vdd}
++ 548.2000n 0 600.0000n 0 600.2000n {vdd} 648.0000n {vdd}
++ 648.2000n 0 700.0000n 0 700.2000n {vdd} 748.0000n {vdd}
++ 748.2000n 0 800.0000n 0 800.2000n {vdd} 848.0000n {vdd}
++ 848.2000n 0 1850.0000n 0 1850.2000n {vdd} 1898.0000n {vdd}
++ 1898.2000n 0 )
+vp2s p2s 0 dc 0 pwl(
++ 0.0000n 0 250.0000n 0 250.2000n {vdd} 298.0000n {vdd}
++ 298.2000n 0 350.0000n 0 350.2000n {vdd} 398.0000n {vdd}
++ 398.2000n 0 450.0000n 0 450.2000n {vdd} 498.0000n {vdd}
++ 498.2000n 0 550.0000n 0 550.2000n {vdd} 598.0000n {vdd}
++ 598.2000n 0 650.0000n 0 650.2000n {vdd} 698.0000n {vdd}
++ 698.2000n 0 750.0000n 0 750.2000n {vdd} 798.0000n {vdd}
++ 798.2000n 0 850.0000n 0 850.2000n {vdd} 1848.0000n {vdd}
++ 1848.2000n 0 1900.0000n 0 1900.2000n {vdd} 2898.0000n {vdd}
++ 2898.2000n 0 )
+vpds pds 0 dc {vdd} pwl(
++ 0.0000n {vdd} 198.0000n {vdd} 198.2000n 0 )
 vmodes modes 0 dc {vdd} pwl(
-+ 0.0000e+00 {vdd} )
++ 0.0000n {vdd} )
 vids vid 0 dc 0 pwl(
-+ 0.0000e+00 0 1.0000e-12 0 1.0000e-09 0.25 1.0000e-07 0.25
-+ 1.0100e-07 -0.25 2.0000e-07 -0.25 2.0100e-07 0.25 3.0000e-07 0.25
-+ 3.0100e-07 -0.25 4.0000e-07 -0.25 4.0100e-07 0.25 5.0000e-07 0.25
-+ 5.0100e-07 -0.25 6.0000e-07 -0.25 6.0100e-07 0.25 7.0000e-07 0.25
-+ 7.0100e-07 -0.25 8.0000e-07 -0.25 8.0100e-07 0.25 9.0000e-07 0.25
-+ 9.0100e-07 -0.25 1.0000e-06 -0.25 1.0010e-06 0.25 2.0500e-06 0.25
-+ 2.0510e-06 -0.25 )
++ 0.0000n 0 200.0000n 0 201.0000n 0.25 300.0000n 0.25
++ 301.0000n -0.25 400.0000n -0.25 401.0000n 0.25 500.0000n 0.25
++ 501.0000n -0.25 600.0000n -0.25 601.0000n 0.25 700.0000n 0.25
++ 701.0000n -0.25 800.0000n -0.25 801.0000n 0.25 1850.0000n 0.25
++ 1851.0000n -0.25 )

@@ -1,88 +1,88 @@
 * supply_fast stimulus, typed by tools/stimgen.py, edit that file
-* fast mode, alternating full scale
-* ends at 3000.0 ns
+* fast mode, 200 ns of power-down, alternating full scale
+* ends at 3200.0 ns
 vp1s p1s 0 dc 0 pwl(
-+ 0.0000e+00 0 1.0000e-12 0 2.0000e-10 {vdd} 4.8000e-08 {vdd}
-+ 4.8200e-08 0 1.0000e-07 0 1.0020e-07 {vdd} 1.4800e-07 {vdd}
-+ 1.4820e-07 0 2.0000e-07 0 2.0020e-07 {vdd} 2.4800e-07 {vdd}
-+ 2.4820e-07 0 3.0000e-07 0 3.0020e-07 {vdd} 3.4800e-07 {vdd}
-+ 3.4820e-07 0 4.0000e-07 0 4.0020e-07 {vdd} 4.4800e-07 {vdd}
-+ 4.4820e-07 0 5.0000e-07 0 5.0020e-07 {vdd} 5.4800e-07 {vdd}
-+ 5.4820e-07 0 6.0000e-07 0 6.0020e-07 {vdd} 6.4800e-07 {vdd}
-+ 6.4820e-07 0 7.0000e-07 0 7.0020e-07 {vdd} 7.4800e-07 {vdd}
-+ 7.4820e-07 0 8.0000e-07 0 8.0020e-07 {vdd} 8.4800e-07 {vdd}
-+ 8.4820e-07 0 9.0000e-07 0 9.0020e-07 {vdd} 9.4800e-07 {vdd}
-+ 9.4820e-07 0 1.0000e-06 0 1.0002e-06 {vdd} 1.0480e-06 {vdd}
-+ 1.0482e-06 0 1.1000e-06 0 1.1002e-06 {vdd} 1.1480e-06 {vdd}
-+ 1.1482e-06 0 1.2000e-06 0 1.2002e-06 {vdd} 1.2480e-06 {vdd}
-+ 1.2482e-06 0 1.3000e-06 0 1.3002e-06 {vdd} 1.3480e-06 {vdd}
-+ 1.3482e-06 0 1.4000e-06 0 1.4002e-06 {vdd} 1.4480e-06 {vdd}
-+ 1.4482e-06 0 1.5000e-06 0 1.5002e-06 {vdd} 1.5480e-06 {vdd}
-+ 1.5482e-06 0 1.6000e-06 0 1.6002e-06 {vdd} 1.6480e-06 {vdd}
-+ 1.6482e-06 0 1.7000e-06 0 1.7002e-06 {vdd} 1.7480e-06 {vdd}
-+ 1.7482e-06 0 1.8000e-06 0 1.8002e-06 {vdd} 1.8480e-06 {vdd}
-+ 1.8482e-06 0 1.9000e-06 0 1.9002e-06 {vdd} 1.9480e-06 {vdd}
-+ 1.9482e-06 0 2.0000e-06 0 2.0002e-06 {vdd} 2.0480e-06 {vdd}
-+ 2.0482e-06 0 2.1000e-06 0 2.1002e-06 {vdd} 2.1480e-06 {vdd}
-+ 2.1482e-06 0 2.2000e-06 0 2.2002e-06 {vdd} 2.2480e-06 {vdd}
-+ 2.2482e-06 0 2.3000e-06 0 2.3002e-06 {vdd} 2.3480e-06 {vdd}
-+ 2.3482e-06 0 2.4000e-06 0 2.4002e-06 {vdd} 2.4480e-06 {vdd}
-+ 2.4482e-06 0 2.5000e-06 0 2.5002e-06 {vdd} 2.5480e-06 {vdd}
-+ 2.5482e-06 0 2.6000e-06 0 2.6002e-06 {vdd} 2.6480e-06 {vdd}
-+ 2.6482e-06 0 2.7000e-06 0 2.7002e-06 {vdd} 2.7480e-06 {vdd}
-+ 2.7482e-06 0 2.8000e-06 0 2.8002e-06 {vdd} 2.8480e-06 {vdd}
-+ 2.8482e-06 0 2.9000e-06 0 2.9002e-06 {vdd} 2.9480e-06 {vdd}
-+ 2.9482e-06 0 )
-vp2s p2s 0 dc {vdd} pwl(
-+ 0.0000e+00 0 5.0000e-08 0 5.0200e-08 {vdd} 9.8000e-08 {vdd}
-+ 9.8200e-08 0 1.5000e-07 0 1.5020e-07 {vdd} 1.9800e-07 {vdd}
-+ 1.9820e-07 0 2.5000e-07 0 2.5020e-07 {vdd} 2.9800e-07 {vdd}
-+ 2.9820e-07 0 3.5000e-07 0 3.5020e-07 {vdd} 3.9800e-07 {vdd}
-+ 3.9820e-07 0 4.5000e-07 0 4.5020e-07 {vdd} 4.9800e-07 {vdd}
-+ 4.9820e-07 0 5.5000e-07 0 5.5020e-07 {vdd} 5.9800e-07 {vdd}
-+ 5.9820e-07 0 6.5000e-07 0 6.5020e-07 {vdd} 6.9800e-07 {vdd}
-+ 6.9820e-07 0 7.5000e-07 0 7.5020e-07 {vdd} 7.9800e-07 {vdd}
-+ 7.9820e-07 0 8.5000e-07 0 8.5020e-07 {vdd} 8.9800e-07 {vdd}
-+ 8.9820e-07 0 9.5000e-07 0 9.5020e-07 {vdd} 9.9800e-07 {vdd}
-+ 9.9820e-07 0 1.0500e-06 0 1.0502e-06 {vdd} 1.0980e-06 {vdd}
-+ 1.0982e-06 0 1.1500e-06 0 1.1502e-06 {vdd} 1.1980e-06 {vdd}
-+ 1.1982e-06 0 1.2500e-06 0 1.2502e-06 {vdd} 1.2980e-06 {vdd}
-+ 1.2982e-06 0 1.3500e-06 0 1.3502e-06 {vdd} 1.3980e-06 {vdd}
-+ 1.3982e-06 0 1.4500e-06 0 1.4502e-06 {vdd} 1.4980e-06 {vdd}
-+ 1.4982e-06 0 1.5500e-06 0 1.5502e-06 {vdd} 1.5980e-06 {vdd}
-+ 1.5982e-06 0 1.6500e-06 0 1.6502e-06 {vdd} 1.6980e-06 {vdd}
-+ 1.6982e-06 0 1.7500e-06 0 1.7502e-06 {vdd} 1.7980e-06 {vdd}
-+ 1.7982e-06 0 1.8500e-06 0 1.8502e-06 {vdd} 1.8980e-06 {vdd}
-+ 1.8982e-06 0 1.9500e-06 0 1.9502e-06 {vdd} 1.9980e-06 {vdd}
-+ 1.9982e-06 0 2.0500e-06 0 2.0502e-06 {vdd} 2.0980e-06 {vdd}
-+ 2.0982e-06 0 2.1500e-06 0 2.1502e-06 {vdd} 2.1980e-06 {vdd}
-+ 2.1982e-06 0 2.2500e-06 0 2.2502e-06 {vdd} 2.2980e-06 {vdd}
-+ 2.2982e-06 0 2.3500e-06 0 2.3502e-06 {vdd} 2.3980e-06 {vdd}
-+ 2.3982e-06 0 2.4500e-06 0 2.4502e-06 {vdd} 2.4980e-06 {vdd}
-+ 2.4982e-06 0 2.5500e-06 0 2.5502e-06 {vdd} 2.5980e-06 {vdd}
-+ 2.5982e-06 0 2.6500e-06 0 2.6502e-06 {vdd} 2.6980e-06 {vdd}
-+ 2.6982e-06 0 2.7500e-06 0 2.7502e-06 {vdd} 2.7980e-06 {vdd}
-+ 2.7982e-06 0 2.8500e-06 0 2.8502e-06 {vdd} 2.8980e-06 {vdd}
-+ 2.8982e-06 0 2.9500e-06 0 2.9502e-06 {vdd} 2.9980e-06 {vdd}
-+ 2.9982e-06 0 )
-vpds pds 0 dc 0 pwl(
-+ 0.0000e+00 0 )
++ 0.0000n 0 200.0000n 0 200.2000n {vdd} 248.0000n {vdd}
++ 248.2000n 0 300.0000n 0 300.2000n {vdd} 348.0000n {vdd}
++ 348.2000n 0 400.0000n 0 400.2000n {vdd} 448.0000n {vdd}
++ 448.2000n 0 500.0000n 0 500.2000n {vdd} 548.0000n {vdd}
++ 548.2000n 0 600.0000n 0 600.2000n {vdd} 648.0000n {vdd}
++ 648.2000n 0 700.0000n 0 700.2000n {vdd} 748.0000n {vdd}
++ 748.2000n 0 800.0000n 0 800.2000n {vdd} 848.0000n {vdd}
++ 848.2000n 0 900.0000n 0 900.2000n {vdd} 948.0000n {vdd}
++ 948.2000n 0 1000.0000n 0 1000.2000n {vdd} 1048.0000n {vdd}
++ 1048.2000n 0 1100.0000n 0 1100.2000n {vdd} 1148.0000n {vdd}
++ 1148.2000n 0 1200.0000n 0 1200.2000n {vdd} 1248.0000n {vdd}
++ 1248.2000n 0 1300.0000n 0 1300.2000n {vdd} 1348.0000n {vdd}
++ 1348.2000n 0 1400.0000n 0 1400.2000n {vdd} 1448.0000n {vdd}
++ 1448.2000n 0 1500.0000n 0 1500.2000n {vdd} 1548.0000n {vdd}
++ 1548.2000n 0 1600.0000n 0 1600.2000n {vdd} 1648.0000n {vdd}
++ 1648.2000n 0 1700.0000n 0 1700.2000n {vdd} 1748.0000n {vdd}
++ 1748.2000n 0 1800.0000n 0 1800.2000n {vdd} 1848.0000n {vdd}
++ 1848.2000n 0 1900.0000n 0 1900.2000n {vdd} 1948.0000n {vdd}
++ 1948.2000n 0 2000.0000n 0 2000.2000n {vdd} 2048.0000n {vdd}
++ 2048.2000n 0 2100.0000n 0 2100.2000n {vdd} 2148.0000n {vdd}
++ 2148.2000n 0 2200.0000n 0 2200.2000n {vdd} 2248.0000n {vdd}
++ 2248.2000n 0 2300.0000n 0 2300.2000n {vdd} 2348.0000n {vdd}
++ 2348.2000n 0 2400.0000n 0 2400.2000n {vdd} 2448.0000n {vdd}
++ 2448.2000n 0 2500.0000n 0 2500.2000n {vdd} 2548.0000n {vdd}
++ 2548.2000n 0 2600.0000n 0 2600.2000n {vdd} 2648.0000n {vdd}
++ 2648.2000n 0 2700.0000n 0 2700.2000n {vdd} 2748.0000n {vdd}
++ 2748.2000n 0 2800.0000n 0 2800.2000n {vdd} 2848.0000n {vdd}
++ 2848.2000n 0 2900.0000n 0 2900.2000n {vdd} 2948.0000n {vdd}
++ 2948.2000n 0 3000.0000n 0 3000.2000n {vdd} 3048.0000n {vdd}
++ 3048.2000n 0 3100.0000n 0 3100.2000n {vdd} 3148.0000n {vdd}
++ 3148.2000n 0 )
+vp2s p2s 0 dc 0 pwl(
++ 0.0000n 0 250.0000n 0 250.2000n {vdd} 298.0000n {vdd}
++ 298.2000n 0 350.0000n 0 350.2000n {vdd} 398.0000n {vdd}
++ 398.2000n 0 450.0000n 0 450.2000n {vdd} 498.0000n {vdd}
++ 498.2000n 0 550.0000n 0 550.2000n {vdd} 598.0000n {vdd}
++ 598.2000n 0 650.0000n 0 650.2000n {vdd} 698.0000n {vdd}
++ 698.2000n 0 750.0000n 0 750.2000n {vdd} 798.0000n {vdd}
++ 798.2000n 0 850.0000n 0 850.2000n {vdd} 898.0000n {vdd}
++ 898.2000n 0 950.0000n 0 950.2000n {vdd} 998.0000n {vdd}
++ 998.2000n 0 1050.0000n 0 1050.2000n {vdd} 1098.0000n {vdd}
++ 1098.2000n 0 1150.0000n 0 1150.2000n {vdd} 1198.0000n {vdd}
++ 1198.2000n 0 1250.0000n 0 1250.2000n {vdd} 1298.0000n {vdd}
++ 1298.2000n 0 1350.0000n 0 1350.2000n {vdd} 1398.0000n {vdd}
++ 1398.2000n 0 1450.0000n 0 1450.2000n {vdd} 1498.0000n {vdd}
++ 1498.2000n 0 1550.0000n 0 1550.2000n {vdd} 1598.0000n {vdd}
++ 1598.2000n 0 1650.0000n 0 1650.2000n {vdd} 1698.0000n {vdd}
++ 1698.2000n 0 1750.0000n 0 1750.2000n {vdd} 1798.0000n {vdd}
++ 1798.2000n 0 1850.0000n 0 1850.2000n {vdd} 1898.0000n {vdd}
++ 1898.2000n 0 1950.0000n 0 1950.2000n {vdd} 1998.0000n {vdd}
++ 1998.2000n 0 2050.0000n 0 2050.2000n {vdd} 2098.0000n {vdd}
++ 2098.2000n 0 2150.0000n 0 2150.2000n {vdd} 2198.0000n {vdd}
++ 2198.2000n 0 2250.0000n 0 2250.2000n {vdd} 2298.0000n {vdd}
++ 2298.2000n 0 2350.0000n 0 2350.2000n {vdd} 2398.0000n {vdd}
++ 2398.2000n 0 2450.0000n 0 2450.2000n {vdd} 2498.0000n {vdd}
++ 2498.2000n 0 2550.0000n 0 2550.2000n {vdd} 2598.0000n {vdd}
++ 2598.2000n 0 2650.0000n 0 2650.2000n {vdd} 2698.0000n {vdd}
++ 2698.2000n 0 2750.0000n 0 2750.2000n {vdd} 2798.0000n {vdd}
++ 2798.2000n 0 2850.0000n 0 2850.2000n {vdd} 2898.0000n {vdd}
++ 2898.2000n 0 2950.0000n 0 2950.2000n {vdd} 2998.0000n {vdd}
++ 2998.2000n 0 3050.0000n 0 3050.2000n {vdd} 3098.0000n {vdd}
++ 3098.2000n 0 3150.0000n 0 3150.2000n {vdd} 3198.0000n {vdd}
++ 3198.2000n 0 )
+vpds pds 0 dc {vdd} pwl(
++ 0.0000n {vdd} 198.0000n {vdd} 198.2000n 0 )
 vmodes modes 0 dc {vdd} pwl(
-+ 0.0000e+00 {vdd} )
++ 0.0000n {vdd} )
 vids vid 0 dc 0 pwl(
-+ 0.0000e+00 0 1.0000e-12 0 1.0000e-09 0.25 1.0000e-07 0.25
-+ 1.0100e-07 -0.25 2.0000e-07 -0.25 2.0100e-07 0.25 3.0000e-07 0.25
-+ 3.0100e-07 -0.25 4.0000e-07 -0.25 4.0100e-07 0.25 5.0000e-07 0.25
-+ 5.0100e-07 -0.25 6.0000e-07 -0.25 6.0100e-07 0.25 7.0000e-07 0.25
-+ 7.0100e-07 -0.25 8.0000e-07 -0.25 8.0100e-07 0.25 9.0000e-07 0.25
-+ 9.0100e-07 -0.25 1.0000e-06 -0.25 1.0010e-06 0.25 1.1000e-06 0.25
-+ 1.1010e-06 -0.25 1.2000e-06 -0.25 1.2010e-06 0.25 1.3000e-06 0.25
-+ 1.3010e-06 -0.25 1.4000e-06 -0.25 1.4010e-06 0.25 1.5000e-06 0.25
-+ 1.5010e-06 -0.25 1.6000e-06 -0.25 1.6010e-06 0.25 1.7000e-06 0.25
-+ 1.7010e-06 -0.25 1.8000e-06 -0.25 1.8010e-06 0.25 1.9000e-06 0.25
-+ 1.9010e-06 -0.25 2.0000e-06 -0.25 2.0010e-06 0.25 2.1000e-06 0.25
-+ 2.1010e-06 -0.25 2.2000e-06 -0.25 2.2010e-06 0.25 2.3000e-06 0.25
-+ 2.3010e-06 -0.25 2.4000e-06 -0.25 2.4010e-06 0.25 2.5000e-06 0.25
-+ 2.5010e-06 -0.25 2.6000e-06 -0.25 2.6010e-06 0.25 2.7000e-06 0.25
-+ 2.7010e-06 -0.25 2.8000e-06 -0.25 2.8010e-06 0.25 2.9000e-06 0.25
-+ 2.9010e-06 -0.25 )
++ 0.0000n 0 200.0000n 0 201.0000n 0.25 300.0000n 0.25
++ 301.0000n -0.25 400.0000n -0.25 401.0000n 0.25 500.0000n 0.25
++ 501.0000n -0.25 600.0000n -0.25 601.0000n 0.25 700.0000n 0.25
++ 701.0000n -0.25 800.0000n -0.25 801.0000n 0.25 900.0000n 0.25
++ 901.0000n -0.25 1000.0000n -0.25 1001.0000n 0.25 1100.0000n 0.25
++ 1101.0000n -0.25 1200.0000n -0.25 1201.0000n 0.25 1300.0000n 0.25
++ 1301.0000n -0.25 1400.0000n -0.25 1401.0000n 0.25 1500.0000n 0.25
++ 1501.0000n -0.25 1600.0000n -0.25 1601.0000n 0.25 1700.0000n 0.25
++ 1701.0000n -0.25 1800.0000n -0.25 1801.0000n 0.25 1900.0000n 0.25
++ 1901.0000n -0.25 2000.0000n -0.25 2001.0000n 0.25 2100.0000n 0.25
++ 2101.0000n -0.25 2200.0000n -0.25 2201.0000n 0.25 2300.0000n 0.25
++ 2301.0000n -0.25 2400.0000n -0.25 2401.0000n 0.25 2500.0000n 0.25
++ 2501.0000n -0.25 2600.0000n -0.25 2601.0000n 0.25 2700.0000n 0.25
++ 2701.0000n -0.25 2800.0000n -0.25 2801.0000n 0.25 2900.0000n 0.25
++ 2901.0000n -0.25 3000.0000n -0.25 3001.0000n 0.25 3100.0000n 0.25
++ 3101.0000n -0.25 )

@@ -1,50 +1,50 @@
 * supply_lp stimulus, typed by tools/stimgen.py, edit that file
-* low-power mode, alternating full scale
-* ends at 6000.0 ns
+* low-power mode, 200 ns of power-down, alternating full scale
+* ends at 6200.0 ns
 vp1s p1s 0 dc 0 pwl(
-+ 0.0000e+00 0 1.0000e-12 0 2.0000e-10 {vdd} 1.9800e-07 {vdd}
-+ 1.9820e-07 0 4.0000e-07 0 4.0020e-07 {vdd} 5.9800e-07 {vdd}
-+ 5.9820e-07 0 8.0000e-07 0 8.0020e-07 {vdd} 9.9800e-07 {vdd}
-+ 9.9820e-07 0 1.2000e-06 0 1.2002e-06 {vdd} 1.3980e-06 {vdd}
-+ 1.3982e-06 0 1.6000e-06 0 1.6002e-06 {vdd} 1.7980e-06 {vdd}
-+ 1.7982e-06 0 2.0000e-06 0 2.0002e-06 {vdd} 2.1980e-06 {vdd}
-+ 2.1982e-06 0 2.4000e-06 0 2.4002e-06 {vdd} 2.5980e-06 {vdd}
-+ 2.5982e-06 0 2.8000e-06 0 2.8002e-06 {vdd} 2.9980e-06 {vdd}
-+ 2.9982e-06 0 3.2000e-06 0 3.2002e-06 {vdd} 3.3980e-06 {vdd}
-+ 3.3982e-06 0 3.6000e-06 0 3.6002e-06 {vdd} 3.7980e-06 {vdd}
-+ 3.7982e-06 0 4.0000e-06 0 4.0002e-06 {vdd} 4.1980e-06 {vdd}
-+ 4.1982e-06 0 4.4000e-06 0 4.4002e-06 {vdd} 4.5980e-06 {vdd}
-+ 4.5982e-06 0 4.8000e-06 0 4.8002e-06 {vdd} 4.9980e-06 {vdd}
-+ 4.9982e-06 0 5.2000e-06 0 5.2002e-06 {vdd} 5.3980e-06 {vdd}
-+ 5.3982e-06 0 5.6000e-06 0 5.6002e-06 {vdd} 5.7980e-06 {vdd}
-+ 5.7982e-06 0 )
-vp2s p2s 0 dc {vdd} pwl(
-+ 0.0000e+00 0 2.0000e-07 0 2.0020e-07 {vdd} 3.9800e-07 {vdd}
-+ 3.9820e-07 0 6.0000e-07 0 6.0020e-07 {vdd} 7.9800e-07 {vdd}
-+ 7.9820e-07 0 1.0000e-06 0 1.0002e-06 {vdd} 1.1980e-06 {vdd}
-+ 1.1982e-06 0 1.4000e-06 0 1.4002e-06 {vdd} 1.5980e-06 {vdd}
-+ 1.5982e-06 0 1.8000e-06 0 1.8002e-06 {vdd} 1.9980e-06 {vdd}
-+ 1.9982e-06 0 2.2000e-06 0 2.2002e-06 {vdd} 2.3980e-06 {vdd}
-+ 2.3982e-06 0 2.6000e-06 0 2.6002e-06 {vdd} 2.7980e-06 {vdd}
-+ 2.7982e-06 0 3.0000e-06 0 3.0002e-06 {vdd} 3.1980e-06 {vdd}
-+ 3.1982e-06 0 3.4000e-06 0 3.4002e-06 {vdd} 3.5980e-06 {vdd}
-+ 3.5982e-06 0 3.8000e-06 0 3.8002e-06 {vdd} 3.9980e-06 {vdd}
-+ 3.9982e-06 0 4.2000e-06 0 4.2002e-06 {vdd} 4.3980e-06 {vdd}
-+ 4.3982e-06 0 4.6000e-06 0 4.6002e-06 {vdd} 4.7980e-06 {vdd}
-+ 4.7982e-06 0 5.0000e-06 0 5.0002e-06 {vdd} 5.1980e-06 {vdd}
-+ 5.1982e-06 0 5.4000e-06 0 5.4002e-06 {vdd} 5.5980e-06 {vdd}
-+ 5.5982e-06 0 5.8000e-06 0 5.8002e-06 {vdd} 5.9980e-06 {vdd}
-+ 5.9982e-06 0 )
-vpds pds 0 dc 0 pwl(
-+ 0.0000e+00 0 )
++ 0.0000n 0 200.0000n 0 200.2000n {vdd} 398.0000n {vdd}
++ 398.2000n 0 600.0000n 0 600.2000n {vdd} 798.0000n {vdd}
++ 798.2000n 0 1000.0000n 0 1000.2000n {vdd} 1198.0000n {vdd}
++ 1198.2000n 0 1400.0000n 0 1400.2000n {vdd} 1598.0000n {vdd}
++ 1598.2000n 0 1800.0000n 0 1800.2000n {vdd} 1998.0000n {vdd}
++ 1998.2000n 0 2200.0000n 0 2200.2000n {vdd} 2398.0000n {vdd}
++ 2398.2000n 0 2600.0000n 0 2600.2000n {vdd} 2798.0000n {vdd}
++ 2798.2000n 0 3000.0000n 0 3000.2000n {vdd} 3198.0000n {vdd}
++ 3198.2000n 0 3400.0000n 0 3400.2000n {vdd} 3598.0000n {vdd}
++ 3598.2000n 0 3800.0000n 0 3800.2000n {vdd} 3998.0000n {vdd}
++ 3998.2000n 0 4200.0000n 0 4200.2000n {vdd} 4398.0000n {vdd}
++ 4398.2000n 0 4600.0000n 0 4600.2000n {vdd} 4798.0000n {vdd}
++ 4798.2000n 0 5000.0000n 0 5000.2000n {vdd} 5198.0000n {vdd}
++ 5198.2000n 0 5400.0000n 0 5400.2000n {vdd} 5598.0000n {vdd}
++ 5598.2000n 0 5800.0000n 0 5800.2000n {vdd} 5998.0000n {vdd}
++ 5998.2000n 0 )
+vp2s p2s 0 dc 0 pwl(
++ 0.0000n 0 400.0000n 0 400.2000n {vdd} 598.0000n {vdd}
++ 598.2000n 0 800.0000n 0 800.2000n {vdd} 998.0000n {vdd}
++ 998.2000n 0 1200.0000n 0 1200.2000n {vdd} 1398.0000n {vdd}
++ 1398.2000n 0 1600.0000n 0 1600.2000n {vdd} 1798.0000n {vdd}
++ 1798.2000n 0 2000.0000n 0 2000.2000n {vdd} 2198.0000n {vdd}
++ 2198.2000n 0 2400.0000n 0 2400.2000n {vdd} 2598.0000n {vdd}
++ 2598.2000n 0 2800.0000n 0 2800.2000n {vdd} 2998.0000n {vdd}
++ 2998.2000n 0 3200.0000n 0 3200.2000n {vdd} 3398.0000n {vdd}
++ 3398.2000n 0 3600.0000n 0 3600.2000n {vdd} 3798.0000n {vdd}
++ 3798.2000n 0 4000.0000n 0 4000.2000n {vdd} 4198.0000n {vdd}
++ 4198.2000n 0 4400.0000n 0 4400.2000n {vdd} 4598.0000n {vdd}
++ 4598.2000n 0 4800.0000n 0 4800.2000n {vdd} 4998.0000n {vdd}
++ 4998.2000n 0 5200.0000n 0 5200.2000n {vdd} 5398.0000n {vdd}
++ 5398.2000n 0 5600.0000n 0 5600.2000n {vdd} 5798.0000n {vdd}
++ 5798.2000n 0 6000.0000n 0 6000.2000n {vdd} 6198.0000n {vdd}
++ 6198.2000n 0 )
+vpds pds 0 dc {vdd} pwl(
++ 0.0000n {vdd} 198.0000n {vdd} 198.2000n 0 )
 vmodes modes 0 dc 0 pwl(
-+ 0.0000e+00 0 )
++ 0.0000n 0 )
 vids vid 0 dc 0 pwl(
-+ 0.0000e+00 0 1.0000e-12 0 1.0000e-09 0.25 4.0000e-07 0.25
-+ 4.0100e-07 -0.25 8.0000e-07 -0.25 8.0100e-07 0.25 1.2000e-06 0.25
-+ 1.2010e-06 -0.25 1.6000e-06 -0.25 1.6010e-06 0.25 2.0000e-06 0.25
-+ 2.0010e-06 -0.25 2.4000e-06 -0.25 2.4010e-06 0.25 2.8000e-06 0.25
-+ 2.8010e-06 -0.25 3.2000e-06 -0.25 3.2010e-06 0.25 3.6000e-06 0.25
-+ 3.6010e-06 -0.25 4.0000e-06 -0.25 4.0010e-06 0.25 4.4000e-06 0.25
-+ 4.4010e-06 -0.25 4.8000e-06 -0.25 4.8010e-06 0.25 5.2000e-06 0.25
-+ 5.2010e-06 -0.25 5.6000e-06 -0.25 5.6010e-06 0.25 )
++ 0.0000n 0 200.0000n 0 201.0000n 0.25 600.0000n 0.25
++ 601.0000n -0.25 1000.0000n -0.25 1001.0000n 0.25 1400.0000n 0.25
++ 1401.0000n -0.25 1800.0000n -0.25 1801.0000n 0.25 2200.0000n 0.25
++ 2201.0000n -0.25 2600.0000n -0.25 2601.0000n 0.25 3000.0000n 0.25
++ 3001.0000n -0.25 3400.0000n -0.25 3401.0000n 0.25 3800.0000n 0.25
++ 3801.0000n -0.25 4200.0000n -0.25 4201.0000n 0.25 4600.0000n 0.25
++ 4601.0000n -0.25 5000.0000n -0.25 5001.0000n 0.25 5400.0000n 0.25
++ 5401.0000n -0.25 5800.0000n -0.25 5801.0000n 0.25 )

@@ -1,206 +1,206 @@
 * wake stimulus, typed by tools/stimgen.py, edit that file
-* fast mode, held references, 5 us of power-down with clocks running, release 2 ns before p2 rises
-* ends at 9600.0 ns
+* 200 ns of power-down at the start, then fast mode, held references, 5 us of power-down with clocks running, release 2 ns before p2 rises
+* ends at 9800.0 ns
 vp1s p1s 0 dc 0 pwl(
-+ 0.0000e+00 0 1.0000e-12 0 2.0000e-10 {vdd} 4.8000e-08 {vdd}
-+ 4.8200e-08 0 1.0000e-07 0 1.0020e-07 {vdd} 1.4800e-07 {vdd}
-+ 1.4820e-07 0 2.0000e-07 0 2.0020e-07 {vdd} 2.4800e-07 {vdd}
-+ 2.4820e-07 0 3.0000e-07 0 3.0020e-07 {vdd} 3.4800e-07 {vdd}
-+ 3.4820e-07 0 4.0000e-07 0 4.0020e-07 {vdd} 4.4800e-07 {vdd}
-+ 4.4820e-07 0 5.0000e-07 0 5.0020e-07 {vdd} 5.4800e-07 {vdd}
-+ 5.4820e-07 0 6.0000e-07 0 6.0020e-07 {vdd} 6.4800e-07 {vdd}
-+ 6.4820e-07 0 7.0000e-07 0 7.0020e-07 {vdd} 7.4800e-07 {vdd}
-+ 7.4820e-07 0 8.0000e-07 0 8.0020e-07 {vdd} 8.4800e-07 {vdd}
-+ 8.4820e-07 0 1.8500e-06 0 1.8502e-06 {vdd} 1.8980e-06 {vdd}
-+ 1.8982e-06 0 2.9000e-06 0 2.9002e-06 {vdd} 2.9480e-06 {vdd}
-+ 2.9482e-06 0 3.0000e-06 0 3.0002e-06 {vdd} 3.0480e-06 {vdd}
-+ 3.0482e-06 0 3.1000e-06 0 3.1002e-06 {vdd} 3.1480e-06 {vdd}
-+ 3.1482e-06 0 3.2000e-06 0 3.2002e-06 {vdd} 3.2480e-06 {vdd}
-+ 3.2482e-06 0 3.3000e-06 0 3.3002e-06 {vdd} 3.3480e-06 {vdd}
-+ 3.3482e-06 0 3.4000e-06 0 3.4002e-06 {vdd} 3.4480e-06 {vdd}
-+ 3.4482e-06 0 3.5000e-06 0 3.5002e-06 {vdd} 3.5480e-06 {vdd}
-+ 3.5482e-06 0 3.6000e-06 0 3.6002e-06 {vdd} 3.6480e-06 {vdd}
-+ 3.6482e-06 0 3.7000e-06 0 3.7002e-06 {vdd} 3.7480e-06 {vdd}
-+ 3.7482e-06 0 3.8000e-06 0 3.8002e-06 {vdd} 3.8480e-06 {vdd}
-+ 3.8482e-06 0 3.9000e-06 0 3.9002e-06 {vdd} 3.9480e-06 {vdd}
-+ 3.9482e-06 0 4.0000e-06 0 4.0002e-06 {vdd} 4.0480e-06 {vdd}
-+ 4.0482e-06 0 4.1000e-06 0 4.1002e-06 {vdd} 4.1480e-06 {vdd}
-+ 4.1482e-06 0 4.2000e-06 0 4.2002e-06 {vdd} 4.2480e-06 {vdd}
-+ 4.2482e-06 0 4.3000e-06 0 4.3002e-06 {vdd} 4.3480e-06 {vdd}
-+ 4.3482e-06 0 4.4000e-06 0 4.4002e-06 {vdd} 4.4480e-06 {vdd}
-+ 4.4482e-06 0 4.5000e-06 0 4.5002e-06 {vdd} 4.5480e-06 {vdd}
-+ 4.5482e-06 0 4.6000e-06 0 4.6002e-06 {vdd} 4.6480e-06 {vdd}
-+ 4.6482e-06 0 4.7000e-06 0 4.7002e-06 {vdd} 4.7480e-06 {vdd}
-+ 4.7482e-06 0 4.8000e-06 0 4.8002e-06 {vdd} 4.8480e-06 {vdd}
-+ 4.8482e-06 0 4.9000e-06 0 4.9002e-06 {vdd} 4.9480e-06 {vdd}
-+ 4.9482e-06 0 5.0000e-06 0 5.0002e-06 {vdd} 5.0480e-06 {vdd}
-+ 5.0482e-06 0 5.1000e-06 0 5.1002e-06 {vdd} 5.1480e-06 {vdd}
-+ 5.1482e-06 0 5.2000e-06 0 5.2002e-06 {vdd} 5.2480e-06 {vdd}
-+ 5.2482e-06 0 5.3000e-06 0 5.3002e-06 {vdd} 5.3480e-06 {vdd}
-+ 5.3482e-06 0 5.4000e-06 0 5.4002e-06 {vdd} 5.4480e-06 {vdd}
-+ 5.4482e-06 0 5.5000e-06 0 5.5002e-06 {vdd} 5.5480e-06 {vdd}
-+ 5.5482e-06 0 5.6000e-06 0 5.6002e-06 {vdd} 5.6480e-06 {vdd}
-+ 5.6482e-06 0 5.7000e-06 0 5.7002e-06 {vdd} 5.7480e-06 {vdd}
-+ 5.7482e-06 0 5.8000e-06 0 5.8002e-06 {vdd} 5.8480e-06 {vdd}
-+ 5.8482e-06 0 5.9000e-06 0 5.9002e-06 {vdd} 5.9480e-06 {vdd}
-+ 5.9482e-06 0 6.0000e-06 0 6.0002e-06 {vdd} 6.0480e-06 {vdd}
-+ 6.0482e-06 0 6.1000e-06 0 6.1002e-06 {vdd} 6.1480e-06 {vdd}
-+ 6.1482e-06 0 6.2000e-06 0 6.2002e-06 {vdd} 6.2480e-06 {vdd}
-+ 6.2482e-06 0 6.3000e-06 0 6.3002e-06 {vdd} 6.3480e-06 {vdd}
-+ 6.3482e-06 0 6.4000e-06 0 6.4002e-06 {vdd} 6.4480e-06 {vdd}
-+ 6.4482e-06 0 6.5000e-06 0 6.5002e-06 {vdd} 6.5480e-06 {vdd}
-+ 6.5482e-06 0 6.6000e-06 0 6.6002e-06 {vdd} 6.6480e-06 {vdd}
-+ 6.6482e-06 0 6.7000e-06 0 6.7002e-06 {vdd} 6.7480e-06 {vdd}
-+ 6.7482e-06 0 6.8000e-06 0 6.8002e-06 {vdd} 6.8480e-06 {vdd}
-+ 6.8482e-06 0 6.9000e-06 0 6.9002e-06 {vdd} 6.9480e-06 {vdd}
-+ 6.9482e-06 0 7.0000e-06 0 7.0002e-06 {vdd} 7.0480e-06 {vdd}
-+ 7.0482e-06 0 7.1000e-06 0 7.1002e-06 {vdd} 7.1480e-06 {vdd}
-+ 7.1482e-06 0 7.2000e-06 0 7.2002e-06 {vdd} 7.2480e-06 {vdd}
-+ 7.2482e-06 0 7.3000e-06 0 7.3002e-06 {vdd} 7.3480e-06 {vdd}
-+ 7.3482e-06 0 7.4000e-06 0 7.4002e-06 {vdd} 7.4480e-06 {vdd}
-+ 7.4482e-06 0 7.5000e-06 0 7.5002e-06 {vdd} 7.5480e-06 {vdd}
-+ 7.5482e-06 0 7.6000e-06 0 7.6002e-06 {vdd} 7.6480e-06 {vdd}
-+ 7.6482e-06 0 7.7000e-06 0 7.7002e-06 {vdd} 7.7480e-06 {vdd}
-+ 7.7482e-06 0 7.8000e-06 0 7.8002e-06 {vdd} 7.8480e-06 {vdd}
-+ 7.8482e-06 0 7.9000e-06 0 7.9002e-06 {vdd} 7.9480e-06 {vdd}
-+ 7.9482e-06 0 8.0000e-06 0 8.0002e-06 {vdd} 8.0480e-06 {vdd}
-+ 8.0482e-06 0 8.1000e-06 0 8.1002e-06 {vdd} 8.1480e-06 {vdd}
-+ 8.1482e-06 0 8.2000e-06 0 8.2002e-06 {vdd} 8.2480e-06 {vdd}
-+ 8.2482e-06 0 8.3000e-06 0 8.3002e-06 {vdd} 8.3480e-06 {vdd}
-+ 8.3482e-06 0 8.4000e-06 0 8.4002e-06 {vdd} 8.4480e-06 {vdd}
-+ 8.4482e-06 0 8.5000e-06 0 8.5002e-06 {vdd} 8.5480e-06 {vdd}
-+ 8.5482e-06 0 8.6000e-06 0 8.6002e-06 {vdd} 8.6480e-06 {vdd}
-+ 8.6482e-06 0 8.7000e-06 0 8.7002e-06 {vdd} 8.7480e-06 {vdd}
-+ 8.7482e-06 0 8.8000e-06 0 8.8002e-06 {vdd} 8.8480e-06 {vdd}
-+ 8.8482e-06 0 8.9000e-06 0 8.9002e-06 {vdd} 8.9480e-06 {vdd}
-+ 8.9482e-06 0 9.0000e-06 0 9.0002e-06 {vdd} 9.0480e-06 {vdd}
-+ 9.0482e-06 0 9.1000e-06 0 9.1002e-06 {vdd} 9.1480e-06 {vdd}
-+ 9.1482e-06 0 9.2000e-06 0 9.2002e-06 {vdd} 9.2480e-06 {vdd}
-+ 9.2482e-06 0 9.3000e-06 0 9.3002e-06 {vdd} 9.3480e-06 {vdd}
-+ 9.3482e-06 0 9.4000e-06 0 9.4002e-06 {vdd} 9.4480e-06 {vdd}
-+ 9.4482e-06 0 9.5000e-06 0 9.5002e-06 {vdd} 9.5480e-06 {vdd}
-+ 9.5482e-06 0 )
-vp2s p2s 0 dc {vdd} pwl(
-+ 0.0000e+00 0 5.0000e-08 0 5.0200e-08 {vdd} 9.8000e-08 {vdd}
-+ 9.8200e-08 0 1.5000e-07 0 1.5020e-07 {vdd} 1.9800e-07 {vdd}
-+ 1.9820e-07 0 2.5000e-07 0 2.5020e-07 {vdd} 2.9800e-07 {vdd}
-+ 2.9820e-07 0 3.5000e-07 0 3.5020e-07 {vdd} 3.9800e-07 {vdd}
-+ 3.9820e-07 0 4.5000e-07 0 4.5020e-07 {vdd} 4.9800e-07 {vdd}
-+ 4.9820e-07 0 5.5000e-07 0 5.5020e-07 {vdd} 5.9800e-07 {vdd}
-+ 5.9820e-07 0 6.5000e-07 0 6.5020e-07 {vdd} 6.9800e-07 {vdd}
-+ 6.9820e-07 0 7.5000e-07 0 7.5020e-07 {vdd} 7.9800e-07 {vdd}
-+ 7.9820e-07 0 8.5000e-07 0 8.5020e-07 {vdd} 1.8480e-06 {vdd}
-+ 1.8482e-06 0 1.9000e-06 0 1.9002e-06 {vdd} 2.8980e-06 {vdd}
-+ 2.8982e-06 0 2.9500e-06 0 2.9502e-06 {vdd} 2.9980e-06 {vdd}
-+ 2.9982e-06 0 3.0500e-06 0 3.0502e-06 {vdd} 3.0980e-06 {vdd}
-+ 3.0982e-06 0 3.1500e-06 0 3.1502e-06 {vdd} 3.1980e-06 {vdd}
-+ 3.1982e-06 0 3.2500e-06 0 3.2502e-06 {vdd} 3.2980e-06 {vdd}
-+ 3.2982e-06 0 3.3500e-06 0 3.3502e-06 {vdd} 3.3980e-06 {vdd}
-+ 3.3982e-06 0 3.4500e-06 0 3.4502e-06 {vdd} 3.4980e-06 {vdd}
-+ 3.4982e-06 0 3.5500e-06 0 3.5502e-06 {vdd} 3.5980e-06 {vdd}
-+ 3.5982e-06 0 3.6500e-06 0 3.6502e-06 {vdd} 3.6980e-06 {vdd}
-+ 3.6982e-06 0 3.7500e-06 0 3.7502e-06 {vdd} 3.7980e-06 {vdd}
-+ 3.7982e-06 0 3.8500e-06 0 3.8502e-06 {vdd} 3.8980e-06 {vdd}
-+ 3.8982e-06 0 3.9500e-06 0 3.9502e-06 {vdd} 3.9980e-06 {vdd}
-+ 3.9982e-06 0 4.0500e-06 0 4.0502e-06 {vdd} 4.0980e-06 {vdd}
-+ 4.0982e-06 0 4.1500e-06 0 4.1502e-06 {vdd} 4.1980e-06 {vdd}
-+ 4.1982e-06 0 4.2500e-06 0 4.2502e-06 {vdd} 4.2980e-06 {vdd}
-+ 4.2982e-06 0 4.3500e-06 0 4.3502e-06 {vdd} 4.3980e-06 {vdd}
-+ 4.3982e-06 0 4.4500e-06 0 4.4502e-06 {vdd} 4.4980e-06 {vdd}
-+ 4.4982e-06 0 4.5500e-06 0 4.5502e-06 {vdd} 4.5980e-06 {vdd}
-+ 4.5982e-06 0 4.6500e-06 0 4.6502e-06 {vdd} 4.6980e-06 {vdd}
-+ 4.6982e-06 0 4.7500e-06 0 4.7502e-06 {vdd} 4.7980e-06 {vdd}
-+ 4.7982e-06 0 4.8500e-06 0 4.8502e-06 {vdd} 4.8980e-06 {vdd}
-+ 4.8982e-06 0 4.9500e-06 0 4.9502e-06 {vdd} 4.9980e-06 {vdd}
-+ 4.9982e-06 0 5.0500e-06 0 5.0502e-06 {vdd} 5.0980e-06 {vdd}
-+ 5.0982e-06 0 5.1500e-06 0 5.1502e-06 {vdd} 5.1980e-06 {vdd}
-+ 5.1982e-06 0 5.2500e-06 0 5.2502e-06 {vdd} 5.2980e-06 {vdd}
-+ 5.2982e-06 0 5.3500e-06 0 5.3502e-06 {vdd} 5.3980e-06 {vdd}
-+ 5.3982e-06 0 5.4500e-06 0 5.4502e-06 {vdd} 5.4980e-06 {vdd}
-+ 5.4982e-06 0 5.5500e-06 0 5.5502e-06 {vdd} 5.5980e-06 {vdd}
-+ 5.5982e-06 0 5.6500e-06 0 5.6502e-06 {vdd} 5.6980e-06 {vdd}
-+ 5.6982e-06 0 5.7500e-06 0 5.7502e-06 {vdd} 5.7980e-06 {vdd}
-+ 5.7982e-06 0 5.8500e-06 0 5.8502e-06 {vdd} 5.8980e-06 {vdd}
-+ 5.8982e-06 0 5.9500e-06 0 5.9502e-06 {vdd} 5.9980e-06 {vdd}
-+ 5.9982e-06 0 6.0500e-06 0 6.0502e-06 {vdd} 6.0980e-06 {vdd}
-+ 6.0982e-06 0 6.1500e-06 0 6.1502e-06 {vdd} 6.1980e-06 {vdd}
-+ 6.1982e-06 0 6.2500e-06 0 6.2502e-06 {vdd} 6.2980e-06 {vdd}
-+ 6.2982e-06 0 6.3500e-06 0 6.3502e-06 {vdd} 6.3980e-06 {vdd}
-+ 6.3982e-06 0 6.4500e-06 0 6.4502e-06 {vdd} 6.4980e-06 {vdd}
-+ 6.4982e-06 0 6.5500e-06 0 6.5502e-06 {vdd} 6.5980e-06 {vdd}
-+ 6.5982e-06 0 6.6500e-06 0 6.6502e-06 {vdd} 6.6980e-06 {vdd}
-+ 6.6982e-06 0 6.7500e-06 0 6.7502e-06 {vdd} 6.7980e-06 {vdd}
-+ 6.7982e-06 0 6.8500e-06 0 6.8502e-06 {vdd} 6.8980e-06 {vdd}
-+ 6.8982e-06 0 6.9500e-06 0 6.9502e-06 {vdd} 6.9980e-06 {vdd}
-+ 6.9982e-06 0 7.0500e-06 0 7.0502e-06 {vdd} 7.0980e-06 {vdd}
-+ 7.0982e-06 0 7.1500e-06 0 7.1502e-06 {vdd} 7.1980e-06 {vdd}
-+ 7.1982e-06 0 7.2500e-06 0 7.2502e-06 {vdd} 7.2980e-06 {vdd}
-+ 7.2982e-06 0 7.3500e-06 0 7.3502e-06 {vdd} 7.3980e-06 {vdd}
-+ 7.3982e-06 0 7.4500e-06 0 7.4502e-06 {vdd} 7.4980e-06 {vdd}
-+ 7.4982e-06 0 7.5500e-06 0 7.5502e-06 {vdd} 7.5980e-06 {vdd}
-+ 7.5982e-06 0 7.6500e-06 0 7.6502e-06 {vdd} 7.6980e-06 {vdd}
-+ 7.6982e-06 0 7.7500e-06 0 7.7502e-06 {vdd} 7.7980e-06 {vdd}
-+ 7.7982e-06 0 7.8500e-06 0 7.8502e-06 {vdd} 7.8980e-06 {vdd}
-+ 7.8982e-06 0 7.9500e-06 0 7.9502e-06 {vdd} 7.9980e-06 {vdd}
-+ 7.9982e-06 0 8.0500e-06 0 8.0502e-06 {vdd} 8.0980e-06 {vdd}
-+ 8.0982e-06 0 8.1500e-06 0 8.1502e-06 {vdd} 8.1980e-06 {vdd}
-+ 8.1982e-06 0 8.2500e-06 0 8.2502e-06 {vdd} 8.2980e-06 {vdd}
-+ 8.2982e-06 0 8.3500e-06 0 8.3502e-06 {vdd} 8.3980e-06 {vdd}
-+ 8.3982e-06 0 8.4500e-06 0 8.4502e-06 {vdd} 8.4980e-06 {vdd}
-+ 8.4982e-06 0 8.5500e-06 0 8.5502e-06 {vdd} 8.5980e-06 {vdd}
-+ 8.5982e-06 0 8.6500e-06 0 8.6502e-06 {vdd} 8.6980e-06 {vdd}
-+ 8.6982e-06 0 8.7500e-06 0 8.7502e-06 {vdd} 8.7980e-06 {vdd}
-+ 8.7982e-06 0 8.8500e-06 0 8.8502e-06 {vdd} 8.8980e-06 {vdd}
-+ 8.8982e-06 0 8.9500e-06 0 8.9502e-06 {vdd} 8.9980e-06 {vdd}
-+ 8.9982e-06 0 9.0500e-06 0 9.0502e-06 {vdd} 9.0980e-06 {vdd}
-+ 9.0982e-06 0 9.1500e-06 0 9.1502e-06 {vdd} 9.1980e-06 {vdd}
-+ 9.1982e-06 0 9.2500e-06 0 9.2502e-06 {vdd} 9.2980e-06 {vdd}
-+ 9.2982e-06 0 9.3500e-06 0 9.3502e-06 {vdd} 9.3980e-06 {vdd}
-+ 9.3982e-06 0 9.4500e-06 0 9.4502e-06 {vdd} 9.4980e-06 {vdd}
-+ 9.4982e-06 0 9.5500e-06 0 9.5502e-06 {vdd} 9.5980e-06 {vdd}
-+ 9.5982e-06 0 )
-vpds pds 0 dc 0 pwl(
-+ 0.0000e+00 0 3.1100e-06 0 3.1102e-06 {vdd} 8.1480e-06 {vdd}
-+ 8.1482e-06 0 )
++ 0.0000n 0 200.0000n 0 200.2000n {vdd} 248.0000n {vdd}
++ 248.2000n 0 300.0000n 0 300.2000n {vdd} 348.0000n {vdd}
++ 348.2000n 0 400.0000n 0 400.2000n {vdd} 448.0000n {vdd}
++ 448.2000n 0 500.0000n 0 500.2000n {vdd} 548.0000n {vdd}
++ 548.2000n 0 600.0000n 0 600.2000n {vdd} 648.0000n {vdd}
++ 648.2000n 0 700.0000n 0 700.2000n {vdd} 748.0000n {vdd}
++ 748.2000n 0 800.0000n 0 800.2000n {vdd} 848.0000n {vdd}
++ 848.2000n 0 900.0000n 0 900.2000n {vdd} 948.0000n {vdd}
++ 948.2000n 0 1000.0000n 0 1000.2000n {vdd} 1048.0000n {vdd}
++ 1048.2000n 0 2050.0000n 0 2050.2000n {vdd} 2098.0000n {vdd}
++ 2098.2000n 0 3100.0000n 0 3100.2000n {vdd} 3148.0000n {vdd}
++ 3148.2000n 0 3200.0000n 0 3200.2000n {vdd} 3248.0000n {vdd}
++ 3248.2000n 0 3300.0000n 0 3300.2000n {vdd} 3348.0000n {vdd}
++ 3348.2000n 0 3400.0000n 0 3400.2000n {vdd} 3448.0000n {vdd}
++ 3448.2000n 0 3500.0000n 0 3500.2000n {vdd} 3548.0000n {vdd}
++ 3548.2000n 0 3600.0000n 0 3600.2000n {vdd} 3648.0000n {vdd}
++ 3648.2000n 0 3700.0000n 0 3700.2000n {vdd} 3748.0000n {vdd}
++ 3748.2000n 0 3800.0000n 0 3800.2000n {vdd} 3848.0000n {vdd}
++ 3848.2000n 0 3900.0000n 0 3900.2000n {vdd} 3948.0000n {vdd}
++ 3948.2000n 0 4000.0000n 0 4000.2000n {vdd} 4048.0000n {vdd}
++ 4048.2000n 0 4100.0000n 0 4100.2000n {vdd} 4148.0000n {vdd}
++ 4148.2000n 0 4200.0000n 0 4200.2000n {vdd} 4248.0000n {vdd}
++ 4248.2000n 0 4300.0000n 0 4300.2000n {vdd} 4348.0000n {vdd}
++ 4348.2000n 0 4400.0000n 0 4400.2000n {vdd} 4448.0000n {vdd}
++ 4448.2000n 0 4500.0000n 0 4500.2000n {vdd} 4548.0000n {vdd}
++ 4548.2000n 0 4600.0000n 0 4600.2000n {vdd} 4648.0000n {vdd}
++ 4648.2000n 0 4700.0000n 0 4700.2000n {vdd} 4748.0000n {vdd}
++ 4748.2000n 0 4800.0000n 0 4800.2000n {vdd} 4848.0000n {vdd}
++ 4848.2000n 0 4900.0000n 0 4900.2000n {vdd} 4948.0000n {vdd}
++ 4948.2000n 0 5000.0000n 0 5000.2000n {vdd} 5048.0000n {vdd}
++ 5048.2000n 0 5100.0000n 0 5100.2000n {vdd} 5148.0000n {vdd}
++ 5148.2000n 0 5200.0000n 0 5200.2000n {vdd} 5248.0000n {vdd}
++ 5248.2000n 0 5300.0000n 0 5300.2000n {vdd} 5348.0000n {vdd}
++ 5348.2000n 0 5400.0000n 0 5400.2000n {vdd} 5448.0000n {vdd}
++ 5448.2000n 0 5500.0000n 0 5500.2000n {vdd} 5548.0000n {vdd}
++ 5548.2000n 0 5600.0000n 0 5600.2000n {vdd} 5648.0000n {vdd}
++ 5648.2000n 0 5700.0000n 0 5700.2000n {vdd} 5748.0000n {vdd}
++ 5748.2000n 0 5800.0000n 0 5800.2000n {vdd} 5848.0000n {vdd}
++ 5848.2000n 0 5900.0000n 0 5900.2000n {vdd} 5948.0000n {vdd}
++ 5948.2000n 0 6000.0000n 0 6000.2000n {vdd} 6048.0000n {vdd}
++ 6048.2000n 0 6100.0000n 0 6100.2000n {vdd} 6148.0000n {vdd}
++ 6148.2000n 0 6200.0000n 0 6200.2000n {vdd} 6248.0000n {vdd}
++ 6248.2000n 0 6300.0000n 0 6300.2000n {vdd} 6348.0000n {vdd}
++ 6348.2000n 0 6400.0000n 0 6400.2000n {vdd} 6448.0000n {vdd}
++ 6448.2000n 0 6500.0000n 0 6500.2000n {vdd} 6548.0000n {vdd}
++ 6548.2000n 0 6600.0000n 0 6600.2000n {vdd} 6648.0000n {vdd}
++ 6648.2000n 0 6700.0000n 0 6700.2000n {vdd} 6748.0000n {vdd}
++ 6748.2000n 0 6800.0000n 0 6800.2000n {vdd} 6848.0000n {vdd}
++ 6848.2000n 0 6900.0000n 0 6900.2000n {vdd} 6948.0000n {vdd}
++ 6948.2000n 0 7000.0000n 0 7000.2000n {vdd} 7048.0000n {vdd}
++ 7048.2000n 0 7100.0000n 0 7100.2000n {vdd} 7148.0000n {vdd}
++ 7148.2000n 0 7200.0000n 0 7200.2000n {vdd} 7248.0000n {vdd}
++ 7248.2000n 0 7300.0000n 0 7300.2000n {vdd} 7348.0000n {vdd}
++ 7348.2000n 0 7400.0000n 0 7400.2000n {vdd} 7448.0000n {vdd}
++ 7448.2000n 0 7500.0000n 0 7500.2000n {vdd} 7548.0000n {vdd}
++ 7548.2000n 0 7600.0000n 0 7600.2000n {vdd} 7648.0000n {vdd}
++ 7648.2000n 0 7700.0000n 0 7700.2000n {vdd} 7748.0000n {vdd}
++ 7748.2000n 0 7800.0000n 0 7800.2000n {vdd} 7848.0000n {vdd}
++ 7848.2000n 0 7900.0000n 0 7900.2000n {vdd} 7948.0000n {vdd}
++ 7948.2000n 0 8000.0000n 0 8000.2000n {vdd} 8048.0000n {vdd}
++ 8048.2000n 0 8100.0000n 0 8100.2000n {vdd} 8148.0000n {vdd}
++ 8148.2000n 0 8200.0000n 0 8200.2000n {vdd} 8248.0000n {vdd}
++ 8248.2000n 0 8300.0000n 0 8300.2000n {vdd} 8348.0000n {vdd}
++ 8348.2000n 0 8400.0000n 0 8400.2000n {vdd} 8448.0000n {vdd}
++ 8448.2000n 0 8500.0000n 0 8500.2000n {vdd} 8548.0000n {vdd}
++ 8548.2000n 0 8600.0000n 0 8600.2000n {vdd} 8648.0000n {vdd}
++ 8648.2000n 0 8700.0000n 0 8700.2000n {vdd} 8748.0000n {vdd}
++ 8748.2000n 0 8800.0000n 0 8800.2000n {vdd} 8848.0000n {vdd}
++ 8848.2000n 0 8900.0000n 0 8900.2000n {vdd} 8948.0000n {vdd}
++ 8948.2000n 0 9000.0000n 0 9000.2000n {vdd} 9048.0000n {vdd}
++ 9048.2000n 0 9100.0000n 0 9100.2000n {vdd} 9148.0000n {vdd}
++ 9148.2000n 0 9200.0000n 0 9200.2000n {vdd} 9248.0000n {vdd}
++ 9248.2000n 0 9300.0000n 0 9300.2000n {vdd} 9348.0000n {vdd}
++ 9348.2000n 0 9400.0000n 0 9400.2000n {vdd} 9448.0000n {vdd}
++ 9448.2000n 0 9500.0000n 0 9500.2000n {vdd} 9548.0000n {vdd}
++ 9548.2000n 0 9600.0000n 0 9600.2000n {vdd} 9648.0000n {vdd}
++ 9648.2000n 0 9700.0000n 0 9700.2000n {vdd} 9748.0000n {vdd}
++ 9748.2000n 0 )
+vp2s p2s 0 dc 0 pwl(
++ 0.0000n 0 250.0000n 0 250.2000n {vdd} 298.0000n {vdd}
++ 298.2000n 0 350.0000n 0 350.2000n {vdd} 398.0000n {vdd}
++ 398.2000n 0 450.0000n 0 450.2000n {vdd} 498.0000n {vdd}
++ 498.2000n 0 550.0000n 0 550.2000n {vdd} 598.0000n {vdd}
++ 598.2000n 0 650.0000n 0 650.2000n {vdd} 698.0000n {vdd}
++ 698.2000n 0 750.0000n 0 750.2000n {vdd} 798.0000n {vdd}
++ 798.2000n 0 850.0000n 0 850.2000n {vdd} 898.0000n {vdd}
++ 898.2000n 0 950.0000n 0 950.2000n {vdd} 998.0000n {vdd}
++ 998.2000n 0 1050.0000n 0 1050.2000n {vdd} 2048.0000n {vdd}
++ 2048.2000n 0 2100.0000n 0 2100.2000n {vdd} 3098.0000n {vdd}
++ 3098.2000n 0 3150.0000n 0 3150.2000n {vdd} 3198.0000n {vdd}
++ 3198.2000n 0 3250.0000n 0 3250.2000n {vdd} 3298.0000n {vdd}
++ 3298.2000n 0 3350.0000n 0 3350.2000n {vdd} 3398.0000n {vdd}
++ 3398.2000n 0 3450.0000n 0 3450.2000n {vdd} 3498.0000n {vdd}
++ 3498.2000n 0 3550.0000n 0 3550.2000n {vdd} 3598.0000n {vdd}
++ 3598.2000n 0 3650.0000n 0 3650.2000n {vdd} 3698.0000n {vdd}
++ 3698.2000n 0 3750.0000n 0 3750.2000n {vdd} 3798.0000n {vdd}
++ 3798.2000n 0 3850.0000n 0 3850.2000n {vdd} 3898.0000n {vdd}
++ 3898.2000n 0 3950.0000n 0 3950.2000n {vdd} 3998.0000n {vdd}
++ 3998.2000n 0 4050.0000n 0 4050.2000n {vdd} 4098.0000n {vdd}
++ 4098.2000n 0 4150.0000n 0 4150.2000n {vdd} 4198.0000n {vdd}
++ 4198.2000n 0 4250.0000n 0 4250.2000n {vdd} 4298.0000n {vdd}
++ 4298.2000n 0 4350.0000n 0 4350.2000n {vdd} 4398.0000n {vdd}
++ 4398.2000n 0 4450.0000n 0 4450.2000n {vdd} 4498.0000n {vdd}
++ 4498.2000n 0 4550.0000n 0 4550.2000n {vdd} 4598.0000n {vdd}
++ 4598.2000n 0 4650.0000n 0 4650.2000n {vdd} 4698.0000n {vdd}
++ 4698.2000n 0 4750.0000n 0 4750.2000n {vdd} 4798.0000n {vdd}
++ 4798.2000n 0 4850.0000n 0 4850.2000n {vdd} 4898.0000n {vdd}
++ 4898.2000n 0 4950.0000n 0 4950.2000n {vdd} 4998.0000n {vdd}
++ 4998.2000n 0 5050.0000n 0 5050.2000n {vdd} 5098.0000n {vdd}
++ 5098.2000n 0 5150.0000n 0 5150.2000n {vdd} 5198.0000n {vdd}
++ 5198.2000n 0 5250.0000n 0 5250.2000n {vdd} 5298.0000n {vdd}
++ 5298.2000n 0 5350.0000n 0 5350.2000n {vdd} 5398.0000n {vdd}
++ 5398.2000n 0 5450.0000n 0 5450.2000n {vdd} 5498.0000n {vdd}
++ 5498.2000n 0 5550.0000n 0 5550.2000n {vdd} 5598.0000n {vdd}
++ 5598.2000n 0 5650.0000n 0 5650.2000n {vdd} 5698.0000n {vdd}
++ 5698.2000n 0 5750.0000n 0 5750.2000n {vdd} 5798.0000n {vdd}
++ 5798.2000n 0 5850.0000n 0 5850.2000n {vdd} 5898.0000n {vdd}
++ 5898.2000n 0 5950.0000n 0 5950.2000n {vdd} 5998.0000n {vdd}
++ 5998.2000n 0 6050.0000n 0 6050.2000n {vdd} 6098.0000n {vdd}
++ 6098.2000n 0 6150.0000n 0 6150.2000n {vdd} 6198.0000n {vdd}
++ 6198.2000n 0 6250.0000n 0 6250.2000n {vdd} 6298.0000n {vdd}
++ 6298.2000n 0 6350.0000n 0 6350.2000n {vdd} 6398.0000n {vdd}
++ 6398.2000n 0 6450.0000n 0 6450.2000n {vdd} 6498.0000n {vdd}
++ 6498.2000n 0 6550.0000n 0 6550.2000n {vdd} 6598.0000n {vdd}
++ 6598.2000n 0 6650.0000n 0 6650.2000n {vdd} 6698.0000n {vdd}
++ 6698.2000n 0 6750.0000n 0 6750.2000n {vdd} 6798.0000n {vdd}
++ 6798.2000n 0 6850.0000n 0 6850.2000n {vdd} 6898.0000n {vdd}
++ 6898.2000n 0 6950.0000n 0 6950.2000n {vdd} 6998.0000n {vdd}
++ 6998.2000n 0 7050.0000n 0 7050.2000n {vdd} 7098.0000n {vdd}
++ 7098.2000n 0 7150.0000n 0 7150.2000n {vdd} 7198.0000n {vdd}
++ 7198.2000n 0 7250.0000n 0 7250.2000n {vdd} 7298.0000n {vdd}
++ 7298.2000n 0 7350.0000n 0 7350.2000n {vdd} 7398.0000n {vdd}
++ 7398.2000n 0 7450.0000n 0 7450.2000n {vdd} 7498.0000n {vdd}
++ 7498.2000n 0 7550.0000n 0 7550.2000n {vdd} 7598.0000n {vdd}
++ 7598.2000n 0 7650.0000n 0 7650.2000n {vdd} 7698.0000n {vdd}
++ 7698.2000n 0 7750.0000n 0 7750.2000n {vdd} 7798.0000n {vdd}
++ 7798.2000n 0 7850.0000n 0 7850.2000n {vdd} 7898.0000n {vdd}
++ 7898.2000n 0 7950.0000n 0 7950.2000n {vdd} 7998.0000n {vdd}
++ 7998.2000n 0 8050.0000n 0 8050.2000n {vdd} 8098.0000n {vdd}
++ 8098.2000n 0 8150.0000n 0 8150.2000n {vdd} 8198.0000n {vdd}
++ 8198.2000n 0 8250.0000n 0 8250.2000n {vdd} 8298.0000n {vdd}
++ 8298.2000n 0 8350.0000n 0 8350.2000n {vdd} 8398.0000n {vdd}
++ 8398.2000n 0 8450.0000n 0 8450.2000n {vdd} 8498.0000n {vdd}
++ 8498.2000n 0 8550.0000n 0 8550.2000n {vdd} 8598.0000n {vdd}
++ 8598.2000n 0 8650.0000n 0 8650.2000n {vdd} 8698.0000n {vdd}
++ 8698.2000n 0 8750.0000n 0 8750.2000n {vdd} 8798.0000n {vdd}
++ 8798.2000n 0 8850.0000n 0 8850.2000n {vdd} 8898.0000n {vdd}
++ 8898.2000n 0 8950.0000n 0 8950.2000n {vdd} 8998.0000n {vdd}
++ 8998.2000n 0 9050.0000n 0 9050.2000n {vdd} 9098.0000n {vdd}
++ 9098.2000n 0 9150.0000n 0 9150.2000n {vdd} 9198.0000n {vdd}
++ 9198.2000n 0 9250.0000n 0 9250.2000n {vdd} 9298.0000n {vdd}
++ 9298.2000n 0 9350.0000n 0 9350.2000n {vdd} 9398.0000n {vdd}
++ 9398.2000n 0 9450.0000n 0 9450.2000n {vdd} 9498.0000n {vdd}
++ 9498.2000n 0 9550.0000n 0 9550.2000n {vdd} 9598.0000n {vdd}
++ 9598.2000n 0 9650.0000n 0 9650.2000n {vdd} 9698.0000n {vdd}
++ 9698.2000n 0 9750.0000n 0 9750.2000n {vdd} 9798.0000n {vdd}
++ 9798.2000n 0 )
+vpds pds 0 dc {vdd} pwl(
++ 0.0000n {vdd} 198.0000n {vdd} 198.2000n 0 3310.0000n 0
++ 3310.2000n {vdd} 8348.0000n {vdd} 8348.2000n 0 )
 vmodes modes 0 dc {vdd} pwl(
-+ 0.0000e+00 {vdd} )
++ 0.0000n {vdd} )
 vids vid 0 dc 0 pwl(
-+ 0.0000e+00 0 1.0000e-12 0 1.0000e-09 0.25 1.0000e-07 0.25
-+ 1.0100e-07 -0.25 2.0000e-07 -0.25 2.0100e-07 0.25 3.0000e-07 0.25
-+ 3.0100e-07 -0.25 4.0000e-07 -0.25 4.0100e-07 0.25 5.0000e-07 0.25
-+ 5.0100e-07 -0.25 6.0000e-07 -0.25 6.0100e-07 0.25 7.0000e-07 0.25
-+ 7.0100e-07 -0.25 8.0000e-07 -0.25 8.0100e-07 0.25 1.8500e-06 0.25
-+ 1.8510e-06 -0.25 2.9000e-06 -0.25 2.9010e-06 0.25 3.0000e-06 0.25
-+ 3.0010e-06 -0.25 3.1000e-06 -0.25 3.1010e-06 0.25 3.2000e-06 0.25
-+ 3.2010e-06 -0.25 3.3000e-06 -0.25 3.3010e-06 0.25 3.4000e-06 0.25
-+ 3.4010e-06 -0.25 3.5000e-06 -0.25 3.5010e-06 0.25 3.6000e-06 0.25
-+ 3.6010e-06 -0.25 3.7000e-06 -0.25 3.7010e-06 0.25 3.8000e-06 0.25
-+ 3.8010e-06 -0.25 3.9000e-06 -0.25 3.9010e-06 0.25 4.0000e-06 0.25
-+ 4.0010e-06 -0.25 4.1000e-06 -0.25 4.1010e-06 0.25 4.2000e-06 0.25
-+ 4.2010e-06 -0.25 4.3000e-06 -0.25 4.3010e-06 0.25 4.4000e-06 0.25
-+ 4.4010e-06 -0.25 4.5000e-06 -0.25 4.5010e-06 0.25 4.6000e-06 0.25
-+ 4.6010e-06 -0.25 4.7000e-06 -0.25 4.7010e-06 0.25 4.8000e-06 0.25
-+ 4.8010e-06 -0.25 4.9000e-06 -0.25 4.9010e-06 0.25 5.0000e-06 0.25
-+ 5.0010e-06 -0.25 5.1000e-06 -0.25 5.1010e-06 0.25 5.2000e-06 0.25
-+ 5.2010e-06 -0.25 5.3000e-06 -0.25 5.3010e-06 0.25 5.4000e-06 0.25
-+ 5.4010e-06 -0.25 5.5000e-06 -0.25 5.5010e-06 0.25 5.6000e-06 0.25
-+ 5.6010e-06 -0.25 5.7000e-06 -0.25 5.7010e-06 0.25 5.8000e-06 0.25
-+ 5.8010e-06 -0.25 5.9000e-06 -0.25 5.9010e-06 0.25 6.0000e-06 0.25
-+ 6.0010e-06 -0.25 6.1000e-06 -0.25 6.1010e-06 0.25 6.2000e-06 0.25
-+ 6.2010e-06 -0.25 6.3000e-06 -0.25 6.3010e-06 0.25 6.4000e-06 0.25
-+ 6.4010e-06 -0.25 6.5000e-06 -0.25 6.5010e-06 0.25 6.6000e-06 0.25
-+ 6.6010e-06 -0.25 6.7000e-06 -0.25 6.7010e-06 0.25 6.8000e-06 0.25
-+ 6.8010e-06 -0.25 6.9000e-06 -0.25 6.9010e-06 0.25 7.0000e-06 0.25
-+ 7.0010e-06 -0.25 7.1000e-06 -0.25 7.1010e-06 0.25 7.2000e-06 0.25
-+ 7.2010e-06 -0.25 7.3000e-06 -0.25 7.3010e-06 0.25 7.4000e-06 0.25
-+ 7.4010e-06 -0.25 7.5000e-06 -0.25 7.5010e-06 0.25 7.6000e-06 0.25
-+ 7.6010e-06 -0.25 7.7000e-06 -0.25 7.7010e-06 0.25 7.8000e-06 0.25
-+ 7.8010e-06 -0.25 7.9000e-06 -0.25 7.9010e-06 0.25 8.0000e-06 0.25
-+ 8.0010e-06 -0.25 8.1000e-06 -0.25 8.1010e-06 0.25 8.2000e-06 0.25
-+ 8.2010e-06 -0.25 8.3000e-06 -0.25 8.3010e-06 0.25 8.4000e-06 0.25
-+ 8.4010e-06 -0.25 8.5000e-06 -0.25 8.5010e-06 0.25 8.6000e-06 0.25
-+ 8.6010e-06 -0.25 8.7000e-06 -0.25 8.7010e-06 0.25 8.8000e-06 0.25
-+ 8.8010e-06 -0.25 8.9000e-06 -0.25 8.9010e-06 0.25 9.0000e-06 0.25
-+ 9.0010e-06 -0.25 9.1000e-06 -0.25 9.1010e-06 0.25 9.2000e-06 0.25
-+ 9.2010e-06 -0.25 9.3000e-06 -0.25 9.3010e-06 0.25 9.4000e-06 0.25
-+ 9.4010e-06 -0.25 9.5000e-06 -0.25 9.5010e-06 0.25 )
++ 0.0000n 0 200.0000n 0 201.0000n 0.25 300.0000n 0.25
++ 301.0000n -0.25 400.0000n -0.25 401.0000n 0.25 500.0000n 0.25
++ 501.0000n -0.25 600.0000n -0.25 601.0000n 0.25 700.0000n 0.25
++ 701.0000n -0.25 800.0000n -0.25 801.0000n 0.25 900.0000n 0.25
++ 901.0000n -0.25 1000.0000n -0.25 1001.0000n 0.25 2050.0000n 0.25
++ 2051.0000n -0.25 3100.0000n -0.25 3101.0000n 0.25 3200.0000n 0.25
++ 3201.0000n -0.25 3300.0000n -0.25 3301.0000n 0.25 3400.0000n 0.25
++ 3401.0000n -0.25 3500.0000n -0.25 3501.0000n 0.25 3600.0000n 0.25
++ 3601.0000n -0.25 3700.0000n -0.25 3701.0000n 0.25 3800.0000n 0.25
++ 3801.0000n -0.25 3900.0000n -0.25 3901.0000n 0.25 4000.0000n 0.25
++ 4001.0000n -0.25 4100.0000n -0.25 4101.0000n 0.25 4200.0000n 0.25
++ 4201.0000n -0.25 4300.0000n -0.25 4301.0000n 0.25 4400.0000n 0.25
++ 4401.0000n -0.25 4500.0000n -0.25 4501.0000n 0.25 4600.0000n 0.25
++ 4601.0000n -0.25 4700.0000n -0.25 4701.0000n 0.25 4800.0000n 0.25
++ 4801.0000n -0.25 4900.0000n -0.25 4901.0000n 0.25 5000.0000n 0.25
++ 5001.0000n -0.25 5100.0000n -0.25 5101.0000n 0.25 5200.0000n 0.25
++ 5201.0000n -0.25 5300.0000n -0.25 5301.0000n 0.25 5400.0000n 0.25
++ 5401.0000n -0.25 5500.0000n -0.25 5501.0000n 0.25 5600.0000n 0.25
++ 5601.0000n -0.25 5700.0000n -0.25 5701.0000n 0.25 5800.0000n 0.25
++ 5801.0000n -0.25 5900.0000n -0.25 5901.0000n 0.25 6000.0000n 0.25
++ 6001.0000n -0.25 6100.0000n -0.25 6101.0000n 0.25 6200.0000n 0.25
++ 6201.0000n -0.25 6300.0000n -0.25 6301.0000n 0.25 6400.0000n 0.25
++ 6401.0000n -0.25 6500.0000n -0.25 6501.0000n 0.25 6600.0000n 0.25
++ 6601.0000n -0.25 6700.0000n -0.25 6701.0000n 0.25 6800.0000n 0.25
++ 6801.0000n -0.25 6900.0000n -0.25 6901.0000n 0.25 7000.0000n 0.25
++ 7001.0000n -0.25 7100.0000n -0.25 7101.0000n 0.25 7200.0000n 0.25
++ 7201.0000n -0.25 7300.0000n -0.25 7301.0000n 0.25 7400.0000n 0.25
++ 7401.0000n -0.25 7500.0000n -0.25 7501.0000n 0.25 7600.0000n 0.25
++ 7601.0000n -0.25 7700.0000n -0.25 7701.0000n 0.25 7800.0000n 0.25
++ 7801.0000n -0.25 7900.0000n -0.25 7901.0000n 0.25 8000.0000n 0.25
++ 8001.0000n -0.25 8100.0000n -0.25 8101.0000n 0.25 8200.0000n 0.25
++ 8201.0000n -0.25 8300.0000n -0.25 8301.0000n 0.25 8400.0000n 0.25
++ 8401.0000n -0.25 8500.0000n -0.25 8501.0000n 0.25 8600.0000n 0.25
++ 8601.0000n -0.25 8700.0000n -0.25 8701.0000n 0.25 8800.0000n 0.25
++ 8801.0000n -0.25 8900.0000n -0.25 8901.0000n 0.25 9000.0000n 0.25
++ 9001.0000n -0.25 9100.0000n -0.25 9101.0000n 0.25 9200.0000n 0.25
++ 9201.0000n -0.25 9300.0000n -0.25 9301.0000n 0.25 9400.0000n 0.25
++ 9401.0000n -0.25 9500.0000n -0.25 9501.0000n 0.25 9600.0000n 0.25
++ 9601.0000n -0.25 9700.0000n -0.25 9701.0000n 0.25 )

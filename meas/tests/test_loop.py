@@ -129,15 +129,20 @@ def test_injection_factor_of_two(loop):
     assert np.max(np.abs(wrong / loop.true_dm() - 1)) > 0.3
 
 
-def loop_files(folder, loop, op_shift=-0.0032, drop_node=None, files=None):
+P1_LOOPS = {"cm1_p1_": {"gc": 0.3e-3}, "cm2_p1_": {"gc": 0.2e-3, "load_cap": 0.2e-12}}
+
+
+def loop_files(folder, loop, op_shift=-0.0032, drop_node=None, files=None, op_shift_p1=0.0021):
     data = {
-        "loop_dm.txt": loop.dm_runs(),
-        "loop_cm1.txt": loop.cm_runs(),
-        "loop_cm2.txt": Loop(gc=0.2e-3).cm_runs(),
+        "loop_dm": loop.dm_runs(),
+        "loop_cm1": loop.cm_runs(),
+        "loop_cm2": Loop(gc=0.2e-3).cm_runs(),
+        "loop_cm1_p1": Loop(**P1_LOOPS["cm1_p1_"]).cm_runs(),
+        "loop_cm2_p1": Loop(**P1_LOOPS["cm2_p1_"]).cm_runs(),
     }
     for name, runs in data.items():
-        columns = dict(zip(("va1", "vb1", "i1", "va2", "vb2", "i2"), runs))
-        write_wave(folder / name, ("frequency", FREQUENCY), columns)
+        for run, columns in (("v", runs[:3]), ("i", runs[3:])):
+            write_wave(folder / f"{name}_{run}.txt", ("frequency", FREQUENCY), dict(zip(("va", "vb", "iv"), columns)))
     vgate = np.full(FREQUENCY.size, 1e-3, dtype=complex)
     vout = 3000 * vgate / (1 + 1j * FREQUENCY / 1e5)
     write_wave(folder / "loop_ol.txt", ("frequency", FREQUENCY), {"vout": vout, "vgate": vgate})
@@ -146,6 +151,11 @@ def loop_files(folder, loop, op_shift=-0.0032, drop_node=None, files=None):
         "".join(f"{name} = {value:.6e}\n" for name, value in nodes.items() if name != drop_node))
     shifted = dict(nodes, ctl2=nodes["ctl2"] + op_shift, o1p=nodes["o1p"] + 0.001)
     (folder / "loop_tran.txt").write_text("".join(f"{name} {value:.6e}\n" for name, value in shifted.items()))
+
+    # Shift a different node in p1, so a swap of the two comparisons shows
+    (folder / "loop_op_p1.txt").write_text("".join(f"{name} = {value:.6e}\n" for name, value in nodes.items()))
+    shifted = dict(nodes, outn=nodes["outn"] + op_shift_p1)
+    (folder / "loop_tran_p1.txt").write_text("".join(f"{name} = {value:.6e}\n" for name, value in shifted.items()))
     for name in files or ():
         (folder / name).unlink()
 
@@ -158,8 +168,14 @@ def test_margins(tmp_path, loop):
         frequency, pm = analytic(kind, args)
         assert result.figures[f"{prefix}pm_deg"] == pytest.approx(pm, abs=0.1)
         assert result.figures[f"{prefix}ugf_mhz"] == pytest.approx(frequency / 1e6, rel=2e-3)
+    for prefix, args in P1_LOOPS.items():
+        frequency, pm = analytic("cm", args)
+        name = prefix.replace("_p1_", "_")
+        assert result.figures[f"{name}pm_p1_deg"] == pytest.approx(pm, abs=0.1)
+        assert result.figures[f"{name}ugf_p1_mhz"] == pytest.approx(frequency / 1e6, rel=2e-3)
     assert result.figures["gain_db"] == pytest.approx(20 * math.log10(3000), abs=1e-3)
     assert result.figures["op_diff_mv"] == pytest.approx(3.2, rel=1e-4)
+    assert result.figures["op_diff_p1_mv"] == pytest.approx(2.1, rel=1e-4)
 
 
 def test_operating_point_too_far(tmp_path, loop):
@@ -198,7 +214,48 @@ def test_never_crosses(tmp_path, args):
 
 
 def test_missing_file(tmp_path, loop):
-    loop_files(tmp_path, loop, files=["loop_cm2.txt"])
+    loop_files(tmp_path, loop, files=["loop_cm2_i.txt"])
     result = run("loop", tmp_path)
     assert result.returncode != 0
     assert "cm2_pm_deg" not in result.figures and "pm_deg" in result.figures
+
+
+def test_p1_operating_point_too_far(tmp_path, loop):
+    loop_files(tmp_path, loop, op_shift_p1=-0.0055)
+    result = run("loop", tmp_path)
+    assert result.returncode != 0
+    assert result.figures["op_diff_p1_mv"] == pytest.approx(5.5, rel=1e-4)
+    assert result.figures["op_diff_mv"] == pytest.approx(3.2, rel=1e-4)
+    assert "loop_op_p1.txt" in result.stderr
+
+
+@pytest.mark.parametrize("missing, absent, present", [
+    ("loop_cm2_p1_v.txt", "cm2_pm_p1_deg", "cm2_pm_deg"),
+    ("loop_cm1_p1_i.txt", "cm1_pm_p1_deg", "cm1_pm_deg"),
+    ("loop_tran_p1.txt", "op_diff_p1_mv", "op_diff_mv"),
+])
+def test_p1_file_missing(tmp_path, loop, missing, absent, present):
+    loop_files(tmp_path, loop, files=[missing])
+    result = run("loop", tmp_path)
+    assert result.returncode != 0
+    assert absent not in result.figures and present in result.figures
+
+
+def test_runs_of_two_sweeps(tmp_path, loop):
+    # The two runs of a loop must share their frequencies
+    loop_files(tmp_path, loop)
+    va, vb, iv = loop.dm_runs()[3:]
+    write_wave(tmp_path / "loop_dm_i.txt", ("frequency", FREQUENCY * 1.01), {"va": va, "vb": vb, "iv": iv})
+    result = run("loop", tmp_path)
+    assert result.returncode != 0
+    assert "pm_deg" not in result.figures and "cm1_pm_deg" in result.figures
+
+
+def test_swapped_run_files(tmp_path, loop):
+    loop_files(tmp_path, loop)
+    (tmp_path / "loop_dm_v.txt").rename(tmp_path / "swap.txt")
+    (tmp_path / "loop_dm_i.txt").rename(tmp_path / "loop_dm_v.txt")
+    (tmp_path / "swap.txt").rename(tmp_path / "loop_dm_i.txt")
+    result = run("loop", tmp_path)
+    assert result.returncode != 0
+    assert "pm_deg" not in result.figures

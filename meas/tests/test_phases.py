@@ -10,7 +10,8 @@ POSITIVE, NEGATIVE = 0.5, -0.49
 SLEEP = 8
 
 
-def phases_file(folder, errors, anchor="pd_fall", drop=None, refs=(POSITIVE, NEGATIVE), refs_first=True):
+def phases_file(folder, errors, anchor="pd_fall", drop=None, refs=(POSITIVE, NEGATIVE), refs_first=True,
+                start_pd=False, sleeps=1):
     # Place the held references before the sleep with pd_fall, and where asked with start
     lengths, held_at = [], []
     if anchor == "pd_fall":
@@ -56,7 +57,16 @@ def phases_file(folder, errors, anchor="pd_fall", drop=None, refs=(POSITIVE, NEG
     if anchor == "pd_fall":
         pd_rise = line.p2_intervals[sleep_from][0] - 30 * NS
         pd_fall = line.p2_intervals[counted_from][0] - 2 * NS
-        data["pd"] = clock(time, [(pd_rise, pd_fall)])
+
+        # Start asleep up to 10 ns into the first p1 where asked, and add a short
+        # second sleep inside the first held reference where asked
+        intervals = [(pd_rise, pd_fall)]
+        if sleeps == 2:
+            start = line.p2_intervals[held_at[0]][0]
+            intervals.insert(0, (start + 200 * NS, start + 300 * NS))
+        data["pd"] = clock(time, intervals)
+        if start_pd:
+            data["pd"][time < 10 * NS] = VDD
         asleep = (time >= pd_rise) & (time < pd_fall)
         h1 = np.full_like(time, 0.6)
         h2 = np.full_like(time, 0.45)
@@ -69,6 +79,7 @@ def phases_file(folder, errors, anchor="pd_fall", drop=None, refs=(POSITIVE, NEG
 
 
 WAKE = ["--at", AT, "--anchor", "pd_fall", "--first", 4, "--last", 12]
+TO_END = ["--at", AT, "--anchor", "pd_fall", "--first", 4]
 HUGE = [30.0, 20.0, 10.0]
 TAIL = [40.0, 40.0]
 
@@ -133,3 +144,73 @@ def test_nan_in_file(tmp_path):
     lines[200] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     assert run("phases", tmp_path, *WAKE).returncode != 0
+
+
+@pytest.mark.parametrize("errors, worst, worst_phase", [
+    (HUGE + [0.09, 0.05, 0.03, 0.01, 0.01, 0.04, 0.02, 0.03, 0.01, 0.02, 0.5, 0.01], 0.5, 14),
+    (HUGE + [0.6, 0.05, 0.03, 0.01, 0.01, 0.04, 0.02, 0.03, 0.01, 0.02, 0.5, 0.01], 0.6, 4),
+    (HUGE + [0.09, 0.05, 0.03, 0.01, 0.01, 0.04, 0.02, 0.03, 0.01, 0.02, 0.01, 0.7], 0.7, 15),
+])
+def test_wake_to_the_end(tmp_path, errors, worst, worst_phase):
+    phases_file(tmp_path, errors)
+    result = run("phases", tmp_path, *TO_END)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["err_pct"] == pytest.approx(worst, rel=1e-3)
+    assert result.figures["err_phase"] == worst_phase
+
+
+def test_last_limits_the_count(tmp_path):
+    # A worst phase past --last is left out when --last is given
+    phases_file(tmp_path, HUGE + [0.09, 0.05, 0.03, 0.01, 0.01, 0.04, 0.02, 0.03, 0.01, 0.02, 0.5, 0.01])
+    result = run("phases", tmp_path, *WAKE)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["err_pct"] == pytest.approx(0.09, rel=1e-3)
+
+
+def test_first_past_the_end(tmp_path):
+    phases_file(tmp_path, HUGE + [0.01] * 3)
+    result = run("phases", tmp_path, "--at", AT, "--anchor", "pd_fall", "--first", 7)
+    assert result.returncode != 0
+    assert result.figures == {}
+
+
+@pytest.mark.parametrize("errors, worst, worst_phase", [
+    (HUGE + [0.09, 0.05, 0.3, 0.01, 0.01, 0.04, 0.02, 0.03, 0.01], 0.3, 6),
+    (HUGE + [0.09, 0.05, 0.03, 0.01, 0.01, 0.04, 0.02, 0.03, 0.4], 0.4, 12),
+])
+def test_start_in_power_down(tmp_path, errors, worst, worst_phase):
+    # The release from the start must not be taken for the end of the sleep
+    line = phases_file(tmp_path, errors, start_pd=True)
+    result = run("phases", tmp_path, *TO_END)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["err_pct"] == pytest.approx(worst, rel=1e-3)
+    assert result.figures["err_phase"] == worst_phase
+    pd_rise = line.p2_intervals[2 + 4][0] - 30 * NS + 0.1 * NS
+    pd_fall = line.p2_intervals[2 + 4 + SLEEP][0] - 2 * NS + 0.1 * NS
+    span = (pd_fall - NS) - (pd_rise + 100 * NS)
+    assert result.figures["held1_drift_mv"] == pytest.approx(2e4 * span * 1e3, rel=2e-3)
+
+
+def test_start_in_power_down_without_sleep(tmp_path):
+    phases_file(tmp_path, HUGE + [0.01] * 9, start_pd=True)
+    path = tmp_path / "phases.txt"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("pd")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        fields[column] = f"{VDD if float(fields[0]) < 10 * NS else 0.0:.10e}"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    result = run("phases", tmp_path, *TO_END)
+    assert result.returncode != 0
+    assert result.figures == {}
+
+
+@pytest.mark.parametrize("start_pd", [False, True])
+def test_two_sleeps(tmp_path, start_pd):
+    phases_file(tmp_path, HUGE + [0.01] * 9, start_pd=start_pd, sleeps=2)
+    result = run("phases", tmp_path, *TO_END)
+    assert result.returncode != 0
+    assert result.figures == {}
