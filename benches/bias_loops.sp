@@ -60,12 +60,14 @@ ac dec 20 1k 10g
 let va = v(vb1)
 let vb = v(vb1gate)
 let iv = i(vinjs)
+wrdata vb1_fast_v.txt va vb iv
 alter @vinjs[acmag] = 0
 alter @iinjs[acmag] = 1
 ac dec 20 1k 10g
 let va = v(vb1)
 let vb = v(vb1gate)
 let iv = i(vinjs)
+wrdata vb1_fast_i.txt va vb iv
 alter @iinjs[acmag] = 0
 
 * follower, voltage injected
@@ -83,29 +85,14 @@ ac dec 20 1k 10g
 let va = v(vb1)
 let vb = v(vb1gate)
 let iv = i(vinjs)
+wrdata vb1_lp_v.txt va vb iv
 alter @vinjs[acmag] = 0
 alter @iinjs[acmag] = 1
 ac dec 20 1k 10g
 let va = v(vb1)
 let vb = v(vb1gate)
 let iv = i(vinjs)
+wrdata vb1_lp_i.txt va vb iv
 
-* write each servo run pair in the plot of its second sweep
-setplot ac2
-let va1 = ac1.va
-let vb1 = ac1.vb
-let i1 = ac1.iv
-let va2 = ac2.va
-let vb2 = ac2.vb
-let i2 = ac2.iv
-wrdata vb1_fast.txt va1 vb1 i1 va2 vb2 i2
-setplot ac5
-let va1 = ac4.va
-let vb1 = ac4.vb
-let i1 = ac4.iv
-let va2 = ac5.va
-let vb2 = ac5.vb
-let i2 = ac5.iv
-wrdata vb1_lp.txt va1 vb1 i1 va2 vb2 i2
 .endc
 .end

@@ -9,7 +9,7 @@ from meas.runner import figure, main, progress, run_dir
 from meas.wavefile import MeasError, WaveFile
 
 TOOL = "bias_loops"
-SERVO_FILES = [("vb1_fast.txt", "vb1_fast"), ("vb1_lp.txt", "vb1_lp")]
+SERVO_LOOPS = ["vb1_fast", "vb1_lp"]
 FOLLOWER_FILE = "vcmi.txt"
 
 
@@ -37,7 +37,7 @@ def measure(argv):
     errors = []
 
     # Print every figure that can be computed before failing on the rest
-    steps = [(file_name, name, probe_margin) for file_name, name in SERVO_FILES]
+    steps = [(name, name, probe_margin) for name in SERVO_LOOPS]
     steps.append((FOLLOWER_FILE, "vcmi", follower_margin))
     for file_name, name, method in steps:
         try:

@@ -23,11 +23,12 @@ def follower_runs(sign=1.0, **args):
 
 
 def bench_files(folder, servo_fast=None, servo_lp=None, follower=None, drop=None):
-    data = {"vb1_fast.txt": (servo_fast or Loop()).cm_runs(),
-            "vb1_lp.txt": (servo_lp or Loop(gc=0.15e-3, pole=30e6)).cm_runs()}
+    data = {"vb1_fast": (servo_fast or Loop()).cm_runs(),
+            "vb1_lp": (servo_lp or Loop(gc=0.15e-3, pole=30e6)).cm_runs()}
     for name, runs in data.items():
-        columns = dict(zip(("va1", "vb1", "i1", "va2", "vb2", "i2"), runs))
-        write_wave(folder / name, ("frequency", FREQUENCY), columns)
+        for run_name, vectors in (("v", runs[:3]), ("i", runs[3:])):
+            columns = dict(zip(("va", "vb", "iv"), vectors))
+            write_wave(folder / f"{name}_{run_name}.txt", ("frequency", FREQUENCY), columns)
     write_wave(folder / "vcmi.txt", ("frequency", FREQUENCY), follower or follower_runs())
     if drop:
         (folder / drop).unlink()
@@ -79,10 +80,10 @@ def test_servo_positive_feedback(tmp_path):
 
 
 def test_missing_file(tmp_path):
-    bench_files(tmp_path, drop="vb1_lp.txt")
+    bench_files(tmp_path, drop="vb1_lp_i.txt")
     result = run("bias_loops", tmp_path)
     assert result.returncode != 0
-    assert "vb1_lp.txt" in result.stderr
+    assert "vb1_lp_i.txt" in result.stderr
 
 
 def test_garbled_file(tmp_path):
