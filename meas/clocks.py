@@ -5,6 +5,9 @@ import numpy as np
 from meas.wavefile import MeasError
 
 NS = 1e-9
+LONG_PHASE = 500e-9
+HELD = 1e-6
+EDGE_ROOM = 0.5e-9
 
 
 def _crossings(time, level, threshold, rising):
@@ -41,3 +44,12 @@ def sample(time, wave, at, name):
     if at < time[0] or at > time[-1]:
         raise MeasError(f"{name} is needed at {at:.4g} s, outside the file ({time[0]:.4g} to {time[-1]:.4g} s)")
     return float(np.interp(at, time, wave))
+
+
+def held_phases(pairs):
+    # Take the long p2 phases as references, and refuse one shorter than the 1 us that defines the settled value
+    held = [(rise, fall) for rise, fall in pairs if fall - rise > LONG_PHASE]
+    for rise, fall in held:
+        if fall - rise < HELD - EDGE_ROOM:
+            raise MeasError(f"held phase from {rise * 1e9:.1f} ns lasts {(fall - rise) * 1e9:.1f} ns, less than 1 us")
+    return held

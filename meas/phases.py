@@ -5,12 +5,11 @@ import os
 
 import numpy as np
 
-from meas.clocks import NS, edges, phases, sample
+from meas.clocks import NS, edges, held_phases, phases, sample
 from meas.runner import figure, main, progress, run_dir
 from meas.wavefile import MeasError, WaveFile
 
 TOOL = "phases"
-HELD_LENGTH = 500e-9
 DRIFT_DELAY = 100e-9
 
 
@@ -61,7 +60,7 @@ def measure(argv):
     progress(TOOL, f"read {time.size} points up to {time[-1] * 1e6:.3f} us")
 
     all_phases = phases(time, p2, "p2")
-    held = [phase for phase in all_phases if phase[1] - phase[0] > HELD_LENGTH]
+    held = held_phases(all_phases)
     settled = references(time, vod, held)
 
     # Number the short phases that rise after the anchor

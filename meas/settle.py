@@ -3,25 +3,17 @@
 import argparse
 import os
 
-from meas.clocks import NS, phases, sample
+from meas.clocks import NS, held_phases, phases, sample
 from meas.runner import figure, main, progress, run_dir
 from meas.wavefile import MeasError, WaveFile
 
 TOOL = "settle"
-LONG_PHASE = 500e-9
-HELD_LENGTH = 1e-6
-EDGE_ROOM = 0.5e-9
 
 
 def held_errors(time, vod, p2, at):
-    held = [(rise, fall) for rise, fall in phases(time, p2, "p2") if fall - rise > LONG_PHASE]
+    held = held_phases(phases(time, p2, "p2"))
     if not held:
         raise MeasError("no p2 phase longer than 500 ns")
-
-    # Refuse a reference phase shorter than the 1 us hold that defines the settled value
-    for rise, fall in held:
-        if fall - rise < HELD_LENGTH - EDGE_ROOM:
-            raise MeasError(f"held phase from {rise * 1e9:.1f} ns lasts {(fall - rise) * 1e9:.1f} ns, less than 1 us")
 
     # Compare the output at the sampling instant with the end of the same phase
     errors = {}

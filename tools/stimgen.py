@@ -61,8 +61,9 @@ class Sequence:
         return -first if count % 2 else first
 
     def held_pair(self, period=FAST):
-        self.cycle(FULL, period, HELD)
-        self.cycle(-FULL, period, HELD)
+        # Hold p2 high for exactly 1 us between its edges, which defines the settled value
+        self.cycle(FULL, period, HELD + GAP)
+        self.cycle(-FULL, period, HELD + GAP)
 
     def level(self, name, at, value):
         self.add(name, at, getattr(self, name)[-1][1])

@@ -1,6 +1,6 @@
 * startup stimulus, typed by tools/stimgen.py, edit that file
 * fast mode, 28 alternating cycles from the supply ramp, then held references
-* ends at 4900.0 ns
+* ends at 4904.0 ns
 vp1s p1s 0 dc 0 pwl(
 + 0.0000n 0 0.2000n {vdd} 48.0000n {vdd} 48.2000n 0
 + 100.0000n 0 100.2000n {vdd} 148.0000n {vdd} 148.2000n 0
@@ -31,7 +31,7 @@ vp1s p1s 0 dc 0 pwl(
 + 2600.0000n 0 2600.2000n {vdd} 2648.0000n {vdd} 2648.2000n 0
 + 2700.0000n 0 2700.2000n {vdd} 2748.0000n {vdd} 2748.2000n 0
 + 2800.0000n 0 2800.2000n {vdd} 2848.0000n {vdd} 2848.2000n 0
-+ 3850.0000n 0 3850.2000n {vdd} 3898.0000n {vdd} 3898.2000n 0 )
++ 3852.0000n 0 3852.2000n {vdd} 3900.0000n {vdd} 3900.2000n 0 )
 vp2s p2s 0 dc 0 pwl(
 + 0.0000n 0 50.0000n 0 50.2000n {vdd} 98.0000n {vdd}
 + 98.2000n 0 150.0000n 0 150.2000n {vdd} 198.0000n {vdd}
@@ -61,9 +61,9 @@ vp2s p2s 0 dc 0 pwl(
 + 2498.2000n 0 2550.0000n 0 2550.2000n {vdd} 2598.0000n {vdd}
 + 2598.2000n 0 2650.0000n 0 2650.2000n {vdd} 2698.0000n {vdd}
 + 2698.2000n 0 2750.0000n 0 2750.2000n {vdd} 2798.0000n {vdd}
-+ 2798.2000n 0 2850.0000n 0 2850.2000n {vdd} 3848.0000n {vdd}
-+ 3848.2000n 0 3900.0000n 0 3900.2000n {vdd} 4898.0000n {vdd}
-+ 4898.2000n 0 )
++ 2798.2000n 0 2850.0000n 0 2850.2000n {vdd} 3850.0000n {vdd}
++ 3850.2000n 0 3902.0000n 0 3902.2000n {vdd} 4902.0000n {vdd}
++ 4902.2000n 0 )
 vpds pds 0 dc 0 pwl(
 + 0.0000n 0 )
 vmodes modes 0 dc {vdd} pwl(
@@ -83,4 +83,4 @@ vids vid 0 dc 0 pwl(
 + 2200.0000n -0.25 2201.0000n 0.25 2300.0000n 0.25 2301.0000n -0.25
 + 2400.0000n -0.25 2401.0000n 0.25 2500.0000n 0.25 2501.0000n -0.25
 + 2600.0000n -0.25 2601.0000n 0.25 2700.0000n 0.25 2701.0000n -0.25
-+ 2800.0000n -0.25 2801.0000n 0.25 3850.0000n 0.25 3851.0000n -0.25 )
++ 2800.0000n -0.25 2801.0000n 0.25 3852.0000n 0.25 3853.0000n -0.25 )

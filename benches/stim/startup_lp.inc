@@ -1,6 +1,6 @@
 * startup_lp stimulus, typed by tools/stimgen.py, edit that file
 * low-power mode at 2.5 MS/s, 16 alternating cycles from the supply ramp, then held references
-* ends at 8800.0 ns
+* ends at 8804.0 ns
 vp1s p1s 0 dc 0 pwl(
 + 0.0000n 0 0.2000n {vdd} 198.0000n {vdd} 198.2000n 0
 + 400.0000n 0 400.2000n {vdd} 598.0000n {vdd} 598.2000n 0
@@ -19,7 +19,7 @@ vp1s p1s 0 dc 0 pwl(
 + 5600.0000n 0 5600.2000n {vdd} 5798.0000n {vdd} 5798.2000n 0
 + 6000.0000n 0 6000.2000n {vdd} 6198.0000n {vdd} 6198.2000n 0
 + 6400.0000n 0 6400.2000n {vdd} 6598.0000n {vdd} 6598.2000n 0
-+ 7600.0000n 0 7600.2000n {vdd} 7798.0000n {vdd} 7798.2000n 0 )
++ 7602.0000n 0 7602.2000n {vdd} 7800.0000n {vdd} 7800.2000n 0 )
 vp2s p2s 0 dc 0 pwl(
 + 0.0000n 0 200.0000n 0 200.2000n {vdd} 398.0000n {vdd}
 + 398.2000n 0 600.0000n 0 600.2000n {vdd} 798.0000n {vdd}
@@ -37,9 +37,9 @@ vp2s p2s 0 dc 0 pwl(
 + 5198.2000n 0 5400.0000n 0 5400.2000n {vdd} 5598.0000n {vdd}
 + 5598.2000n 0 5800.0000n 0 5800.2000n {vdd} 5998.0000n {vdd}
 + 5998.2000n 0 6200.0000n 0 6200.2000n {vdd} 6398.0000n {vdd}
-+ 6398.2000n 0 6600.0000n 0 6600.2000n {vdd} 7598.0000n {vdd}
-+ 7598.2000n 0 7800.0000n 0 7800.2000n {vdd} 8798.0000n {vdd}
-+ 8798.2000n 0 )
++ 6398.2000n 0 6600.0000n 0 6600.2000n {vdd} 7600.0000n {vdd}
++ 7600.2000n 0 7802.0000n 0 7802.2000n {vdd} 8802.0000n {vdd}
++ 8802.2000n 0 )
 vpds pds 0 dc 0 pwl(
 + 0.0000n 0 )
 vmodes modes 0 dc 0 pwl(
@@ -53,4 +53,4 @@ vids vid 0 dc 0 pwl(
 + 4000.0000n -0.25 4001.0000n 0.25 4400.0000n 0.25 4401.0000n -0.25
 + 4800.0000n -0.25 4801.0000n 0.25 5200.0000n 0.25 5201.0000n -0.25
 + 5600.0000n -0.25 5601.0000n 0.25 6000.0000n 0.25 6001.0000n -0.25
-+ 6400.0000n -0.25 6401.0000n 0.25 7600.0000n 0.25 7601.0000n -0.25 )
++ 6400.0000n -0.25 6401.0000n 0.25 7602.0000n 0.25 7603.0000n -0.25 )
