@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(patsubst cells/src/%.cir,%,$(wildcard cells/src/*.cir))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics stimulus check-schematics check-stimulus test check settle ron spread cputime results clean
+.PHONY: all netlists schematics stimulus check-schematics check-stimulus test check settle ron sleep spread cputime results clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -64,8 +64,12 @@ settle: netlists
 	$(PYTHON) tools/plot_settle.py build/signoff/ophab.sim.settle_fast/spec/settle_fast/tt/settle.txt doc/settle_fast_tt.png
 
 # Records kept outside CI
-ron: build/netlist/ophab_bsw.spice
+ron: netlists
 	$(PYTHON) tools/switch_ron.py doc/switch_ron.md
+
+# Wake after 50 us of sleep at ff_hot, one long run
+sleep: netlists
+	$(PYTHON) tools/wake_sleep.py doc/wake_sleep.md
 
 spread: build/netlist/ophab_ota.spice build/netlist/ophab_bias.spice
 	$(PYTHON) tools/branch_spread.py doc/branch_spread.md

@@ -1,0 +1,28 @@
+OPHAB wake after 50 us of sleep
+.include build/netlist/ophab_ota.spice
+.include build/netlist/ophab_cmfb1.spice
+.include build/netlist/ophab_cmfb2.spice
+.include build/netlist/ophab_bias.spice
+.include build/netlist/ophab_bsw.spice
+.include build/netlist/ophab_scnet.spice
+.include build/netlist/ophab_clkgen.spice
+.include top/ophab.spice
+.include benches/fixture.spice
+.include build/records/wake_sleep.inc
+
+* stage
+vsupplysource vsupply 0 {vdd}
+xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
+
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+save voutp voutn vid p2 pd xdut.o1p xdut.o1n xdut.ctl1 xdut.ctl2
+tran 0.5n 54600n
+let vod = v(voutp) - v(voutn)
+let h1 = (v(xdut.o1p) + v(xdut.o1n))/2 - v(xdut.ctl1)
+let h2 = (v(voutp) + v(voutn))/2 - v(xdut.ctl2)
+wrdata phases.txt vod vid p2 pd h1 h2
+.endc
+.end
