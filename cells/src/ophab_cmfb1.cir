@@ -12,10 +12,12 @@ CR1N an bn cap_cmim w=11.5u l=11.5u ; matched to CR1P
 * refresh from the references in p1
 MR1N ap gr vref1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; refresh switch to the replica level
 MR1P ap cmrb vref1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; PMOS half, carries the upper end of the range where the boosted NMOS fades
-MR2N bp gr vb1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; NMOS alone, because its boosted gate covers the vb1 range and a PMOS half would leak the held charge into vb1 asleep
+MR2N bp gr vb1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; the boosted gate alone covers the vb1 range
+MR2P bp cmrb vb1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; narrow and long keeper: over a long sleep its leakage to vb1 (railed to vdd) settles the plates and ctl1 at vdd, so MT2 stays off, while it moves the held level slowly
 MR3N an gr vref1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matched
 MR3P an cmrb vref1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; PMOS half
 MR4N bn gr vb1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matched
+MR4P bn cmrb vb1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; matched to MR2P
 
 * share with the sense capacitors in p2 and asleep
 MR5N ap gx o1p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; closed while asleep, so the refresh charge sits across the sense capacitor
