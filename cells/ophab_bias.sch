@@ -342,87 +342,93 @@ C {lab_pin.sym} 1380 3380 0 0 {name=l_MQ2_G lab=pda}
 C {lab_pin.sym} 1420 3410 0 0 {name=l_MQ2_S lab=vss}
 C {lab_pin.sym} 1420 3380 0 0 {name=l_MQ2_B lab=vss}
 T {off rail} 1520 3340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3380 0 0 {name=MQ4 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 3410 0 0 {name=l_MQ4_D lab=vbp0}
-C {lab_pin.sym} 2080 3380 0 0 {name=l_MQ4_G lab=pdab}
-C {lab_pin.sym} 2120 3350 0 0 {name=l_MQ4_S lab=vdd}
-C {lab_pin.sym} 2120 3380 0 0 {name=l_MQ4_B lab=vdd}
-T {PMOS lines to vdd asleep} 2220 3340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MQ5 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 3670 0 0 {name=l_MQ5_D lab=vbpt}
-C {lab_pin.sym} -20 3640 0 0 {name=l_MQ5_G lab=pdab}
-C {lab_pin.sym} 20 3610 0 0 {name=l_MQ5_S lab=vdd}
-C {lab_pin.sym} 20 3640 0 0 {name=l_MQ5_B lab=vdd}
-T {off rail} 120 3600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3640 0 0 {name=MQ6 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 3670 0 0 {name=l_MQ6_D lab=vbpl}
-C {lab_pin.sym} 680 3640 0 0 {name=l_MQ6_G lab=pdab}
-C {lab_pin.sym} 720 3610 0 0 {name=l_MQ6_S lab=vdd}
-C {lab_pin.sym} 720 3640 0 0 {name=l_MQ6_B lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3380 0 0 {name=MQ3 model=sg13_lv_nmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2120 3350 0 0 {name=l_MQ3_D lab=vb2}
+C {lab_pin.sym} 2080 3380 0 0 {name=l_MQ3_G lab=pda}
+C {lab_pin.sym} 2120 3410 0 0 {name=l_MQ3_S lab=vss}
+C {lab_pin.sym} 2120 3380 0 0 {name=l_MQ3_B lab=vss}
+T {off rail} 2220 3340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3640 0 0 {name=MQ4 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 20 3670 0 0 {name=l_MQ4_D lab=vbp0}
+C {lab_pin.sym} -20 3640 0 0 {name=l_MQ4_G lab=pdab}
+C {lab_pin.sym} 20 3610 0 0 {name=l_MQ4_S lab=vdd}
+C {lab_pin.sym} 20 3640 0 0 {name=l_MQ4_B lab=vdd}
+T {PMOS lines to vdd asleep} 120 3600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3640 0 0 {name=MQ5 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 720 3670 0 0 {name=l_MQ5_D lab=vbpt}
+C {lab_pin.sym} 680 3640 0 0 {name=l_MQ5_G lab=pdab}
+C {lab_pin.sym} 720 3610 0 0 {name=l_MQ5_S lab=vdd}
+C {lab_pin.sym} 720 3640 0 0 {name=l_MQ5_B lab=vdd}
 T {off rail} 820 3600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3640 0 0 {name=MQ7 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 3670 0 0 {name=l_MQ7_D lab=vref1}
-C {lab_pin.sym} 1380 3640 0 0 {name=l_MQ7_G lab=pdab}
-C {lab_pin.sym} 1420 3610 0 0 {name=l_MQ7_S lab=vdd}
-C {lab_pin.sym} 1420 3640 0 0 {name=l_MQ7_B lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3640 0 0 {name=MQ6 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 3670 0 0 {name=l_MQ6_D lab=vbpl}
+C {lab_pin.sym} 1380 3640 0 0 {name=l_MQ6_G lab=pdab}
+C {lab_pin.sym} 1420 3610 0 0 {name=l_MQ6_S lab=vdd}
+C {lab_pin.sym} 1420 3640 0 0 {name=l_MQ6_B lab=vdd}
 T {off rail} 1520 3600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3640 0 0 {name=MQ8 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 3670 0 0 {name=l_MQ8_D lab=vbpf}
-C {lab_pin.sym} 2080 3640 0 0 {name=l_MQ8_G lab=pdab}
-C {lab_pin.sym} 2120 3610 0 0 {name=l_MQ8_S lab=vdd}
-C {lab_pin.sym} 2120 3640 0 0 {name=l_MQ8_B lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3640 0 0 {name=MQ7 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2120 3670 0 0 {name=l_MQ7_D lab=vref1}
+C {lab_pin.sym} 2080 3640 0 0 {name=l_MQ7_G lab=pdab}
+C {lab_pin.sym} 2120 3610 0 0 {name=l_MQ7_S lab=vdd}
+C {lab_pin.sym} 2120 3640 0 0 {name=l_MQ7_B lab=vdd}
 T {off rail} 2220 3600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MQ9 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 3930 0 0 {name=l_MQ9_D lab=vb1}
-C {lab_pin.sym} -20 3900 0 0 {name=l_MQ9_G lab=pdab}
-C {lab_pin.sym} 20 3870 0 0 {name=l_MQ9_S lab=vdd}
-C {lab_pin.sym} 20 3900 0 0 {name=l_MQ9_B lab=vdd}
-T {replica o1 to vdd asleep, so MRT2 is off} 120 3860 0 0 0.25 0.25 {}
-C {capa.sym} 700 3900 0 0 {name=CW1 value=3f m=1}
-C {lab_pin.sym} 700 3870 0 0 {name=l_CW1_p lab=ng0}
-C {lab_pin.sym} 700 3930 0 0 {name=l_CW1_m lab=vss}
-T {mirror gate route} 820 3860 0 0 0.25 0.25 {}
-C {capa.sym} 1400 3900 0 0 {name=CW2 value=3f m=1}
-C {lab_pin.sym} 1400 3870 0 0 {name=l_CW2_p lab=vbp0}
-C {lab_pin.sym} 1400 3930 0 0 {name=l_CW2_m lab=vss}
-T {master gate route} 1520 3860 0 0 0.25 0.25 {}
-C {capa.sym} 2100 3900 0 0 {name=CW10 value=2f m=1}
-C {lab_pin.sym} 2100 3870 0 0 {name=l_CW10_p lab=vbpf}
-C {lab_pin.sym} 2100 3930 0 0 {name=l_CW10_m lab=vss}
-T {fixed master gate route} 2220 3860 0 0 0.25 0.25 {}
-C {capa.sym} 0 4160 0 0 {name=CW3 value=15f m=1}
-C {lab_pin.sym} 0 4130 0 0 {name=l_CW3_p lab=vbn}
-C {lab_pin.sym} 0 4190 0 0 {name=l_CW3_m lab=vss}
-T {long route to the OTA sinks} 120 4120 0 0 0.25 0.25 {}
-C {capa.sym} 700 4160 0 0 {name=CW4 value=15f m=1}
-C {lab_pin.sym} 700 4130 0 0 {name=l_CW4_p lab=vbnc}
-C {lab_pin.sym} 700 4190 0 0 {name=l_CW4_m lab=vss}
-T {long route to the OTA cascodes} 820 4120 0 0 0.25 0.25 {}
-C {capa.sym} 1400 4160 0 0 {name=CW5 value=15f m=1}
-C {lab_pin.sym} 1400 4130 0 0 {name=l_CW5_p lab=vbpt}
-C {lab_pin.sym} 1400 4190 0 0 {name=l_CW5_m lab=vss}
-T {long route to the OTA tail} 1520 4120 0 0 0.25 0.25 {}
-C {capa.sym} 2100 4160 0 0 {name=CW11 value=10f m=1}
-C {lab_pin.sym} 2100 4130 0 0 {name=l_CW11_p lab=vb1}
-C {lab_pin.sym} 2100 4190 0 0 {name=l_CW11_m lab=vss}
-T {route to CMFB1} 2220 4120 0 0 0.25 0.25 {}
-C {capa.sym} 0 4420 0 0 {name=CW6 value=15f m=1}
-C {lab_pin.sym} 0 4390 0 0 {name=l_CW6_p lab=vbpl}
-C {lab_pin.sym} 0 4450 0 0 {name=l_CW6_m lab=vss}
-T {long route to the OTA loads} 120 4380 0 0 0.25 0.25 {}
-C {capa.sym} 700 4420 0 0 {name=CW7 value=10f m=1}
-C {lab_pin.sym} 700 4390 0 0 {name=l_CW7_p lab=vref1}
-C {lab_pin.sym} 700 4450 0 0 {name=l_CW7_m lab=vss}
-T {route to CMFB1} 820 4380 0 0 0.25 0.25 {}
-C {capa.sym} 1400 4420 0 0 {name=CW8 value=10f m=1}
-C {lab_pin.sym} 1400 4390 0 0 {name=l_CW8_p lab=vb2}
-C {lab_pin.sym} 1400 4450 0 0 {name=l_CW8_m lab=vss}
-T {route to CMFB2} 1520 4380 0 0 0.25 0.25 {}
-C {capa.sym} 2100 4420 0 0 {name=CW9 value=10f m=1}
-C {lab_pin.sym} 2100 4390 0 0 {name=l_CW9_p lab=vcmo}
-C {lab_pin.sym} 2100 4450 0 0 {name=l_CW9_m lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3900 0 0 {name=MQ8 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 20 3930 0 0 {name=l_MQ8_D lab=vbpf}
+C {lab_pin.sym} -20 3900 0 0 {name=l_MQ8_G lab=pdab}
+C {lab_pin.sym} 20 3870 0 0 {name=l_MQ8_S lab=vdd}
+C {lab_pin.sym} 20 3900 0 0 {name=l_MQ8_B lab=vdd}
+T {off rail} 120 3860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3900 0 0 {name=MQ9 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 720 3930 0 0 {name=l_MQ9_D lab=vb1}
+C {lab_pin.sym} 680 3900 0 0 {name=l_MQ9_G lab=pdab}
+C {lab_pin.sym} 720 3870 0 0 {name=l_MQ9_S lab=vdd}
+C {lab_pin.sym} 720 3900 0 0 {name=l_MQ9_B lab=vdd}
+T {replica o1 to vdd asleep, so MRT2 is off} 820 3860 0 0 0.25 0.25 {}
+C {capa.sym} 1400 3900 0 0 {name=CW1 value=3f m=1}
+C {lab_pin.sym} 1400 3870 0 0 {name=l_CW1_p lab=ng0}
+C {lab_pin.sym} 1400 3930 0 0 {name=l_CW1_m lab=vss}
+T {mirror gate route} 1520 3860 0 0 0.25 0.25 {}
+C {capa.sym} 2100 3900 0 0 {name=CW2 value=3f m=1}
+C {lab_pin.sym} 2100 3870 0 0 {name=l_CW2_p lab=vbp0}
+C {lab_pin.sym} 2100 3930 0 0 {name=l_CW2_m lab=vss}
+T {master gate route} 2220 3860 0 0 0.25 0.25 {}
+C {capa.sym} 0 4160 0 0 {name=CW10 value=2f m=1}
+C {lab_pin.sym} 0 4130 0 0 {name=l_CW10_p lab=vbpf}
+C {lab_pin.sym} 0 4190 0 0 {name=l_CW10_m lab=vss}
+T {fixed master gate route} 120 4120 0 0 0.25 0.25 {}
+C {capa.sym} 700 4160 0 0 {name=CW3 value=15f m=1}
+C {lab_pin.sym} 700 4130 0 0 {name=l_CW3_p lab=vbn}
+C {lab_pin.sym} 700 4190 0 0 {name=l_CW3_m lab=vss}
+T {long route to the OTA sinks} 820 4120 0 0 0.25 0.25 {}
+C {capa.sym} 1400 4160 0 0 {name=CW4 value=15f m=1}
+C {lab_pin.sym} 1400 4130 0 0 {name=l_CW4_p lab=vbnc}
+C {lab_pin.sym} 1400 4190 0 0 {name=l_CW4_m lab=vss}
+T {long route to the OTA cascodes} 1520 4120 0 0 0.25 0.25 {}
+C {capa.sym} 2100 4160 0 0 {name=CW5 value=15f m=1}
+C {lab_pin.sym} 2100 4130 0 0 {name=l_CW5_p lab=vbpt}
+C {lab_pin.sym} 2100 4190 0 0 {name=l_CW5_m lab=vss}
+T {long route to the OTA tail} 2220 4120 0 0 0.25 0.25 {}
+C {capa.sym} 0 4420 0 0 {name=CW11 value=10f m=1}
+C {lab_pin.sym} 0 4390 0 0 {name=l_CW11_p lab=vb1}
+C {lab_pin.sym} 0 4450 0 0 {name=l_CW11_m lab=vss}
+T {route to CMFB1} 120 4380 0 0 0.25 0.25 {}
+C {capa.sym} 700 4420 0 0 {name=CW6 value=15f m=1}
+C {lab_pin.sym} 700 4390 0 0 {name=l_CW6_p lab=vbpl}
+C {lab_pin.sym} 700 4450 0 0 {name=l_CW6_m lab=vss}
+T {long route to the OTA loads} 820 4380 0 0 0.25 0.25 {}
+C {capa.sym} 1400 4420 0 0 {name=CW7 value=10f m=1}
+C {lab_pin.sym} 1400 4390 0 0 {name=l_CW7_p lab=vref1}
+C {lab_pin.sym} 1400 4450 0 0 {name=l_CW7_m lab=vss}
+T {route to CMFB1} 1520 4380 0 0 0.25 0.25 {}
+C {capa.sym} 2100 4420 0 0 {name=CW8 value=10f m=1}
+C {lab_pin.sym} 2100 4390 0 0 {name=l_CW8_p lab=vb2}
+C {lab_pin.sym} 2100 4450 0 0 {name=l_CW8_m lab=vss}
 T {route to CMFB2} 2220 4380 0 0 0.25 0.25 {}
-C {capa.sym} 0 4680 0 0 {name=CW12 value=10f m=1}
-C {lab_pin.sym} 0 4650 0 0 {name=l_CW12_p lab=vcmi}
-C {lab_pin.sym} 0 4710 0 0 {name=l_CW12_m lab=vss}
-T {route to the vcmi switches} 120 4640 0 0 0.25 0.25 {}
+C {capa.sym} 0 4680 0 0 {name=CW9 value=10f m=1}
+C {lab_pin.sym} 0 4650 0 0 {name=l_CW9_p lab=vcmo}
+C {lab_pin.sym} 0 4710 0 0 {name=l_CW9_m lab=vss}
+T {route to CMFB2} 120 4640 0 0 0.25 0.25 {}
+C {capa.sym} 700 4680 0 0 {name=CW12 value=10f m=1}
+C {lab_pin.sym} 700 4650 0 0 {name=l_CW12_p lab=vcmi}
+C {lab_pin.sym} 700 4710 0 0 {name=l_CW12_m lab=vss}
+T {route to the vcmi switches} 820 4640 0 0 0.25 0.25 {}

@@ -34,7 +34,7 @@ C {lab_pin.sym} 2100 30 0 0 {name=l_CR2N_c1 lab=bn}
 T {matched to CR2P} 2220 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MR1N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 20 230 0 0 {name=l_MR1N_D lab=ap}
-C {lab_pin.sym} -20 260 0 0 {name=l_MR1N_G lab=gr}
+C {lab_pin.sym} -20 260 0 0 {name=l_MR1N_G lab=cmr}
 C {lab_pin.sym} 20 290 0 0 {name=l_MR1N_S lab=vcmo}
 C {lab_pin.sym} 20 260 0 0 {name=l_MR1N_B lab=vss}
 T {refresh switch to vcmo} 120 220 0 0 0.25 0.25 {}
@@ -43,260 +43,144 @@ C {lab_pin.sym} 720 290 0 0 {name=l_MR1P_D lab=ap}
 C {lab_pin.sym} 680 260 0 0 {name=l_MR1P_G lab=cmrb}
 C {lab_pin.sym} 720 230 0 0 {name=l_MR1P_S lab=vcmo}
 C {lab_pin.sym} 720 260 0 0 {name=l_MR1P_B lab=vdd}
-T {PMOS half, carries the upper end of the range where the boosted NMOS fades} 820 220 0 0 0.25 0.25 {}
+T {PMOS half, about 70 kohm worst at 0.6 V and ss_cold, so 7 ns against 100 fF in a 48 ns phase} 820 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=MR2N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1420 230 0 0 {name=l_MR2N_D lab=bp}
-C {lab_pin.sym} 1380 260 0 0 {name=l_MR2N_G lab=gr}
+C {lab_pin.sym} 1380 260 0 0 {name=l_MR2N_G lab=cmr}
 C {lab_pin.sym} 1420 290 0 0 {name=l_MR2N_S lab=vb2}
 C {lab_pin.sym} 1420 260 0 0 {name=l_MR2N_B lab=vss}
-T {NMOS alone, because its boosted gate covers the vb2 range and a PMOS half would leak the held charge into vb2 asleep} 1520 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=MR3N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 230 0 0 {name=l_MR3N_D lab=an}
-C {lab_pin.sym} 2080 260 0 0 {name=l_MR3N_G lab=gr}
-C {lab_pin.sym} 2120 290 0 0 {name=l_MR3N_S lab=vcmo}
-C {lab_pin.sym} 2120 260 0 0 {name=l_MR3N_B lab=vss}
-T {matched} 2220 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MR3P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 550 0 0 {name=l_MR3P_D lab=an}
-C {lab_pin.sym} -20 520 0 0 {name=l_MR3P_G lab=cmrb}
-C {lab_pin.sym} 20 490 0 0 {name=l_MR3P_S lab=vcmo}
-C {lab_pin.sym} 20 520 0 0 {name=l_MR3P_B lab=vdd}
-T {PMOS half} 120 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 520 0 0 {name=MR4N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 490 0 0 {name=l_MR4N_D lab=bn}
-C {lab_pin.sym} 680 520 0 0 {name=l_MR4N_G lab=gr}
-C {lab_pin.sym} 720 550 0 0 {name=l_MR4N_S lab=vb2}
-C {lab_pin.sym} 720 520 0 0 {name=l_MR4N_B lab=vss}
-T {matched} 820 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=MR5N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 490 0 0 {name=l_MR5N_D lab=ap}
-C {lab_pin.sym} 1380 520 0 0 {name=l_MR5N_G lab=gx}
-C {lab_pin.sym} 1420 550 0 0 {name=l_MR5N_S lab=outp}
-C {lab_pin.sym} 1420 520 0 0 {name=l_MR5N_B lab=vss}
-T {closed while asleep, so the refresh charge sits across the sense capacitor} 1520 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 520 0 0 {name=MR5P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 550 0 0 {name=l_MR5P_D lab=ap}
-C {lab_pin.sym} 2080 520 0 0 {name=l_MR5P_G lab=cmxb}
-C {lab_pin.sym} 2120 490 0 0 {name=l_MR5P_S lab=outp}
-C {lab_pin.sym} 2120 520 0 0 {name=l_MR5P_B lab=vdd}
+T {same size on every switch so the injected charge is common mode} 1520 220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=MR2P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2120 290 0 0 {name=l_MR2P_D lab=bp}
+C {lab_pin.sym} 2080 260 0 0 {name=l_MR2P_G lab=cmrb}
+C {lab_pin.sym} 2120 230 0 0 {name=l_MR2P_S lab=vb2}
+C {lab_pin.sym} 2120 260 0 0 {name=l_MR2P_B lab=vdd}
+T {PMOS half} 2220 220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MR3N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 20 490 0 0 {name=l_MR3N_D lab=an}
+C {lab_pin.sym} -20 520 0 0 {name=l_MR3N_G lab=cmr}
+C {lab_pin.sym} 20 550 0 0 {name=l_MR3N_S lab=vcmo}
+C {lab_pin.sym} 20 520 0 0 {name=l_MR3N_B lab=vss}
+T {matched} 120 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 520 0 0 {name=MR3P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 720 550 0 0 {name=l_MR3P_D lab=an}
+C {lab_pin.sym} 680 520 0 0 {name=l_MR3P_G lab=cmrb}
+C {lab_pin.sym} 720 490 0 0 {name=l_MR3P_S lab=vcmo}
+C {lab_pin.sym} 720 520 0 0 {name=l_MR3P_B lab=vdd}
+T {PMOS half} 820 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=MR4N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 490 0 0 {name=l_MR4N_D lab=bn}
+C {lab_pin.sym} 1380 520 0 0 {name=l_MR4N_G lab=cmr}
+C {lab_pin.sym} 1420 550 0 0 {name=l_MR4N_S lab=vb2}
+C {lab_pin.sym} 1420 520 0 0 {name=l_MR4N_B lab=vss}
+T {matched} 1520 480 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 520 0 0 {name=MR4P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2120 550 0 0 {name=l_MR4P_D lab=bn}
+C {lab_pin.sym} 2080 520 0 0 {name=l_MR4P_G lab=cmrb}
+C {lab_pin.sym} 2120 490 0 0 {name=l_MR4P_S lab=vb2}
+C {lab_pin.sym} 2120 520 0 0 {name=l_MR4P_B lab=vdd}
 T {PMOS half} 2220 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MR6N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 750 0 0 {name=l_MR6N_D lab=bp}
-C {lab_pin.sym} -20 780 0 0 {name=l_MR6N_G lab=gx}
-C {lab_pin.sym} 20 810 0 0 {name=l_MR6N_S lab=ctl2}
-C {lab_pin.sym} 20 780 0 0 {name=l_MR6N_B lab=vss}
-T {matched} 120 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 780 0 0 {name=MR6P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 810 0 0 {name=l_MR6P_D lab=bp}
-C {lab_pin.sym} 680 780 0 0 {name=l_MR6P_G lab=cmxb}
-C {lab_pin.sym} 720 750 0 0 {name=l_MR6P_S lab=ctl2}
-C {lab_pin.sym} 720 780 0 0 {name=l_MR6P_B lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MR5N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 20 750 0 0 {name=l_MR5N_D lab=ap}
+C {lab_pin.sym} -20 780 0 0 {name=l_MR5N_G lab=cmx}
+C {lab_pin.sym} 20 810 0 0 {name=l_MR5N_S lab=outp}
+C {lab_pin.sym} 20 780 0 0 {name=l_MR5N_B lab=vss}
+T {closed while asleep, so the refresh charge sits across the sense capacitor} 120 740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 780 0 0 {name=MR5P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 720 810 0 0 {name=l_MR5P_D lab=ap}
+C {lab_pin.sym} 680 780 0 0 {name=l_MR5P_G lab=cmxb}
+C {lab_pin.sym} 720 750 0 0 {name=l_MR5P_S lab=outp}
+C {lab_pin.sym} 720 780 0 0 {name=l_MR5P_B lab=vdd}
 T {PMOS half} 820 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 780 0 0 {name=MR7N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 750 0 0 {name=l_MR7N_D lab=an}
-C {lab_pin.sym} 1380 780 0 0 {name=l_MR7N_G lab=gx}
-C {lab_pin.sym} 1420 810 0 0 {name=l_MR7N_S lab=outn}
-C {lab_pin.sym} 1420 780 0 0 {name=l_MR7N_B lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 780 0 0 {name=MR6N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 750 0 0 {name=l_MR6N_D lab=bp}
+C {lab_pin.sym} 1380 780 0 0 {name=l_MR6N_G lab=cmx}
+C {lab_pin.sym} 1420 810 0 0 {name=l_MR6N_S lab=ctl2}
+C {lab_pin.sym} 1420 780 0 0 {name=l_MR6N_B lab=vss}
 T {matched} 1520 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 780 0 0 {name=MR7P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 810 0 0 {name=l_MR7P_D lab=an}
-C {lab_pin.sym} 2080 780 0 0 {name=l_MR7P_G lab=cmxb}
-C {lab_pin.sym} 2120 750 0 0 {name=l_MR7P_S lab=outn}
-C {lab_pin.sym} 2120 780 0 0 {name=l_MR7P_B lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 780 0 0 {name=MR6P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2120 810 0 0 {name=l_MR6P_D lab=bp}
+C {lab_pin.sym} 2080 780 0 0 {name=l_MR6P_G lab=cmxb}
+C {lab_pin.sym} 2120 750 0 0 {name=l_MR6P_S lab=ctl2}
+C {lab_pin.sym} 2120 780 0 0 {name=l_MR6P_B lab=vdd}
 T {PMOS half} 2220 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MR8N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 1010 0 0 {name=l_MR8N_D lab=bn}
-C {lab_pin.sym} -20 1040 0 0 {name=l_MR8N_G lab=gx}
-C {lab_pin.sym} 20 1070 0 0 {name=l_MR8N_S lab=ctl2}
-C {lab_pin.sym} 20 1040 0 0 {name=l_MR8N_B lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MR7N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 20 1010 0 0 {name=l_MR7N_D lab=an}
+C {lab_pin.sym} -20 1040 0 0 {name=l_MR7N_G lab=cmx}
+C {lab_pin.sym} 20 1070 0 0 {name=l_MR7N_S lab=outn}
+C {lab_pin.sym} 20 1040 0 0 {name=l_MR7N_B lab=vss}
 T {matched} 120 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1040 0 0 {name=MR8P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 1070 0 0 {name=l_MR8P_D lab=bn}
-C {lab_pin.sym} 680 1040 0 0 {name=l_MR8P_G lab=cmxb}
-C {lab_pin.sym} 720 1010 0 0 {name=l_MR8P_S lab=ctl2}
-C {lab_pin.sym} 720 1040 0 0 {name=l_MR8P_B lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1040 0 0 {name=MR7P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 720 1070 0 0 {name=l_MR7P_D lab=an}
+C {lab_pin.sym} 680 1040 0 0 {name=l_MR7P_G lab=cmxb}
+C {lab_pin.sym} 720 1010 0 0 {name=l_MR7P_S lab=outn}
+C {lab_pin.sym} 720 1040 0 0 {name=l_MR7P_B lab=vdd}
 T {PMOS half} 820 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1040 0 0 {name=MD1N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 1010 0 0 {name=l_MD1N_D lab=ctl2}
-C {lab_pin.sym} 1380 1040 0 0 {name=l_MD1N_G lab=cmxb}
-C {lab_pin.sym} 1420 1070 0 0 {name=l_MD1N_S lab=ctl2}
-C {lab_pin.sym} 1420 1040 0 0 {name=l_MD1N_B lab=vss}
-T {dummy of half the two control-side NMOS, takes back their channel charge as cmx opens} 1520 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1040 0 0 {name=MD1P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 1070 0 0 {name=l_MD1P_D lab=ctl2}
-C {lab_pin.sym} 2080 1040 0 0 {name=l_MD1P_G lab=cmx}
-C {lab_pin.sym} 2120 1010 0 0 {name=l_MD1P_S lab=ctl2}
-C {lab_pin.sym} 2120 1040 0 0 {name=l_MD1P_B lab=vdd}
-T {dummy of half the two control-side PMOS} 2220 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MD2N model=sg13_lv_nmos w=0.25u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 1270 0 0 {name=l_MD2N_D lab=bp}
-C {lab_pin.sym} -20 1300 0 0 {name=l_MD2N_G lab=cmrb}
-C {lab_pin.sym} 20 1330 0 0 {name=l_MD2N_S lab=bp}
-C {lab_pin.sym} 20 1300 0 0 {name=l_MD2N_B lab=vss}
-T {half-size dummy on the reference-side plate, whose charge would reach the control node in p2} 120 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1300 0 0 {name=MD3N model=sg13_lv_nmos w=0.25u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 1270 0 0 {name=l_MD3N_D lab=bn}
-C {lab_pin.sym} 680 1300 0 0 {name=l_MD3N_G lab=cmrb}
-C {lab_pin.sym} 720 1330 0 0 {name=l_MD3N_S lab=bn}
-C {lab_pin.sym} 720 1300 0 0 {name=l_MD3N_B lab=vss}
-T {matched to MD2N} 820 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1300 0 0 {name=MBR1 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 1270 0 0 {name=l_MBR1_D lab=cbr}
-C {lab_pin.sym} 1380 1300 0 0 {name=l_MBR1_G lab=gr}
-C {lab_pin.sym} 1420 1330 0 0 {name=l_MBR1_S lab=vb2}
-C {lab_pin.sym} 1420 1300 0 0 {name=l_MBR1_B lab=vss}
-T {ties the boost bottom plate to vb2 while on} 1520 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=MBR2 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 1270 0 0 {name=l_MBR2_D lab=cbr}
-C {lab_pin.sym} 2080 1300 0 0 {name=l_MBR2_G lab=cmrb}
-C {lab_pin.sym} 2120 1330 0 0 {name=l_MBR2_S lab=vss}
-C {lab_pin.sym} 2120 1300 0 0 {name=l_MBR2_B lab=vss}
-T {clears the bottom plate while off} 2220 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MBR3 model=sg13_lv_pmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 1590 0 0 {name=l_MBR3_D lab=vdd}
-C {lab_pin.sym} -20 1560 0 0 {name=l_MBR3_G lab=gr}
-C {lab_pin.sym} 20 1530 0 0 {name=l_MBR3_S lab=ctr}
-C {lab_pin.sym} 20 1560 0 0 {name=l_MBR3_B lab=ctr}
-T {recharges the boost capacitor while off, well on ctr} 120 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1560 0 0 {name=MBR4 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 1590 0 0 {name=l_MBR4_D lab=gr}
-C {lab_pin.sym} 680 1560 0 0 {name=l_MBR4_G lab=pgr}
-C {lab_pin.sym} 720 1530 0 0 {name=l_MBR4_S lab=ctr}
-C {lab_pin.sym} 720 1560 0 0 {name=l_MBR4_B lab=ctr}
-T {passes ctr to the gate line} 820 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1560 0 0 {name=MBR5 model=sg13_lv_pmos w=0.3u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 1590 0 0 {name=l_MBR5_D lab=pgr}
-C {lab_pin.sym} 1380 1560 0 0 {name=l_MBR5_G lab=cmr}
-C {lab_pin.sym} 1420 1530 0 0 {name=l_MBR5_S lab=vdd}
-C {lab_pin.sym} 1420 1560 0 0 {name=l_MBR5_B lab=vdd}
-T {holds MBR4 off while off} 1520 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1560 0 0 {name=MBR6 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 1530 0 0 {name=l_MBR6_D lab=pgr}
-C {lab_pin.sym} 2080 1560 0 0 {name=l_MBR6_G lab=cmr}
-C {lab_pin.sym} 2120 1590 0 0 {name=l_MBR6_S lab=cbr}
-C {lab_pin.sym} 2120 1560 0 0 {name=l_MBR6_B lab=vss}
-T {starts MBR4 at turn-on} 2220 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MBR7 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 1790 0 0 {name=l_MBR7_D lab=pgr}
-C {lab_pin.sym} -20 1820 0 0 {name=l_MBR7_G lab=gr}
-C {lab_pin.sym} 20 1850 0 0 {name=l_MBR7_S lab=cbr}
-C {lab_pin.sym} 20 1820 0 0 {name=l_MBR7_B lab=vss}
-T {holds pgr at the bottom plate, so MBR4 sees only vdd} 120 1780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1820 0 0 {name=MBR8 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 1790 0 0 {name=l_MBR8_D lab=gr}
-C {lab_pin.sym} 680 1820 0 0 {name=l_MBR8_G lab=vdd}
-C {lab_pin.sym} 720 1850 0 0 {name=l_MBR8_S lab=mr}
-C {lab_pin.sym} 720 1820 0 0 {name=l_MBR8_B lab=vss}
-T {cascode, keeps MBR9 within vdd while the gate is boosted} 820 1780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1820 0 0 {name=MBR9 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 1790 0 0 {name=l_MBR9_D lab=mr}
-C {lab_pin.sym} 1380 1820 0 0 {name=l_MBR9_G lab=cmrb}
-C {lab_pin.sym} 1420 1850 0 0 {name=l_MBR9_S lab=vss}
-C {lab_pin.sym} 1420 1820 0 0 {name=l_MBR9_B lab=vss}
-T {pulls the gate line to vss while off} 1520 1780 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1820 0 0 {name=CBR model=cap_cmim w=8.1u l=8.1u spiceprefix=X m=1}
-C {lab_pin.sym} 2100 1790 0 0 {name=l_CBR_c0 lab=ctr}
-C {lab_pin.sym} 2100 1850 0 0 {name=l_CBR_c1 lab=cbr}
-T {100 fF, about eight times the gate line} 2220 1780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=MBX1 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 2050 0 0 {name=l_MBX1_D lab=cbx}
-C {lab_pin.sym} -20 2080 0 0 {name=l_MBX1_G lab=gx}
-C {lab_pin.sym} 20 2110 0 0 {name=l_MBX1_S lab=vb2}
-C {lab_pin.sym} 20 2080 0 0 {name=l_MBX1_B lab=vss}
-T {ties the boost bottom plate to vb2 while on} 120 2040 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2080 0 0 {name=MBX2 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 2050 0 0 {name=l_MBX2_D lab=cbx}
-C {lab_pin.sym} 680 2080 0 0 {name=l_MBX2_G lab=cmxb}
-C {lab_pin.sym} 720 2110 0 0 {name=l_MBX2_S lab=vss}
-C {lab_pin.sym} 720 2080 0 0 {name=l_MBX2_B lab=vss}
-T {clears the bottom plate while off} 820 2040 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2080 0 0 {name=MBX3 model=sg13_lv_pmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 2110 0 0 {name=l_MBX3_D lab=vdd}
-C {lab_pin.sym} 1380 2080 0 0 {name=l_MBX3_G lab=gx}
-C {lab_pin.sym} 1420 2050 0 0 {name=l_MBX3_S lab=ctx}
-C {lab_pin.sym} 1420 2080 0 0 {name=l_MBX3_B lab=ctx}
-T {recharges the boost capacitor while off, well on ctx} 1520 2040 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2080 0 0 {name=MBX4 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 2110 0 0 {name=l_MBX4_D lab=gx}
-C {lab_pin.sym} 2080 2080 0 0 {name=l_MBX4_G lab=pgx}
-C {lab_pin.sym} 2120 2050 0 0 {name=l_MBX4_S lab=ctx}
-C {lab_pin.sym} 2120 2080 0 0 {name=l_MBX4_B lab=ctx}
-T {passes ctx to the gate line} 2220 2040 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=MBX5 model=sg13_lv_pmos w=0.3u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 2370 0 0 {name=l_MBX5_D lab=pgx}
-C {lab_pin.sym} -20 2340 0 0 {name=l_MBX5_G lab=cmx}
-C {lab_pin.sym} 20 2310 0 0 {name=l_MBX5_S lab=vdd}
-C {lab_pin.sym} 20 2340 0 0 {name=l_MBX5_B lab=vdd}
-T {holds MBX4 off while off} 120 2300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2340 0 0 {name=MBX6 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 2310 0 0 {name=l_MBX6_D lab=pgx}
-C {lab_pin.sym} 680 2340 0 0 {name=l_MBX6_G lab=cmx}
-C {lab_pin.sym} 720 2370 0 0 {name=l_MBX6_S lab=cbx}
-C {lab_pin.sym} 720 2340 0 0 {name=l_MBX6_B lab=vss}
-T {starts MBX4 at turn-on} 820 2300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2340 0 0 {name=MBX7 model=sg13_lv_nmos w=0.3u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 2310 0 0 {name=l_MBX7_D lab=pgx}
-C {lab_pin.sym} 1380 2340 0 0 {name=l_MBX7_G lab=gx}
-C {lab_pin.sym} 1420 2370 0 0 {name=l_MBX7_S lab=cbx}
-C {lab_pin.sym} 1420 2340 0 0 {name=l_MBX7_B lab=vss}
-T {holds pgx at the bottom plate} 1520 2300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2340 0 0 {name=MBX8 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 2310 0 0 {name=l_MBX8_D lab=gx}
-C {lab_pin.sym} 2080 2340 0 0 {name=l_MBX8_G lab=vdd}
-C {lab_pin.sym} 2120 2370 0 0 {name=l_MBX8_S lab=mx}
-C {lab_pin.sym} 2120 2340 0 0 {name=l_MBX8_B lab=vss}
-T {cascode of MBX9} 2220 2300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MBX9 model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 2570 0 0 {name=l_MBX9_D lab=mx}
-C {lab_pin.sym} -20 2600 0 0 {name=l_MBX9_G lab=cmxb}
-C {lab_pin.sym} 20 2630 0 0 {name=l_MBX9_S lab=vss}
-C {lab_pin.sym} 20 2600 0 0 {name=l_MBX9_B lab=vss}
-T {pulls the gate line to vss while off} 120 2560 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 700 2600 0 0 {name=CBX model=cap_cmim w=8.1u l=8.1u spiceprefix=X m=1}
-C {lab_pin.sym} 700 2570 0 0 {name=l_CBX_c0 lab=ctx}
-C {lab_pin.sym} 700 2630 0 0 {name=l_CBX_c1 lab=cbx}
-T {100 fF, matched to CBR} 820 2560 0 0 0.25 0.25 {}
-C {capa.sym} 1400 2600 0 0 {name=CW1 value=3f m=1}
-C {lab_pin.sym} 1400 2570 0 0 {name=l_CW1_p lab=ctl2}
-C {lab_pin.sym} 1400 2630 0 0 {name=l_CW1_m lab=vss}
-T {control route to the OTA} 1520 2560 0 0 0.25 0.25 {}
-C {capa.sym} 2100 2600 0 0 {name=CW2 value=1f m=1}
-C {lab_pin.sym} 2100 2570 0 0 {name=l_CW2_p lab=ap}
-C {lab_pin.sym} 2100 2630 0 0 {name=l_CW2_m lab=vss}
-T {refresh plate} 2220 2560 0 0 0.25 0.25 {}
-C {capa.sym} 0 2860 0 0 {name=CW3 value=1f m=1}
-C {lab_pin.sym} 0 2830 0 0 {name=l_CW3_p lab=bp}
-C {lab_pin.sym} 0 2890 0 0 {name=l_CW3_m lab=vss}
-T {refresh plate} 120 2820 0 0 0.25 0.25 {}
-C {capa.sym} 700 2860 0 0 {name=CW4 value=1f m=1}
-C {lab_pin.sym} 700 2830 0 0 {name=l_CW4_p lab=an}
-C {lab_pin.sym} 700 2890 0 0 {name=l_CW4_m lab=vss}
-T {refresh plate} 820 2820 0 0 0.25 0.25 {}
-C {capa.sym} 1400 2860 0 0 {name=CW5 value=1f m=1}
-C {lab_pin.sym} 1400 2830 0 0 {name=l_CW5_p lab=bn}
-C {lab_pin.sym} 1400 2890 0 0 {name=l_CW5_m lab=vss}
-T {refresh plate} 1520 2820 0 0 0.25 0.25 {}
-C {capa.sym} 2100 2860 0 0 {name=CW6 value=2f m=1}
-C {lab_pin.sym} 2100 2830 0 0 {name=l_CW6_p lab=gr}
-C {lab_pin.sym} 2100 2890 0 0 {name=l_CW6_m lab=vss}
-T {boosted gate line} 2220 2820 0 0 0.25 0.25 {}
-C {capa.sym} 0 3120 0 0 {name=CW7 value=2f m=1}
-C {lab_pin.sym} 0 3090 0 0 {name=l_CW7_p lab=gx}
-C {lab_pin.sym} 0 3150 0 0 {name=l_CW7_m lab=vss}
-T {boosted gate line} 120 3080 0 0 0.25 0.25 {}
-C {capa.sym} 700 3120 0 0 {name=CW8 value=1f m=1}
-C {lab_pin.sym} 700 3090 0 0 {name=l_CW8_p lab=ctr}
-C {lab_pin.sym} 700 3150 0 0 {name=l_CW8_m lab=vss}
-T {boost top plate} 820 3080 0 0 0.25 0.25 {}
-C {capa.sym} 1400 3120 0 0 {name=CW9 value=1f m=1}
-C {lab_pin.sym} 1400 3090 0 0 {name=l_CW9_p lab=ctx}
-C {lab_pin.sym} 1400 3150 0 0 {name=l_CW9_m lab=vss}
-T {boost top plate} 1520 3080 0 0 0.25 0.25 {}
-C {capa.sym} 2100 3120 0 0 {name=CW10 value=1f m=1}
-C {lab_pin.sym} 2100 3090 0 0 {name=l_CW10_p lab=cbr}
-C {lab_pin.sym} 2100 3150 0 0 {name=l_CW10_m lab=vss}
-T {boost bottom plate} 2220 3080 0 0 0.25 0.25 {}
-C {capa.sym} 0 3380 0 0 {name=CW11 value=1f m=1}
-C {lab_pin.sym} 0 3350 0 0 {name=l_CW11_p lab=cbx}
-C {lab_pin.sym} 0 3410 0 0 {name=l_CW11_m lab=vss}
-T {boost bottom plate} 120 3340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1040 0 0 {name=MR8N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 1010 0 0 {name=l_MR8N_D lab=bn}
+C {lab_pin.sym} 1380 1040 0 0 {name=l_MR8N_G lab=cmx}
+C {lab_pin.sym} 1420 1070 0 0 {name=l_MR8N_S lab=ctl2}
+C {lab_pin.sym} 1420 1040 0 0 {name=l_MR8N_B lab=vss}
+T {matched} 1520 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1040 0 0 {name=MR8P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2120 1070 0 0 {name=l_MR8P_D lab=bn}
+C {lab_pin.sym} 2080 1040 0 0 {name=l_MR8P_G lab=cmxb}
+C {lab_pin.sym} 2120 1010 0 0 {name=l_MR8P_S lab=ctl2}
+C {lab_pin.sym} 2120 1040 0 0 {name=l_MR8P_B lab=vdd}
+T {PMOS half} 2220 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MD1N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 20 1270 0 0 {name=l_MD1N_D lab=ctl2}
+C {lab_pin.sym} -20 1300 0 0 {name=l_MD1N_G lab=cmxb}
+C {lab_pin.sym} 20 1330 0 0 {name=l_MD1N_S lab=ctl2}
+C {lab_pin.sym} 20 1300 0 0 {name=l_MD1N_B lab=vss}
+T {dummy of half the two control-side NMOS, takes back their channel charge as cmx opens} 120 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1300 0 0 {name=MD1P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 720 1330 0 0 {name=l_MD1P_D lab=ctl2}
+C {lab_pin.sym} 680 1300 0 0 {name=l_MD1P_G lab=cmx}
+C {lab_pin.sym} 720 1270 0 0 {name=l_MD1P_S lab=ctl2}
+C {lab_pin.sym} 720 1300 0 0 {name=l_MD1P_B lab=vdd}
+T {dummy of half the two control-side PMOS} 820 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1300 0 0 {name=MD2N model=sg13_lv_nmos w=0.25u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 1420 1270 0 0 {name=l_MD2N_D lab=bp}
+C {lab_pin.sym} 1380 1300 0 0 {name=l_MD2N_G lab=cmrb}
+C {lab_pin.sym} 1420 1330 0 0 {name=l_MD2N_S lab=bp}
+C {lab_pin.sym} 1420 1300 0 0 {name=l_MD2N_B lab=vss}
+T {half-size dummy on the reference-side plate, whose charge would reach the control node in p2} 1520 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1300 0 0 {name=MD2P model=sg13_lv_pmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 2120 1330 0 0 {name=l_MD2P_D lab=bp}
+C {lab_pin.sym} 2080 1300 0 0 {name=l_MD2P_G lab=cmr}
+C {lab_pin.sym} 2120 1270 0 0 {name=l_MD2P_S lab=bp}
+C {lab_pin.sym} 2120 1300 0 0 {name=l_MD2P_B lab=vdd}
+T {half-size dummy} 2220 1260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MD3N model=sg13_lv_nmos w=0.25u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 20 1530 0 0 {name=l_MD3N_D lab=bn}
+C {lab_pin.sym} -20 1560 0 0 {name=l_MD3N_G lab=cmrb}
+C {lab_pin.sym} 20 1590 0 0 {name=l_MD3N_S lab=bn}
+C {lab_pin.sym} 20 1560 0 0 {name=l_MD3N_B lab=vss}
+T {matched to MD2N} 120 1520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1560 0 0 {name=MD3P model=sg13_lv_pmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
+C {lab_pin.sym} 720 1590 0 0 {name=l_MD3P_D lab=bn}
+C {lab_pin.sym} 680 1560 0 0 {name=l_MD3P_G lab=cmr}
+C {lab_pin.sym} 720 1530 0 0 {name=l_MD3P_S lab=bn}
+C {lab_pin.sym} 720 1560 0 0 {name=l_MD3P_B lab=vdd}
+T {matched to MD2P} 820 1520 0 0 0.25 0.25 {}
+C {capa.sym} 1400 1560 0 0 {name=CW1 value=3f m=1}
+C {lab_pin.sym} 1400 1530 0 0 {name=l_CW1_p lab=ctl2}
+C {lab_pin.sym} 1400 1590 0 0 {name=l_CW1_m lab=vss}
+T {control route to the OTA} 1520 1520 0 0 0.25 0.25 {}
+C {capa.sym} 2100 1560 0 0 {name=CW2 value=1f m=1}
+C {lab_pin.sym} 2100 1530 0 0 {name=l_CW2_p lab=ap}
+C {lab_pin.sym} 2100 1590 0 0 {name=l_CW2_m lab=vss}
+T {refresh plate} 2220 1520 0 0 0.25 0.25 {}
+C {capa.sym} 0 1820 0 0 {name=CW3 value=1f m=1}
+C {lab_pin.sym} 0 1790 0 0 {name=l_CW3_p lab=bp}
+C {lab_pin.sym} 0 1850 0 0 {name=l_CW3_m lab=vss}
+T {refresh plate} 120 1780 0 0 0.25 0.25 {}
+C {capa.sym} 700 1820 0 0 {name=CW4 value=1f m=1}
+C {lab_pin.sym} 700 1790 0 0 {name=l_CW4_p lab=an}
+C {lab_pin.sym} 700 1850 0 0 {name=l_CW4_m lab=vss}
+T {refresh plate} 820 1780 0 0 0.25 0.25 {}
+C {capa.sym} 1400 1820 0 0 {name=CW5 value=1f m=1}
+C {lab_pin.sym} 1400 1790 0 0 {name=l_CW5_p lab=bn}
+C {lab_pin.sym} 1400 1850 0 0 {name=l_CW5_m lab=vss}
+T {refresh plate} 1520 1780 0 0 0.25 0.25 {}

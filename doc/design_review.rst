@@ -1,7 +1,7 @@
 OPHAB design review
 ===================
 
-The plan was reviewed before design by reviewers who had only the specification and the plan, and a second reading of the plan added the cases W1 to W5. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design by reviewers who had only the specification and the plan, a second reading of the plan added the cases W1 to W5, and a review of the first built stage added L1 to L13. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R9
      - Mc1 and Mc2 only sink, so when I15 exceeds I9 by more than the standing current of Mc the output common mode leaves its range, about one sample in seven in low-power mode with Mc at a quarter of the branch.
      - medium
-     - Mc1 and Mc2 stand at about 70 uA in fast mode and 19 uA in low-power mode (mirror ratio 2.5, L = 0.4 um mirror devices to cut the spread). ``make spread`` (30 fixed-seed samples, operating points with ideal loop stand-ins) reads a mean of 4.6 sigma at tt and 3.7 sigma at ss_cold in low-power mode, so the four-sigma aim is met at tt and still missed at ss_cold.
+     - Mc1 and Mc2 stand at 61 uA in fast mode and 12.5 uA in low-power mode at tt (mirror ratio 2.5, L = 0.4 um mirror devices to cut the spread). ``make spread`` (30 fixed-seed samples of the bias_op testbench through signoff sim, with ideal loop stand-ins) reads a mean of 5.0 sigma at tt and 4.7 sigma at ss_cold in low-power mode, so the four-sigma aim is met.
      - ``make spread`` writes ``doc/branch_spread.md``. The recorded settle_lp and loop_lp over mismatch at tt and ss_cold is not run yet and is listed, with the ss_cold shortfall.
    * - R10
      - The CPU time of the longest runs was not costed, and a held reference per wake phase would cost about 80 us of simulation per corner.
@@ -87,3 +87,68 @@ The plan was reviewed before design by reviewers who had only the specification 
      - medium
      - ophab_ctrl must force ready low as soon as the mode pin differs from the applied mode, until the recovery count ends.
      - Not built yet: listed with ophab_ctrl and the mode-change bench.
+   * - L1
+     - The CMFB transmission gates read 250 to 265 kohm at ss_cold over 0.43 to 0.55 V, so their time constant with 200 fF is longer than a fast p1 and settle_fast carries a slow tail there.
+     - high
+     - A gate-boosted version met a seventh of p1 but kicked vb1 and vb2 at every edge and was taken out again (doc/failures.md). Still open and listed as cmfb_switches.
+     - ``make ron`` judges every CMFB path against a seventh of p1, through signoff sim at the four corners. settle_fast at ss_cold reads 0.035 %.
+   * - L2
+     - Every transient deck started by source stepping from arbitrary CMFB charges, and at ss_cold settle_lp and the held loop operating point had no solution.
+     - high
+     - Decks start with pd high for 198 ns and .ic on the CMFB control, summing, plate and output nodes. The loop decks seed 64 nodes of the held operating point from the end of their own transient. The 100 Gohm shunt stays as a regulariser.
+     - settle_lp, loop_lp and startup_lp have figures at ss_cold in CI. loop_fast at ss_cold stops in its measurement (L13 row).
+   * - L3
+     - CMFB2 loses 56 mV of held charge in 5 us of sleep at ff_hot.
+     - medium
+     - CMFB1's reference side no longer pulls its plates, but CMFB2's charge leaves through ctl2 as the outputs fall asleep. Still open and listed as held_charge_cmfb2, with the OTA change it needs.
+     - wake prints held1_drift_mv and held2_drift_mv at every corner (5.2 and 74 mV at ff_hot). ``make sleep`` records the 50 us sleep in doc/wake_sleep.md.
+   * - L4
+     - Bias legs at other drain voltages than their diodes carry up to 1.5 times their design current in low-power mode.
+     - medium
+     - Cascoded diodes and legs, units with the finger width of their devices. Measured ratios are stated in the cell. ff_hot in low-power mode stays at 1.30 and is listed as bias_lp_ff_hot.
+     - bias_op testbench (operating points at every corner, both modes), supply_fast and supply_lp.
+   * - L5
+     - The vb1 replica servo, the vcmi follower and both CM loops in the p1 state have no margin figure.
+     - medium
+     - Own rows vb1_servo_pm_fast, vb1_servo_pm_lp and vcmi_follower_pm (bias_loops), and cm1_pm_p1_fast, cm2_pm_p1_fast, cm1_pm_p1_lp and cm2_pm_p1_lp from a held p1 operating point in the loop decks, each at least 45 degrees.
+     - bias_loops, loop_fast and loop_lp at every corner in CI.
+   * - L6
+     - Comments of M1, M3, CCM and the failure notes contradicted the runs.
+     - low
+     - Corrected from the bias_op and bias_loops runs, with the run named beside each figure.
+     - Reading of the cells and doc/failures.md.
+   * - L7
+     - Stimulus times written with four digits merged past 10 us.
+     - medium
+     - Times in ns with four decimals, and the generator stops on a repeated or decreasing time.
+     - ``make check-stimulus`` and meas/tests/test_stimgen.py.
+   * - L8
+     - ``make netlists`` retyped each schematic from its listing, so check-schematics could not fail.
+     - medium
+     - Not done yet: the leaves become schematics of their own. Listed as schematics.
+     - None yet.
+   * - L9
+     - Pending reasons cited runs that no longer held.
+     - low
+     - Every reason was rewritten from a run of this tree or of the named commit, and unbuilt parts (the rule script, the datasheet, the schematics) were added.
+     - signoff/pending, printed by CI.
+   * - L10
+     - Measurement tests missed a factor of 2 in noise, a wrong skip count, a held phase shorter than 1 us, and wake judged phases 4 to 12 only.
+     - medium
+     - The noise test reads an inoise that is not onoise / 2, transfer has an exact skip test, settle and phases refuse a reference shorter than 1 us and the stimuli hold exactly 1 us, wake judges every phase from the fourth to the end. The clock checks are meas.clkgen with tests.
+     - ``make test``.
+   * - L11
+     - The README's test command needed pytest that only CI installed, figures did not name their run, noise was not called an estimate.
+     - low
+     - requirements.txt installed by the README's command and by CI, PDK_ROOT taken from the environment with a clear error, the results and CPU tables name their run, noise is labelled as a .noise estimate.
+     - The README and a clean-clone CI run.
+   * - L12
+     - The switch and spread records carried their own corner tables and ngspice runner.
+     - low
+     - Both run benches of signoff/ophab.toml through signoff sim, which no row names, so CI does not run them.
+     - ``make ron`` and ``make spread``.
+   * - L13
+     - The ss_cold step rang with a 2.5 % overshoot, suggesting a short margin.
+     - high until measured
+     - With the defined start the step is monotonic and loop_fast read 68.8 degrees at ss_cold before the bias legs were cascoded, so no repair was needed. With the cascoded legs the CM1 loop's doublet stops the loop_fast measurement at ss_cold, listed under the loop_fast rows.
+     - settle_fast at ss_cold, loop_lp at ss_cold (74.3 degrees).

@@ -150,8 +150,7 @@ def report(results, names, where):
              f"{CONFIG}. Do not edit, run `make ron` again.", "",
              f"Run by `make ron` on {where}.", "",
              "# Switch on-resistance", "",
-             "Each CMFB switch is a transmission gate whose NMOS gate is boosted one vdd above the lower "
-             "reference of its CMFB (vb1 or vb2) by a bootstrap circuit in the cell. The testbench instantiates "
+             "Each CMFB switch is a transmission gate on the plain clocks. The testbench instantiates "
              "the cell with its bias cell in both modes and clocks it through kit inverters. With 5 mV forced "
              "across each switch inside the cell, the on-resistance is read 40 ns into its on phase. The swept "
              "terminal runs from 0.1 to 1.0 V, and the terminal on the lower reference is read at that "

@@ -13,9 +13,9 @@ cmset mset 0 100f
 * bias in both modes
 vpda pda 0 0
 vpdab pdab 0 {vdd}
-xbiasfast iref vdd pda pdab vbptf vb1f vbnf vbncf vbplf vref1f vb2f vcmof vcmif vdd 0 ophab_bias
+xbiasfast iref vdd pda pdab vbptf vb1f vbnf vbncf vbplf vref1f vb2f vcmof vcmif vb1f vcmif vdd 0 ophab_bias
 xmrc ireflp mset vrefsupply vrefsupply sg13_lv_pmos w=4u l=1u ng=1
-xbiaslp ireflp 0 pda pdab vbptl vb1l vbnl vbncl vbpll vref1l vb2l vcmol vcmil vdd 0 ophab_bias
+xbiaslp ireflp 0 pda pdab vbptl vb1l vbnl vbncl vbpll vref1l vb2l vcmol vcmil vb1l vcmil vdd 0 ophab_bias
 
 * copy the bias levels, so the readings do not load the bias cell
 evb1f vb1fc 0 vb1f 0 1
@@ -71,11 +71,9 @@ while index < length(levels)
   meas tran ib_refresh_lp find i(vrlb) at=190n
   meas tran vb1_fast find v(vb1f) at=190n
   meas tran vb1_lp find v(vb1l) at=190n
-  meas tran gate_share find v(xsf.gx) at=140n
-  meas tran gate_refresh find v(xrf.gr) at=190n
   let mv = floor(now*1000 + 0.5)
   echo "level_mv = $&mv"
-  print vb1_fast vb1_lp gate_share gate_refresh
+  print vb1_fast vb1_lp
   let r1 = abs(5m/ia_refresh_fast)
   let r2 = abs(5m/ib_refresh_fast)
   let r3 = abs(5m/ia_share_fast)

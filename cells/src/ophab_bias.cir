@@ -85,8 +85,7 @@ MNV vbot pdab vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; divider opens at power-do
 MQ0 ng0 pda vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; NMOS lines to vss asleep
 MQ1 vbn pda vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; off rail
 MQ2 vbnc pda vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; off rail
-* Leave vb2 without a pull. MPD already starves its diode asleep, and a rail there
-* would drain the held CMFB2 plates through the open refresh switches.
+MQ3 vb2 pda vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; off rail
 MQ4 vbp0 pdab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; PMOS lines to vdd asleep
 MQ5 vbpt pdab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; off rail
 MQ6 vbpl pdab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; off rail

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Figures name the run that showed them.
+Each entry gives what failed, its cause and the fix. Figures name the run that showed them. An entry that is still open says so, and its row stands in signoff/pending.
 
 ## Folding node at 0.09 V in low-power mode
 
@@ -8,7 +8,7 @@ The first bias cell made vbnc with a long, narrow NMOS diode fed from the mode-s
 
 ## Class AB mirror ratio high by 15 %
 
-With L = 0.2 um mirrors, M15 sat 0.2 V higher in drain voltage than its diode M13 and drew 4.58 times the diode current instead of 4. I15 then exceeded I9 less the standing current of Mc1, ctl2 went to 0 V in low-power mode and the output common mode fell to 0.52 V (same operating point run). The mirrors are now L = 0.4 um, the drivers L = 0.3 um, and the ratio is 3.5, so Mc1 and Mc2 keep about 30 uA in fast mode.
+With L = 0.2 um mirrors, M15 sat 0.2 V higher in drain voltage than its diode M13 and drew 4.58 times the diode current instead of 4. I15 then exceeded I9 less the standing current of Mc1, ctl2 went to 0 V in low-power mode and the output common mode fell to 0.52 V (same operating point run). The mirrors are now L = 0.4 um, the drivers L = 0.3 um, and the ratio M15/M13 is 2.5. With the cascoded bias legs below, Mc1 carries 61 uA in fast mode and 12.5 uA in low-power mode at tt (bias_op testbench, `make spread`).
 
 ## Stand-in amplifier kept the network from resetting
 
@@ -57,3 +57,51 @@ With the operating point found, loop_fast at ss_cold stopped at its own comparis
 ## Held phase drifted at 125 C
 
 At ff_hot every held-phase row failed: settle_fast read 0.128 %, settle_lp 0.155 %, wake 0.214 % and startup 0.125 % (signoff run). The output drifted linearly by 0.55 mV per microsecond of the held phase, so the 1 us reference had moved, while the same bench with ff devices at 27 C read 0.0049 %. The summing nodes sat 58 mV below vss in p2, since the bottom plates and outputs step their common mode when p2 starts, which forward-biased the drain junctions of the vcmi switches; the summing nodes rose 14 mV in the held microsecond (diagnostic run of the settle_fast deck at ff_hot). Two attempts: vcmi switches of 8u/0.5u, to cut their leakage, read 0.90 % because their larger charge pushed the summing nodes further down; a bench-only 0.10 V and 0.15 V in place of vss read 0.027 % and 0.012 %. ophab_bias now makes vcmi at about 0.15 V with a follower from fixed legs and a 1 pF reservoir, and settle_fast reads 0.0064 % at ff_hot and settle_lp 0.0086 % (signoff sim, one corner each).
+
+## Bias legs off by half in low-power mode
+
+The legs mirrored from the bias diodes sat at other drain voltages than their diodes. MN0 sat at 0.37 V against its units at 0.5 to 0.7 V, and the vbn diode at 0.29 V against legs at 0.75 V, so in low-power mode MT1, M7, M9 and M11 carried about 1.5 times their design current, and I9 read 172 uA against 150 in fast mode (operating point at tt). The diodes and legs are now cascoded (MN0C, MNMC1 to MNMC4, MNBC, MNEC, MNFC, MNGC), and each unit has the finger width of the device that it sets. The legs read 0.98 to 1.04 of design in fast mode at tt and 0.89 to 1.01 at ss_cold, and I9 reads 151 uA (bias_op testbench). A narrower MNBC (w = 1.0 or 0.6 um) made the legs worse, 1.08 and 1.18, because the narrow devices show a lower Vgs here, and a longer one (l = 0.2 um) is what worked. At ff_hot in low-power mode the legs still read 1.30, because vbn drops to 0.17 V under the 0.35 V folding node and MNB leaves saturation. This is still open.
+
+## Ringing of the ss_cold step came from the start
+
+The held phase of settle_fast at ss_cold overshot by 2.5 % and rang with an 8 ns period (CI run of 82dc412), which suggested a short margin. With the decks started in power-down and the stored charges set by .ic, the same step is monotonic, and loop_fast at ss_cold reads 68.8 degrees at 66.7 MHz (signoff sim on the bench work, before the bias legs were cascoded). The margin needed no repair. The ringing came from the arbitrary CMFB charges from which the old decks started.
+
+## Power-down start ran its operating point with pd low
+
+ngspice takes a PWL source's DC value for the operating point of a transient, so a deck whose pd starts high still found its operating point with pd low. The stimuli now give each source its time-zero level as the DC value.
+
+## Held loop operating point at ss_cold
+
+With the transient's end values of 26 analog nodes as .nodeset, the held operating point of loop_fast still failed at ss_cold (source stepping and the transient fallback, with 'trouble with node mset'). Seeding the 38 nets of ophab_clkgen as well, 64 nodes in all, converges through dynamic gmin stepping.
+
+## Shunt still needed at ss_cold
+
+Without the 100 Gohm rshunt, the power-down operating point of settle_fast fails at ss_cold, and with 1 Tohm or 100 Tohm as well. The shunt is kept as a regulariser of the matrix. The stored charges come from .ic, so no deck depends on the shunt for its start.
+
+## AC runs lost in the loop script
+
+An ngspice control script cannot address a vector as $plotname.vector, and the loop script silently stopped there. Each AC run now writes its own file.
+
+## Low-power supply current rises after start
+
+In low-power mode the supply current keeps rising for about 4 us after the stage starts, from 183 to 247 uA per 400 ns period (supply_lp at tt on the bench work). The old deck read 0.2053 mA mid-rise. The supply window still opens at 2 us, so the figure includes part of the rise. Steady state is near 0.25 mA, under the 0.3 mA limit.
+
+## Stimulus times merged past 10 us
+
+tools/stimgen.py wrote times with four significant digits, so past 10 us the 0.2 ns edges merged and time points repeated (24 on each clock of wake_mode). Times are now written in ns with four decimals, and the generator stops on a repeated or decreasing time.
+
+## Held phases 2 ns short
+
+Every held reference phase was 998 ns of p2, 2 ns short of the 1 us that defines the settled value. The stimuli now hold p2 for exactly 1 us between its edges, and settle and phases refuse a reference phase shorter than that.
+
+## Boosted CMFB switches kicked their references
+
+The first repair of the slow CMFB transmission gates boosted each NMOS gate line one vdd above vb1 or vb2 with a small bootstrap in the cell. Alone it met the aim: every CMFB path read under a seventh of the fast p1 (3.08 ns worst, make ron on that work) and settle_fast read 0.00126 % at ss_cold. Two slips came up on the way. With a booster on both sides of CMFB1, the ss_cold operating point of settle_fast failed until the control-node dummies were removed. Without any PMOS to vb1, the CMFB1 plates rose to 1.035 V in a long sleep, MT2 turned on and ipd read 5.74 uA at ff_hot, which narrow long keepers (MR2P, MR4P) brought to 2.99 uA. Merged with the cascoded bias legs, loop_fast at tt failed its p1 operating-point comparison by 7.65 mV at o1n (signoff sim loop_fast --corner tt). Each booster takes the charge of its bottom plate from vb1 or vb2 at every edge, which kicked vb1 by about 25 mV and left it about 8 mV low at the end of p1. The boosted switches were taken out again and the plain gates restored, so the slow tail is still open. Drawing the boost charge from a low-impedance level of its own is the next attempt.
+
+## CMFB2 held charge lost asleep
+
+Asleep at ff_hot the outputs fall to 0.23 to 0.30 V while the CMFB2 sense capacitors hold 0.33 V, so ctl2 is dragged below vss, and the junctions and open refresh switches then drain it as the outputs keep falling. wake at ff_hot reads a held drift of 74 mV over 5 us against the 5 mV of design review R7 (signoff sim wake --corner ff_hot), although the wake row itself reads 0.0046 %. Leaving vb2 unrailed asleep, so that the open refresh switches see no drain voltage, did not help (55.5 mV). No reference level on the refresh side can stop it, because the charge leaves through ctl2 itself. The fix needs the outputs held asleep with Mc1 and Mc2 off. This is still open.
+
+## First-stage CM loop refused at ss_cold
+
+With the cascoded bias legs, loop_fast at ss_cold stops in its measurement: the first-stage CM loop in the p2 state reads -126.5 degrees at the 100 kHz start of its sweep and rises to -90 degrees by 10 MHz, a low-frequency doublet rather than a reversal, but the measurement refuses any loop whose lowest-frequency phase is beyond 120 degrees (signoff sim loop_fast --corner ss_cold). The same deck read 92.8 degrees on the uncascoded legs. A 1 pF decoupling capacitor on vbn or on vbpt left it unchanged at -126.5 degrees (trial copies of the tree). The cause is not found yet, so the loop_fast rows stand listed at ss_cold.
