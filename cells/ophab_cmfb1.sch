@@ -43,7 +43,7 @@ C {lab_pin.sym} 720 290 0 0 {name=l_MR1P_D lab=ap}
 C {lab_pin.sym} 680 260 0 0 {name=l_MR1P_G lab=cmrb}
 C {lab_pin.sym} 720 230 0 0 {name=l_MR1P_S lab=vref1}
 C {lab_pin.sym} 720 260 0 0 {name=l_MR1P_B lab=vdd}
-T {PMOS half; with MR1N 250 to 265 kohm at ss_cold over 0.43 to 0.55 V (make ron on 77c285b), too slow for a fast p1} 820 220 0 0 0.25 0.25 {}
+T {PMOS half; the gate is too slow for a fast p1 at ss_cold (make ron)} 820 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=MR2N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
 C {lab_pin.sym} 1420 230 0 0 {name=l_MR2N_D lab=bp}
 C {lab_pin.sym} 1380 260 0 0 {name=l_MR2N_G lab=cmr}

@@ -11,7 +11,7 @@ CR1N an bn cap_cmim w=11.5u l=11.5u ; matched to CR1P
 
 * refresh from the references in p1
 MR1N ap cmr vref1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; refresh switch to the replica level
-MR1P ap cmrb vref1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; PMOS half; with MR1N 250 to 265 kohm at ss_cold over 0.43 to 0.55 V (make ron on 77c285b), too slow for a fast p1
+MR1P ap cmrb vref1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; PMOS half; the gate is too slow for a fast p1 at ss_cold (make ron)
 MR2N bp cmr vb1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same size on every switch so the injected charge is common mode
 MR2P bp cmrb vb1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; PMOS half
 MR3N an cmr vref1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matched

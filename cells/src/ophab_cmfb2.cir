@@ -11,7 +11,7 @@ CR2N an bn cap_cmim w=8.1u l=8.1u ; matched to CR2P
 
 * refresh from the references in p1
 MR1N ap cmr vcmo vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; refresh switch to vcmo
-MR1P ap cmrb vcmo vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; PMOS half, about 70 kohm worst at 0.6 V and ss_cold, so 7 ns against 100 fF in a 48 ns phase
+MR1P ap cmrb vcmo vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; PMOS half; the gate is too slow for a fast p1 at ss_cold (make ron)
 MR2N bp cmr vb2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same size on every switch so the injected charge is common mode
 MR2P bp cmrb vb2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; PMOS half
 MR3N an cmr vcmo vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matched
