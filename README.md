@@ -74,13 +74,13 @@ offset: measured on the schematic: -14.06005 mV (no limit) at tt, 3sigma of 30 s
 On a fresh machine with the PDK, xschem, ngspice and signoff installed, the main job runs fast-mode settling at typical and writes its plot to `doc/settle_fast_tt.png` (the plot needs NumPy and matplotlib):
 
 ```
-python3 -m pip install numpy matplotlib && make settle
+python3 -m pip install -r requirements.txt matplotlib && make settle
 ```
 
-The tests, as CI runs them (netlists from the xschem sources, the comparison of schematics and stimuli with their generators, the measurement tests, `signoff run` on each configuration in `signoff/`, then the pending list). `.ci/run` installs what this needs and then calls it:
+The tests, as CI runs them (netlists from the xschem sources, the comparison of schematics and stimuli with their generators, the measurement tests, `signoff run` on each configuration in `signoff/`, then the pending list). `PDK_ROOT` must point at the folder that holds ihp-sg13g2. `.ci/run` installs the same packages and then calls `make check`:
 
 ```
-make check
+python3 -m pip install -r requirements.txt && make check
 ```
 
 ![Fast-mode settling at tt](doc/settle_fast_tt.png)
