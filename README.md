@@ -91,7 +91,17 @@ The plot comes from `make settle`: one `signoff sim signoff/ophab.toml settle_fa
 
 The project needs `signoff`, which judges every row of the specification against the benches in `benches/` and the measurements in `meas/`. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN, and CI prints that list. The leaf schematics are typed from the device listings in `cells/src/` by `tools/schgen.py` (`make check-schematics` compares them), and the bench stimuli in `benches/stim/` are typed by `tools/stimgen.py`.
 
-The review findings and the test or run that covers each are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`. `make ron` records the on-resistance of every switch kind at all four corners in `doc/switch_ron.md`, and `make spread` the mismatch spread of the class AB branch current in `doc/branch_spread.md`. `make results` writes the table above from the last `signoff run`.
+The review findings and the test or run that covers each are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`. Longer runs are kept out of CI as make targets, whose records name the commit and day of their run, misses too:
+
+| target | record | what it runs |
+|---|---|---|
+| `make ron` | `doc/switch_ron.md` | on-resistance of every switch kind over its signal range at the four corners, each CMFB path against a seventh of the fast p1 |
+| `make spread` | `doc/branch_spread.md` | class AB branch-current spread over 30 mismatch samples at tt and ss_cold |
+| `make sleep` | `doc/wake_sleep.md` | wake after 50 us of sleep at ff_hot |
+| `make crossings` | `doc/crossings.md` | block benches and the fast-mode stage benches at six crossing corners (`records/crossings.toml`) |
+| `make mismatch` | `doc/lp_mismatch.md` | settle_lp and loop_lp over 10 mismatch samples at tt and ss_cold (`records/mismatch.toml`) |
+
+The record benches sit in `signoff/ophab.toml` or in `records/`, named by no row of the CI configuration, so `signoff run` leaves them out. `make results` writes the table above from the last `signoff run`.
 
 ## CPU time
 
