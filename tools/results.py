@@ -75,7 +75,15 @@ def cell(bench, corner, figure):
     if figure not in values:
         return "no value"
     number = float(values[figure])
+    if failed_post(bench, corner):
+        return f"failed (printed {number:.4g})"
     return f"{number:.4g}"
+
+
+def failed_post(bench, corner):
+    """Whether the measurement of a run stopped with an error after printing some of its figures."""
+    with open(os.path.join(RUN, "spec", bench, corner, "post.log")) as handle:
+        return any(re.match(r"^\w+: error:", line) for line in handle)
 
 
 def main(out, run_name="the last `signoff run signoff/ophab.toml` in build/signoff/ophab"):

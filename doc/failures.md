@@ -105,3 +105,7 @@ Asleep at ff_hot the outputs fall to 0.23 to 0.30 V while the CMFB2 sense capaci
 ## First-stage CM loop refused at ss_cold
 
 With the cascoded bias legs, loop_fast at ss_cold stops in its measurement: the first-stage CM loop in the p2 state reads -126.5 degrees at the 100 kHz start of its sweep and rises to -90 degrees by 10 MHz, a low-frequency doublet rather than a reversal, but the measurement refuses any loop whose lowest-frequency phase is beyond 120 degrees (signoff sim loop_fast --corner ss_cold). The same deck read 92.8 degrees on the uncascoded legs. A 1 pF decoupling capacitor on vbn or on vbpt left it unchanged at -126.5 degrees (trial copies of the tree). The cause is not found yet, so the loop_fast rows stand listed at ss_cold.
+
+## settle_lp without an operating point at ss_cold
+
+With the plain CMFB gates and the cascoded bias legs, the power-down operating point of settle_lp failed at ss_cold in CI (gmin stepping, source stepping and the transient fallback, with 'trouble with node mset'; CI run of 2b778d9). Raising the iteration limits did not help, and neither did the limits together with a 10 Gohm shunt. The 10 Gohm shunt alone converges. settle_lp now sets it in its own deck, with the drift it costs stated beside it, and reads 0.0056 % at ss_cold, 0.000064 % at tt, 0.00079 % at ss_hot and 0.0070 % at ff_hot (signoff sim settle_lp at each corner). This deck still needs the shunt to find its start, which is what design review L2 set out to remove.
