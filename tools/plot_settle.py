@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, ".")
-from meas.clocks import phases  # noqa: E402
+from meas.clocks import held_phases, phases  # noqa: E402
 from meas.wavefile import WaveFile  # noqa: E402
 
 
@@ -16,7 +16,7 @@ def main(source, out):
     wave = WaveFile(source)
     time = wave.axis("time")
     vod, p2 = wave.real("vod"), wave.real("p2")
-    held = [(rise, fall) for rise, fall in phases(time, p2, "p2") if fall - rise > 500e-9]
+    held = held_phases(phases(time, p2, "p2"))
     if len(held) != 2:
         raise SystemExit(f"plot_settle: {source} has {len(held)} held phases, expected 2")
 

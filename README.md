@@ -29,7 +29,7 @@ The amplifier is a hybrid class A/AB OTA. A PMOS-input folded cascode drives a c
 |---|---|
 | ophab_ota | PMOS input pair, folded cascode, class AB drivers and mirrors, Ahuja capacitors, Mc1 and Mc2, power-down clamps |
 | ophab_cmfb1, ophab_cmfb2 | sense and refresh capacitors, transmission gates, charge-cancelling dummies |
-| ophab_bias | mode-scaled cascode bias from iref, replica level vref1, first-stage replica that gives the CMFB1 reference vb1, vcmi follower at about 0.15 V, vcmo divider, power-down pulls |
+| ophab_bias | mode-scaled bias from iref with cascoded diodes and legs, replica level vref1, first-stage replica that gives the CMFB1 reference vb1, vcmi follower at about 0.22 V, vcmo divider, power-down pulls, loop-break pins for the bias loop testbench |
 | ophab_bsw | bootstrapped NMOS switch for every mid-supply signal switch |
 | ophab_scnet | Cs, Cf and the switches that reset the summing nodes to vcmi |
 | ophab_clkgen | early and late phases, refresh hold after release, mode synchroniser loaded from the pin while asleep, bias gate |
@@ -77,6 +77,8 @@ settle_fast_mismatch: pass: 0.00320328 % (at most 0.1) at tt sample 6; 10 values
 
 offset: measured on the schematic: -11.69069 mV (no limit) at tt, 3sigma of 30 samples; 2 values from -11.691 to 12.154
 <!-- results end -->
+
+After that run, settle_lp was given a 10 Gohm shunt of its own to find its ss_cold start (commit 03839e3), and reads 0.0056 % at ss_cold, 0.000064 % at tt, 0.00079 % at ss_hot and 0.0070 % at ff_hot (`signoff sim signoff/ophab.toml settle_lp --corner C --samples 0` on that commit). At ss_cold loop_fast printed its differential and p1 figures but stopped on the first-stage CM loop, so those rows have no accepted figure there (signoff/pending). The CPU time is 219 CPU minutes, over the aim of 200, mostly the 30 offset samples and the three wake decks.
 
 ## Running it
 
