@@ -96,7 +96,7 @@ python3 -m pip install -r requirements.txt && make check
 
 ![Fast-mode settling at tt](doc/settle_fast_tt.png)
 
-The plot comes from `make settle`: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run on the schematic netlists, plotted by `tools/plot_settle.py`.
+The plot comes from `make settle` on commit 4e59600: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run on the schematic netlists (0.00100 % at 40 ns), plotted by `tools/plot_settle.py`.
 
 ## Sign-off
 
