@@ -32,6 +32,18 @@ def corners_of(path, names):
     return [by_name[name] for name in names]
 
 
+def spec_rows(path):
+    """The rows of a record's configuration, its included configuration and the locked limits."""
+    found, paths = [], [path]
+    while paths:
+        with open(paths.pop(), "rb") as handle:
+            data = tomllib.load(handle)
+        found += data.get("spec", [])
+        include = data.get("include")
+        paths += [include] if isinstance(include, str) else list(include or [])
+    return found
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="record.py")
     parser.add_argument("config")
@@ -39,6 +51,7 @@ def main(argv):
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--corners", default="", help="commas between names; default the configuration's own")
     parser.add_argument("--samples", type=int, default=0)
+    parser.add_argument("--no-run", action="store_true", help="write the record again from the last run's folder")
     args = parser.parse_args(argv)
     jobs = os.environ.get("JOBS", "4")
     corners = corners_of(args.config, [name for name in args.corners.split(",") if name])
@@ -47,14 +60,29 @@ def main(argv):
     if "title" not in words or "text" not in words:
         raise SystemExit(f"record: {args.config} needs title and text in its [vars]")
     names = ",".join(corner["name"] for corner in corners)
-    where = source_commit()
     out = os.path.join("build", "records", os.path.splitext(os.path.basename(args.config))[0])
+    where_path = os.path.join(out, "where.txt")
+    if args.no_run:
+        with open(where_path) as handle:
+            where = handle.read().strip()
+    else:
+        where = source_commit()
 
     # Run the benches at every corner of the record
     command = ["signoff", "sim", args.config, *args.benches, "--corner", names, "--samples", str(args.samples),
                "-j", jobs, "--out", out]
     print("record: " + " ".join(command), flush=True)
-    run = subprocess.run(command, capture_output=True, text=True)
+    if args.no_run:
+        with open(os.path.join(out, "sim.log")) as handle:
+            saved = handle.read().split("\n--- stderr\n", 1)
+        status = int(saved[0].split("\n", 1)[0].split()[-1])
+        run = subprocess.CompletedProcess(command, status, saved[0].split("\n", 1)[1], saved[1] if len(saved) > 1 else "")
+    else:
+        run = subprocess.run(command, capture_output=True, text=True)
+        with open(where_path, "w") as handle:
+            handle.write(where + "\n")
+        with open(os.path.join(out, "sim.log"), "w") as handle:
+            handle.write(f"exit {run.returncode}\n{run.stdout}\n--- stderr\n{run.stderr}")
     sys.stdout.write(run.stdout)
     sys.stderr.write(run.stderr)
 
@@ -97,6 +125,30 @@ def main(argv):
     for row in rows:
         cells = [" ".join(found.get((row, corner["name"]), ["no figure"])) for corner in corners]
         lines.append(f"| {row} | " + " | ".join(cells) + " |")
+    # Give the figures of rows that signoff left out because a run at some corner gave none
+    printed = []
+    for row in spec_rows(args.config):
+        bench, name = row["figure"].split(".", 1)
+        if row["name"] in rows or bench not in args.benches or row.get("samples"):
+            continue
+        cells = []
+        for corner in corners:
+            log = os.path.join(out, "spec", bench, corner["name"], "post.log")
+            value = "no figure"
+            if os.path.isfile(log):
+                with open(log) as handle:
+                    for line in handle:
+                        fields = line.split()
+                        if len(fields) == 3 and fields[0] == name and fields[1] == "=":
+                            value = fields[2]
+            cells.append(value)
+        printed.append(f"| {row['name']} | " + " | ".join(cells) + " |")
+    if printed:
+        lines += ["", "## Figures of rows with a failed run", "",
+                  "These rows have no verdict above, because a run at some corner gave no figure. Each cell is what "
+                  "the run's measurement printed.", "",
+                  "| row | " + " | ".join(corner["name"] for corner in corners) + " |",
+                  "|---|" + "---|" * len(corners)] + printed
     lines += ["", "## Rows not met", ""]
     lines += [f"- {line}" for line in problems] if problems else ["Every row is met at every corner of this record."]
     with open(args.record, "w") as handle:
