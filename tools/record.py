@@ -32,6 +32,16 @@ def corners_of(path, names):
     return [by_name[name] for name in names]
 
 
+def spread(texts):
+    # Give one figure as printed, and samples as their range and count
+    if not texts:
+        return "no figure"
+    if len(texts) == 1:
+        return texts[0]
+    numbers = sorted(float(text) for text in texts)
+    return f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(numbers)} samples)"
+
+
 def spec_rows(path):
     """The rows of a record's configuration, its included configuration and the locked limits."""
     found, paths = [], [path]
@@ -100,7 +110,8 @@ def main(argv):
             rows.append(entry["row"])
     found = {}
     for entry in values:
-        found.setdefault((entry["row"], entry["where"]), []).append(entry["value"])
+        corner = entry["where"].split(" sample ")[0]
+        found.setdefault((entry["row"], corner), []).append(entry["value"])
     problems = [line for line in run.stdout.splitlines() + run.stderr.splitlines()
                 if line.startswith("row ") and ", met" not in line]
 
@@ -123,7 +134,7 @@ def main(argv):
               "| row | " + " | ".join(corner["name"] for corner in corners) + " |",
               "|---|" + "---|" * len(corners)]
     for row in rows:
-        cells = [" ".join(found.get((row, corner["name"]), ["no figure"])) for corner in corners]
+        cells = [spread(found.get((row, corner["name"]), [])) for corner in corners]
         lines.append(f"| {row} | " + " | ".join(cells) + " |")
     # Give the figures of rows that signoff left out because a run at some corner gave none
     printed = []
