@@ -46,7 +46,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Floating refresh capacitors leak through their open switches during sleep, and the first refresh after release samples moving bias lines.
      - medium
      - Asleep, each refresh capacitor sits across its sense capacitor with its reference side open. The refresh stays held for three falling edges of p1 after release, at least two whole periods for any release instant.
-     - wake prints held1_drift_mv and held2_drift_mv, the movement of the held sense voltages over the 5 us of sleep: 0.8 and 1.8 mV at tt, 1.7 and 12 mV at ss_hot, 6.6 and 56 mV at ff_hot, where the wake row still reads 0.0026 % (signoff run of the README's results table). The recorded 50 us sleep at ff_hot is not run yet and is listed; at the drift seen at ff_hot it would lose about 0.5 V of held charge.
+     - wake prints held1_drift_mv and held2_drift_mv, the movement of the held sense voltages over the 5 us of sleep: 0.7 and 1.3 mV at tt, 1.5 and 11.9 mV at ss_hot, 53.3 and 71.0 mV at ff_hot, where the wake row still reads 0.0088 % (CI run of 2b778d9). The 5 mV aim is missed at ff_hot and listed. ``make sleep`` ran once, on a CMFB that was taken out again, and is listed.
    * - R8
      - Flops without reset let ready be high at the first phase after power-up, or survive sleep.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Mc1 and Mc2 only sink, so when I15 exceeds I9 by more than the standing current of Mc the output common mode leaves its range, about one sample in seven in low-power mode with Mc at a quarter of the branch.
      - medium
      - Mc1 and Mc2 stand at 61 uA in fast mode and 12.5 uA in low-power mode at tt (mirror ratio 2.5, L = 0.4 um mirror devices to cut the spread). ``make spread`` (30 fixed-seed samples of the bias_op testbench through signoff sim, with ideal loop stand-ins) reads a mean of 5.0 sigma at tt and 4.7 sigma at ss_cold in low-power mode, so the four-sigma aim is met.
-     - ``make spread`` writes ``doc/branch_spread.md``. The recorded settle_lp and loop_lp over mismatch at tt and ss_cold is not run yet and is listed, with the ss_cold shortfall.
+     - ``make spread`` writes ``doc/branch_spread.md``. ``make mismatch`` (doc/lp_mismatch.md) meets settle_lp over 10 samples at tt and ss_cold, 0.030 % worst; loop_lp stops on its operating-point comparison in 3 of 20 samples, which is listed.
    * - R10
      - The CPU time of the longest runs was not costed, and a held reference per wake phase would cost about 80 us of simulation per corner.
      - medium
@@ -100,8 +100,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L3
      - CMFB2 loses 56 mV of held charge in 5 us of sleep at ff_hot.
      - medium
-     - CMFB1's reference side no longer pulls its plates, but CMFB2's charge leaves through ctl2 as the outputs fall asleep. Still open and listed as held_charge_cmfb2, with the OTA change it needs.
-     - wake prints held1_drift_mv and held2_drift_mv at every corner (5.2 and 74 mV at ff_hot). ``make sleep`` records the 50 us sleep in doc/wake_sleep.md.
+     - CMFB2's charge leaves through ctl2 as the outputs fall asleep, and CMFB1's held difference rose with the cascoded bias legs. Still open and listed as held_charge, with the OTA change it needs.
+     - wake prints held1_drift_mv and held2_drift_mv at every corner (53.3 and 71.0 mV at ff_hot). ``make sleep`` records the 50 us sleep in doc/wake_sleep.md.
    * - L4
      - Bias legs at other drain voltages than their diodes carry up to 1.5 times their design current in low-power mode.
      - medium

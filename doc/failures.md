@@ -100,7 +100,7 @@ The first repair of the slow CMFB transmission gates boosted each NMOS gate line
 
 ## CMFB2 held charge lost asleep
 
-Asleep at ff_hot the outputs fall to 0.23 to 0.30 V while the CMFB2 sense capacitors hold 0.33 V, so ctl2 is dragged below vss, and the junctions and open refresh switches then drain it as the outputs keep falling. wake at ff_hot reads a held drift of 74 mV over 5 us against the 5 mV of design review R7 (signoff sim wake --corner ff_hot), although the wake row itself reads 0.0046 %. Leaving vb2 unrailed asleep, so that the open refresh switches see no drain voltage, did not help (55.5 mV). No reference level on the refresh side can stop it, because the charge leaves through ctl2 itself. The fix needs the outputs held asleep with Mc1 and Mc2 off. This is still open.
+Asleep at ff_hot the outputs fall to 0.23 to 0.30 V while the CMFB2 sense capacitors hold 0.33 V, so ctl2 is dragged below vss, and the junctions and open refresh switches then drain it as the outputs keep falling. wake at ff_hot reads a held drift of 71.0 mV over 5 us against the 5 mV of design review R7 (CI run of 2b778d9), although the wake row itself reads 0.0088 %. Leaving vb2 unrailed asleep, so that the open refresh switches see no drain voltage, did not help (55.5 mV). No reference level on the refresh side can stop it, because the charge leaves through ctl2 itself. The fix needs the outputs held asleep with Mc1 and Mc2 off. CMFB1 drifts 53.3 mV in the same run, up from 6.6 mV, because the cascoded bias legs raised its held difference vref1 - vb1 from about -5 to +57 mV, which its open refresh switches leak toward the railed references. Both are still open.
 
 ## First-stage CM loop refused at ss_cold
 
