@@ -78,7 +78,7 @@ settle_fast_mismatch: pass: 0.00320328 % (at most 0.1) at tt sample 6; 10 values
 offset: measured on the schematic: -11.69069 mV (no limit) at tt, 3sigma of 30 samples; 2 values from -11.691 to 12.154
 <!-- results end -->
 
-After that run, settle_lp was given a 10 Gohm shunt of its own to find its ss_cold start (commit 03839e3), and reads 0.0056 % at ss_cold, 0.000064 % at tt, 0.00079 % at ss_hot and 0.0070 % at ff_hot (`signoff sim signoff/ophab.toml settle_lp --corner C --samples 0` on that commit). At ss_cold loop_fast printed its differential and p1 figures but stopped on the first-stage CM loop, so those rows have no accepted figure there (signoff/pending). The CPU time is 219 CPU minutes, over the aim of 200, mostly the 30 offset samples and the three wake decks.
+That run's verdict FAIL came from one row that was not listed: settle_lp had no operating point at ss_cold. After the run, settle_lp was given a 10 Gohm shunt of its own to find its ss_cold start (commit 03839e3), and reads 0.0056 % at ss_cold, 0.000064 % at tt, 0.00079 % at ss_hot and 0.0070 % at ff_hot (`signoff sim signoff/ophab.toml settle_lp --corner C --samples 0` on that commit). At ss_cold loop_fast printed its differential and p1 figures but stopped on the first-stage CM loop, so those rows have no accepted figure there (signoff/pending). The CPU time is 219 CPU minutes, over the aim of 200, mostly the 30 offset samples and the three wake decks.
 
 ## Running it
 
