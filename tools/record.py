@@ -8,27 +8,20 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from results import source_commit  # noqa: E402
-
-LOCKED = "signoff/ophab.limits.toml"
-
+from results import config_entries, figures, source_commit  # noqa: E402
 
 def corners_of(path, names):
-    """The corners named, from the record's configuration or the locked limits; all of the record's own if none."""
-    found = []
-    for source in (path, LOCKED):
-        with open(source, "rb") as handle:
-            found += tomllib.load(handle).get("corner", [])
+    """The corners named, from the record's configuration and what it includes; all of the record's own if none."""
     if not names:
         with open(path, "rb") as handle:
             own = tomllib.load(handle).get("corner", [])
         if not own:
             raise SystemExit(f"record: {path} names no corner of its own")
         return own
-    by_name = {corner["name"]: corner for corner in found}
+    by_name = {corner["name"]: corner for corner in config_entries("corner", path)}
     missing = [name for name in names if name not in by_name]
     if missing:
-        raise SystemExit(f"record: no corner {', '.join(missing)} in {path} or {LOCKED}")
+        raise SystemExit(f"record: no corner {', '.join(missing)} in {path} or what it includes")
     return [by_name[name] for name in names]
 
 
@@ -40,18 +33,6 @@ def spread(texts):
         return texts[0]
     numbers = sorted(float(text) for text in texts)
     return f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(numbers)} samples)"
-
-
-def spec_rows(path):
-    """The rows of a record's configuration, its included configuration and the locked limits."""
-    found, paths = [], [path]
-    while paths:
-        with open(paths.pop(), "rb") as handle:
-            data = tomllib.load(handle)
-        found += data.get("spec", [])
-        include = data.get("include")
-        paths += [include] if isinstance(include, str) else list(include or [])
-    return found
 
 
 def main(argv):
@@ -138,21 +119,11 @@ def main(argv):
         lines.append(f"| {row} | " + " | ".join(cells) + " |")
     # Give the figures of rows that signoff left out because a run at some corner gave none
     printed = []
-    for row in spec_rows(args.config):
+    for row in config_entries("spec", args.config):
         bench, name = row["figure"].split(".", 1)
         if row["name"] in rows or bench not in args.benches or row.get("samples"):
             continue
-        cells = []
-        for corner in corners:
-            log = os.path.join(out, "spec", bench, corner["name"], "post.log")
-            value = "no figure"
-            if os.path.isfile(log):
-                with open(log) as handle:
-                    for line in handle:
-                        fields = line.split()
-                        if len(fields) == 3 and fields[0] == name and fields[1] == "=":
-                            value = fields[2]
-            cells.append(value)
+        cells = [(figures(bench, corner["name"], out) or {}).get(name, "no figure") for corner in corners]
         printed.append(f"| {row['name']} | " + " | ".join(cells) + " |")
     if printed:
         lines += ["", "## Figures of rows with a failed run", "",

@@ -16,18 +16,22 @@ import sys
 import tomllib
 
 RUN = os.path.join("build", "signoff", "ophab")
-CONFIGS = ["signoff/ophab.limits.toml", "signoff/ophab.toml"]
+CONFIG = "signoff/ophab.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 LABELS = {"noise": "noise, a .noise estimate"}
 
 
-def config_entries(key):
-    """Every entry of one kind in the configuration and its locked limits, in their order."""
+def config_entries(key, path=CONFIG, root="."):
+    """Every entry of one kind in a configuration and the files it includes, included files first.
+
+    Paths, those of the includes too, are relative to the project's root."""
+    with open(os.path.join(root, path), "rb") as handle:
+        data = tomllib.load(handle)
+    include = data.get("include", [])
     entries = []
-    for path in CONFIGS:
-        with open(path, "rb") as handle:
-            entries += tomllib.load(handle).get(key, [])
-    return entries
+    for included in [include] if isinstance(include, str) else include:
+        entries += config_entries(key, included, root)
+    return entries + data.get(key, [])
 
 
 def spec_rows():
@@ -54,8 +58,8 @@ def limit_text(row):
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
-def figures(bench, corner):
-    path = os.path.join(RUN, "spec", bench, corner, "post.log")
+def figures(bench, corner, run=RUN):
+    path = os.path.join(run, "spec", bench, corner, "post.log")
     if not os.path.exists(path):
         return None
     values = {}

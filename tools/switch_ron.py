@@ -8,7 +8,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from results import source_commit  # noqa: E402
+from results import config_entries, source_commit  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/ophab.toml"
@@ -53,20 +53,10 @@ SINGLE = {
 
 def corners():
     # Take the corners from the configuration and the files that it includes
-    names, seen, queue = [], set(), [CONFIG]
-    while queue:
-        path = queue.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        try:
-            with open(os.path.join(ROOT, path), "rb") as handle:
-                data = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise RecordError(f"cannot read {path}: {error}")
-        include = data.get("include", [])
-        queue += [include] if isinstance(include, str) else include
-        names += [corner["name"] for corner in data.get("corner", [])]
+    try:
+        names = [corner["name"] for corner in config_entries("corner", CONFIG, ROOT)]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"cannot read {CONFIG} or what it includes: {error}")
     if not names:
         raise RecordError(f"{CONFIG} and its includes name no corner")
     return names
