@@ -43,6 +43,19 @@ def last_before(times, end):
     return float(earlier[-1]) if earlier.size else None
 
 
+def shortest_gap(pairs, what):
+    # Pair each closing edge with the last opening edge before it
+    gaps = []
+    for closing, opening in pairs:
+        for at in closing:
+            before = last_before(opening, at)
+            if before is not None:
+                gaps.append(at - before)
+    if not gaps:
+        raise MeasError(f"no {what} edges follow each other")
+    return min(gaps)
+
+
 def average(time, wave, start, stop):
     keep = (time >= start) & (time <= stop)
     if keep.sum() < 2:
@@ -101,28 +114,13 @@ def measure(argv):
     figure("p1e_to_p1d_ns", min(lags) / NS)
 
     # Measure the gaps between p1 and p2 switches
-    gaps = []
-    pairs = [("p2d", rise, "p1d", fall), ("p2db", fall, "p1db", rise),
-             ("p1e", rise, "p2d", fall), ("p1d", rise, "p2d", fall), ("p1eb", fall, "p2db", rise)]
-    for closing, closing_edges, opening, opening_edges in pairs:
-        for at in closing_edges[closing]:
-            before = last_before(opening_edges[opening], at)
-            if before is not None:
-                gaps.append(at - before)
-    if not gaps:
-        raise MeasError("no p1 and p2 switch edges follow each other")
-    figure("phase_gap_ns", min(gaps) / NS)
+    figure("phase_gap_ns", shortest_gap([(rise["p2d"], fall["p1d"]), (fall["p2db"], rise["p1db"]),
+                                         (rise["p1e"], fall["p2d"]), (rise["p1d"], fall["p2d"]),
+                                         (fall["p1eb"], rise["p2db"])], "p1 and p2 switch") / NS)
 
     # Measure the gaps between the refresh and sharing switches
-    gaps = []
-    for closing, opening in (("cmr", "cmx"), ("cmx", "cmr")):
-        for at in rise[closing]:
-            before = last_before(fall[opening], at)
-            if before is not None:
-                gaps.append(at - before)
-    if not gaps:
-        raise MeasError("no refresh and sharing edges follow each other")
-    figure("cm_gap_ns", min(gaps) / NS)
+    figure("cm_gap_ns", shortest_gap([(rise["cmr"], fall["cmx"]), (rise["cmx"], fall["cmr"])],
+                                     "refresh and sharing") / NS)
 
     # Time the refresh hold after each release
     for number, release in enumerate(releases, 1):
