@@ -4,195 +4,248 @@ K {}
 V {}
 S {}
 E {}
-T {ophab_ota: typed by tools/schgen.py from cells/src/ophab_ota.cir, edit that file} 0 -160 0 0 0.4 0.4 {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=inp}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=inn}
-C {iopin.sym} -400 80 0 0 {name=p2 lab=outp}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=outn}
-C {iopin.sym} -400 160 0 0 {name=p4 lab=o1p}
-C {iopin.sym} -400 200 0 0 {name=p5 lab=o1n}
-C {iopin.sym} -400 240 0 0 {name=p6 lab=ctl1}
-C {iopin.sym} -400 280 0 0 {name=p7 lab=ctl2}
-C {iopin.sym} -400 320 0 0 {name=p8 lab=vbpt}
-C {iopin.sym} -400 360 0 0 {name=p9 lab=vbn}
-C {iopin.sym} -400 400 0 0 {name=p10 lab=vbnc}
-C {iopin.sym} -400 440 0 0 {name=p11 lab=vbpl}
-C {iopin.sym} -400 480 0 0 {name=p12 lab=pdab}
-C {iopin.sym} -400 520 0 0 {name=p13 lab=vdd}
-C {iopin.sym} -400 560 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 model=sg13_lv_pmos w=48u l=0.2u ng=8 spiceprefix=X m=1}
-C {lab_pin.sym} 20 30 0 0 {name=l_M1_D lab=fn}
-C {lab_pin.sym} -20 0 0 0 {name=l_M1_G lab=inp}
-C {lab_pin.sym} 20 -30 0 0 {name=l_M1_S lab=tail}
-C {lab_pin.sym} 20 0 0 0 {name=l_M1_B lab=vdd}
-T {30 uA at 0.6 uA/um keeps the pair near weak inversion, gm 0.66 mS fast at tt with its gates at vcmi (0.22 V, bias_op testbench)} 120 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M2 model=sg13_lv_pmos w=48u l=0.2u ng=8 spiceprefix=X m=1}
-C {lab_pin.sym} 720 30 0 0 {name=l_M2_D lab=fp}
-C {lab_pin.sym} 680 0 0 0 {name=l_M2_G lab=inn}
-C {lab_pin.sym} 720 -30 0 0 {name=l_M2_S lab=tail}
-C {lab_pin.sym} 720 0 0 0 {name=l_M2_B lab=vdd}
-T {matched to M1, body on vdd so that body effect lifts the tail above the folding node at ff_hot} 820 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MT1 model=sg13_lv_pmos w=16u l=0.5u ng=8 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 30 0 0 {name=l_MT1_D lab=tail}
-C {lab_pin.sym} 1380 0 0 0 {name=l_MT1_G lab=vbpt}
-C {lab_pin.sym} 1420 -30 0 0 {name=l_MT1_S lab=vdd}
-C {lab_pin.sym} 1420 0 0 0 {name=l_MT1_B lab=vdd}
-T {fixed 40 uA, 8 fingers of the bias diode, reads 0.99 and 1.06 of it (fast and low power) at tt, 0.89 and 0.93 at ss_cold (bias_op testbench)} 1520 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MT2 model=sg13_lv_pmos w=8u l=0.5u ng=2 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 30 0 0 {name=l_MT2_D lab=tail}
-C {lab_pin.sym} 2080 0 0 0 {name=l_MT2_G lab=ctl1}
-C {lab_pin.sym} 2120 -30 0 0 {name=l_MT2_S lab=vdd}
-C {lab_pin.sym} 2120 0 0 0 {name=l_MT2_B lab=vdd}
-T {20 uA steered by CMFB1, a third of the tail keeps the CM loop below the folding pole} 2220 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M3 model=sg13_lv_nmos w=24u l=0.5u ng=12 spiceprefix=X m=1}
-C {lab_pin.sym} 20 230 0 0 {name=l_M3_D lab=fn}
-C {lab_pin.sym} -20 260 0 0 {name=l_M3_G lab=vbn}
-C {lab_pin.sym} 20 290 0 0 {name=l_M3_S lab=vss}
-C {lab_pin.sym} 20 260 0 0 {name=l_M3_B lab=vss}
-T {60 uA, 12 fingers of the 2 um bias diode, reads 1.01 and 1.06 of it (fast and low power) at tt, 0.96 and 0.99 at ss_cold; the folding node sits 65 and 145 mV above its Vdsat at tt, 43 and 113 mV at ss_cold, the least of the four corners (bias_op testbench)} 120 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=M4 model=sg13_lv_nmos w=24u l=0.5u ng=12 spiceprefix=X m=1}
-C {lab_pin.sym} 720 230 0 0 {name=l_M4_D lab=fp}
-C {lab_pin.sym} 680 260 0 0 {name=l_M4_G lab=vbn}
-C {lab_pin.sym} 720 290 0 0 {name=l_M4_S lab=vss}
-C {lab_pin.sym} 720 260 0 0 {name=l_M4_B lab=vss}
-T {matched to M3} 820 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=M5 model=sg13_lv_nmos w=10u l=0.13u ng=2 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 230 0 0 {name=l_M5_D lab=o1n}
-C {lab_pin.sym} 1380 260 0 0 {name=l_M5_G lab=vbnc}
-C {lab_pin.sym} 1420 290 0 0 {name=l_M5_S lab=fn}
-C {lab_pin.sym} 1420 260 0 0 {name=l_M5_B lab=vss}
-T {30 uA, short for a folding-node pole above 1 GHz, reads 0.98 and 1.03 of it at tt} 1520 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=M6 model=sg13_lv_nmos w=10u l=0.13u ng=2 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 230 0 0 {name=l_M6_D lab=o1p}
-C {lab_pin.sym} 2080 260 0 0 {name=l_M6_G lab=vbnc}
-C {lab_pin.sym} 2120 290 0 0 {name=l_M6_S lab=fp}
-C {lab_pin.sym} 2120 260 0 0 {name=l_M6_B lab=vss}
-T {matched to M5} 2220 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M7 model=sg13_lv_pmos w=24u l=2u ng=12 spiceprefix=X m=1}
-C {lab_pin.sym} 20 550 0 0 {name=l_M7_D lab=o1n}
-C {lab_pin.sym} -20 520 0 0 {name=l_M7_G lab=vbpl}
-C {lab_pin.sym} 20 490 0 0 {name=l_M7_S lab=vdd}
-C {lab_pin.sym} 20 520 0 0 {name=l_M7_B lab=vdd}
-T {30 uA, long for about 600 kohm at o1 since the loads are not cascoded, 2 um fingers of the bias diode, reads 0.98 and 1.03 of it at tt, 0.93 and 0.96 at ss_cold} 120 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 520 0 0 {name=M8 model=sg13_lv_pmos w=24u l=2u ng=12 spiceprefix=X m=1}
-C {lab_pin.sym} 720 550 0 0 {name=l_M8_D lab=o1p}
-C {lab_pin.sym} 680 520 0 0 {name=l_M8_G lab=vbpl}
-C {lab_pin.sym} 720 490 0 0 {name=l_M8_S lab=vdd}
-C {lab_pin.sym} 720 520 0 0 {name=l_M8_B lab=vdd}
-T {matched to M7} 820 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=M9 model=sg13_lv_pmos w=60u l=0.3u ng=30 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 550 0 0 {name=l_M9_D lab=outp}
-C {lab_pin.sym} 1380 520 0 0 {name=l_M9_G lab=o1n}
-C {lab_pin.sym} 1420 490 0 0 {name=l_M9_S lab=vdd}
-C {lab_pin.sym} 1420 520 0 0 {name=l_M9_B lab=vdd}
-T {150 uA when o1 sits at vref1, 30 fingers of the 2 um replica in the bias cell, reads 1.01 and 1.08 of it at tt, 0.93 and 0.97 at ss_cold (bias_op testbench)} 1520 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 520 0 0 {name=M10 model=sg13_lv_pmos w=60u l=0.3u ng=30 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 550 0 0 {name=l_M10_D lab=outn}
-C {lab_pin.sym} 2080 520 0 0 {name=l_M10_G lab=o1p}
-C {lab_pin.sym} 2120 490 0 0 {name=l_M10_S lab=vdd}
-C {lab_pin.sym} 2120 520 0 0 {name=l_M10_B lab=vdd}
-T {matched to M9} 2220 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M11 model=sg13_lv_pmos w=12u l=0.3u ng=6 spiceprefix=X m=1}
-C {lab_pin.sym} 20 810 0 0 {name=l_M11_D lab=m13}
-C {lab_pin.sym} -20 780 0 0 {name=l_M11_G lab=o1p}
-C {lab_pin.sym} 20 750 0 0 {name=l_M11_S lab=vdd}
-C {lab_pin.sym} 20 780 0 0 {name=l_M11_B lab=vdd}
-T {30 uA, a fifth of M9, feeds the active mirror from the opposite o1, reads 1.04 and 1.14 of it at tt} 120 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 780 0 0 {name=M12 model=sg13_lv_pmos w=12u l=0.3u ng=6 spiceprefix=X m=1}
-C {lab_pin.sym} 720 810 0 0 {name=l_M12_D lab=m14}
-C {lab_pin.sym} 680 780 0 0 {name=l_M12_G lab=o1n}
-C {lab_pin.sym} 720 750 0 0 {name=l_M12_S lab=vdd}
-C {lab_pin.sym} 720 780 0 0 {name=l_M12_B lab=vdd}
-T {matched to M11} 820 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 780 0 0 {name=M13 model=sg13_lv_nmos w=8u l=0.4u ng=4 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 750 0 0 {name=l_M13_D lab=m13}
-C {lab_pin.sym} 1380 780 0 0 {name=l_M13_G lab=m13}
-C {lab_pin.sym} 1420 810 0 0 {name=l_M13_S lab=vss}
-C {lab_pin.sym} 1420 780 0 0 {name=l_M13_B lab=vss}
-T {mirror diode, long so its Vds step to the output costs little current ratio} 1520 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=M14 model=sg13_lv_nmos w=8u l=0.4u ng=4 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 750 0 0 {name=l_M14_D lab=m14}
-C {lab_pin.sym} 2080 780 0 0 {name=l_M14_G lab=m14}
-C {lab_pin.sym} 2120 810 0 0 {name=l_M14_S lab=vss}
-C {lab_pin.sym} 2120 780 0 0 {name=l_M14_B lab=vss}
-T {matched to M13} 2220 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M15 model=sg13_lv_nmos w=20u l=0.4u ng=10 spiceprefix=X m=1}
-C {lab_pin.sym} 20 1010 0 0 {name=l_M15_D lab=outp}
-C {lab_pin.sym} -20 1040 0 0 {name=l_M15_G lab=m13}
-C {lab_pin.sym} 20 1070 0 0 {name=l_M15_S lab=vss}
-C {lab_pin.sym} 20 1040 0 0 {name=l_M15_B lab=vss}
-T {gain-scaled by 2.5, the output sits 0.2 V above the diode and draws about 15% more, so I9 - I15 is the standing current of Mc1 and the output common mode lands on vcmo} 120 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1040 0 0 {name=M16 model=sg13_lv_nmos w=20u l=0.4u ng=10 spiceprefix=X m=1}
-C {lab_pin.sym} 720 1010 0 0 {name=l_M16_D lab=outn}
-C {lab_pin.sym} 680 1040 0 0 {name=l_M16_G lab=m14}
-C {lab_pin.sym} 720 1070 0 0 {name=l_M16_S lab=vss}
-C {lab_pin.sym} 720 1040 0 0 {name=l_M16_B lab=vss}
-T {matched to M15} 820 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1040 0 0 {name=Mc1 model=sg13_lv_nmos w=20u l=0.4u ng=5 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 1010 0 0 {name=l_Mc1_D lab=outp}
-C {lab_pin.sym} 1380 1040 0 0 {name=l_Mc1_G lab=ctl2}
-C {lab_pin.sym} 1420 1070 0 0 {name=l_Mc1_S lab=vss}
-C {lab_pin.sym} 1420 1040 0 0 {name=l_Mc1_B lab=vss}
-T {61 uA fast and 12.5 uA low power at tt (bias_op testbench), 5.0 and 4.7 sigma of its mismatch spread in low-power mode at tt and ss_cold (branch-current spread record), the standing current of design review R9} 1520 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1040 0 0 {name=Mc2 model=sg13_lv_nmos w=20u l=0.4u ng=5 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 1010 0 0 {name=l_Mc2_D lab=outn}
-C {lab_pin.sym} 2080 1040 0 0 {name=l_Mc2_G lab=ctl2}
-C {lab_pin.sym} 2120 1070 0 0 {name=l_Mc2_S lab=vss}
-C {lab_pin.sym} 2120 1040 0 0 {name=l_Mc2_B lab=vss}
-T {matched to Mc1} 2220 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=Cc1 model=cap_cmim w=18u l=18u spiceprefix=X m=1}
-C {lab_pin.sym} 0 1270 0 0 {name=l_Cc1_c0 lab=fn}
-C {lab_pin.sym} 0 1330 0 0 {name=l_Cc1_c1 lab=outp}
-T {0.49 pF to the folding node of the half whose o1 drives M9, crossover near 60 MHz at beta 0.31} 120 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1300 0 0 {name=Cc2 model=cap_cmim w=18u l=18u spiceprefix=X m=1}
-C {lab_pin.sym} 700 1270 0 0 {name=l_Cc2_c0 lab=fp}
-C {lab_pin.sym} 700 1330 0 0 {name=l_Cc2_c1 lab=outn}
-T {matched to Cc1} 820 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=MPD1 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 1330 0 0 {name=l_MPD1_D lab=o1n}
-C {lab_pin.sym} 1380 1300 0 0 {name=l_MPD1_G lab=pdab}
-C {lab_pin.sym} 1420 1270 0 0 {name=l_MPD1_S lab=vdd}
-C {lab_pin.sym} 1420 1300 0 0 {name=l_MPD1_B lab=vdd}
-T {pulls o1 to vdd asleep so the class AB devices carry no current} 1520 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1300 0 0 {name=MPD2 model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 1330 0 0 {name=l_MPD2_D lab=o1p}
-C {lab_pin.sym} 2080 1300 0 0 {name=l_MPD2_G lab=pdab}
-C {lab_pin.sym} 2120 1270 0 0 {name=l_MPD2_S lab=vdd}
-C {lab_pin.sym} 2120 1300 0 0 {name=l_MPD2_B lab=vdd}
-T {matched to MPD1} 2220 1260 0 0 0.25 0.25 {}
-C {capa.sym} 0 1560 0 0 {name=CW1 value=4f m=1}
-C {lab_pin.sym} 0 1530 0 0 {name=l_CW1_p lab=fn}
-C {lab_pin.sym} 0 1590 0 0 {name=l_CW1_m lab=vss}
-T {folding node route and Cc bottom-plate route} 120 1520 0 0 0.25 0.25 {}
-C {capa.sym} 700 1560 0 0 {name=CW2 value=4f m=1}
-C {lab_pin.sym} 700 1530 0 0 {name=l_CW2_p lab=fp}
-C {lab_pin.sym} 700 1590 0 0 {name=l_CW2_m lab=vss}
-T {matched} 820 1520 0 0 0.25 0.25 {}
-C {capa.sym} 1400 1560 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} 1400 1530 0 0 {name=l_CW3_p lab=o1n}
-C {lab_pin.sym} 1400 1590 0 0 {name=l_CW3_m lab=vss}
-T {o1 route to M9, M12, CMFB1 sense and o1 short} 1520 1520 0 0 0.25 0.25 {}
-C {capa.sym} 2100 1560 0 0 {name=CW4 value=5f m=1}
-C {lab_pin.sym} 2100 1530 0 0 {name=l_CW4_p lab=o1p}
-C {lab_pin.sym} 2100 1590 0 0 {name=l_CW4_m lab=vss}
-T {matched} 2220 1520 0 0 0.25 0.25 {}
-C {capa.sym} 0 1820 0 0 {name=CW5 value=3f m=1}
-C {lab_pin.sym} 0 1790 0 0 {name=l_CW5_p lab=tail}
-C {lab_pin.sym} 0 1850 0 0 {name=l_CW5_m lab=vss}
-T {tail route} 120 1780 0 0 0.25 0.25 {}
-C {capa.sym} 700 1820 0 0 {name=CW6 value=8f m=1}
-C {lab_pin.sym} 700 1790 0 0 {name=l_CW6_p lab=outp}
-C {lab_pin.sym} 700 1850 0 0 {name=l_CW6_m lab=vss}
-T {output route to the stage pins} 820 1780 0 0 0.25 0.25 {}
-C {capa.sym} 1400 1820 0 0 {name=CW7 value=8f m=1}
-C {lab_pin.sym} 1400 1790 0 0 {name=l_CW7_p lab=outn}
-C {lab_pin.sym} 1400 1850 0 0 {name=l_CW7_m lab=vss}
-T {matched} 1520 1780 0 0 0.25 0.25 {}
-C {capa.sym} 2100 1820 0 0 {name=CW8 value=2f m=1}
-C {lab_pin.sym} 2100 1790 0 0 {name=l_CW8_p lab=m13}
-C {lab_pin.sym} 2100 1850 0 0 {name=l_CW8_m lab=vss}
-T {mirror gate route} 2220 1780 0 0 0.25 0.25 {}
-C {capa.sym} 0 2080 0 0 {name=CW9 value=2f m=1}
-C {lab_pin.sym} 0 2050 0 0 {name=l_CW9_p lab=m14}
-C {lab_pin.sym} 0 2110 0 0 {name=l_CW9_m lab=vss}
-T {matched} 120 2040 0 0 0.25 0.25 {}
+T {Folded-cascode OTA with class AB output} -3300 -1240 0 0 0.5 0.5 {}
+T {Input pair and tail} -76 -1070 0 0 0.25 0.25 {}
+T {Loads} -790 -1070 0 0 0.25 0.25 {}
+T {Power-down clamps} -1390 -1070 0 0 0.25 0.25 {}
+T {Class AB drivers and mirrors} -2590 -1070 0 0 0.25 0.25 {}
+T {Cascodes} -735 -722 0 0 0.25 0.25 {}
+T {Compensation} -1330 -532 0 0 0.25 0.25 {}
+T {Folding sinks} -735 -442 0 0 0.25 0.25 {}
+T {Second-stage CM devices} -1330 -410 0 0 0.25 0.25 {}
+T {Estimated wire loads} -2590 -170 0 0 0.25 0.25 {}
+C {iopin.sym} -3300 -1000 0 0 {name=p0 lab=inp}
+C {iopin.sym} -3300 -960 0 0 {name=p1 lab=inn}
+C {iopin.sym} 3300 -1000 0 1 {name=p2 lab=outp}
+C {iopin.sym} 3300 -960 0 1 {name=p3 lab=outn}
+C {iopin.sym} 3300 -920 0 1 {name=p4 lab=o1p}
+C {iopin.sym} 3300 -880 0 1 {name=p5 lab=o1n}
+C {iopin.sym} -3300 -920 0 0 {name=p6 lab=ctl1}
+C {iopin.sym} -3300 -880 0 0 {name=p7 lab=ctl2}
+C {iopin.sym} -3300 -840 0 0 {name=p8 lab=vbpt}
+C {iopin.sym} -3300 -800 0 0 {name=p9 lab=vbn}
+C {iopin.sym} -3300 -760 0 0 {name=p10 lab=vbnc}
+C {iopin.sym} -3300 -720 0 0 {name=p11 lab=vbpl}
+C {iopin.sym} -3300 -680 0 0 {name=p12 lab=pdab}
+C {iopin.sym} -3300 -640 0 0 {name=p13 lab=vdd}
+C {iopin.sym} -3300 -600 0 0 {name=p14 lab=vss}
+N -2650 -1000 2650 -1000 {lab=vdd}
+C {lab_pin.sym} -2650 -1000 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 2650 -1000 0 1 {name=l2 lab=vdd}
+N -2650 -240 2650 -240 {lab=vss}
+C {lab_pin.sym} -2650 -240 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 2650 -240 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 -900 0 0 {name=MT1 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -170 -900 0 0 {name=l5 lab=vbpt}
+N -130 -930 -130 -1000 {lab=vdd}
+N -130 -900 -130 -930 {lab=vdd}
+N -130 -870 -130 -840 {lab=tail}
+T {fixed 40 uA, 8 fingers of the bias diode, reads 0.99 and 1.06 of it
+(fast and low power) at tt, 0.89 and 0.93 at ss_cold (bias_op testbench)} -140 -860 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -900 0 1 {name=MT2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 -900 0 1 {name=l6 lab=ctl1}
+N 130 -930 130 -1000 {lab=vdd}
+N 130 -900 130 -930 {lab=vdd}
+N 130 -870 130 -840 {lab=tail}
+T {20 uA steered by CMFB1, a third of the tail keeps
+the CM loop below the folding pole} 140 -860 0 0 0.12 0.12 {}
+N -130 -840 130 -840 {lab=tail}
+N 0 -840 0 -700 {lab=tail}
+N -200 -700 200 -700 {lab=tail}
+C {lab_wire.sym} -110 -700 0 0 {name=l7 lab=tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} -220 -620 0 0 {name=M1 l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -240 -620 0 0 {name=l8 lab=inp}
+N -200 -650 -200 -700 {lab=tail}
+N -200 -620 -140 -620 {lab=vdd}
+C {lab_pin.sym} -140 -620 0 1 {name=l9 lab=vdd}
+N -200 -590 -200 -480 {lab=fn}
+N -200 -480 -750 -480 {lab=fn}
+C {lab_wire.sym} -460 -480 0 0 {name=l10 lab=fn}
+T {30 uA at 0.6 uA/um keeps the pair near weak inversion, gm 0.66 mS fast
+at tt with its gates at vcmi (0.22 V, bias_op testbench)} -210 -580 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -620 0 1 {name=M2 l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 -620 0 1 {name=l11 lab=inn}
+N 200 -650 200 -700 {lab=tail}
+N 200 -620 140 -620 {lab=vdd}
+C {lab_pin.sym} 140 -620 0 0 {name=l12 lab=vdd}
+N 200 -590 200 -480 {lab=fp}
+N 200 -480 750 -480 {lab=fp}
+C {lab_wire.sym} 480 -480 0 0 {name=l13 lab=fp}
+T {matched to M1, body on vdd so that body effect
+lifts the tail above the folding node at ff_hot} 210 -580 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -770 -900 0 0 {name=M7 l=2u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -790 -900 0 0 {name=l14 lab=vbpl}
+N -750 -930 -750 -1000 {lab=vdd}
+N -750 -900 -750 -930 {lab=vdd}
+N -750 -870 -750 -760 {lab=o1n}
+N -750 -760 -750 -650 {lab=o1n}
+N -750 -760 -690 -760 {lab=o1n}
+C {lab_pin.sym} -690 -760 0 1 {name=l15 lab=o1n}
+T {30 uA, long for about 600 kohm at o1 since the loads are not cascoded,
+2 um fingers of the bias diode, reads 0.98 and 1.03 of it at tt, 0.93 and 0.96 at ss_cold} -760 -860 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 770 -900 0 1 {name=M8 l=2u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 790 -900 0 1 {name=l16 lab=vbpl}
+N 750 -930 750 -1000 {lab=vdd}
+N 750 -900 750 -930 {lab=vdd}
+N 750 -870 750 -760 {lab=o1p}
+N 750 -760 750 -650 {lab=o1p}
+N 750 -760 690 -760 {lab=o1p}
+C {lab_pin.sym} 690 -760 0 0 {name=l17 lab=o1p}
+T {matched to M7} 760 -860 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -770 -620 0 0 {name=M5 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -790 -620 0 0 {name=l18 lab=vbnc}
+N -750 -620 -690 -620 {lab=vss}
+C {lab_pin.sym} -690 -620 0 1 {name=l19 lab=vss}
+N -750 -590 -750 -480 {lab=fn}
+N -750 -480 -750 -370 {lab=fn}
+T {30 uA, short for a folding-node pole above
+1 GHz, reads 0.98 and 1.03 of it at tt} -742 -580 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 770 -620 0 1 {name=M6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 790 -620 0 1 {name=l20 lab=vbnc}
+N 750 -620 690 -620 {lab=vss}
+C {lab_pin.sym} 690 -620 0 0 {name=l21 lab=vss}
+N 750 -590 750 -480 {lab=fp}
+N 750 -480 750 -370 {lab=fp}
+T {matched to M5} 742 -580 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -770 -340 0 0 {name=M3 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -790 -340 0 0 {name=l22 lab=vbn}
+N -750 -340 -750 -310 {lab=vss}
+N -750 -310 -750 -240 {lab=vss}
+T {60 uA, 12 fingers of the 2 um bias diode, reads 1.01 and 1.06 of it (fast and low power) at tt, 0.96 and 0.99 at ss_cold, the folding
+node sits 65 and 145 mV above its Vdsat at tt, 43 and 113 mV at ss_cold, the least of the four corners (bias_op testbench)} -742 -300 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 770 -340 0 1 {name=M4 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 790 -340 0 1 {name=l23 lab=vbn}
+N 750 -340 750 -310 {lab=vss}
+N 750 -310 750 -240 {lab=vss}
+T {matched to M3} 742 -300 0 1 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} -1350 -450 0 0 {name=Cc1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+N -750 -480 -1350 -480 {lab=fn}
+N -1350 -420 -1950 -420 {lab=outp}
+N -1350 -420 -1350 -370 {lab=outp}
+C {lab_wire.sym} -1650 -420 0 0 {name=l24 lab=outp}
+T {0.49 pF to the folding node of the half whose o1 drives M9,
+crossover near 60 MHz at beta 0.31} -1470 -472 0 1 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1350 -450 0 1 {name=Cc2 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+N 750 -480 1350 -480 {lab=fp}
+N 1350 -420 1950 -420 {lab=outn}
+N 1350 -420 1350 -370 {lab=outn}
+C {lab_wire.sym} 1650 -420 0 0 {name=l25 lab=outn}
+T {matched to Cc1} 1470 -472 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1370 -340 0 0 {name=Mc1 l=0.4u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1390 -340 0 0 {name=l26 lab=ctl2}
+N -1350 -340 -1350 -310 {lab=vss}
+N -1350 -310 -1350 -240 {lab=vss}
+T {61 uA fast and 12.5 uA low power at tt (bias_op testbench), 5.0 and 4.7 sigma of its mismatch spread
+in low-power mode at tt and ss_cold (branch-current spread record), the standing current of design review R9} -1342 -300 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1370 -340 0 1 {name=Mc2 l=0.4u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1390 -340 0 1 {name=l27 lab=ctl2}
+N 1350 -340 1350 -310 {lab=vss}
+N 1350 -310 1350 -240 {lab=vss}
+T {matched to Mc1} 1342 -300 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1370 -900 0 0 {name=MPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1390 -900 0 0 {name=l28 lab=pdab}
+N -1350 -930 -1350 -1000 {lab=vdd}
+N -1350 -900 -1350 -930 {lab=vdd}
+N -1350 -870 -1350 -800 {lab=o1n}
+C {lab_pin.sym} -1350 -800 0 0 {name=l29 lab=o1n}
+T {pulls o1 to vdd asleep so the
+class AB devices carry no current} -1342 -860 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1370 -900 0 1 {name=MPD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1390 -900 0 1 {name=l30 lab=pdab}
+N 1350 -930 1350 -1000 {lab=vdd}
+N 1350 -900 1350 -930 {lab=vdd}
+N 1350 -870 1350 -800 {lab=o1p}
+C {lab_pin.sym} 1350 -800 0 1 {name=l31 lab=o1p}
+T {matched to MPD1} 1342 -860 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1970 -900 0 0 {name=M9 l=0.3u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1990 -900 0 0 {name=l32 lab=o1n}
+N -1950 -930 -1950 -1000 {lab=vdd}
+N -1950 -900 -1950 -930 {lab=vdd}
+N -1950 -870 -1950 -420 {lab=outp}
+N -1950 -420 -1950 -370 {lab=outp}
+T {150 uA when o1 sits at vref1, 30 fingers of the 2 um replica in the bias cell,
+reads 1.01 and 1.08 of it at tt, 0.93 and 0.97 at ss_cold (bias_op testbench)} -1942 -860 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1970 -900 0 1 {name=M10 l=0.3u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1990 -900 0 1 {name=l33 lab=o1p}
+N 1950 -930 1950 -1000 {lab=vdd}
+N 1950 -900 1950 -930 {lab=vdd}
+N 1950 -870 1950 -420 {lab=outn}
+N 1950 -420 1950 -370 {lab=outn}
+T {matched to M9} 1942 -860 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1970 -340 0 0 {name=M15 l=0.4u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -1950 -340 -1950 -310 {lab=vss}
+N -1950 -310 -1950 -240 {lab=vss}
+T {gain-scaled by 2.5, the output sits 0.2 V above the diode and draws about 15% more,
+so I9 - I15 is the standing current of Mc1 and the output common mode lands on vcmo} -1942 -300 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1970 -340 0 1 {name=M16 l=0.4u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1950 -340 1950 -310 {lab=vss}
+N 1950 -310 1950 -240 {lab=vss}
+T {matched to M15} 1942 -300 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2570 -900 0 0 {name=M11 l=0.3u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2590 -900 0 0 {name=l34 lab=o1p}
+N -2550 -930 -2550 -1000 {lab=vdd}
+N -2550 -900 -2550 -930 {lab=vdd}
+N -2550 -870 -2550 -400 {lab=m13}
+N -2550 -400 -2550 -370 {lab=m13}
+T {30 uA, a fifth of M9, feeds the active mirror from the opposite o1,
+reads 1.04 and 1.14 of it at tt} -2542 -860 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2570 -900 0 1 {name=M12 l=0.3u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2590 -900 0 1 {name=l35 lab=o1n}
+N 2550 -930 2550 -1000 {lab=vdd}
+N 2550 -900 2550 -930 {lab=vdd}
+N 2550 -870 2550 -400 {lab=m14}
+N 2550 -400 2550 -370 {lab=m14}
+T {matched to M11} 2542 -860 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2530 -340 0 1 {name=M13 l=0.4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -2550 -340 -2550 -310 {lab=vss}
+N -2550 -310 -2550 -240 {lab=vss}
+N -2550 -400 -2490 -400 {lab=m13}
+N -2490 -400 -2490 -340 {lab=m13}
+N -2510 -340 -1990 -340 {lab=m13}
+C {lab_wire.sym} -2250 -340 0 0 {name=l36 lab=m13}
+T {mirror diode, long so its Vds step
+to the output costs little current ratio} -2560 -300 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2530 -340 0 0 {name=M14 l=0.4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2550 -340 2550 -310 {lab=vss}
+N 2550 -310 2550 -240 {lab=vss}
+N 2550 -400 2490 -400 {lab=m14}
+N 2490 -400 2490 -340 {lab=m14}
+N 2510 -340 1990 -340 {lab=m14}
+C {lab_wire.sym} 2250 -340 0 0 {name=l37 lab=m14}
+T {matched to M13} 2560 -300 0 0 0.12 0.12 {}
+C {capa.sym} -2550 -60 0 0 {name=CW8 value=2f m=1}
+C {lab_pin.sym} -2550 -90 0 0 {name=l38 lab=m13}
+C {lab_pin.sym} -2550 -30 0 0 {name=l39 lab=vss}
+T {mirror gate route} -2480 -80 0 0 0.12 0.12 {}
+C {capa.sym} -1950 -60 0 0 {name=CW6 value=8f m=1}
+C {lab_pin.sym} -1950 -90 0 0 {name=l40 lab=outp}
+C {lab_pin.sym} -1950 -30 0 0 {name=l41 lab=vss}
+T {output route to the stage pins} -1880 -80 0 0 0.12 0.12 {}
+C {capa.sym} -1350 -60 0 0 {name=CW3 value=5f m=1}
+C {lab_pin.sym} -1350 -90 0 0 {name=l42 lab=o1n}
+C {lab_pin.sym} -1350 -30 0 0 {name=l43 lab=vss}
+T {o1 route to M9, M12, CMFB1 sense and o1 short} -1280 -80 0 0 0.12 0.12 {}
+C {capa.sym} -750 -60 0 0 {name=CW1 value=4f m=1}
+C {lab_pin.sym} -750 -90 0 0 {name=l44 lab=fn}
+C {lab_pin.sym} -750 -30 0 0 {name=l45 lab=vss}
+T {folding node route and Cc bottom-plate route} -680 -80 0 0 0.12 0.12 {}
+C {capa.sym} -150 -60 0 0 {name=CW5 value=3f m=1}
+C {lab_pin.sym} -150 -90 0 0 {name=l46 lab=tail}
+C {lab_pin.sym} -150 -30 0 0 {name=l47 lab=vss}
+T {tail route} -80 -80 0 0 0.12 0.12 {}
+C {capa.sym} 750 -60 0 0 {name=CW2 value=4f m=1}
+C {lab_pin.sym} 750 -90 0 0 {name=l48 lab=fp}
+C {lab_pin.sym} 750 -30 0 0 {name=l49 lab=vss}
+T {matched} 820 -80 0 0 0.12 0.12 {}
+C {capa.sym} 1350 -60 0 0 {name=CW4 value=5f m=1}
+C {lab_pin.sym} 1350 -90 0 0 {name=l50 lab=o1p}
+C {lab_pin.sym} 1350 -30 0 0 {name=l51 lab=vss}
+T {matched} 1420 -80 0 0 0.12 0.12 {}
+C {capa.sym} 1950 -60 0 0 {name=CW7 value=8f m=1}
+C {lab_pin.sym} 1950 -90 0 0 {name=l52 lab=outn}
+C {lab_pin.sym} 1950 -30 0 0 {name=l53 lab=vss}
+T {matched} 2020 -80 0 0 0.12 0.12 {}
+C {capa.sym} 2550 -60 0 0 {name=CW9 value=2f m=1}
+C {lab_pin.sym} 2550 -90 0 0 {name=l54 lab=m14}
+C {lab_pin.sym} 2550 -30 0 0 {name=l55 lab=vss}
+T {matched} 2620 -80 0 0 0.12 0.12 {}
