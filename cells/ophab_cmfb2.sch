@@ -4,183 +4,259 @@ K {}
 V {}
 S {}
 E {}
-T {ophab_cmfb2: typed by tools/schgen.py from cells/src/ophab_cmfb2.cir, edit that file} 0 -160 0 0 0.4 0.4 {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=outp}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=outn}
-C {iopin.sym} -400 80 0 0 {name=p2 lab=ctl2}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=vcmo}
-C {iopin.sym} -400 160 0 0 {name=p4 lab=vb2}
-C {iopin.sym} -400 200 0 0 {name=p5 lab=cmr}
-C {iopin.sym} -400 240 0 0 {name=p6 lab=cmrb}
-C {iopin.sym} -400 280 0 0 {name=p7 lab=cmx}
-C {iopin.sym} -400 320 0 0 {name=p8 lab=cmxb}
-C {iopin.sym} -400 360 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 400 0 0 {name=p10 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CS2P model=cap_cmim w=8.1u l=8.1u spiceprefix=X m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l_CS2P_c0 lab=outp}
-C {lab_pin.sym} 0 30 0 0 {name=l_CS2P_c1 lab=ctl2}
-T {100 fF, part of the 1.7 pF effective load per side} 120 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CS2N model=cap_cmim w=8.1u l=8.1u spiceprefix=X m=1}
-C {lab_pin.sym} 700 -30 0 0 {name=l_CS2N_c0 lab=outn}
-C {lab_pin.sym} 700 30 0 0 {name=l_CS2N_c1 lab=ctl2}
-T {matched to CS2P} 820 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CR2P model=cap_cmim w=8.1u l=8.1u spiceprefix=X m=1}
-C {lab_pin.sym} 1400 -30 0 0 {name=l_CR2P_c0 lab=ap}
-C {lab_pin.sym} 1400 30 0 0 {name=l_CR2P_c1 lab=bp}
-T {100 fF, half of the error is taken each phase and the switch charge is diluted} 1520 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 0 0 0 {name=CR2N model=cap_cmim w=8.1u l=8.1u spiceprefix=X m=1}
-C {lab_pin.sym} 2100 -30 0 0 {name=l_CR2N_c0 lab=an}
-C {lab_pin.sym} 2100 30 0 0 {name=l_CR2N_c1 lab=bn}
-T {matched to CR2P} 2220 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MR1N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 230 0 0 {name=l_MR1N_D lab=ap}
-C {lab_pin.sym} -20 260 0 0 {name=l_MR1N_G lab=cmr}
-C {lab_pin.sym} 20 290 0 0 {name=l_MR1N_S lab=vcmo}
-C {lab_pin.sym} 20 260 0 0 {name=l_MR1N_B lab=vss}
-T {refresh switch to vcmo} 120 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 260 0 0 {name=MR1P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 290 0 0 {name=l_MR1P_D lab=ap}
-C {lab_pin.sym} 680 260 0 0 {name=l_MR1P_G lab=cmrb}
-C {lab_pin.sym} 720 230 0 0 {name=l_MR1P_S lab=vcmo}
-C {lab_pin.sym} 720 260 0 0 {name=l_MR1P_B lab=vdd}
-T {PMOS half; the gate is too slow for a fast p1 at ss_cold (make ron)} 820 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=MR2N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 230 0 0 {name=l_MR2N_D lab=bp}
-C {lab_pin.sym} 1380 260 0 0 {name=l_MR2N_G lab=cmr}
-C {lab_pin.sym} 1420 290 0 0 {name=l_MR2N_S lab=vb2}
-C {lab_pin.sym} 1420 260 0 0 {name=l_MR2N_B lab=vss}
-T {same size on every switch so the injected charge is common mode} 1520 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=MR2P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 290 0 0 {name=l_MR2P_D lab=bp}
-C {lab_pin.sym} 2080 260 0 0 {name=l_MR2P_G lab=cmrb}
-C {lab_pin.sym} 2120 230 0 0 {name=l_MR2P_S lab=vb2}
-C {lab_pin.sym} 2120 260 0 0 {name=l_MR2P_B lab=vdd}
-T {PMOS half} 2220 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MR3N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 490 0 0 {name=l_MR3N_D lab=an}
-C {lab_pin.sym} -20 520 0 0 {name=l_MR3N_G lab=cmr}
-C {lab_pin.sym} 20 550 0 0 {name=l_MR3N_S lab=vcmo}
-C {lab_pin.sym} 20 520 0 0 {name=l_MR3N_B lab=vss}
-T {matched} 120 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 520 0 0 {name=MR3P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 550 0 0 {name=l_MR3P_D lab=an}
-C {lab_pin.sym} 680 520 0 0 {name=l_MR3P_G lab=cmrb}
-C {lab_pin.sym} 720 490 0 0 {name=l_MR3P_S lab=vcmo}
-C {lab_pin.sym} 720 520 0 0 {name=l_MR3P_B lab=vdd}
-T {PMOS half} 820 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=MR4N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 490 0 0 {name=l_MR4N_D lab=bn}
-C {lab_pin.sym} 1380 520 0 0 {name=l_MR4N_G lab=cmr}
-C {lab_pin.sym} 1420 550 0 0 {name=l_MR4N_S lab=vb2}
-C {lab_pin.sym} 1420 520 0 0 {name=l_MR4N_B lab=vss}
-T {matched} 1520 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 520 0 0 {name=MR4P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 550 0 0 {name=l_MR4P_D lab=bn}
-C {lab_pin.sym} 2080 520 0 0 {name=l_MR4P_G lab=cmrb}
-C {lab_pin.sym} 2120 490 0 0 {name=l_MR4P_S lab=vb2}
-C {lab_pin.sym} 2120 520 0 0 {name=l_MR4P_B lab=vdd}
-T {PMOS half} 2220 480 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MR5N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 750 0 0 {name=l_MR5N_D lab=ap}
-C {lab_pin.sym} -20 780 0 0 {name=l_MR5N_G lab=cmx}
-C {lab_pin.sym} 20 810 0 0 {name=l_MR5N_S lab=outp}
-C {lab_pin.sym} 20 780 0 0 {name=l_MR5N_B lab=vss}
-T {closed while asleep, so the refresh charge sits across the sense capacitor} 120 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 780 0 0 {name=MR5P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 810 0 0 {name=l_MR5P_D lab=ap}
-C {lab_pin.sym} 680 780 0 0 {name=l_MR5P_G lab=cmxb}
-C {lab_pin.sym} 720 750 0 0 {name=l_MR5P_S lab=outp}
-C {lab_pin.sym} 720 780 0 0 {name=l_MR5P_B lab=vdd}
-T {PMOS half} 820 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 780 0 0 {name=MR6N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 750 0 0 {name=l_MR6N_D lab=bp}
-C {lab_pin.sym} 1380 780 0 0 {name=l_MR6N_G lab=cmx}
-C {lab_pin.sym} 1420 810 0 0 {name=l_MR6N_S lab=ctl2}
-C {lab_pin.sym} 1420 780 0 0 {name=l_MR6N_B lab=vss}
-T {matched} 1520 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 780 0 0 {name=MR6P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 810 0 0 {name=l_MR6P_D lab=bp}
-C {lab_pin.sym} 2080 780 0 0 {name=l_MR6P_G lab=cmxb}
-C {lab_pin.sym} 2120 750 0 0 {name=l_MR6P_S lab=ctl2}
-C {lab_pin.sym} 2120 780 0 0 {name=l_MR6P_B lab=vdd}
-T {PMOS half} 2220 740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MR7N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 1010 0 0 {name=l_MR7N_D lab=an}
-C {lab_pin.sym} -20 1040 0 0 {name=l_MR7N_G lab=cmx}
-C {lab_pin.sym} 20 1070 0 0 {name=l_MR7N_S lab=outn}
-C {lab_pin.sym} 20 1040 0 0 {name=l_MR7N_B lab=vss}
-T {matched} 120 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1040 0 0 {name=MR7P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 1070 0 0 {name=l_MR7P_D lab=an}
-C {lab_pin.sym} 680 1040 0 0 {name=l_MR7P_G lab=cmxb}
-C {lab_pin.sym} 720 1010 0 0 {name=l_MR7P_S lab=outn}
-C {lab_pin.sym} 720 1040 0 0 {name=l_MR7P_B lab=vdd}
-T {PMOS half} 820 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1040 0 0 {name=MR8N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 1010 0 0 {name=l_MR8N_D lab=bn}
-C {lab_pin.sym} 1380 1040 0 0 {name=l_MR8N_G lab=cmx}
-C {lab_pin.sym} 1420 1070 0 0 {name=l_MR8N_S lab=ctl2}
-C {lab_pin.sym} 1420 1040 0 0 {name=l_MR8N_B lab=vss}
-T {matched} 1520 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1040 0 0 {name=MR8P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 1070 0 0 {name=l_MR8P_D lab=bn}
-C {lab_pin.sym} 2080 1040 0 0 {name=l_MR8P_G lab=cmxb}
-C {lab_pin.sym} 2120 1010 0 0 {name=l_MR8P_S lab=ctl2}
-C {lab_pin.sym} 2120 1040 0 0 {name=l_MR8P_B lab=vdd}
-T {PMOS half} 2220 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MD1N model=sg13_lv_nmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 1270 0 0 {name=l_MD1N_D lab=ctl2}
-C {lab_pin.sym} -20 1300 0 0 {name=l_MD1N_G lab=cmxb}
-C {lab_pin.sym} 20 1330 0 0 {name=l_MD1N_S lab=ctl2}
-C {lab_pin.sym} 20 1300 0 0 {name=l_MD1N_B lab=vss}
-T {dummy of half the two control-side NMOS, takes back their channel charge as cmx opens} 120 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1300 0 0 {name=MD1P model=sg13_lv_pmos w=1u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 1330 0 0 {name=l_MD1P_D lab=ctl2}
-C {lab_pin.sym} 680 1300 0 0 {name=l_MD1P_G lab=cmx}
-C {lab_pin.sym} 720 1270 0 0 {name=l_MD1P_S lab=ctl2}
-C {lab_pin.sym} 720 1300 0 0 {name=l_MD1P_B lab=vdd}
-T {dummy of half the two control-side PMOS} 820 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1300 0 0 {name=MD2N model=sg13_lv_nmos w=0.25u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 1420 1270 0 0 {name=l_MD2N_D lab=bp}
-C {lab_pin.sym} 1380 1300 0 0 {name=l_MD2N_G lab=cmrb}
-C {lab_pin.sym} 1420 1330 0 0 {name=l_MD2N_S lab=bp}
-C {lab_pin.sym} 1420 1300 0 0 {name=l_MD2N_B lab=vss}
-T {half-size dummy on the reference-side plate, whose charge would reach the control node in p2} 1520 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1300 0 0 {name=MD2P model=sg13_lv_pmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 2120 1330 0 0 {name=l_MD2P_D lab=bp}
-C {lab_pin.sym} 2080 1300 0 0 {name=l_MD2P_G lab=cmr}
-C {lab_pin.sym} 2120 1270 0 0 {name=l_MD2P_S lab=bp}
-C {lab_pin.sym} 2120 1300 0 0 {name=l_MD2P_B lab=vdd}
-T {half-size dummy} 2220 1260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MD3N model=sg13_lv_nmos w=0.25u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 20 1530 0 0 {name=l_MD3N_D lab=bn}
-C {lab_pin.sym} -20 1560 0 0 {name=l_MD3N_G lab=cmrb}
-C {lab_pin.sym} 20 1590 0 0 {name=l_MD3N_S lab=bn}
-C {lab_pin.sym} 20 1560 0 0 {name=l_MD3N_B lab=vss}
-T {matched to MD2N} 120 1520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1560 0 0 {name=MD3P model=sg13_lv_pmos w=0.5u l=0.13u ng=1 spiceprefix=X m=1}
-C {lab_pin.sym} 720 1590 0 0 {name=l_MD3P_D lab=bn}
-C {lab_pin.sym} 680 1560 0 0 {name=l_MD3P_G lab=cmr}
-C {lab_pin.sym} 720 1530 0 0 {name=l_MD3P_S lab=bn}
-C {lab_pin.sym} 720 1560 0 0 {name=l_MD3P_B lab=vdd}
-T {matched to MD2P} 820 1520 0 0 0.25 0.25 {}
-C {capa.sym} 1400 1560 0 0 {name=CW1 value=3f m=1}
-C {lab_pin.sym} 1400 1530 0 0 {name=l_CW1_p lab=ctl2}
-C {lab_pin.sym} 1400 1590 0 0 {name=l_CW1_m lab=vss}
-T {control route to the OTA} 1520 1520 0 0 0.25 0.25 {}
-C {capa.sym} 2100 1560 0 0 {name=CW2 value=1f m=1}
-C {lab_pin.sym} 2100 1530 0 0 {name=l_CW2_p lab=ap}
-C {lab_pin.sym} 2100 1590 0 0 {name=l_CW2_m lab=vss}
-T {refresh plate} 2220 1520 0 0 0.25 0.25 {}
-C {capa.sym} 0 1820 0 0 {name=CW3 value=1f m=1}
-C {lab_pin.sym} 0 1790 0 0 {name=l_CW3_p lab=bp}
-C {lab_pin.sym} 0 1850 0 0 {name=l_CW3_m lab=vss}
-T {refresh plate} 120 1780 0 0 0.25 0.25 {}
-C {capa.sym} 700 1820 0 0 {name=CW4 value=1f m=1}
-C {lab_pin.sym} 700 1790 0 0 {name=l_CW4_p lab=an}
-C {lab_pin.sym} 700 1850 0 0 {name=l_CW4_m lab=vss}
-T {refresh plate} 820 1780 0 0 0.25 0.25 {}
-C {capa.sym} 1400 1820 0 0 {name=CW5 value=1f m=1}
-C {lab_pin.sym} 1400 1790 0 0 {name=l_CW5_p lab=bn}
-C {lab_pin.sym} 1400 1850 0 0 {name=l_CW5_m lab=vss}
-T {refresh plate} 1520 1780 0 0 0.25 0.25 {}
+T {Second-stage switched-capacitor CMFB} -2700 -1180 0 0 0.5 0.5 {}
+T {Refresh capacitors} -1080 -1040 0 0 0.25 0.25 {}
+T {Sense capacitors} -460 -1040 0 0 0.25 0.25 {}
+T {Refresh switches, from the references in p1} -2380 -640 0 0 0.25 0.25 {}
+T {Share switches, to the sense capacitors in p2 and asleep} -2380 -240 0 0 0.25 0.25 {}
+T {Charge-cancelling dummies} -2380 160 0 0 0.25 0.25 {}
+T {Estimated wire loads} -2380 560 0 0 0.25 0.25 {}
+C {iopin.sym} -2700 -1000 0 0 {name=p0 lab=outp}
+C {iopin.sym} -2700 -960 0 0 {name=p1 lab=outn}
+C {iopin.sym} 2700 -1000 0 1 {name=p2 lab=ctl2}
+C {iopin.sym} -2700 -920 0 0 {name=p3 lab=vcmo}
+C {iopin.sym} -2700 -880 0 0 {name=p4 lab=vb2}
+C {iopin.sym} -2700 -840 0 0 {name=p5 lab=cmr}
+C {iopin.sym} -2700 -800 0 0 {name=p6 lab=cmrb}
+C {iopin.sym} -2700 -760 0 0 {name=p7 lab=cmx}
+C {iopin.sym} -2700 -720 0 0 {name=p8 lab=cmxb}
+C {iopin.sym} -2700 -680 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -2700 -640 0 0 {name=p10 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -1000 -900 0 0 {name=CR2P model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 -930 0 0 {name=l1 lab=ap}
+C {lab_pin.sym} -1000 -870 0 0 {name=l2 lab=bp}
+T {100 fF, half of the error is taken each phase
+and the switch charge is diluted} -1040 -975 0 1 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -900 0 1 {name=CR2N model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -930 0 1 {name=l3 lab=an}
+C {lab_pin.sym} 1000 -870 0 1 {name=l4 lab=bn}
+T {matched to CR2P} 1040 -975 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -900 0 0 {name=CS2P model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {lab_pin.sym} -400 -930 0 0 {name=l5 lab=outp}
+T {100 fF, part of the 1.7 pF effective
+load per side} -440 -975 0 1 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -900 0 1 {name=CS2N model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -930 0 1 {name=l6 lab=outn}
+T {matched to CS2P} 440 -975 0 0 0.12 0.12 {}
+N -400 -870 -400 -840 {lab=ctl2}
+N -400 -840 400 -840 {lab=ctl2}
+N 400 -840 400 -870 {lab=ctl2}
+C {lab_wire.sym} 20 -840 0 0 {name=l7 lab=ctl2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2300 -500 0 0 {name=MR1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2000 -500 2 0 {name=MR1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2320 -500 0 0 {name=l8 lab=cmr}
+C {lab_pin.sym} -1980 -500 0 1 {name=l9 lab=cmrb}
+N -2280 -530 -2280 -560 {lab=ap}
+N -2280 -560 -2020 -560 {lab=ap}
+N -2020 -560 -2020 -530 {lab=ap}
+N -2280 -470 -2280 -440 {lab=vcmo}
+N -2280 -440 -2020 -440 {lab=vcmo}
+N -2020 -440 -2020 -470 {lab=vcmo}
+N -2280 -500 -2210 -500 {lab=vss}
+C {lab_pin.sym} -2210 -500 0 1 {name=l10 lab=vss}
+N -2020 -500 -2090 -500 {lab=vdd}
+C {lab_pin.sym} -2090 -500 0 0 {name=l11 lab=vdd}
+C {lab_wire.sym} -2200 -560 0 0 {name=l12 lab=ap}
+C {lab_wire.sym} -2200 -440 0 0 {name=l13 lab=vcmo}
+T {refresh switch to vcmo} -2360 -425 0 0 0.12 0.12 {}
+T {PMOS half, the gate is too slow for a fast p1 at ss_cold (make ron)} -1960 -410 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 -500 0 0 {name=MR2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -500 2 0 {name=MR2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1720 -500 0 0 {name=l14 lab=cmr}
+C {lab_pin.sym} -1380 -500 0 1 {name=l15 lab=cmrb}
+N -1680 -530 -1680 -560 {lab=bp}
+N -1680 -560 -1420 -560 {lab=bp}
+N -1420 -560 -1420 -530 {lab=bp}
+N -1680 -470 -1680 -440 {lab=vb2}
+N -1680 -440 -1420 -440 {lab=vb2}
+N -1420 -440 -1420 -470 {lab=vb2}
+N -1680 -500 -1610 -500 {lab=vss}
+C {lab_pin.sym} -1610 -500 0 1 {name=l16 lab=vss}
+N -1420 -500 -1490 -500 {lab=vdd}
+C {lab_pin.sym} -1490 -500 0 0 {name=l17 lab=vdd}
+C {lab_wire.sym} -1600 -560 0 0 {name=l18 lab=bp}
+C {lab_wire.sym} -1600 -440 0 0 {name=l19 lab=vb2}
+T {same size on every switch so the injected charge is common mode} -1760 -425 0 0 0.12 0.12 {}
+T {PMOS half} -1360 -410 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -500 0 1 {name=MR3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 2 1 {name=MR3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -500 0 1 {name=l20 lab=cmr}
+C {lab_pin.sym} 1980 -500 0 0 {name=l21 lab=cmrb}
+N 2280 -530 2280 -560 {lab=an}
+N 2280 -560 2020 -560 {lab=an}
+N 2020 -560 2020 -530 {lab=an}
+N 2280 -470 2280 -440 {lab=vcmo}
+N 2280 -440 2020 -440 {lab=vcmo}
+N 2020 -440 2020 -470 {lab=vcmo}
+N 2280 -500 2210 -500 {lab=vss}
+C {lab_pin.sym} 2210 -500 0 0 {name=l22 lab=vss}
+N 2020 -500 2090 -500 {lab=vdd}
+C {lab_pin.sym} 2090 -500 0 1 {name=l23 lab=vdd}
+C {lab_wire.sym} 2200 -560 0 0 {name=l24 lab=an}
+C {lab_wire.sym} 2200 -440 0 0 {name=l25 lab=vcmo}
+T {matched} 2360 -425 0 1 0.12 0.12 {}
+T {PMOS half} 1960 -410 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 1 {name=MR4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 2 1 {name=MR4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -500 0 1 {name=l26 lab=cmr}
+C {lab_pin.sym} 1380 -500 0 0 {name=l27 lab=cmrb}
+N 1680 -530 1680 -560 {lab=bn}
+N 1680 -560 1420 -560 {lab=bn}
+N 1420 -560 1420 -530 {lab=bn}
+N 1680 -470 1680 -440 {lab=vb2}
+N 1680 -440 1420 -440 {lab=vb2}
+N 1420 -440 1420 -470 {lab=vb2}
+N 1680 -500 1610 -500 {lab=vss}
+C {lab_pin.sym} 1610 -500 0 0 {name=l28 lab=vss}
+N 1420 -500 1490 -500 {lab=vdd}
+C {lab_pin.sym} 1490 -500 0 1 {name=l29 lab=vdd}
+C {lab_wire.sym} 1600 -560 0 0 {name=l30 lab=bn}
+C {lab_wire.sym} 1600 -440 0 0 {name=l31 lab=vb2}
+T {matched} 1760 -425 0 1 0.12 0.12 {}
+T {PMOS half} 1360 -410 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2300 -100 0 0 {name=MR5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2000 -100 2 0 {name=MR5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2320 -100 0 0 {name=l32 lab=cmx}
+C {lab_pin.sym} -1980 -100 0 1 {name=l33 lab=cmxb}
+N -2280 -130 -2280 -160 {lab=ap}
+N -2280 -160 -2020 -160 {lab=ap}
+N -2020 -160 -2020 -130 {lab=ap}
+N -2280 -70 -2280 -40 {lab=outp}
+N -2280 -40 -2020 -40 {lab=outp}
+N -2020 -40 -2020 -70 {lab=outp}
+N -2280 -100 -2210 -100 {lab=vss}
+C {lab_pin.sym} -2210 -100 0 1 {name=l34 lab=vss}
+N -2020 -100 -2090 -100 {lab=vdd}
+C {lab_pin.sym} -2090 -100 0 0 {name=l35 lab=vdd}
+C {lab_wire.sym} -2200 -160 0 0 {name=l36 lab=ap}
+C {lab_wire.sym} -2200 -40 0 0 {name=l37 lab=outp}
+T {closed while asleep, so the refresh charge sits across the sense capacitor} -2360 -25 0 0 0.12 0.12 {}
+T {PMOS half} -1960 -10 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 -100 0 0 {name=MR6N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -100 2 0 {name=MR6P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1720 -100 0 0 {name=l38 lab=cmx}
+C {lab_pin.sym} -1380 -100 0 1 {name=l39 lab=cmxb}
+N -1680 -130 -1680 -160 {lab=bp}
+N -1680 -160 -1420 -160 {lab=bp}
+N -1420 -160 -1420 -130 {lab=bp}
+N -1680 -70 -1680 -40 {lab=ctl2}
+N -1680 -40 -1420 -40 {lab=ctl2}
+N -1420 -40 -1420 -70 {lab=ctl2}
+N -1680 -100 -1610 -100 {lab=vss}
+C {lab_pin.sym} -1610 -100 0 1 {name=l40 lab=vss}
+N -1420 -100 -1490 -100 {lab=vdd}
+C {lab_pin.sym} -1490 -100 0 0 {name=l41 lab=vdd}
+C {lab_wire.sym} -1600 -160 0 0 {name=l42 lab=bp}
+C {lab_wire.sym} -1600 -40 0 0 {name=l43 lab=ctl2}
+T {matched} -1760 -25 0 0 0.12 0.12 {}
+T {PMOS half} -1360 -10 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -100 0 1 {name=MR7N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 2 1 {name=MR7P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -100 0 1 {name=l44 lab=cmx}
+C {lab_pin.sym} 1980 -100 0 0 {name=l45 lab=cmxb}
+N 2280 -130 2280 -160 {lab=an}
+N 2280 -160 2020 -160 {lab=an}
+N 2020 -160 2020 -130 {lab=an}
+N 2280 -70 2280 -40 {lab=outn}
+N 2280 -40 2020 -40 {lab=outn}
+N 2020 -40 2020 -70 {lab=outn}
+N 2280 -100 2210 -100 {lab=vss}
+C {lab_pin.sym} 2210 -100 0 0 {name=l46 lab=vss}
+N 2020 -100 2090 -100 {lab=vdd}
+C {lab_pin.sym} 2090 -100 0 1 {name=l47 lab=vdd}
+C {lab_wire.sym} 2200 -160 0 0 {name=l48 lab=an}
+C {lab_wire.sym} 2200 -40 0 0 {name=l49 lab=outn}
+T {matched} 2360 -25 0 1 0.12 0.12 {}
+T {PMOS half} 1960 -10 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 1 {name=MR8N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -100 2 1 {name=MR8P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -100 0 1 {name=l50 lab=cmx}
+C {lab_pin.sym} 1380 -100 0 0 {name=l51 lab=cmxb}
+N 1680 -130 1680 -160 {lab=bn}
+N 1680 -160 1420 -160 {lab=bn}
+N 1420 -160 1420 -130 {lab=bn}
+N 1680 -70 1680 -40 {lab=ctl2}
+N 1680 -40 1420 -40 {lab=ctl2}
+N 1420 -40 1420 -70 {lab=ctl2}
+N 1680 -100 1610 -100 {lab=vss}
+C {lab_pin.sym} 1610 -100 0 0 {name=l52 lab=vss}
+N 1420 -100 1490 -100 {lab=vdd}
+C {lab_pin.sym} 1490 -100 0 1 {name=l53 lab=vdd}
+C {lab_wire.sym} 1600 -160 0 0 {name=l54 lab=bn}
+C {lab_wire.sym} 1600 -40 0 0 {name=l55 lab=ctl2}
+T {matched} 1760 -25 0 1 0.12 0.12 {}
+T {PMOS half} 1360 -10 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2300 300 0 0 {name=MD2N l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2000 300 2 0 {name=MD2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2320 300 0 0 {name=l56 lab=cmrb}
+C {lab_pin.sym} -1980 300 0 1 {name=l57 lab=cmr}
+N -2280 270 -2280 240 {lab=bp}
+N -2280 240 -2020 240 {lab=bp}
+N -2020 240 -2020 270 {lab=bp}
+N -2280 330 -2280 360 {lab=bp}
+N -2280 360 -2020 360 {lab=bp}
+N -2020 360 -2020 330 {lab=bp}
+N -2150 240 -2150 360 {lab=bp}
+N -2280 300 -2210 300 {lab=vss}
+C {lab_pin.sym} -2210 300 0 1 {name=l58 lab=vss}
+N -2020 300 -2090 300 {lab=vdd}
+C {lab_pin.sym} -2090 300 0 0 {name=l59 lab=vdd}
+C {lab_wire.sym} -2200 240 0 0 {name=l60 lab=bp}
+T {half-size dummy on the reference-side plate, whose charge would reach the control node in p2} -2360 375 0 0 0.12 0.12 {}
+T {half-size dummy} -1960 390 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 1 {name=MD3N l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 2 1 {name=MD3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 300 0 1 {name=l61 lab=cmrb}
+C {lab_pin.sym} 1980 300 0 0 {name=l62 lab=cmr}
+N 2280 270 2280 240 {lab=bn}
+N 2280 240 2020 240 {lab=bn}
+N 2020 240 2020 270 {lab=bn}
+N 2280 330 2280 360 {lab=bn}
+N 2280 360 2020 360 {lab=bn}
+N 2020 360 2020 330 {lab=bn}
+N 2150 240 2150 360 {lab=bn}
+N 2280 300 2210 300 {lab=vss}
+C {lab_pin.sym} 2210 300 0 0 {name=l63 lab=vss}
+N 2020 300 2090 300 {lab=vdd}
+C {lab_pin.sym} 2090 300 0 1 {name=l64 lab=vdd}
+C {lab_wire.sym} 2240 240 0 0 {name=l65 lab=bn}
+T {matched to MD2N} 2360 375 0 1 0.12 0.12 {}
+T {matched to MD2P} 1960 390 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 300 0 0 {name=MD1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 300 2 0 {name=MD1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -170 300 0 0 {name=l66 lab=cmxb}
+C {lab_pin.sym} 170 300 0 1 {name=l67 lab=cmx}
+N -130 270 -130 240 {lab=ctl2}
+N -130 240 130 240 {lab=ctl2}
+N 130 240 130 270 {lab=ctl2}
+N -130 330 -130 360 {lab=ctl2}
+N -130 360 130 360 {lab=ctl2}
+N 130 360 130 330 {lab=ctl2}
+N 0 240 0 360 {lab=ctl2}
+N -130 300 -60 300 {lab=vss}
+C {lab_pin.sym} -60 300 0 1 {name=l68 lab=vss}
+N 130 300 60 300 {lab=vdd}
+C {lab_pin.sym} 60 300 0 0 {name=l69 lab=vdd}
+C {lab_wire.sym} -40 240 0 0 {name=l70 lab=ctl2}
+T {dummy of half the two control-side NMOS, takes back their channel charge as cmx opens} -210 375 0 0 0.12 0.12 {}
+T {dummy of half the two control-side PMOS} 190 390 0 1 0.12 0.12 {}
+C {capa.sym} -2300 650 0 0 {name=CW2 value=1f m=1}
+C {lab_pin.sym} -2300 620 0 0 {name=l71 lab=ap}
+C {lab_pin.sym} -2300 680 0 0 {name=l72 lab=vss}
+T {refresh plate} -2230 630 0 0 0.12 0.12 {}
+C {capa.sym} -1700 650 0 0 {name=CW3 value=1f m=1}
+C {lab_pin.sym} -1700 620 0 0 {name=l73 lab=bp}
+C {lab_pin.sym} -1700 680 0 0 {name=l74 lab=vss}
+T {refresh plate} -1630 630 0 0 0.12 0.12 {}
+C {capa.sym} 0 650 0 0 {name=CW1 value=3f m=1}
+C {lab_pin.sym} 0 620 0 0 {name=l75 lab=ctl2}
+C {lab_pin.sym} 0 680 0 0 {name=l76 lab=vss}
+T {control route to the OTA} 70 630 0 0 0.12 0.12 {}
+C {capa.sym} 1700 650 0 0 {name=CW5 value=1f m=1}
+C {lab_pin.sym} 1700 620 0 0 {name=l77 lab=bn}
+C {lab_pin.sym} 1700 680 0 0 {name=l78 lab=vss}
+T {refresh plate} 1770 630 0 0 0.12 0.12 {}
+C {capa.sym} 2300 650 0 0 {name=CW4 value=1f m=1}
+C {lab_pin.sym} 2300 620 0 0 {name=l79 lab=an}
+C {lab_pin.sym} 2300 680 0 0 {name=l80 lab=vss}
+T {refresh plate} 2370 630 0 0 0.12 0.12 {}
