@@ -4,347 +4,414 @@ K {}
 V {}
 S {}
 E {}
-T {ophab_clkgen: typed by tools/schgen.py from cells/src/ophab_clkgen.cir, edit that file} 0 -160 0 0 0.4 0.4 {}
-C {iopin.sym} -400 0 0 0 {name=p0 lab=p1}
-C {iopin.sym} -400 40 0 0 {name=p1 lab=p2}
-C {iopin.sym} -400 80 0 0 {name=p2 lab=mode}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=pd}
-C {iopin.sym} -400 160 0 0 {name=p4 lab=p1e}
-C {iopin.sym} -400 200 0 0 {name=p5 lab=p1eb}
-C {iopin.sym} -400 240 0 0 {name=p6 lab=p1d}
-C {iopin.sym} -400 280 0 0 {name=p7 lab=p1db}
-C {iopin.sym} -400 320 0 0 {name=p8 lab=p2d}
-C {iopin.sym} -400 360 0 0 {name=p9 lab=p2db}
-C {iopin.sym} -400 400 0 0 {name=p10 lab=cmr}
-C {iopin.sym} -400 440 0 0 {name=p11 lab=cmrb}
-C {iopin.sym} -400 480 0 0 {name=p12 lab=cmx}
-C {iopin.sym} -400 520 0 0 {name=p13 lab=cmxb}
-C {iopin.sym} -400 560 0 0 {name=p14 lab=modeq}
-C {iopin.sym} -400 600 0 0 {name=p15 lab=modeqb}
-C {iopin.sym} -400 640 0 0 {name=p16 lab=pda}
-C {iopin.sym} -400 680 0 0 {name=p17 lab=pdab}
-C {iopin.sym} -400 720 0 0 {name=p18 lab=vdd}
-C {iopin.sym} -400 760 0 0 {name=p19 lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=XPDB VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 0 0 0 {name=l_XPDB_Y lab=pdb}
-C {lab_pin.sym} -40 0 0 0 {name=l_XPDB_A lab=pd}
-T {drives four flop resets and one D input} 120 -40 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 700 0 0 0 {name=XS1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 760 0 0 0 {name=l_XS1_Y lab=p1set}
-C {lab_pin.sym} 640 -20 0 0 {name=l_XS1_A lab=p1}
-C {lab_pin.sym} 640 20 0 0 {name=l_XS1_B lab=pd}
-T {pd blocks p1 here while asleep} 820 -40 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1400 0 0 0 {name=XL1A VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1460 0 0 0 {name=l_XL1A_Y lab=p1en}
-C {lab_pin.sym} 1340 -20 0 0 {name=l_XL1A_A lab=pd}
-C {lab_pin.sym} 1340 20 0 0 {name=l_XL1A_B lab=p1enb}
-T {cleared by pd} 1520 -40 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2100 0 0 0 {name=XL1B VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2160 0 0 0 {name=l_XL1B_Y lab=p1enb}
-C {lab_pin.sym} 2040 -20 0 0 {name=l_XL1B_A lab=p1set}
-C {lab_pin.sym} 2040 20 0 0 {name=l_XL1B_B lab=p1en}
-T {set once p1 is low after release} 2220 -40 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 260 0 0 {name=XS2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 60 260 0 0 {name=l_XS2_Y lab=p2set}
-C {lab_pin.sym} -60 240 0 0 {name=l_XS2_A lab=p2}
-C {lab_pin.sym} -60 280 0 0 {name=l_XS2_B lab=pd}
-T {pd blocks p2 here while asleep} 120 220 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 700 260 0 0 {name=XL2A VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 760 260 0 0 {name=l_XL2A_Y lab=p2en}
-C {lab_pin.sym} 640 240 0 0 {name=l_XL2A_A lab=pd}
-C {lab_pin.sym} 640 280 0 0 {name=l_XL2A_B lab=p2enb}
-T {cleared by pd} 820 220 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1400 260 0 0 {name=XL2B VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1460 260 0 0 {name=l_XL2B_Y lab=p2enb}
-C {lab_pin.sym} 1340 240 0 0 {name=l_XL2B_A lab=p2set}
-C {lab_pin.sym} 1340 280 0 0 {name=l_XL2B_B lab=p2en}
-T {set once p2 is low after release} 1520 220 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand3_1.sym} 2100 260 0 0 {name=XG1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2160 260 0 0 {name=l_XG1_Y lab=p1gb}
-C {lab_pin.sym} 2040 220 0 0 {name=l_XG1_A lab=p1en}
-C {lab_pin.sym} 2040 260 0 0 {name=l_XG1_B lab=p2db}
-C {lab_pin.sym} 2040 300 0 0 {name=l_XG1_C lab=p1}
-T {p1 on the bottom device so the stack stays discharged while asleep} 2220 220 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 520 0 0 {name=XG1I VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 520 0 0 {name=l_XG1I_Y lab=p1g}
-C {lab_pin.sym} -40 520 0 0 {name=l_XG1I_A lab=p1gb}
-T {fanout of seven} 120 480 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 700 520 0 0 {name=XE1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 740 520 0 0 {name=l_XE1_Y lab=p1e}
-C {lab_pin.sym} 660 520 0 0 {name=l_XE1_A lab=p1gb}
-T {50 fF switch load} 820 480 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 1400 520 0 0 {name=XE2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1440 520 0 0 {name=l_XE2_Y lab=p1eb}
-C {lab_pin.sym} 1360 520 0 0 {name=l_XE2_A lab=p1g}
-T {same drive as p1e} 1520 480 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2100 520 0 0 {name=XDLY VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2140 520 0 0 {name=l_XDLY_X lab=p1late}
-C {lab_pin.sym} 2060 520 0 0 {name=l_XDLY_A lab=p1g}
-T {longest kit delay cell, keeps the p1e to p1d lag near 0.5 ns at ff_hot} 2220 480 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 780 0 0 {name=XD1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 60 780 0 0 {name=l_XD1_Y lab=p1dn}
-C {lab_pin.sym} -60 760 0 0 {name=l_XD1_A lab=p1g}
-C {lab_pin.sym} -60 800 0 0 {name=l_XD1_B lab=p1late}
-T {rises with p1g, falls with p1late} 120 740 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 700 780 0 0 {name=XD1I VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 740 780 0 0 {name=l_XD1I_Y lab=p1dp}
-C {lab_pin.sym} 660 780 0 0 {name=l_XD1I_A lab=p1dn}
-T {drives p1db only} 820 740 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 1400 780 0 0 {name=XD2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1440 780 0 0 {name=l_XD2_Y lab=p1d}
-C {lab_pin.sym} 1360 780 0 0 {name=l_XD2_A lab=p1dn}
-T {50 fF switch load} 1520 740 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 2100 780 0 0 {name=XD3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2140 780 0 0 {name=l_XD3_Y lab=p1db}
-C {lab_pin.sym} 2060 780 0 0 {name=l_XD3_A lab=p1dp}
-T {same drive as p1d} 2220 740 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand3_1.sym} 0 1040 0 0 {name=XG2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 60 1040 0 0 {name=l_XG2_Y lab=p2gb}
-C {lab_pin.sym} -60 1000 0 0 {name=l_XG2_A lab=p2en}
-C {lab_pin.sym} -60 1040 0 0 {name=l_XG2_B lab=p1db}
-C {lab_pin.sym} -60 1080 0 0 {name=l_XG2_C lab=p2}
-T {waits for p1db, so p2d never overlaps p1d} 120 1000 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 700 1040 0 0 {name=XG2I VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 740 1040 0 0 {name=l_XG2I_Y lab=p2g}
-C {lab_pin.sym} 660 1040 0 0 {name=l_XG2I_A lab=p2gb}
-T {drives p2db, a flop clock and the cmx gate} 820 1000 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 1400 1040 0 0 {name=XP2A VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1440 1040 0 0 {name=l_XP2A_Y lab=p2d}
-C {lab_pin.sym} 1360 1040 0 0 {name=l_XP2A_A lab=p2gb}
-T {50 fF switch load} 1520 1000 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 2100 1040 0 0 {name=XP2B VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2140 1040 0 0 {name=l_XP2B_Y lab=p2db}
-C {lab_pin.sym} 2060 1040 0 0 {name=l_XP2B_A lab=p2g}
-T {same drive as p2d} 2220 1000 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1300 0 0 {name=XCK VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 1300 0 0 {name=l_XCK_Y lab=clkcount}
-C {lab_pin.sym} -40 1300 0 0 {name=l_XCK_A lab=p1g}
-T {counts on the falling edge of p1} 120 1260 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 700 1300 0 0 {name=XF1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 790 1280 0 0 {name=l_XF1_Q lab=run1}
-C {lab_pin.sym} 790 1300 0 0 {name=l_XF1_Q_N lab=hold1}
-C {lab_pin.sym} 610 1280 0 0 {name=l_XF1_CLK lab=clkcount}
-C {lab_pin.sym} 610 1300 0 0 {name=l_XF1_D lab=pdb}
-C {lab_pin.sym} 610 1320 0 0 {name=l_XF1_RESET_B lab=pdb}
-T {shifts in a one after release} 820 1260 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1400 1300 0 0 {name=XF2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1490 1280 0 0 {name=l_XF2_Q lab=run2}
-C {lab_pin.sym} 1490 1300 0 0 {name=l_XF2_Q_N lab=hold2}
-C {lab_pin.sym} 1310 1280 0 0 {name=l_XF2_CLK lab=clkcount}
-C {lab_pin.sym} 1310 1300 0 0 {name=l_XF2_D lab=run1}
-C {lab_pin.sym} 1310 1320 0 0 {name=l_XF2_RESET_B lab=pdb}
-T {second p1 falling edge} 1520 1260 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 1300 0 0 {name=XF3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2190 1280 0 0 {name=l_XF3_Q lab=run3}
-C {lab_pin.sym} 2190 1300 0 0 {name=l_XF3_Q_N lab=hold3}
-C {lab_pin.sym} 2010 1280 0 0 {name=l_XF3_CLK lab=clkcount}
-C {lab_pin.sym} 2010 1300 0 0 {name=l_XF3_D lab=run2}
-C {lab_pin.sym} 2010 1320 0 0 {name=l_XF3_RESET_B lab=pdb}
-T {third p1 falling edge ends the cmr hold} 2220 1260 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 1560 0 0 {name=XF4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 90 1540 0 0 {name=l_XF4_Q lab=run4}
-C {lab_pin.sym} 90 1560 0 0 {name=l_XF4_Q_N lab=hold4}
-C {lab_pin.sym} -90 1540 0 0 {name=l_XF4_CLK lab=p2g}
-C {lab_pin.sym} -90 1560 0 0 {name=l_XF4_D lab=run3}
-C {lab_pin.sym} -90 1580 0 0 {name=l_XF4_RESET_B lab=pdb}
-T {ends the cmx hold inside the next p2, so cmx has no gap} 120 1520 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand3_1.sym} 700 1560 0 0 {name=XR1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 760 1560 0 0 {name=l_XR1_Y lab=cmrn}
-C {lab_pin.sym} 640 1520 0 0 {name=l_XR1_A lab=run3}
-C {lab_pin.sym} 640 1560 0 0 {name=l_XR1_B lab=cmxb}
-C {lab_pin.sym} 640 1600 0 0 {name=l_XR1_C lab=p1g}
-T {cmr waits for cmx to open} 820 1520 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 1400 1560 0 0 {name=XR2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1440 1560 0 0 {name=l_XR2_Y lab=cmr}
-C {lab_pin.sym} 1360 1560 0 0 {name=l_XR2_A lab=cmrn}
-T {20 fF load} 1520 1520 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 2100 1560 0 0 {name=XR3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2140 1560 0 0 {name=l_XR3_Y lab=cmrb}
-C {lab_pin.sym} 2060 1560 0 0 {name=l_XR3_A lab=cmr}
-T {20 fF load} 2220 1520 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 0 1820 0 0 {name=XX1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 60 1820 0 0 {name=l_XX1_Y lab=cmxoff}
-C {lab_pin.sym} -60 1780 0 0 {name=l_XX1_A lab=p2g}
-C {lab_pin.sym} -60 1820 0 0 {name=l_XX1_B lab=hold4}
-C {lab_pin.sym} -60 1860 0 0 {name=l_XX1_C lab=pd}
-T {pd holds cmx high before p2g falls at entry} 120 1780 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 700 1820 0 0 {name=XX2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 760 1820 0 0 {name=l_XX2_Y lab=cmxon}
-C {lab_pin.sym} 640 1800 0 0 {name=l_XX2_A lab=cmxoff}
-C {lab_pin.sym} 640 1840 0 0 {name=l_XX2_B lab=cmr}
-T {cmx waits for cmr to open} 820 1780 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 1400 1820 0 0 {name=XX3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1440 1820 0 0 {name=l_XX3_Y lab=cmxb}
-C {lab_pin.sym} 1360 1820 0 0 {name=l_XX3_A lab=cmxon}
-T {20 fF load} 1520 1780 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 2100 1820 0 0 {name=XX4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2140 1820 0 0 {name=l_XX4_Y lab=cmx}
-C {lab_pin.sym} 2060 1820 0 0 {name=l_XX4_A lab=cmxb}
-T {20 fF load} 2220 1780 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 2080 0 0 {name=XM0 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 2080 0 0 {name=l_XM0_Y lab=modeb}
-C {lab_pin.sym} -40 2080 0 0 {name=l_XM0_A lab=mode}
-T {static input} 120 2040 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 700 2080 0 0 {name=XMS VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 760 2080 0 0 {name=l_XMS_Y lab=modesetb}
-C {lab_pin.sym} 640 2060 0 0 {name=l_XMS_A lab=pd}
-C {lab_pin.sym} 640 2100 0 0 {name=l_XMS_B lab=mode}
-T {sets both flops when mode is 1 asleep} 820 2040 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1400 2080 0 0 {name=XMR VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1460 2080 0 0 {name=l_XMR_Y lab=moderesetb}
-C {lab_pin.sym} 1340 2060 0 0 {name=l_XMR_A lab=pd}
-C {lab_pin.sym} 1340 2100 0 0 {name=l_XMR_B lab=modeb}
-T {clears both flops when mode is 0 asleep} 1520 2040 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_sdfbbp_1.sym} 2100 2080 0 0 {name=XM1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2190 2030 0 0 {name=l_XM1_Q lab=mode1}
-C {lab_pin.sym} 2190 2050 0 0 {name=l_XM1_Q_N lab=mode1b}
-C {lab_pin.sym} 2010 2030 0 0 {name=l_XM1_CLK lab=p1g}
-C {lab_pin.sym} 2010 2050 0 0 {name=l_XM1_D lab=mode}
-C {lab_pin.sym} 2010 2070 0 0 {name=l_XM1_RESET_B lab=moderesetb}
-C {lab_pin.sym} 2010 2090 0 0 {name=l_XM1_SCD lab=vss}
-C {lab_pin.sym} 2010 2110 0 0 {name=l_XM1_SCE lab=vss}
-C {lab_pin.sym} 2010 2130 0 0 {name=l_XM1_SET_B lab=modesetb}
-T {first stage, may go metastable} 2220 2040 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_sdfbbp_1.sym} 0 2340 0 0 {name=XM2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 90 2290 0 0 {name=l_XM2_Q lab=modeq}
-C {lab_pin.sym} 90 2310 0 0 {name=l_XM2_Q_N lab=modeqb}
-C {lab_pin.sym} -90 2290 0 0 {name=l_XM2_CLK lab=p1g}
-C {lab_pin.sym} -90 2310 0 0 {name=l_XM2_D lab=mode1}
-C {lab_pin.sym} -90 2330 0 0 {name=l_XM2_RESET_B lab=moderesetb}
-C {lab_pin.sym} -90 2350 0 0 {name=l_XM2_SCD lab=vss}
-C {lab_pin.sym} -90 2370 0 0 {name=l_XM2_SCE lab=vss}
-C {lab_pin.sym} -90 2390 0 0 {name=l_XM2_SET_B lab=modesetb}
-T {second stage, drives the 20 fF outputs} 120 2300 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 700 2340 0 0 {name=XPA1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 740 2340 0 0 {name=l_XPA1_X lab=pddly1}
-C {lab_pin.sym} 660 2340 0 0 {name=l_XPA1_A lab=pd}
-T {six stages of about 0.35 ns at ff_hot} 820 2300 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1400 2340 0 0 {name=XPA2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1440 2340 0 0 {name=l_XPA2_X lab=pddly2}
-C {lab_pin.sym} 1360 2340 0 0 {name=l_XPA2_A lab=pddly1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2100 2340 0 0 {name=XPA3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2140 2340 0 0 {name=l_XPA3_X lab=pddly3}
-C {lab_pin.sym} 2060 2340 0 0 {name=l_XPA3_A lab=pddly2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 2600 0 0 {name=XPA4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 2600 0 0 {name=l_XPA4_X lab=pddly4}
-C {lab_pin.sym} -40 2600 0 0 {name=l_XPA4_A lab=pddly3}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 700 2600 0 0 {name=XPA5 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 740 2600 0 0 {name=l_XPA5_X lab=pddly5}
-C {lab_pin.sym} 660 2600 0 0 {name=l_XPA5_A lab=pddly4}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1400 2600 0 0 {name=XPA6 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1440 2600 0 0 {name=l_XPA6_X lab=pddly6}
-C {lab_pin.sym} 1360 2600 0 0 {name=l_XPA6_A lab=pddly5}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2100 2600 0 0 {name=XPA7 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2160 2600 0 0 {name=l_XPA7_Y lab=pdan}
-C {lab_pin.sym} 2040 2580 0 0 {name=l_XPA7_A lab=pd}
-C {lab_pin.sym} 2040 2620 0 0 {name=l_XPA7_B lab=pddly6}
-T {release passes straight through pd} 2220 2560 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 2860 0 0 {name=XPA8 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 2860 0 0 {name=l_XPA8_Y lab=pda}
-C {lab_pin.sym} -40 2860 0 0 {name=l_XPA8_A lab=pdan}
-T {bias generator gates} 120 2820 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 700 2860 0 0 {name=XPA9 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 740 2860 0 0 {name=l_XPA9_Y lab=pdab}
-C {lab_pin.sym} 660 2860 0 0 {name=l_XPA9_A lab=pda}
-T {complement for the bias generator} 820 2820 0 0 0.25 0.25 {}
-C {capa.sym} 1400 2860 0 0 {name=CW1 value=3f m=1}
-C {lab_pin.sym} 1400 2830 0 0 {name=l_CW1_p lab=pdb}
-C {lab_pin.sym} 1400 2890 0 0 {name=l_CW1_m lab=vss}
-T {five flops across the cell} 1520 2820 0 0 0.25 0.25 {}
-C {capa.sym} 2100 2860 0 0 {name=CW2 value=1f m=1}
-C {lab_pin.sym} 2100 2830 0 0 {name=l_CW2_p lab=p1set}
-C {lab_pin.sym} 2100 2890 0 0 {name=l_CW2_m lab=vss}
-C {capa.sym} 0 3120 0 0 {name=CW3 value=1f m=1}
-C {lab_pin.sym} 0 3090 0 0 {name=l_CW3_p lab=p1en}
-C {lab_pin.sym} 0 3150 0 0 {name=l_CW3_m lab=vss}
-C {capa.sym} 700 3120 0 0 {name=CW4 value=1f m=1}
-C {lab_pin.sym} 700 3090 0 0 {name=l_CW4_p lab=p1enb}
-C {lab_pin.sym} 700 3150 0 0 {name=l_CW4_m lab=vss}
-C {capa.sym} 1400 3120 0 0 {name=CW5 value=1f m=1}
-C {lab_pin.sym} 1400 3090 0 0 {name=l_CW5_p lab=p2set}
-C {lab_pin.sym} 1400 3150 0 0 {name=l_CW5_m lab=vss}
-C {capa.sym} 2100 3120 0 0 {name=CW6 value=1f m=1}
-C {lab_pin.sym} 2100 3090 0 0 {name=l_CW6_p lab=p2en}
-C {lab_pin.sym} 2100 3150 0 0 {name=l_CW6_m lab=vss}
-C {capa.sym} 0 3380 0 0 {name=CW7 value=1f m=1}
-C {lab_pin.sym} 0 3350 0 0 {name=l_CW7_p lab=p2enb}
-C {lab_pin.sym} 0 3410 0 0 {name=l_CW7_m lab=vss}
-C {capa.sym} 700 3380 0 0 {name=CW8 value=2f m=1}
-C {lab_pin.sym} 700 3350 0 0 {name=l_CW8_p lab=p1gb}
-C {lab_pin.sym} 700 3410 0 0 {name=l_CW8_m lab=vss}
-C {capa.sym} 1400 3380 0 0 {name=CW9 value=4f m=1}
-C {lab_pin.sym} 1400 3350 0 0 {name=l_CW9_p lab=p1g}
-C {lab_pin.sym} 1400 3410 0 0 {name=l_CW9_m lab=vss}
-T {runs to the flops} 1520 3340 0 0 0.25 0.25 {}
-C {capa.sym} 2100 3380 0 0 {name=CW10 value=1f m=1}
-C {lab_pin.sym} 2100 3350 0 0 {name=l_CW10_p lab=p1late}
-C {lab_pin.sym} 2100 3410 0 0 {name=l_CW10_m lab=vss}
-C {capa.sym} 0 3640 0 0 {name=CW11 value=1f m=1}
-C {lab_pin.sym} 0 3610 0 0 {name=l_CW11_p lab=p1dn}
-C {lab_pin.sym} 0 3670 0 0 {name=l_CW11_m lab=vss}
-C {capa.sym} 700 3640 0 0 {name=CW12 value=1f m=1}
-C {lab_pin.sym} 700 3610 0 0 {name=l_CW12_p lab=p1dp}
-C {lab_pin.sym} 700 3670 0 0 {name=l_CW12_m lab=vss}
-C {capa.sym} 1400 3640 0 0 {name=CW13 value=2f m=1}
-C {lab_pin.sym} 1400 3610 0 0 {name=l_CW13_p lab=p2gb}
-C {lab_pin.sym} 1400 3670 0 0 {name=l_CW13_m lab=vss}
-C {capa.sym} 2100 3640 0 0 {name=CW14 value=3f m=1}
-C {lab_pin.sym} 2100 3610 0 0 {name=l_CW14_p lab=p2g}
-C {lab_pin.sym} 2100 3670 0 0 {name=l_CW14_m lab=vss}
-C {capa.sym} 0 3900 0 0 {name=CW15 value=2f m=1}
-C {lab_pin.sym} 0 3870 0 0 {name=l_CW15_p lab=clkcount}
-C {lab_pin.sym} 0 3930 0 0 {name=l_CW15_m lab=vss}
-C {capa.sym} 700 3900 0 0 {name=CW16 value=1f m=1}
-C {lab_pin.sym} 700 3870 0 0 {name=l_CW16_p lab=run1}
-C {lab_pin.sym} 700 3930 0 0 {name=l_CW16_m lab=vss}
-C {capa.sym} 1400 3900 0 0 {name=CW17 value=1f m=1}
-C {lab_pin.sym} 1400 3870 0 0 {name=l_CW17_p lab=run2}
-C {lab_pin.sym} 1400 3930 0 0 {name=l_CW17_m lab=vss}
-C {capa.sym} 2100 3900 0 0 {name=CW18 value=2f m=1}
-C {lab_pin.sym} 2100 3870 0 0 {name=l_CW18_p lab=run3}
-C {lab_pin.sym} 2100 3930 0 0 {name=l_CW18_m lab=vss}
-C {capa.sym} 0 4160 0 0 {name=CW19 value=1f m=1}
-C {lab_pin.sym} 0 4130 0 0 {name=l_CW19_p lab=hold4}
-C {lab_pin.sym} 0 4190 0 0 {name=l_CW19_m lab=vss}
-C {capa.sym} 700 4160 0 0 {name=CW20 value=1f m=1}
-C {lab_pin.sym} 700 4130 0 0 {name=l_CW20_p lab=cmrn}
-C {lab_pin.sym} 700 4190 0 0 {name=l_CW20_m lab=vss}
-C {capa.sym} 1400 4160 0 0 {name=CW21 value=1f m=1}
-C {lab_pin.sym} 1400 4130 0 0 {name=l_CW21_p lab=cmxoff}
-C {lab_pin.sym} 1400 4190 0 0 {name=l_CW21_m lab=vss}
-C {capa.sym} 2100 4160 0 0 {name=CW22 value=1f m=1}
-C {lab_pin.sym} 2100 4130 0 0 {name=l_CW22_p lab=cmxon}
-C {lab_pin.sym} 2100 4190 0 0 {name=l_CW22_m lab=vss}
-C {capa.sym} 0 4420 0 0 {name=CW23 value=1f m=1}
-C {lab_pin.sym} 0 4390 0 0 {name=l_CW23_p lab=modeb}
-C {lab_pin.sym} 0 4450 0 0 {name=l_CW23_m lab=vss}
-C {capa.sym} 700 4420 0 0 {name=CW24 value=2f m=1}
-C {lab_pin.sym} 700 4390 0 0 {name=l_CW24_p lab=modesetb}
-C {lab_pin.sym} 700 4450 0 0 {name=l_CW24_m lab=vss}
-C {capa.sym} 1400 4420 0 0 {name=CW25 value=2f m=1}
-C {lab_pin.sym} 1400 4390 0 0 {name=l_CW25_p lab=moderesetb}
-C {lab_pin.sym} 1400 4450 0 0 {name=l_CW25_m lab=vss}
-C {capa.sym} 2100 4420 0 0 {name=CW26 value=1f m=1}
-C {lab_pin.sym} 2100 4390 0 0 {name=l_CW26_p lab=mode1}
-C {lab_pin.sym} 2100 4450 0 0 {name=l_CW26_m lab=vss}
-C {capa.sym} 0 4680 0 0 {name=CW27 value=1f m=1}
-C {lab_pin.sym} 0 4650 0 0 {name=l_CW27_p lab=pddly1}
-C {lab_pin.sym} 0 4710 0 0 {name=l_CW27_m lab=vss}
-C {capa.sym} 700 4680 0 0 {name=CW28 value=1f m=1}
-C {lab_pin.sym} 700 4650 0 0 {name=l_CW28_p lab=pddly2}
-C {lab_pin.sym} 700 4710 0 0 {name=l_CW28_m lab=vss}
-C {capa.sym} 1400 4680 0 0 {name=CW29 value=1f m=1}
-C {lab_pin.sym} 1400 4650 0 0 {name=l_CW29_p lab=pddly3}
-C {lab_pin.sym} 1400 4710 0 0 {name=l_CW29_m lab=vss}
-C {capa.sym} 2100 4680 0 0 {name=CW30 value=1f m=1}
-C {lab_pin.sym} 2100 4650 0 0 {name=l_CW30_p lab=pddly4}
-C {lab_pin.sym} 2100 4710 0 0 {name=l_CW30_m lab=vss}
-C {capa.sym} 0 4940 0 0 {name=CW31 value=1f m=1}
-C {lab_pin.sym} 0 4910 0 0 {name=l_CW31_p lab=pddly5}
-C {lab_pin.sym} 0 4970 0 0 {name=l_CW31_m lab=vss}
-C {capa.sym} 700 4940 0 0 {name=CW32 value=1f m=1}
-C {lab_pin.sym} 700 4910 0 0 {name=l_CW32_p lab=pddly6}
-C {lab_pin.sym} 700 4970 0 0 {name=l_CW32_m lab=vss}
-C {capa.sym} 1400 4940 0 0 {name=CW33 value=1f m=1}
-C {lab_pin.sym} 1400 4910 0 0 {name=l_CW33_p lab=pdan}
-C {lab_pin.sym} 1400 4970 0 0 {name=l_CW33_m lab=vss}
+T {Clock and power-down logic} -3300 -1160 0 0 0.5 0.5 {}
+T {Power-down inverter} -2960 -980 0 0 0.25 0.25 {}
+T {Phase release latches} -2900 -790 0 0 0.25 0.25 {}
+T {Each phase passes again only from its first rising edge after release,
+so a release inside a phase never makes a short pulse.} -2900 -755 0 0 0.15 0.15 {}
+T {Non-overlap generator} -1980 -790 0 0 0.25 0.25 {}
+T {Falling-edge delay of p1d} -900 -790 0 0 0.25 0.25 {}
+T {Refresh hold counter} -2900 60 0 0 0.25 0.25 {}
+T {CMFB switch drivers, break before make} -1180 40 0 0 0.25 0.25 {}
+T {Mode latch, loaded from the pin while asleep} -2900 460 0 0 0.25 0.25 {}
+T {Bias release after the switches settle} -1180 540 0 0 0.25 0.25 {}
+T {Estimated wire loads} -3000 990 0 0 0.25 0.25 {}
+C {iopin.sym} -3300 -1000 0 0 {name=p0 lab=p1}
+C {iopin.sym} -3300 -960 0 0 {name=p1 lab=p2}
+C {iopin.sym} -3300 -920 0 0 {name=p2 lab=mode}
+C {iopin.sym} -3300 -880 0 0 {name=p3 lab=pd}
+C {iopin.sym} 900 -1000 0 1 {name=p4 lab=p1e}
+C {iopin.sym} 900 -960 0 1 {name=p5 lab=p1eb}
+C {iopin.sym} 900 -920 0 1 {name=p6 lab=p1d}
+C {iopin.sym} 900 -880 0 1 {name=p7 lab=p1db}
+C {iopin.sym} 900 -840 0 1 {name=p8 lab=p2d}
+C {iopin.sym} 900 -800 0 1 {name=p9 lab=p2db}
+C {iopin.sym} 900 -760 0 1 {name=p10 lab=cmr}
+C {iopin.sym} 900 -720 0 1 {name=p11 lab=cmrb}
+C {iopin.sym} 900 -680 0 1 {name=p12 lab=cmx}
+C {iopin.sym} 900 -640 0 1 {name=p13 lab=cmxb}
+C {iopin.sym} 900 -600 0 1 {name=p14 lab=modeq}
+C {iopin.sym} 900 -560 0 1 {name=p15 lab=modeqb}
+C {iopin.sym} 900 -520 0 1 {name=p16 lab=pda}
+C {iopin.sym} 900 -480 0 1 {name=p17 lab=pdab}
+C {iopin.sym} -3300 -840 0 0 {name=p18 lab=vdd}
+C {iopin.sym} -3300 -800 0 0 {name=p19 lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -2850 -900 0 0 {name=XPDB VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2890 -900 0 0 {name=l_XPDB_A lab=pd}
+C {lab_pin.sym} -2810 -900 0 1 {name=l_XPDB_Y lab=pdb}
+T {drives four flop resets and one D input} -2890 -865 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -2800 -600 0 0 {name=XS1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2860 -620 0 0 {name=l_XS1_A lab=p1}
+C {lab_pin.sym} -2860 -580 0 0 {name=l_XS1_B lab=pd}
+T {pd blocks p1 here while asleep} -2860 -550 0 0 0.12 0.12 {}
+N -2740 -600 -2650 -600 {lab=p1set}
+N -2650 -600 -2650 -620 {lab=p1set}
+N -2650 -620 -2560 -620 {lab=p1set}
+C {lab_wire.sym} -2680 -600 0 0 {name=l_p1set lab=p1set}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -2500 -600 0 0 {name=XL1B VDD=vdd VSS=vss prefix=sg13g2_}
+T {set once p1 is low after release} -2560 -665 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -2500 -450 0 0 {name=XL1A VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2560 -470 0 0 {name=l_XL1A_A lab=pd}
+T {cleared by pd} -2560 -400 0 0 0.12 0.12 {}
+N -2440 -600 -2400 -600 {lab=p1enb}
+N -2400 -600 -2400 -520 {lab=p1enb}
+N -2400 -520 -2600 -520 {lab=p1enb}
+N -2600 -520 -2600 -430 {lab=p1enb}
+N -2600 -430 -2560 -430 {lab=p1enb}
+C {lab_wire.sym} -2430 -520 0 0 {name=l_p1enb lab=p1enb}
+N -2440 -450 -2380 -450 {lab=p1en}
+N -2380 -450 -2380 -540 {lab=p1en}
+N -2380 -540 -2620 -540 {lab=p1en}
+N -2620 -540 -2620 -580 {lab=p1en}
+N -2620 -580 -2560 -580 {lab=p1en}
+C {lab_wire.sym} -2390 -450 0 0 {name=l_p1en lab=p1en}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -2800 -200 0 0 {name=XS2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2860 -220 0 0 {name=l_XS2_A lab=p2}
+C {lab_pin.sym} -2860 -180 0 0 {name=l_XS2_B lab=pd}
+T {pd blocks p2 here while asleep} -2860 -150 0 0 0.12 0.12 {}
+N -2740 -200 -2650 -200 {lab=p2set}
+N -2650 -200 -2650 -220 {lab=p2set}
+N -2650 -220 -2560 -220 {lab=p2set}
+C {lab_wire.sym} -2680 -200 0 0 {name=l_p2set lab=p2set}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -2500 -200 0 0 {name=XL2B VDD=vdd VSS=vss prefix=sg13g2_}
+T {set once p2 is low after release} -2560 -265 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -2500 -50 0 0 {name=XL2A VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2560 -70 0 0 {name=l_XL2A_A lab=pd}
+T {cleared by pd} -2560 0 0 0 0.12 0.12 {}
+N -2440 -200 -2400 -200 {lab=p2enb}
+N -2400 -200 -2400 -120 {lab=p2enb}
+N -2400 -120 -2600 -120 {lab=p2enb}
+N -2600 -120 -2600 -30 {lab=p2enb}
+N -2600 -30 -2560 -30 {lab=p2enb}
+C {lab_wire.sym} -2430 -120 0 0 {name=l_p2enb lab=p2enb}
+N -2440 -50 -2380 -50 {lab=p2en}
+N -2380 -50 -2380 -140 {lab=p2en}
+N -2380 -140 -2620 -140 {lab=p2en}
+N -2620 -140 -2620 -180 {lab=p2en}
+N -2620 -180 -2560 -180 {lab=p2en}
+C {lab_wire.sym} -2390 -50 0 0 {name=l_p2en lab=p2en}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} -1900 -600 0 0 {name=XG1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1960 -640 0 0 {name=l_XG1_A lab=p1en}
+C {lab_pin.sym} -1960 -600 0 0 {name=l_XG1_B lab=p2db}
+C {lab_pin.sym} -1960 -560 0 0 {name=l_XG1_C lab=p1}
+T {p1 on the bottom device so the stack
+stays discharged while asleep} -1960 -520 0 0 0.12 0.12 {}
+N -1840 -600 -1780 -600 {lab=p1gb}
+N -1780 -600 -1740 -600 {lab=p1gb}
+N -1780 -600 -1780 -700 {lab=p1gb}
+N -1780 -700 -1540 -700 {lab=p1gb}
+C {lab_wire.sym} -1680 -700 0 0 {name=l_p1gb lab=p1gb}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -1700 -600 0 0 {name=XG1I VDD=vdd VSS=vss prefix=sg13g2_}
+T {fanout of seven} -1740 -570 0 0 0.12 0.12 {}
+N -1660 -600 -1540 -600 {lab=p1g}
+C {lab_wire.sym} -1570 -600 0 0 {name=l_p1g lab=p1g}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -1500 -700 0 0 {name=XE1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1460 -700 0 1 {name=l_XE1_Y lab=p1e}
+T {50 fF switch load} -1380 -705 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -1500 -600 0 0 {name=XE2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1460 -600 0 1 {name=l_XE2_Y lab=p1eb}
+T {same drive as p1e} -1380 -605 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} -1900 -200 0 0 {name=XG2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1960 -240 0 0 {name=l_XG2_A lab=p2en}
+C {lab_pin.sym} -1960 -200 0 0 {name=l_XG2_B lab=p1db}
+C {lab_pin.sym} -1960 -160 0 0 {name=l_XG2_C lab=p2}
+T {waits for p1db, so p2d never overlaps p1d} -1960 -120 0 0 0.12 0.12 {}
+N -1840 -200 -1780 -200 {lab=p2gb}
+N -1780 -200 -1740 -200 {lab=p2gb}
+N -1780 -200 -1780 -300 {lab=p2gb}
+N -1780 -300 -1540 -300 {lab=p2gb}
+C {lab_wire.sym} -1680 -300 0 0 {name=l_p2gb lab=p2gb}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -1700 -200 0 0 {name=XG2I VDD=vdd VSS=vss prefix=sg13g2_}
+T {drives p2db, a flop clock and the cmx gate} -1740 -170 0 0 0.12 0.12 {}
+N -1660 -200 -1540 -200 {lab=p2g}
+C {lab_wire.sym} -1570 -200 0 0 {name=l_p2g lab=p2g}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -1500 -300 0 0 {name=XP2A VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1460 -300 0 1 {name=l_XP2A_Y lab=p2d}
+T {50 fF switch load} -1380 -305 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -1500 -200 0 0 {name=XP2B VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1460 -200 0 1 {name=l_XP2B_Y lab=p2db}
+T {same drive as p2d} -1380 -205 0 0 0.12 0.12 {}
+C {lab_pin.sym} -880 -620 0 0 {name=l_XD1_A lab=p1g}
+N -880 -620 -660 -620 {lab=p1g}
+N -880 -620 -880 -500 {lab=p1g}
+N -880 -500 -840 -500 {lab=p1g}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -800 -500 0 0 {name=XDLY VDD=vdd VSS=vss prefix=sg13g2_}
+T {longest kit delay cell, keeps the p1e to p1d
+lag near 0.5 ns at ff_hot} -880 -460 0 0 0.12 0.12 {}
+N -760 -500 -700 -500 {lab=p1late}
+N -700 -500 -700 -580 {lab=p1late}
+N -700 -580 -660 -580 {lab=p1late}
+C {lab_wire.sym} -703 -500 0 0 {name=l_p1late lab=p1late}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -600 -600 0 0 {name=XD1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {rises with p1g, falls with p1late} -660 -675 0 0 0.12 0.12 {}
+N -540 -600 -500 -600 {lab=p1dn}
+N -500 -600 -440 -600 {lab=p1dn}
+N -500 -600 -500 -450 {lab=p1dn}
+N -500 -450 -440 -450 {lab=p1dn}
+C {lab_wire.sym} -450 -600 0 0 {name=l_p1dn lab=p1dn}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -400 -600 0 0 {name=XD2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -360 -600 0 1 {name=l_XD2_Y lab=p1d}
+T {50 fF switch load} -290 -605 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -400 -450 0 0 {name=XD1I VDD=vdd VSS=vss prefix=sg13g2_}
+T {drives p1db only} -440 -415 0 0 0.12 0.12 {}
+N -360 -450 -240 -450 {lab=p1dp}
+C {lab_wire.sym} -270 -450 0 0 {name=l_p1dp lab=p1dp}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} -200 -450 0 0 {name=XD3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -160 -450 0 1 {name=l_XD3_Y lab=p1db}
+T {same drive as p1d} -240 -415 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -2800 200 0 0 {name=XCK VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2840 200 0 0 {name=l_XCK_A lab=p1g}
+T {counts on the falling
+edge of p1} -2840 235 0 0 0.12 0.12 {}
+N -2760 200 -2700 200 {lab=clkcount}
+N -2700 200 -2700 140 {lab=clkcount}
+N -2700 140 -1980 140 {lab=clkcount}
+C {lab_wire.sym} -2640 140 0 0 {name=l_clkcount lab=clkcount}
+N -2620 140 -2620 180 {lab=clkcount}
+N -2620 180 -2590 180 {lab=clkcount}
+N -2300 140 -2300 180 {lab=clkcount}
+N -2300 180 -2270 180 {lab=clkcount}
+N -1980 140 -1980 180 {lab=clkcount}
+N -1980 180 -1950 180 {lab=clkcount}
+N -2640 260 -1645 260 {lab=pdb}
+C {lab_pin.sym} -2640 260 0 0 {name=l_pdb_bus lab=pdb}
+N -2605 260 -2605 220 {lab=pdb}
+N -2605 220 -2605 200 {lab=pdb}
+N -2605 220 -2590 220 {lab=pdb}
+N -2605 200 -2590 200 {lab=pdb}
+N -2285 260 -2285 220 {lab=pdb}
+N -2285 220 -2270 220 {lab=pdb}
+N -1965 260 -1965 220 {lab=pdb}
+N -1965 220 -1950 220 {lab=pdb}
+N -1645 260 -1645 220 {lab=pdb}
+N -1645 220 -1630 220 {lab=pdb}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -2500 200 0 0 {name=XF1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2410 200 0 1 {name=l_XF1_QN lab=hold1}
+T {shifts in a one after release} -2590 285 0 0 0.12 0.12 {}
+N -2410 180 -2320 180 {lab=run1}
+N -2320 180 -2320 200 {lab=run1}
+N -2320 200 -2270 200 {lab=run1}
+C {lab_wire.sym} -2350 180 0 0 {name=l_run1 lab=run1}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -2180 200 0 0 {name=XF2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2090 200 0 1 {name=l_XF2_QN lab=hold2}
+T {second p1 falling edge} -2270 285 0 0 0.12 0.12 {}
+N -2090 180 -2000 180 {lab=run2}
+N -2000 180 -2000 200 {lab=run2}
+N -2000 200 -1950 200 {lab=run2}
+C {lab_wire.sym} -2030 180 0 0 {name=l_run2 lab=run2}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -1860 200 0 0 {name=XF3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1770 200 0 1 {name=l_XF3_QN lab=hold3}
+T {third p1 falling edge ends the cmr hold} -1950 285 0 0 0.12 0.12 {}
+N -1770 180 -1680 180 {lab=run3}
+N -1680 180 -1680 200 {lab=run3}
+N -1680 200 -1630 200 {lab=run3}
+C {lab_wire.sym} -1710 180 0 0 {name=l_run3 lab=run3}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -1540 200 0 0 {name=XF4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1630 180 0 0 {name=l_XF4_CLK lab=p2g}
+C {lab_pin.sym} -1450 180 0 1 {name=l_XF4_Q lab=run4}
+C {lab_pin.sym} -1450 200 0 1 {name=l_XF4_QN lab=hold4}
+T {ends the cmx hold inside the next p2, so cmx has no gap} -1630 285 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} -1100 150 0 0 {name=XR1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1160 110 0 0 {name=l_XR1_A lab=run3}
+C {lab_pin.sym} -1160 150 0 0 {name=l_XR1_B lab=cmxb}
+C {lab_pin.sym} -1160 190 0 0 {name=l_XR1_C lab=p1g}
+T {cmr waits for cmx to open} -1160 225 0 0 0.12 0.12 {}
+N -1040 150 -940 150 {lab=cmrn}
+C {lab_wire.sym} -970 150 0 0 {name=l_cmrn lab=cmrn}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -900 150 0 0 {name=XR2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {20 fF load} -940 185 0 0 0.12 0.12 {}
+N -860 150 -740 150 {lab=cmr}
+C {lab_wire.sym} -770 150 0 0 {name=l_cmr lab=cmr}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -700 150 0 0 {name=XR3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -660 150 0 1 {name=l_XR3_Y lab=cmrb}
+T {20 fF load} -740 185 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} -1100 350 0 0 {name=XX1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1160 310 0 0 {name=l_XX1_A lab=p2g}
+C {lab_pin.sym} -1160 350 0 0 {name=l_XX1_B lab=hold4}
+C {lab_pin.sym} -1160 390 0 0 {name=l_XX1_C lab=pd}
+T {pd holds cmx high before p2g falls at entry} -1160 425 0 0 0.12 0.12 {}
+N -1040 350 -940 350 {lab=cmxoff}
+C {lab_wire.sym} -970 350 0 0 {name=l_cmxoff lab=cmxoff}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -880 370 0 0 {name=XX2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -940 390 0 0 {name=l_XX2_B lab=cmr}
+T {cmx waits for cmr to open} -940 425 0 0 0.12 0.12 {}
+N -820 370 -720 370 {lab=cmxon}
+C {lab_wire.sym} -750 370 0 0 {name=l_cmxon lab=cmxon}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -680 370 0 0 {name=XX3 VDD=vdd VSS=vss prefix=sg13g2_}
+T {20 fF load} -720 405 0 0 0.12 0.12 {}
+N -640 370 -520 370 {lab=cmxb}
+C {lab_wire.sym} -550 370 0 0 {name=l_cmxb lab=cmxb}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -480 370 0 0 {name=XX4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -440 370 0 1 {name=l_XX4_Y lab=cmx}
+T {20 fF load} -520 405 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -2850 650 0 0 {name=XM0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2890 650 0 0 {name=l_XM0_A lab=mode}
+T {static input} -2890 685 0 0 0.12 0.12 {}
+N -2810 650 -2720 650 {lab=modeb}
+N -2720 650 -2720 820 {lab=modeb}
+N -2720 820 -2660 820 {lab=modeb}
+C {lab_wire.sym} -2740 650 0 0 {name=l_modeb lab=modeb}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -2600 560 0 0 {name=XMS VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2660 540 0 0 {name=l_XMS_A lab=pd}
+C {lab_pin.sym} -2660 580 0 0 {name=l_XMS_B lab=mode}
+C {lab_pin.sym} -2540 560 0 1 {name=l_XMS_Y lab=modesetb}
+T {sets both flops when mode is 1 asleep} -2660 610 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -2600 800 0 0 {name=XMR VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2660 780 0 0 {name=l_XMR_A lab=pd}
+C {lab_pin.sym} -2540 800 0 1 {name=l_XMR_Y lab=moderesetb}
+T {clears both flops when mode is 0 asleep} -2660 850 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_sdfbbp_1.sym} -2200 700 0 0 {name=XM1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2290 650 0 0 {name=l_XM1_CLK lab=p1g}
+C {lab_pin.sym} -2290 670 0 0 {name=l_XM1_D lab=mode}
+C {lab_pin.sym} -2290 690 0 0 {name=l_XM1_R lab=moderesetb}
+C {lab_pin.sym} -2290 710 0 0 {name=l_XM1_SCD lab=vss}
+C {lab_pin.sym} -2290 730 0 0 {name=l_XM1_SCE lab=vss}
+C {lab_pin.sym} -2290 750 0 0 {name=l_XM1_S lab=modesetb}
+C {lab_pin.sym} -2110 670 0 1 {name=l_XM1_QN lab=mode1b}
+T {first stage, may go metastable} -2290 790 0 0 0.12 0.12 {}
+N -2110 650 -2000 650 {lab=mode1}
+N -2000 650 -2000 670 {lab=mode1}
+N -2000 670 -1890 670 {lab=mode1}
+C {lab_wire.sym} -2030 650 0 0 {name=l_mode1 lab=mode1}
+C {sg13g2_stdcells/sg13g2_sdfbbp_1.sym} -1800 700 0 0 {name=XM2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1890 650 0 0 {name=l_XM2_CLK lab=p1g}
+C {lab_pin.sym} -1890 690 0 0 {name=l_XM2_R lab=moderesetb}
+C {lab_pin.sym} -1890 710 0 0 {name=l_XM2_SCD lab=vss}
+C {lab_pin.sym} -1890 730 0 0 {name=l_XM2_SCE lab=vss}
+C {lab_pin.sym} -1890 750 0 0 {name=l_XM2_S lab=modesetb}
+C {lab_pin.sym} -1710 650 0 1 {name=l_XM2_Q lab=modeq}
+C {lab_pin.sym} -1710 670 0 1 {name=l_XM2_QN lab=modeqb}
+T {second stage, drives the 20 fF outputs} -1890 790 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -1100 650 0 0 {name=XPA1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1140 650 0 0 {name=l_XPA1_A lab=pd}
+T {six stages of about 0.35 ns at ff_hot} -1140 700 0 0 0.12 0.12 {}
+N -1060 650 -940 650 {lab=pddly1}
+C {lab_wire.sym} -970 650 0 0 {name=l_pddly1 lab=pddly1}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -900 650 0 0 {name=XPA2 VDD=vdd VSS=vss prefix=sg13g2_}
+N -860 650 -740 650 {lab=pddly2}
+C {lab_wire.sym} -770 650 0 0 {name=l_pddly2 lab=pddly2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -700 650 0 0 {name=XPA3 VDD=vdd VSS=vss prefix=sg13g2_}
+N -660 650 -540 650 {lab=pddly3}
+C {lab_wire.sym} -570 650 0 0 {name=l_pddly3 lab=pddly3}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -500 650 0 0 {name=XPA4 VDD=vdd VSS=vss prefix=sg13g2_}
+N -460 650 -340 650 {lab=pddly4}
+C {lab_wire.sym} -370 650 0 0 {name=l_pddly4 lab=pddly4}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -300 650 0 0 {name=XPA5 VDD=vdd VSS=vss prefix=sg13g2_}
+N -260 650 -140 650 {lab=pddly5}
+C {lab_wire.sym} -170 650 0 0 {name=l_pddly5 lab=pddly5}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -100 650 0 0 {name=XPA6 VDD=vdd VSS=vss prefix=sg13g2_}
+N -60 650 40 650 {lab=pddly6}
+C {lab_wire.sym} 10 650 0 0 {name=l_pddly6 lab=pddly6}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 100 630 0 0 {name=XPA7 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 40 610 0 0 {name=l_XPA7_A lab=pd}
+T {release passes straight through pd} 40 680 0 0 0.12 0.12 {}
+N 160 630 260 630 {lab=pdan}
+C {lab_wire.sym} 230 630 0 0 {name=l_pdan lab=pdan}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 300 630 0 0 {name=XPA8 VDD=vdd VSS=vss prefix=sg13g2_}
+T {bias generator gates} 260 700 0 0 0.12 0.12 {}
+N 340 630 460 630 {lab=pda}
+C {lab_wire.sym} 430 630 0 0 {name=l_pda lab=pda}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 630 0 0 {name=XPA9 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 630 0 1 {name=l_XPA9_Y lab=pdab}
+T {complement for the bias generator} 460 700 0 0 0.12 0.12 {}
+C {capa.sym} -3000 1100 0 0 {name=CW1 value=3f m=1}
+C {lab_pin.sym} -3000 1070 0 0 {name=l_CW1_p lab=pdb}
+C {lab_pin.sym} -3000 1130 0 0 {name=l_CW1_m lab=vss}
+T {five flops across the cell} -3000 1150 0 0 0.12 0.12 {}
+C {capa.sym} -2720 1100 0 0 {name=CW2 value=1f m=1}
+C {lab_pin.sym} -2720 1070 0 0 {name=l_CW2_p lab=p1set}
+C {lab_pin.sym} -2720 1130 0 0 {name=l_CW2_m lab=vss}
+C {capa.sym} -2440 1100 0 0 {name=CW3 value=1f m=1}
+C {lab_pin.sym} -2440 1070 0 0 {name=l_CW3_p lab=p1en}
+C {lab_pin.sym} -2440 1130 0 0 {name=l_CW3_m lab=vss}
+C {capa.sym} -2160 1100 0 0 {name=CW4 value=1f m=1}
+C {lab_pin.sym} -2160 1070 0 0 {name=l_CW4_p lab=p1enb}
+C {lab_pin.sym} -2160 1130 0 0 {name=l_CW4_m lab=vss}
+C {capa.sym} -1880 1100 0 0 {name=CW5 value=1f m=1}
+C {lab_pin.sym} -1880 1070 0 0 {name=l_CW5_p lab=p2set}
+C {lab_pin.sym} -1880 1130 0 0 {name=l_CW5_m lab=vss}
+C {capa.sym} -1600 1100 0 0 {name=CW6 value=1f m=1}
+C {lab_pin.sym} -1600 1070 0 0 {name=l_CW6_p lab=p2en}
+C {lab_pin.sym} -1600 1130 0 0 {name=l_CW6_m lab=vss}
+C {capa.sym} -1320 1100 0 0 {name=CW7 value=1f m=1}
+C {lab_pin.sym} -1320 1070 0 0 {name=l_CW7_p lab=p2enb}
+C {lab_pin.sym} -1320 1130 0 0 {name=l_CW7_m lab=vss}
+C {capa.sym} -1040 1100 0 0 {name=CW8 value=2f m=1}
+C {lab_pin.sym} -1040 1070 0 0 {name=l_CW8_p lab=p1gb}
+C {lab_pin.sym} -1040 1130 0 0 {name=l_CW8_m lab=vss}
+C {capa.sym} -760 1100 0 0 {name=CW9 value=4f m=1}
+C {lab_pin.sym} -760 1070 0 0 {name=l_CW9_p lab=p1g}
+C {lab_pin.sym} -760 1130 0 0 {name=l_CW9_m lab=vss}
+T {runs to the flops} -760 1150 0 0 0.12 0.12 {}
+C {capa.sym} -480 1100 0 0 {name=CW10 value=1f m=1}
+C {lab_pin.sym} -480 1070 0 0 {name=l_CW10_p lab=p1late}
+C {lab_pin.sym} -480 1130 0 0 {name=l_CW10_m lab=vss}
+C {capa.sym} -200 1100 0 0 {name=CW11 value=1f m=1}
+C {lab_pin.sym} -200 1070 0 0 {name=l_CW11_p lab=p1dn}
+C {lab_pin.sym} -200 1130 0 0 {name=l_CW11_m lab=vss}
+C {capa.sym} -3000 1300 0 0 {name=CW12 value=1f m=1}
+C {lab_pin.sym} -3000 1270 0 0 {name=l_CW12_p lab=p1dp}
+C {lab_pin.sym} -3000 1330 0 0 {name=l_CW12_m lab=vss}
+C {capa.sym} -2720 1300 0 0 {name=CW13 value=2f m=1}
+C {lab_pin.sym} -2720 1270 0 0 {name=l_CW13_p lab=p2gb}
+C {lab_pin.sym} -2720 1330 0 0 {name=l_CW13_m lab=vss}
+C {capa.sym} -2440 1300 0 0 {name=CW14 value=3f m=1}
+C {lab_pin.sym} -2440 1270 0 0 {name=l_CW14_p lab=p2g}
+C {lab_pin.sym} -2440 1330 0 0 {name=l_CW14_m lab=vss}
+C {capa.sym} -2160 1300 0 0 {name=CW15 value=2f m=1}
+C {lab_pin.sym} -2160 1270 0 0 {name=l_CW15_p lab=clkcount}
+C {lab_pin.sym} -2160 1330 0 0 {name=l_CW15_m lab=vss}
+C {capa.sym} -1880 1300 0 0 {name=CW16 value=1f m=1}
+C {lab_pin.sym} -1880 1270 0 0 {name=l_CW16_p lab=run1}
+C {lab_pin.sym} -1880 1330 0 0 {name=l_CW16_m lab=vss}
+C {capa.sym} -1600 1300 0 0 {name=CW17 value=1f m=1}
+C {lab_pin.sym} -1600 1270 0 0 {name=l_CW17_p lab=run2}
+C {lab_pin.sym} -1600 1330 0 0 {name=l_CW17_m lab=vss}
+C {capa.sym} -1320 1300 0 0 {name=CW18 value=2f m=1}
+C {lab_pin.sym} -1320 1270 0 0 {name=l_CW18_p lab=run3}
+C {lab_pin.sym} -1320 1330 0 0 {name=l_CW18_m lab=vss}
+C {capa.sym} -1040 1300 0 0 {name=CW19 value=1f m=1}
+C {lab_pin.sym} -1040 1270 0 0 {name=l_CW19_p lab=hold4}
+C {lab_pin.sym} -1040 1330 0 0 {name=l_CW19_m lab=vss}
+C {capa.sym} -760 1300 0 0 {name=CW20 value=1f m=1}
+C {lab_pin.sym} -760 1270 0 0 {name=l_CW20_p lab=cmrn}
+C {lab_pin.sym} -760 1330 0 0 {name=l_CW20_m lab=vss}
+C {capa.sym} -480 1300 0 0 {name=CW21 value=1f m=1}
+C {lab_pin.sym} -480 1270 0 0 {name=l_CW21_p lab=cmxoff}
+C {lab_pin.sym} -480 1330 0 0 {name=l_CW21_m lab=vss}
+C {capa.sym} -200 1300 0 0 {name=CW22 value=1f m=1}
+C {lab_pin.sym} -200 1270 0 0 {name=l_CW22_p lab=cmxon}
+C {lab_pin.sym} -200 1330 0 0 {name=l_CW22_m lab=vss}
+C {capa.sym} -3000 1500 0 0 {name=CW23 value=1f m=1}
+C {lab_pin.sym} -3000 1470 0 0 {name=l_CW23_p lab=modeb}
+C {lab_pin.sym} -3000 1530 0 0 {name=l_CW23_m lab=vss}
+C {capa.sym} -2720 1500 0 0 {name=CW24 value=2f m=1}
+C {lab_pin.sym} -2720 1470 0 0 {name=l_CW24_p lab=modesetb}
+C {lab_pin.sym} -2720 1530 0 0 {name=l_CW24_m lab=vss}
+C {capa.sym} -2440 1500 0 0 {name=CW25 value=2f m=1}
+C {lab_pin.sym} -2440 1470 0 0 {name=l_CW25_p lab=moderesetb}
+C {lab_pin.sym} -2440 1530 0 0 {name=l_CW25_m lab=vss}
+C {capa.sym} -2160 1500 0 0 {name=CW26 value=1f m=1}
+C {lab_pin.sym} -2160 1470 0 0 {name=l_CW26_p lab=mode1}
+C {lab_pin.sym} -2160 1530 0 0 {name=l_CW26_m lab=vss}
+C {capa.sym} -1880 1500 0 0 {name=CW27 value=1f m=1}
+C {lab_pin.sym} -1880 1470 0 0 {name=l_CW27_p lab=pddly1}
+C {lab_pin.sym} -1880 1530 0 0 {name=l_CW27_m lab=vss}
+C {capa.sym} -1600 1500 0 0 {name=CW28 value=1f m=1}
+C {lab_pin.sym} -1600 1470 0 0 {name=l_CW28_p lab=pddly2}
+C {lab_pin.sym} -1600 1530 0 0 {name=l_CW28_m lab=vss}
+C {capa.sym} -1320 1500 0 0 {name=CW29 value=1f m=1}
+C {lab_pin.sym} -1320 1470 0 0 {name=l_CW29_p lab=pddly3}
+C {lab_pin.sym} -1320 1530 0 0 {name=l_CW29_m lab=vss}
+C {capa.sym} -1040 1500 0 0 {name=CW30 value=1f m=1}
+C {lab_pin.sym} -1040 1470 0 0 {name=l_CW30_p lab=pddly4}
+C {lab_pin.sym} -1040 1530 0 0 {name=l_CW30_m lab=vss}
+C {capa.sym} -760 1500 0 0 {name=CW31 value=1f m=1}
+C {lab_pin.sym} -760 1470 0 0 {name=l_CW31_p lab=pddly5}
+C {lab_pin.sym} -760 1530 0 0 {name=l_CW31_m lab=vss}
+C {capa.sym} -480 1500 0 0 {name=CW32 value=1f m=1}
+C {lab_pin.sym} -480 1470 0 0 {name=l_CW32_p lab=pddly6}
+C {lab_pin.sym} -480 1530 0 0 {name=l_CW32_m lab=vss}
+C {capa.sym} -200 1500 0 0 {name=CW33 value=1f m=1}
+C {lab_pin.sym} -200 1470 0 0 {name=l_CW33_p lab=pdan}
+C {lab_pin.sym} -200 1530 0 0 {name=l_CW33_m lab=vss}
