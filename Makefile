@@ -11,21 +11,15 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS := $(patsubst cells/src/%.cir,%,$(wildcard cells/src/*.cir))
+CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists schematics stimulus check-schematics check-stimulus test check settle ron sleep spread crossings mismatch cputime results clean
+.PHONY: all netlists stimulus check-stimulus test check settle ron sleep spread crossings mismatch cputime results clean
 .DELETE_ON_ERROR:
 
 all: netlists
 
 netlists: $(NETLISTS)
-
-schematics: $(CELLS:%=cells/%.sch)
-
-# Type each schematic from its listing
-cells/%.sch cells/%.sym: cells/src/%.cir tools/schgen.py
-	$(PYTHON) tools/schgen.py $< cells
 
 # Netlist each leaf from its xschem schematic
 build/netlist/%.spice: cells/%.sch
@@ -34,14 +28,6 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
-
-# Compare committed schematics with a fresh typing
-check-schematics:
-	@rm -rf build/schcheck && mkdir -p build/schcheck
-	@for cell in $(CELLS); do \
-	  $(PYTHON) tools/schgen.py cells/src/$$cell.cir build/schcheck >/dev/null || exit 1; \
-	  cmp -s build/schcheck/$$cell.sch cells/$$cell.sch || { echo "cells/$$cell.sch differs from its listing"; exit 1; }; \
-	done; echo "check-schematics: $(words $(CELLS)) schematics match their listings"
 
 # Type the bench stimuli
 stimulus:
@@ -61,7 +47,7 @@ test:
 	$(PYTHON) -m pytest -q meas/tests
 
 # Whole check, as CI runs it
-check: netlists check-schematics check-stimulus test
+check: netlists check-stimulus test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -35,10 +35,10 @@ class Path:
 # from the sensed node through the capacitor to the control node. Using the refresh capacitor alone is
 # the longer time constant, because the share path also has the sense capacitor in series.
 CELLS = {
-    "ron_cmfb1": ("CMFB1", "cells/src/ophab_cmfb1.cir", "CR1P", [
+    "ron_cmfb1": ("CMFB1", "cells/ophab_cmfb1.sch", "CR1P", [
         Path("refresh from vref1 and vb1", ("MR1", "vref1"), ("MR2", "vb1"), None),
         Path("share with o1 and ctl1", ("MR5", "o1"), ("MR6", "ctl1"), None)]),
-    "ron_cmfb2": ("CMFB2", "cells/src/ophab_cmfb2.cir", "CR2P", [
+    "ron_cmfb2": ("CMFB2", "cells/ophab_cmfb2.sch", "CR2P", [
         Path("refresh from vcmo and vb2", ("MR1", "vcmo"), ("MR2", "vb2"), None),
         Path("share with the outputs and ctl2", ("MR5", "outputs"), ("MR6", "ctl2"), None)]),
 }
@@ -46,8 +46,8 @@ CELLS = {
 
 # Switches outside the CMFB networks, each with its testbench, device and target in ohms
 SINGLE = {
-    "ron_bsw": ("ophab_bsw bootstrapped switch", "cells/src/ophab_bsw.cir", "MS", 300.0),
-    "ron_vcmi": ("vcmi switch of ophab_scnet", "cells/src/ophab_scnet.cir", "MCMP", None),
+    "ron_bsw": ("ophab_bsw bootstrapped switch", "cells/ophab_bsw.sch", "MS", 300.0),
+    "ron_vcmi": ("vcmi switch of ophab_scnet", "cells/ophab_scnet.sch", "MCMP", None),
 }
 
 
@@ -62,16 +62,19 @@ def corners():
     return names
 
 
-def capacitance(listing, name):
-    # Read the refresh capacitor from the listing (cap_cmim, 1.5 fF/um2 area term only)
-    with open(os.path.join(ROOT, listing)) as handle:
-        for line in handle:
-            words = line.partition(";")[0].split()
-            if words and words[0] == name:
-                params = dict(word.split("=", 1) for word in words if "=" in word)
-                width, length = (float(params[key].rstrip("u")) for key in ("w", "l"))
-                return width * length * 1.5e-15
-    raise RecordError(f"{name} is not in {listing}")
+def capacitance(schematic, name):
+    # Read the refresh capacitor from its instance in the schematic (cap_cmim, 1.5 fF/um2 area term only)
+    with open(os.path.join(ROOT, schematic)) as handle:
+        text = handle.read()
+    for symbol, attributes in re.findall(r"^C \{([^}]*)\} \S+ \S+ \S+ \S+ \{([^}]*)\}", text, re.M):
+        params = dict(word.split("=", 1) for word in attributes.split() if "=" in word)
+        if params.get("name") != name:
+            continue
+        if params.get("model") != "cap_cmim":
+            raise RecordError(f"{name} in {schematic} is {symbol}, not a cap_cmim")
+        width, length = (float(params[key].rstrip("u")) for key in ("w", "l"))
+        return width * length * 1.5e-15
+    raise RecordError(f"{name} is not in {schematic}")
 
 
 def simulate(bench, corner):
@@ -120,8 +123,8 @@ def main(arguments):
         for bench in SINGLE:
             for corner in names:
                 results[bench, corner] = simulate(bench, corner)
-        for bench, (cell, listing, capacitor, paths) in CELLS.items():
-            farad = capacitance(listing, capacitor)
+        for bench, (cell, schematic, capacitor, paths) in CELLS.items():
+            farad = capacitance(schematic, capacitor)
             for corner in names:
                 results[bench, corner] = simulate(bench, corner)
             results[bench] = farad
@@ -148,9 +151,9 @@ def report(results, names, where):
              f"The time constant of a path is the sum of its two switches, each at its worst level, times the "
              f"refresh capacitor. The target is a seventh of the fast p1 ({FAST_P1 * 1e9:g} ns), so "
              f"{TARGET * 1e9:.2f} ns.", ""]
-    for bench, (label, listing, device, target) in SINGLE.items():
+    for bench, (label, schematic, device, target) in SINGLE.items():
         tables = [sweep(results[bench, corner], device, "fast") for corner in names]
-        lines += [f"## {label}", "", f"The switch is {device} of {listing}.", "",
+        lines += [f"## {label}", "", f"The switch is {device} of {schematic}.", "",
                   "| level (V) | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
         for level in sorted(tables[0]):
             lines.append(f"| {level:.2f} | " + " | ".join(f"{table.get(level, math.nan):.1f}" for table in tables) + " |")
@@ -159,9 +162,9 @@ def report(results, names, where):
         if target is not None:
             sentence += f" This is {'within' if worst <= target else 'over'} the design target of {target:g} ohm."
         lines += ["", sentence, ""]
-    for bench, (cell, listing, capacitor, paths) in CELLS.items():
+    for bench, (cell, schematic, capacitor, paths) in CELLS.items():
         farad = results[bench]
-        lines += [f"## {cell}", "", f"The refresh capacitor {capacitor} is {farad * 1e15:.0f} fF ({listing}).", "",
+        lines += [f"## {cell}", "", f"The refresh capacitor {capacitor} is {farad * 1e15:.0f} fF ({schematic}).", "",
                   "| path | corner | mode | worst first switch (ohm) | worst second switch (ohm) | tau (ns) | verdict |",
                   "|---|---|---|---|---|---|---|"]
         for path in paths:
