@@ -39,10 +39,11 @@ xresetn nextcm nextn p1 p1b vbench 0 ophab_bsw
 xloadp nextp 0 cap_cmim w=25.8u l=25.8u
 xloadn nextn 0 cap_cmim w=25.8u l=25.8u
 
-* A 100 Gohm shunt from every node to ground. It keeps the matrix regular at
+* A 10 Gohm shunt from every node to ground. It keeps the matrix regular at
 * ss_cold, where off devices leave nodes of the logic and the bias cell asleep
-* with almost no conductance: the power-down operating point of the settle_fast
-* deck fails without it there (gmin and source stepping), and converges with it.
-* It places no stored charge, which the deck sets by .ic. The shunt carries under
-* 13 pA at 1.32 V and moves a 0.4 pF node by under 30 uV in a microsecond.
-.option rshunt=1e11
+* with almost no conductance: the power-down operating points of settle_fast
+* and settle_lp fail there with 100 Gohm (gmin and source stepping, trouble
+* with node mset) and converge with 10 Gohm. It places no stored charge, which
+* the deck sets by .ic. The shunt carries under 130 pA at 1.32 V and moves a
+* 0.4 pF node by under 0.33 mV in a microsecond.
+.option rshunt=1e10

@@ -16,7 +16,7 @@ OPHAB loop_fast bench
 .control
 set p2_index = 2197
 set p1_index = 2147
-set dm_start = 10k
+set sweep_start = 10k
 tran 1n 2200n 0 2n
 .endc
 .include benches/loop_run.spice

@@ -16,7 +16,7 @@ OPHAB loop_lp bench
 .control
 set p2_index = 4997
 set p1_index = 4797
-set dm_start = 2k
+set sweep_start = 2k
 tran 1n 5000n 0 2n
 .endc
 .include benches/loop_run.spice

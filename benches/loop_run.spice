@@ -85,12 +85,14 @@ let modeq = v(xdut.modeq)
 print o1p o1n voutp voutn ctl1 ctl2 p2d cmx modeq > loop_op.txt
 
 * differential loop, voltage then current injected
-* Sweeps start a decade under the first pole, because open-switch leakage
-* shunts the loops below about 10 kHz at 125 C. gain_db is read there.
+* Every sweep starts a decade under the differential loop's first pole, because
+* open-switch leakage shunts the loops below about 10 kHz at 125 C. gain_db is
+* read there. The common-mode sweeps start as low, so that a loop whose phase
+* turns at low frequency shows its DC phase to the measurement.
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 alter @vinjn[acphase] = 180
-ac dec 20 $dm_start 10g
+ac dec 20 $sweep_start 10g
 let va = v(xp) - v(xn)
 let vb = v(gp) - v(gn)
 let iv = i(vinjp) - i(vinjn)
@@ -103,7 +105,7 @@ alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 0.5
 alter @iinjn[acmag] = 0.5
 alter @iinjn[acphase] = 180
-ac dec 20 $dm_start 10g
+ac dec 20 $sweep_start 10g
 let va = v(xp) - v(xn)
 let vb = v(gp) - v(gn)
 let iv = i(vinjp) - i(vinjn)
@@ -113,14 +115,14 @@ alter @iinjn[acmag] = 0
 
 * first-stage common-mode loop
 alter @vinj1[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 $sweep_start 10g
 let va = v(ctl1o)
 let vb = v(ctl1i)
 let iv = i(vinj1)
 wrdata loop_cm1_v.txt va vb iv
 alter @vinj1[acmag] = 0
 alter @iinj1[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 $sweep_start 10g
 let va = v(ctl1o)
 let vb = v(ctl1i)
 let iv = i(vinj1)
@@ -129,14 +131,14 @@ alter @iinj1[acmag] = 0
 
 * second-stage common-mode loop
 alter @vinj2[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 $sweep_start 10g
 let va = v(ctl2o)
 let vb = v(ctl2i)
 let iv = i(vinj2)
 wrdata loop_cm2_v.txt va vb iv
 alter @vinj2[acmag] = 0
 alter @iinj2[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 $sweep_start 10g
 let va = v(ctl2o)
 let vb = v(ctl2i)
 let iv = i(vinj2)
@@ -175,28 +177,28 @@ print o1p o1n voutp voutn ctl1 ctl2 p1d cmr modeq > loop_op_p1.txt
 
 * both common-mode loops in p1
 alter @vinj1[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 $sweep_start 10g
 let va = v(ctl1o)
 let vb = v(ctl1i)
 let iv = i(vinj1)
 wrdata loop_cm1_p1_v.txt va vb iv
 alter @vinj1[acmag] = 0
 alter @iinj1[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 $sweep_start 10g
 let va = v(ctl1o)
 let vb = v(ctl1i)
 let iv = i(vinj1)
 wrdata loop_cm1_p1_i.txt va vb iv
 alter @iinj1[acmag] = 0
 alter @vinj2[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 $sweep_start 10g
 let va = v(ctl2o)
 let vb = v(ctl2i)
 let iv = i(vinj2)
 wrdata loop_cm2_p1_v.txt va vb iv
 alter @vinj2[acmag] = 0
 alter @iinj2[acmag] = 1
-ac dec 20 100k 10g
+ac dec 20 $sweep_start 10g
 let va = v(ctl2o)
 let vb = v(ctl2i)
 let iv = i(vinj2)

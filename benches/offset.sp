@@ -20,7 +20,7 @@ xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
 set wr_singlescale
 set wr_vecnames
 save voutp voutn p2
-tran 0.5n 1700n 0 2n
+tran 0.5n 1000n 0 2n
 let vod = v(voutp) - v(voutn)
 wrdata offset.txt vod p2
 .endc

@@ -17,16 +17,11 @@ xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
 
 .option method=gear reltol=1e-4
 
-* Lower the shunt of the fixture to 10 Gohm here. The power-down operating point of this
-* deck fails at ss_cold with 100 Gohm (gmin and source stepping), and converges with 10 Gohm.
-* At ss_cold the shunt draws about 50 pA from a 0.5 V node, so a 200 fF CMFB node moves by
-* about 0.25 mV over the held microsecond.
-.option rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames
 save voutp voutn vid p1 p2 xdut.o1p xdut.o1n
-tran 0.5n 5004n 0 1n
+tran 0.5n 5004n 0 4n
 let vod = v(voutp) - v(voutn)
 let o1d = v(xdut.o1p) - v(xdut.o1n)
 wrdata settle.txt vod vid p2 p1 o1d

@@ -20,7 +20,7 @@ xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
 set wr_singlescale
 set wr_vecnames
 save voutp voutn vid p2
-tran 0.5n 8804n 0 1n
+tran 0.5n 8804n 0 4n
 let vod = v(voutp) - v(voutn)
 wrdata phases.txt vod vid p2
 .endc

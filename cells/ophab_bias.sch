@@ -249,7 +249,7 @@ N -1200 -190 -1200 -120 {lab=vss}
 T {reference of Mc1 and Mc2 and of CMFB2, Mc1 (10.5 times this diode) draws about I9 - I15
 near ctl2 = vb2, and ctl2 - vb2 reads -15 and -28 mV at tt, -6 and -15 mV at ss_cold,
 -23 and -44 mV at ff_hot (bias_op testbench, fast and low power)} -1192 -178 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -820 -900 0 0 {name=MPT l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -820 -900 0 0 {name=MPT l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -800 -930 -800 -1000 {lab=vdd}
 N -800 -900 -800 -930 {lab=vdd}
 N -840 -900 -860 -900 {lab=vbpt}
@@ -258,7 +258,7 @@ N -860 -800 -800 -800 {lab=vbpt}
 N -800 -870 -800 -800 {lab=vbpt}
 N -800 -800 -800 -450 {lab=vbpt}
 C {lab_pin.sym} -800 -700 0 1 {name=l_vbpt lab=vbpt}
-T {unit of the tail (MT1 8 fingers, MT2 4 units)} -792 -858 0 0 0.12 0.12 {}
+T {unit of the tail (MT1 8 units, MT2 4 units), 1 um long as the tail} -792 -858 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -820 -420 0 0 {name=MNEC l=0.13u w=1.667u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -840 -420 0 0 {name=l_MNEC_g lab=vbnc}
 N -800 -420 -730 -420 {lab=vss}
@@ -319,13 +319,13 @@ N 0 -220 0 -190 {lab=vss}
 N 0 -190 0 -120 {lab=vss}
 T {5 uA from the replica, 0.99 and 1.04 at tt,
 0.94 and 0.96 at ss_cold} 8 -178 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -4220 400 0 0 {name=MRT1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -4220 400 0 0 {name=MRT1 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -4240 400 0 0 {name=l_MRT1_g lab=vbpt}
 N -4200 370 -4200 300 {lab=vdd}
 N -4200 400 -4200 370 {lab=vdd}
 N -4200 430 -4200 480 {lab=rt}
 T {an eighth of MT1, the replica carries half a tail} -4192 442 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -3820 400 0 0 {name=MRT2 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -3820 400 0 0 {name=MRT2 l=1u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -3840 400 0 0 {name=l_MRT2_g lab=vb1gate}
 N -3800 370 -3800 300 {lab=vdd}
 N -3800 400 -3800 370 {lab=vdd}

@@ -35,20 +35,23 @@ C {lab_pin.sym} 2650 -1000 0 1 {name=l2 lab=vdd}
 N -2650 -240 2650 -240 {lab=vss}
 C {lab_pin.sym} -2650 -240 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 2650 -240 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 -900 0 0 {name=MT1 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 -900 0 0 {name=MT1 l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -170 -900 0 0 {name=l5 lab=vbpt}
 N -130 -930 -130 -1000 {lab=vdd}
 N -130 -900 -130 -930 {lab=vdd}
 N -130 -870 -130 -840 {lab=tail}
-T {fixed 40 uA, 8 fingers of the bias diode, reads 0.99 and 1.06 of it
-(fast and low power) at tt, 0.89 and 0.93 at ss_cold (bias_op testbench)} -140 -860 0 1 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -900 0 1 {name=MT2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed 40 uA, 8 units of the bias diode, reads 0.99 and 1.05 of it
+(fast and low power) at tt, 0.91 and 0.95 at ss_cold (bias_op testbench);
+1 um long, because at 0.5 um the tail's output conductance let the output
+CM reach the tail through the summing nodes and turned the p2 CM1 loop
+positive at DC at ss_cold (loop_fast)} -140 -860 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -900 0 1 {name=MT2 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -900 0 1 {name=l6 lab=ctl1}
 N 130 -930 130 -1000 {lab=vdd}
 N 130 -900 130 -930 {lab=vdd}
 N 130 -870 130 -840 {lab=tail}
 T {20 uA steered by CMFB1, a third of the tail keeps
-the CM loop below the folding pole} 140 -860 0 0 0.12 0.12 {}
+the CM loop below the folding pole, 1 um as MT1} 140 -860 0 0 0.12 0.12 {}
 N -130 -840 130 -840 {lab=tail}
 N 0 -840 0 -700 {lab=tail}
 N -200 -700 200 -700 {lab=tail}

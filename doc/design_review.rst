@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Every transient deck started by source stepping from arbitrary CMFB charges, and at ss_cold settle_lp and the held loop operating point had no solution.
      - high
      - Decks start with pd high for 198 ns and .ic on the CMFB control, summing, plate and output nodes. The loop decks seed 64 nodes of the held operating point from the end of their own transient. The 100 Gohm shunt stays as a regulariser.
-     - settle_lp, loop_lp and startup_lp have figures at ss_cold in CI. loop_fast at ss_cold stops in its measurement (L13 row).
+     - settle_lp, loop_lp, startup_lp and loop_fast have figures at ss_cold (CI, and signoff sim of loop_fast at each corner).
    * - L3
      - CMFB2 loses 56 mV of held charge in 5 us of sleep at ff_hot.
      - medium
@@ -125,8 +125,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L8
      - ``make netlists`` retyped each schematic from its listing, so check-schematics could not fail.
      - medium
-     - Not done yet: the leaves become schematics of their own. Listed as schematics.
-     - None yet.
+     - Each leaf is an xschem schematic drawn as its own source, with tools/schgen.py, cells/src and check-schematics removed. The first netlists of the drawn schematics held the same lines as those of the typed ones, cell by cell.
+     - ``make netlists``; the two circuit faults now patch cells/ophab_ota.sch.
    * - L9
      - Pending reasons cited runs that no longer held.
      - low
@@ -150,5 +150,5 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L13
      - The ss_cold step rang with a 2.5 % overshoot, suggesting a short margin.
      - high until measured
-     - With the defined start the step is monotonic and loop_fast read 68.8 degrees at ss_cold before the bias legs were cascoded, so no repair was needed. With the cascoded legs the CM1 loop's doublet stops the loop_fast measurement at ss_cold, listed under the loop_fast rows.
-     - settle_fast at ss_cold, loop_lp at ss_cold (74.3 degrees).
+     - With the defined start the step is monotonic, and loop_fast reads 70.4 degrees at ss_cold, so the differential margin needed no repair. The first-stage CM loop there was positive at DC through the tail's output conductance, which the 1 um tail devices removed (doc/failures.md).
+     - settle_fast and loop_fast at ss_cold, loop_lp at ss_cold (74.6 degrees).

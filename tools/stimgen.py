@@ -191,7 +191,7 @@ def main(out_dir):
     write("supply_fast", steady(30, FAST), "fast mode, 200 ns of power-down, alternating full scale", out_dir)
     write("supply_lp", steady(15, SLOW), "low-power mode, 200 ns of power-down, alternating full scale", out_dir)
     write("supply_pd", steady(30, FAST, pd=1), "power-down from the start, fast clocks running", out_dir)
-    write("offset", steady(15, FAST, vid=0.0), "fast mode, 200 ns of power-down, zero input", out_dir)
+    write("offset", steady(8, FAST, vid=0.0), "fast mode, 200 ns of power-down, zero input", out_dir)
     write("loop_fast", steady(20, FAST, vid=0.0),
           "fast mode, 200 ns of power-down, zero input, for the operating-point comparison", out_dir, held=True)
     write("loop_lp", steady(12, SLOW, vid=0.0),

@@ -88,7 +88,7 @@ On a fresh machine with the PDK, xschem, ngspice and signoff installed, the main
 python3 -m pip install -r requirements.txt matplotlib && make settle
 ```
 
-The tests, as CI runs them (netlists from the xschem sources, the comparison of schematics and stimuli with their generators, the measurement tests, `signoff run` on each configuration in `signoff/`, then the pending list). `PDK_ROOT` must point at the folder that holds ihp-sg13g2. `.ci/run` installs the same packages and then calls `make check`:
+The tests, as CI runs them (netlists from the xschem schematics, the comparison of the stimuli with their generator, the measurement tests, `signoff run` on each configuration in `signoff/`, then the pending list). `PDK_ROOT` must point at the folder that holds ihp-sg13g2. `.ci/run` installs the same packages and then calls `make check`:
 
 ```
 python3 -m pip install -r requirements.txt && make check
@@ -100,7 +100,7 @@ The plot comes from `make settle` on commit 4e59600: one `signoff sim signoff/op
 
 ## Sign-off
 
-The project needs `signoff`, which judges every row of the specification against the benches in `benches/` and the measurements in `meas/`. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN, and CI prints that list. The leaf schematics are typed from the device listings in `cells/src/` by `tools/schgen.py` (`make check-schematics` compares them), and the bench stimuli in `benches/stim/` are typed by `tools/stimgen.py`.
+The project needs `signoff`, which judges every row of the specification against the benches in `benches/` and the measurements in `meas/`. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN, and CI prints that list. The leaf schematics in `cells/` are the sources of the circuit, drawn in xschem with the reason for each size beside its device, and the Makefile netlists them. The bench stimuli in `benches/stim/` are typed by `tools/stimgen.py`.
 
 The review findings and the test or run that covers each are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`. Longer runs are kept out of CI as make targets, whose records name the commit and day of their run, misses too:
 

@@ -16,7 +16,7 @@ The network bench first used one stand-in amplifier of gain 10^4, which kept its
 
 ## Kit capacitor written as a primitive
 
-The first ophab_bsw block bench instanced its cap_cmim load with a C prefix, which ngspice rejects because the kit's cap_cmim is a subcircuit. The bench now uses an X prefix, as the typed schematics do.
+The first ophab_bsw block bench instanced its cap_cmim load with a C prefix, which ngspice rejects because the kit's cap_cmim is a subcircuit. The bench now uses an X prefix, as the schematics do.
 
 ## Bias gate rose too soon at power-down
 
@@ -102,9 +102,9 @@ The first repair of the slow CMFB transmission gates boosted each NMOS gate line
 
 Asleep at ff_hot the outputs fall to 0.23 to 0.30 V while the CMFB2 sense capacitors hold 0.33 V, so ctl2 is dragged below vss, and the junctions and open refresh switches then drain it as the outputs keep falling. wake at ff_hot reads a held drift of 71.0 mV over 5 us against the 5 mV of design review R7 (CI run of 2b778d9), although the wake row itself reads 0.0088 %. Leaving vb2 unrailed asleep, so that the open refresh switches see no drain voltage, did not help (55.5 mV). No reference level on the refresh side can stop it, because the charge leaves through ctl2 itself. The fix needs the outputs held asleep with Mc1 and Mc2 off. CMFB1 drifts 53.3 mV in the same run, up from 6.6 mV, because the cascoded bias legs raised its held difference vref1 - vb1 from about -5 to +57 mV, which its open refresh switches leak toward the railed references. Both are still open.
 
-## First-stage CM loop refused at ss_cold
+## First-stage CM loop positive at DC at ss_cold
 
-With the cascoded bias legs, loop_fast at ss_cold stops in its measurement: the first-stage CM loop in the p2 state reads -126.5 degrees at the 100 kHz start of its sweep and rises to -90 degrees by 10 MHz, a low-frequency doublet rather than a reversal, but the measurement refuses any loop whose lowest-frequency phase is beyond 120 degrees (signoff sim loop_fast --corner ss_cold). The same deck read 92.8 degrees on the uncascoded legs. A 1 pF decoupling capacitor on vbn or on vbpt left it unchanged at -126.5 degrees (trial copies of the tree). The cause is not found yet, so the loop_fast rows stand listed at ss_cold.
+With the cascoded bias legs, loop_fast at ss_cold stopped in its measurement: the first-stage CM loop in the p2 state read -126.5 degrees at the 100 kHz start of its sweep (signoff sim loop_fast --corner ss_cold). A 1 pF decoupling capacitor on vbn or on vbpt left it unchanged (trial copies of the tree). Started at 1 kHz, the sweep showed the cause: the loop read 180 degrees and a gain of 266 at DC, rising to 272 degrees before its crossover, so its return ratio had a right-half-plane pole. With ctl1 held, the rest of the stage formed a regenerative loop of its own. The output common mode reaches the floating summing nodes through Cf, lifts the tail, and the tail's output conductance (MT1 and MT2 read 8.5 and 5.6 uS at 0.35 V across them, operating point of that run) lowers the tail current and o1, which raises the outputs through M9 and M10. The CM1 loop closed around it and kept the stage stable, but with no DC phase margin to show. MT1, MT2, the tail diode MPT and the replica MRT1 and MRT2 are now 1 um long at twice the width. The loop then reads 1.4 degrees at 1 kHz and 89.7 degrees of margin at ss_cold, and every loop_fast and loop_lp row has a figure at all four corners (signoff sim loop_fast and loop_lp at each corner). The common-mode sweeps now start as low as the differential one, so that a phase that turns at low frequency reaches the measurement.
 
 ## settle_lp without an operating point at ss_cold
 
