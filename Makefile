@@ -13,8 +13,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := $(patsubst cells/src/%.cir,%,$(wildcard cells/src/*.cir))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics stimulus check-schematics check-stimulus test check settle ron sleep spread crossings mismatch cputime results clean
+.PHONY: all netlists layout schematics stimulus check-schematics check-stimulus test check settle ron sleep spread crossings mismatch cputime results clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -34,6 +36,14 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+layout: $(LAYOUTS)
+
+# Draw each block in Magic, which writes its .mag and .gds in build/layout
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
 
 # Compare committed schematics with a fresh typing
 check-schematics:
@@ -61,7 +71,7 @@ test:
 	$(PYTHON) -m pytest -q meas/tests
 
 # Whole check, as CI runs it
-check: netlists check-schematics check-stimulus test
+check: netlists layout check-schematics check-stimulus test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status

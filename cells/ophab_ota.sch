@@ -160,39 +160,3 @@ C {lab_pin.sym} 2080 1300 0 0 {name=l_MPD2_G lab=pdab}
 C {lab_pin.sym} 2120 1270 0 0 {name=l_MPD2_S lab=vdd}
 C {lab_pin.sym} 2120 1300 0 0 {name=l_MPD2_B lab=vdd}
 T {matched to MPD1} 2220 1260 0 0 0.25 0.25 {}
-C {capa.sym} 0 1560 0 0 {name=CW1 value=4f m=1}
-C {lab_pin.sym} 0 1530 0 0 {name=l_CW1_p lab=fn}
-C {lab_pin.sym} 0 1590 0 0 {name=l_CW1_m lab=vss}
-T {folding node route and Cc bottom-plate route} 120 1520 0 0 0.25 0.25 {}
-C {capa.sym} 700 1560 0 0 {name=CW2 value=4f m=1}
-C {lab_pin.sym} 700 1530 0 0 {name=l_CW2_p lab=fp}
-C {lab_pin.sym} 700 1590 0 0 {name=l_CW2_m lab=vss}
-T {matched} 820 1520 0 0 0.25 0.25 {}
-C {capa.sym} 1400 1560 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} 1400 1530 0 0 {name=l_CW3_p lab=o1n}
-C {lab_pin.sym} 1400 1590 0 0 {name=l_CW3_m lab=vss}
-T {o1 route to M9, M12, CMFB1 sense and o1 short} 1520 1520 0 0 0.25 0.25 {}
-C {capa.sym} 2100 1560 0 0 {name=CW4 value=5f m=1}
-C {lab_pin.sym} 2100 1530 0 0 {name=l_CW4_p lab=o1p}
-C {lab_pin.sym} 2100 1590 0 0 {name=l_CW4_m lab=vss}
-T {matched} 2220 1520 0 0 0.25 0.25 {}
-C {capa.sym} 0 1820 0 0 {name=CW5 value=3f m=1}
-C {lab_pin.sym} 0 1790 0 0 {name=l_CW5_p lab=tail}
-C {lab_pin.sym} 0 1850 0 0 {name=l_CW5_m lab=vss}
-T {tail route} 120 1780 0 0 0.25 0.25 {}
-C {capa.sym} 700 1820 0 0 {name=CW6 value=8f m=1}
-C {lab_pin.sym} 700 1790 0 0 {name=l_CW6_p lab=outp}
-C {lab_pin.sym} 700 1850 0 0 {name=l_CW6_m lab=vss}
-T {output route to the stage pins} 820 1780 0 0 0.25 0.25 {}
-C {capa.sym} 1400 1820 0 0 {name=CW7 value=8f m=1}
-C {lab_pin.sym} 1400 1790 0 0 {name=l_CW7_p lab=outn}
-C {lab_pin.sym} 1400 1850 0 0 {name=l_CW7_m lab=vss}
-T {matched} 1520 1780 0 0 0.25 0.25 {}
-C {capa.sym} 2100 1820 0 0 {name=CW8 value=2f m=1}
-C {lab_pin.sym} 2100 1790 0 0 {name=l_CW8_p lab=m13}
-C {lab_pin.sym} 2100 1850 0 0 {name=l_CW8_m lab=vss}
-T {mirror gate route} 2220 1780 0 0 0.25 0.25 {}
-C {capa.sym} 0 2080 0 0 {name=CW9 value=2f m=1}
-C {lab_pin.sym} 0 2050 0 0 {name=l_CW9_p lab=m14}
-C {lab_pin.sym} 0 2110 0 0 {name=l_CW9_m lab=vss}
-T {matched} 120 2040 0 0 0.25 0.25 {}

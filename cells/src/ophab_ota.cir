@@ -43,14 +43,4 @@ Cc2 fp outn cap_cmim w=18u l=18u ; matched to Cc1
 MPD1 o1n pdab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; pulls o1 to vdd asleep so the class AB devices carry no current
 MPD2 o1p pdab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; matched to MPD1
 
-* estimated wire loads
-CW1 fn vss wire c=4f ; folding node route and Cc bottom-plate route
-CW2 fp vss wire c=4f ; matched
-CW3 o1n vss wire c=5f ; o1 route to M9, M12, CMFB1 sense and o1 short
-CW4 o1p vss wire c=5f ; matched
-CW5 tail vss wire c=3f ; tail route
-CW6 outp vss wire c=8f ; output route to the stage pins
-CW7 outn vss wire c=8f ; matched
-CW8 m13 vss wire c=2f ; mirror gate route
-CW9 m14 vss wire c=2f ; matched
 .ends
