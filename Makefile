@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout schematics stimulus check-schematics check-stimulus test check settle ron sleep spread crossings mismatch cputime results clean
+.PHONY: all netlists layout layout-plot schematics stimulus check-schematics check-stimulus test check settle ron sleep spread crossings mismatch cputime results clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -44,6 +44,11 @@ build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
+
+# Picture of the drawn OTA, from the GDS that magic writes beside the .mag
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+layout-plot: build/layout/ophab_ota.mag
+	$(KLAYOUT_PYTHON) tools/plot_layout.py build/layout/ophab_ota.gds doc/ophab_ota.png
 
 # Compare committed schematics with a fresh typing
 check-schematics:

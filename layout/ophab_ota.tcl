@@ -37,20 +37,22 @@ proc draw_pin {name layer x y} {
 }
 
 # Bands, bottom to top: tallest finger and track nets below and above
+# A vdd, vss or other quiet track, or an empty slot (-), parts the two
+# halves of each differential pair of tracks.
 set bands {
-    mirror  4 {vss m13 outp m14 outn}     {m13 m14 ctl2}
-    sink    5 {vss fn fp o1n o1p}         {vbn vbnc}
-    input   6 {vdd tail fn fp o1n o1p}    {inp inn vbpt ctl1 pdab}
-    loadb   2 {vdd o1n o1p}               {vbpl}
-    loada   2 {vdd o1n o1p}               {vbpl}
-    driveb  2 {vdd outp outn m13 m14}     {o1n o1p}
-    drivea  2 {vdd outp outn m13 m14}     {o1n o1p}
+    mirror  4 {m13 outp vss outn m14}     {m13 ctl2 m14}
+    sink    5 {o1n fn vss fp o1p}         {vbn vbnc}
+    input   6 {o1n fn tail fp o1p vdd}    {inp ctl1 inn vbpt pdab}
+    loadb   2 {o1n vdd o1p}               {vbpl}
+    loada   2 {o1n vdd o1p}               {vbpl}
+    driveb  2 {m13 outp vdd outn m14}     {o1n - o1p}
+    drivea  2 {m13 outp vdd outn m14}     {o1n - o1p}
 }
 
 # Place the bands and their track heights
 set base 0.0
 foreach {band height lower upper} $bands {
-    set y [expr {$base + 0.45 + 0.9 + 0.6 * ([llength $lower] - 1)}]
+    set y [expr {$base + 1.2 + 0.9 + 0.6 * ([llength $lower] - 1)}]
     set bandy($band) $y
     set i 0
     foreach net $lower {
@@ -59,7 +61,7 @@ foreach {band height lower upper} $bands {
     }
     set i 0
     foreach net $upper {
-        set track($band,$net,g) [expr {$y + $height + 1.7 + 0.6 * $i}]
+        if {$net ne "-"} {set track($band,$net,g) [expr {$y + $height + 1.7 + 0.6 * $i}]}
         incr i
     }
     set bandtop($band) [expr {$y + $height + 1.7 + 0.6 * ([llength $upper] - 1) + 0.15}]
@@ -217,11 +219,11 @@ set straps {
     outp -7.8 {drivea,outp,s driveb,outp,s mirror,outp,s}
     fp   -7.1 {input,fp,s sink,fp,s}
     outn -6.4 {drivea,outn,s driveb,outn,s mirror,outn,s}
-    o1n  -5.7 {drivea,o1n,g driveb,o1n,g loada,o1n,s loadb,o1n,s input,o1n,s sink,o1n,s}
-    o1p  -5.0 {drivea,o1p,g driveb,o1p,g loada,o1p,s loadb,o1p,s input,o1p,s sink,o1p,s}
-    m13  -4.3 {drivea,m13,s driveb,m13,s mirror,m13,s mirror,m13,g}
-    m14  -3.6 {drivea,m14,s driveb,m14,s mirror,m14,s mirror,m14,g}
-    vbpl -2.9 {loada,vbpl,g loadb,vbpl,g}
+    m13  -5.7 {drivea,m13,s driveb,m13,s mirror,m13,s mirror,m13,g}
+    o1n  -5.0 {drivea,o1n,g driveb,o1n,g loada,o1n,s loadb,o1n,s input,o1n,s sink,o1n,s}
+    vbpl -4.3 {loada,vbpl,g loadb,vbpl,g}
+    o1p  -3.6 {drivea,o1p,g driveb,o1p,g loada,o1p,s loadb,o1p,s input,o1p,s sink,o1p,s}
+    m14  -2.9 {drivea,m14,s driveb,m14,s mirror,m14,s mirror,m14,g}
     vdd  -2.2 {drivea,vdd,s driveb,vdd,s loada,vdd,s loadb,vdd,s input,vdd,s}
     vss  -1.5 {sink,vss,s mirror,vss,s}
 }
