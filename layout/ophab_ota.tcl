@@ -1,10 +1,5 @@
 # OPHAB OTA layout
 
-# Each device is one generated row of fingers with its own guard ring.
-# Source and drain strips drop on Metal2 to Metal3 tracks below the row,
-# gates rise to tracks above it, and Metal4 straps on the left join the
-# bands. The two compensation capacitors sit left of the straps.
-
 set out build/layout
 cellname rename (UNNAMED) ophab_ota_draw
 
@@ -37,7 +32,8 @@ proc draw_pin {name layer x y} {
 }
 
 # Bands, bottom to top: tallest finger and track nets below and above
-# A vdd, vss or other quiet track, or an empty slot (-), parts the two
+# Strips drop to the Metal3 tracks below a band and gates rise to those
+# above it. Metal4 straps on the left join the bands. A vdd, vss or other quiet track, or an empty slot (-), parts the two
 # halves of each differential pair of tracks.
 set bands {
     mirror  4 {m13 outp vss outn m14}     {m13 ctl2 m14}
@@ -50,6 +46,7 @@ set bands {
 }
 
 # Place the bands and their track heights
+# A 1.2 um gap parts the top track of a band from the bottom one above it.
 set base 0.0
 foreach {band height lower upper} $bands {
     set y [expr {$base + 1.2 + 0.9 + 0.6 * ([llength $lower] - 1)}]
@@ -119,6 +116,7 @@ proc draw_row {name type band x w l strips gates} {
             if {$k == 0} {set sx [expr {$x + 0.51}]} else {set sx [expr {$gx + $pitch / 2.0}]}
             draw_rect m1 [expr {$sx - 0.15}] [expr {$y + $w + 0.3}] [expr {$sx + 0.15}] [expr {$pad + 0.105}]
             draw_rect m1 [expr {min($sx, $gx) - 0.15}] [expr {$pad - 0.105}] [expr {max($sx, $gx) + 0.15}] [expr {$pad + 0.105}]
+            # Grow the lone pad to the Metal2 minimum area
             draw_rect m2 [expr {$gx - 0.1}] [expr {$pad - 0.145}] [expr {$gx + 0.1}] [expr {$pad + 0.7}]
         } else {
             set high $track($band,$net,g)
