@@ -150,6 +150,7 @@ proc unit_row {order table source {dummies 1}} {
     return [list $strips $gates]
 }
 
+# Ring-to-ring step between the rows of a band
 set gap 1.52
 
 # Output mirrors and second-stage CM devices
@@ -202,7 +203,7 @@ draw_row drivea sg13_lv_pmos drivea 0.0 2 0.3 $strips $gates
 # One well over every PMOS band
 draw_rect nwell -0.46 [expr {$bandy(input) - 0.46}] [expr {$right + 0.46}] [expr {$bandy(drivea) + 3.65}]
 
-# Compensation capacitors, side by side on the left
+# Compensation capacitors, one above the other on the left
 set capx -29.2
 set capy(Cc2) 0.0
 set capy(Cc1) 21.2
@@ -212,6 +213,7 @@ foreach cap {Cc1 Cc2} {
 }
 
 # Metal4 straps: x and the tracks that each joins
+# The supply straps are 1 um wide with two vias at each track.
 set straps {
     fn   -8.5 {input,fn,s sink,fn,s}
     outp -7.8 {drivea,outp,s driveb,outp,s mirror,outp,s}
@@ -222,11 +224,19 @@ set straps {
     vbpl -4.3 {loada,vbpl,g loadb,vbpl,g}
     o1p  -3.6 {drivea,o1p,g driveb,o1p,g loada,o1p,s loadb,o1p,s input,o1p,s sink,o1p,s}
     m14  -2.9 {drivea,m14,s driveb,m14,s mirror,m14,s mirror,m14,g}
-    vdd  -2.2 {drivea,vdd,s driveb,vdd,s loada,vdd,s loadb,vdd,s input,vdd,s}
-    vss  -1.5 {sink,vss,s mirror,vss,s}
+    vdd  -1.95 {drivea,vdd,s driveb,vdd,s loada,vdd,s loadb,vdd,s input,vdd,s}
+    vss  -0.65 {sink,vss,s mirror,vss,s}
 }
 
-foreach {net x keys} $straps {set strapx($net) $x}
+foreach {net x keys} $straps {
+    set strapx($net) $x
+    set strapwidth($net) 0.3
+    set strapvias($net) [list $x]
+}
+foreach net {vdd vss} {
+    set strapwidth($net) 1.0
+    set strapvias($net) [list [expr {$strapx($net) - 0.25}] [expr {$strapx($net) + 0.25}]]
+}
 
 # Capacitor taps: top plates on TopMetal1, bottom plates on Metal5
 set tapx [expr {$capx + 19.2}]
@@ -246,7 +256,9 @@ foreach {cap top bottom} {Cc1 fn outp Cc2 fp outn} {
 
 # Extend each track over its straps, then draw the straps
 foreach {net x keys} $straps {
-    foreach key $keys {reach $key $x}
+    foreach key $keys {
+        foreach via $strapvias($net) {reach $key $via}
+    }
 }
 foreach key [array names span] {
     lassign [split $key ,] band net side
@@ -259,12 +271,12 @@ foreach {net x keys} $straps {
     foreach key $keys {
         lassign [split $key ,] band name side
         lappend ys $track($band,$name,$side)
-        draw_via 3 $x $track($band,$name,$side)
+        foreach via $strapvias($net) {draw_via 3 $via $track($band,$name,$side)}
     }
     if {[info exists tap($net)]} {lappend ys $tap($net)}
     set ys [lsort -real $ys]
-    draw_rect m4 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.15}]
-    draw_rect m4 [expr {$x - 0.15}] [lindex $ys end] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.6}]
+    set half [expr {$strapwidth($net) / 2.0}]
+    draw_rect m4 [expr {$x - $half}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + $half}] [expr {[lindex $ys end] + 0.6}]
     set strapy($net) [expr {[lindex $ys end] + 0.4}]
 }
 
