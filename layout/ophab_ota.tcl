@@ -72,7 +72,7 @@ proc reach {key x} {
 }
 
 # Generated row at ring origin x, band y: one net a strip, one a finger
-# The gate name dummy ties an end finger to its outer strip.
+# The gate name dummy ties an end finger's gate to the ring.
 proc draw_row {name type band x w l strips gates} {
     global bandy track
     set y $bandy($band)
@@ -113,9 +113,8 @@ proc draw_row {name type band x w l strips gates} {
     foreach net $gates {
         set gx [expr {$x + 0.51 + ($k + 0.5) * $pitch}]
         if {$net eq "dummy"} {
-            if {$k == 0} {set sx [expr {$x + 0.51}]} else {set sx [expr {$gx + $pitch / 2.0}]}
-            draw_rect m1 [expr {$sx - 0.15}] [expr {$y + $w + 0.3}] [expr {$sx + 0.15}] [expr {$pad + 0.105}]
-            draw_rect m1 [expr {min($sx, $gx) - 0.15}] [expr {$pad - 0.105}] [expr {max($sx, $gx) + 0.15}] [expr {$pad + 0.105}]
+            if {$k == 0} {set rx $x} else {set rx [expr {$x + 1.02 + $fingers * $pitch}]}
+            draw_rect m1 [expr {min($rx, $gx) - 0.15}] [expr {$pad - 0.105}] [expr {max($rx, $gx) + 0.15}] [expr {$pad + 0.105}]
             # Grow the lone pad to the Metal2 minimum area
             draw_rect m2 [expr {$gx - 0.1}] [expr {$pad - 0.145}] [expr {$gx + 0.1}] [expr {$pad + 0.7}]
         } else {
@@ -169,8 +168,11 @@ set x [draw_row casn sg13_lv_nmos sink [expr {$x + $gap}] 5 0.13 {fn o1n fn} {vb
 draw_row casp sg13_lv_nmos sink [expr {$x + $gap}] 5 0.13 {fp o1p fp} {vbnc vbnc}
 
 # Input pair, tail and power-down clamps
+# The end dummies of the pair (MD1, MD2) are off devices from tail to vdd.
 set table {M1 {inp fn} M2 {inn fp}}
 lassign [unit_row {M1 M2 M2 M1 M1 M2 M2 M1} $table tail] strips gates
+lset strips 0 vdd
+lset strips end vdd
 set x [draw_row pair sg13_lv_pmos input 0.0 6 0.2 $strips $gates]
 set table {MT1 {vbpt tail} MT2 {ctl1 tail}}
 lassign [unit_row {MT1 MT1 MT1 MT1} $table vdd 0] strips gates

@@ -4,6 +4,8 @@
 * input pair
 M1 fn inp tail vdd sg13_lv_pmos w=48u l=0.2u ng=8 ; 30 uA at 0.6 uA/um keeps the pair near weak inversion, gm 0.66 mS fast at tt with its gates at vcmi (0.22 V, bias_op testbench)
 M2 fp inn tail vdd sg13_lv_pmos w=48u l=0.2u ng=8 ; matched to M1, body on vdd so that body effect lifts the tail above the folding node at ff_hot
+MD1 tail vdd vdd vdd sg13_lv_pmos w=6u l=0.2u ng=1 ; end finger of the drawn pair array, held off so that the outer M1 and M2 fingers see a gate beside them
+MD2 tail vdd vdd vdd sg13_lv_pmos w=6u l=0.2u ng=1 ; the other end finger
 
 * tail
 MT1 tail vbpt vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8 ; fixed 40 uA, 8 fingers of the bias diode, reads 0.99 and 1.06 of it (fast and low power) at tt, 0.89 and 0.93 at ss_cold (bias_op testbench)
