@@ -18,7 +18,7 @@ def main(gds, out, width=900):
     view.max_hier()
     view.zoom_fit()
 
-    # Write a square picture of the whole cell
+    # Write a picture of the whole cell at its own aspect
     box = view.box()
     height = round(width * box.height() / box.width())
     view.save_image(out, width, height)
