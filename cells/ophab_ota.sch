@@ -13,7 +13,6 @@ T {Cascodes} -735 -722 0 0 0.25 0.25 {}
 T {Compensation} -1330 -532 0 0 0.25 0.25 {}
 T {Folding sinks} -735 -442 0 0 0.25 0.25 {}
 T {Second-stage CM devices} -1330 -410 0 0 0.25 0.25 {}
-T {Estimated wire loads} -2590 -170 0 0 0.25 0.25 {}
 C {iopin.sym} -3300 -1000 0 0 {name=p0 lab=inp}
 C {iopin.sym} -3300 -960 0 0 {name=p1 lab=inn}
 C {iopin.sym} 3300 -1000 0 1 {name=p2 lab=outp}
@@ -216,39 +215,19 @@ N 2490 -400 2490 -340 {lab=m14}
 N 2510 -340 1990 -340 {lab=m14}
 C {lab_wire.sym} 2250 -340 0 0 {name=l37 lab=m14}
 T {matched to M13} 2560 -300 0 0 0.12 0.12 {}
-C {capa.sym} -2550 -60 0 0 {name=CW8 value=2f m=1}
-C {lab_pin.sym} -2550 -90 0 0 {name=l38 lab=m13}
-C {lab_pin.sym} -2550 -30 0 0 {name=l39 lab=vss}
-T {mirror gate route} -2480 -80 0 0 0.12 0.12 {}
-C {capa.sym} -1950 -60 0 0 {name=CW6 value=8f m=1}
-C {lab_pin.sym} -1950 -90 0 0 {name=l40 lab=outp}
-C {lab_pin.sym} -1950 -30 0 0 {name=l41 lab=vss}
-T {output route to the stage pins} -1880 -80 0 0 0.12 0.12 {}
-C {capa.sym} -1350 -60 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} -1350 -90 0 0 {name=l42 lab=o1n}
-C {lab_pin.sym} -1350 -30 0 0 {name=l43 lab=vss}
-T {o1 route to M9, M12, CMFB1 sense and o1 short} -1280 -80 0 0 0.12 0.12 {}
-C {capa.sym} -750 -60 0 0 {name=CW1 value=4f m=1}
-C {lab_pin.sym} -750 -90 0 0 {name=l44 lab=fn}
-C {lab_pin.sym} -750 -30 0 0 {name=l45 lab=vss}
-T {folding node route and Cc bottom-plate route} -680 -80 0 0 0.12 0.12 {}
-C {capa.sym} -150 -60 0 0 {name=CW5 value=3f m=1}
-C {lab_pin.sym} -150 -90 0 0 {name=l46 lab=tail}
-C {lab_pin.sym} -150 -30 0 0 {name=l47 lab=vss}
-T {tail route} -80 -80 0 0 0.12 0.12 {}
-C {capa.sym} 750 -60 0 0 {name=CW2 value=4f m=1}
-C {lab_pin.sym} 750 -90 0 0 {name=l48 lab=fp}
-C {lab_pin.sym} 750 -30 0 0 {name=l49 lab=vss}
-T {matched} 820 -80 0 0 0.12 0.12 {}
-C {capa.sym} 1350 -60 0 0 {name=CW4 value=5f m=1}
-C {lab_pin.sym} 1350 -90 0 0 {name=l50 lab=o1p}
-C {lab_pin.sym} 1350 -30 0 0 {name=l51 lab=vss}
-T {matched} 1420 -80 0 0 0.12 0.12 {}
-C {capa.sym} 1950 -60 0 0 {name=CW7 value=8f m=1}
-C {lab_pin.sym} 1950 -90 0 0 {name=l52 lab=outn}
-C {lab_pin.sym} 1950 -30 0 0 {name=l53 lab=vss}
-T {matched} 2020 -80 0 0 0.12 0.12 {}
-C {capa.sym} 2550 -60 0 0 {name=CW9 value=2f m=1}
-C {lab_pin.sym} 2550 -90 0 0 {name=l54 lab=m14}
-C {lab_pin.sym} 2550 -30 0 0 {name=l55 lab=vss}
-T {matched} 2620 -80 0 0 0.12 0.12 {}
+T {Pair end dummies} -76 -170 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 -90 0 0 {name=MD1 l=0.2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -170 -90 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} -130 -120 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} -130 -60 0 1 {name=l58 lab=tail}
+N -130 -90 -110 -90 {lab=vdd}
+C {lab_pin.sym} -110 -90 0 1 {name=l59 lab=vdd}
+T {a finger of M1 at each end of the pair array,
+held off with its gate and outer strip on vdd} -160 -40 0 1 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -90 0 1 {name=MD2 l=0.2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 170 -90 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 130 -120 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 130 -60 0 0 {name=l62 lab=tail}
+N 130 -90 110 -90 {lab=vdd}
+C {lab_pin.sym} 110 -90 0 0 {name=l63 lab=vdd}
+T {matched to MD1} 160 -40 0 0 0.12 0.12 {}
