@@ -10,11 +10,14 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 CELLS := $(patsubst cells/src/%.cir,%,$(wildcard cells/src/*.cir))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists schematics stimulus check-schematics check-stimulus test check settle ron sleep spread crossings mismatch cputime results clean
+.PHONY: all netlists schematics layout rules layout-plots stimulus check-schematics check-stimulus test check settle ron sleep spread crossings mismatch cputime results clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -34,6 +37,26 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+# Draw each block from its Magic script, as .mag for signoff and .gds for the rule script
+build/layout/%.mag build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/$*.mag build/layout/$*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
+	  || { cat $*.log; exit 1; }
+	@test -s build/layout/$*.mag && test -s build/layout/$*.gds \
+	  || { cat build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
+	@grep '^$*:' build/layout/$*.log
+
+# Latch-up and wide-metal spacing on every drawn block
+rules: layout
+	$(KLAYOUT_PYTHON) tools/rules.py $(LAYOUTS:%=build/layout/%.gds)
+
+# Pictures of the drawn blocks
+layout-plots: layout
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $(foreach cell,$(LAYOUTS),build/layout/$(cell).gds doc/$(cell).png)
 
 # Compare committed schematics with a fresh typing
 check-schematics:
@@ -58,10 +81,10 @@ check-stimulus:
 	done; echo "check-stimulus: stimuli match tools/stimgen.py"
 
 test:
-	$(PYTHON) -m pytest -q meas/tests
+	$(PYTHON) -m pytest -q meas/tests tests
 
 # Whole check, as CI runs it
-check: netlists check-schematics check-stimulus test
+check: netlists layout check-schematics check-stimulus test rules
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status

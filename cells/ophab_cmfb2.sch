@@ -164,23 +164,3 @@ C {lab_pin.sym} 680 1560 0 0 {name=l_MD3P_G lab=cmr}
 C {lab_pin.sym} 720 1530 0 0 {name=l_MD3P_S lab=bn}
 C {lab_pin.sym} 720 1560 0 0 {name=l_MD3P_B lab=vdd}
 T {matched to MD2P} 820 1520 0 0 0.25 0.25 {}
-C {capa.sym} 1400 1560 0 0 {name=CW1 value=3f m=1}
-C {lab_pin.sym} 1400 1530 0 0 {name=l_CW1_p lab=ctl2}
-C {lab_pin.sym} 1400 1590 0 0 {name=l_CW1_m lab=vss}
-T {control route to the OTA} 1520 1520 0 0 0.25 0.25 {}
-C {capa.sym} 2100 1560 0 0 {name=CW2 value=1f m=1}
-C {lab_pin.sym} 2100 1530 0 0 {name=l_CW2_p lab=ap}
-C {lab_pin.sym} 2100 1590 0 0 {name=l_CW2_m lab=vss}
-T {refresh plate} 2220 1520 0 0 0.25 0.25 {}
-C {capa.sym} 0 1820 0 0 {name=CW3 value=1f m=1}
-C {lab_pin.sym} 0 1790 0 0 {name=l_CW3_p lab=bp}
-C {lab_pin.sym} 0 1850 0 0 {name=l_CW3_m lab=vss}
-T {refresh plate} 120 1780 0 0 0.25 0.25 {}
-C {capa.sym} 700 1820 0 0 {name=CW4 value=1f m=1}
-C {lab_pin.sym} 700 1790 0 0 {name=l_CW4_p lab=an}
-C {lab_pin.sym} 700 1850 0 0 {name=l_CW4_m lab=vss}
-T {refresh plate} 820 1780 0 0 0.25 0.25 {}
-C {capa.sym} 1400 1820 0 0 {name=CW5 value=1f m=1}
-C {lab_pin.sym} 1400 1790 0 0 {name=l_CW5_p lab=bn}
-C {lab_pin.sym} 1400 1850 0 0 {name=l_CW5_m lab=vss}
-T {refresh plate} 1520 1780 0 0 0.25 0.25 {}

@@ -37,11 +37,4 @@ MD2N bp cmrb bp vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; half-size dummy on the r
 MD2P bp cmr bp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; half-size dummy
 MD3N bn cmrb bn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 ; matched to MD2N
 MD3P bn cmr bn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; matched to MD2P
-
-* estimated wire loads
-CW1 ctl2 vss wire c=3f ; control route to the OTA
-CW2 ap vss wire c=1f ; refresh plate
-CW3 bp vss wire c=1f ; refresh plate
-CW4 an vss wire c=1f ; refresh plate
-CW5 bn vss wire c=1f ; refresh plate
 .ends

@@ -1,0 +1,267 @@
+# OPHAB second-stage CMFB layout
+
+set cell ophab_cmfb2
+
+# Capacitor unit and net names of this block
+set capw 8.1
+set capm [expr {$capw + 1.2}]
+set out_p outp
+set out_n outn
+set ctl ctl2
+set ref vcmo
+set bias vb2
+
+# Snap to the 5 nm grid
+proc snap {v} {
+    return [expr {round($v * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# Square via of a given size with its two metal pads
+proc via {type lower upper x y {size 0.2} {pad 0.3}} {
+    set h [expr {$size / 2.0}]
+    set p [expr {$pad / 2.0}]
+    rect $lower [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $upper [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Tie ring of a diffusion with its contact strip and metal1
+proc ring {diff cont x1 y1 x2 y2} {
+    foreach {layer half} [list m1 0.13 $diff 0.18 $cont 0.08] {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+}
+
+proc label_on {name layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $name c $layer
+    port make
+}
+
+# Generate one device cell and return its name
+set serial 0
+proc device_cell {generator params} {
+    global serial
+    incr serial
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator scratch$serial \
+        {*}[dict merge [sg13g2::${generator}_defaults] $params]
+    set name [instance list celldef scratch$serial]
+    select cell scratch$serial
+    delete
+    return $name
+}
+
+proc place {cellname instance x y} {
+    box values 0 0 0 0
+    set use [getcell $cellname child 0 0 parent [snap $x] [snap $y]]
+    identify $instance
+}
+
+load ${cell}_draw
+
+# Device cells; gate contacts face away from the channel between the rows
+set nmos_wide [device_cell sg13_lv_nmos {w 0.5 l 0.13 nf 1 topc 0 botc 1 viagate 0 doports 0}]
+set nmos_half [device_cell sg13_lv_nmos {w 0.25 l 0.13 nf 1 topc 0 botc 1 viagate 0 doports 0}]
+set pmos_wide [device_cell sg13_lv_pmos {w 1.0 l 0.13 nf 1 topc 1 botc 0 viagate 0 doports 0}]
+set pmos_half [device_cell sg13_lv_pmos {w 0.5 l 0.13 nf 1 topc 1 botc 0 viagate 0 doports 0}]
+set cap [device_cell cap_cmim [list w $capw l $capw doports 0]]
+
+# Terminal x offset, terminal metal2 span and gate contact span of each cell
+set geometry [dict create \
+    $nmos_wide {0.255 -0.125 0.315 -0.455 -0.295} \
+    $nmos_half {0.285 -0.035 0.255 -0.34 -0.18} \
+    $pmos_wide {0.255 -0.565 0.375 0.545 0.705} \
+    $pmos_half {0.255 -0.315 0.125 0.295 0.455}]
+
+# Rows, tracks and buses (y in um)
+set bus_n {0.6 1.2 1.8 2.4}
+set ring_n {3.18 5.82}
+set row_n 4.6
+set track [dict create $out_p 6.7 $out_n 6.7 ap 7.3 an 7.3 bp 7.9 bn 7.9 $ctl 8.5 $ref 9.1 $bias 9.7]
+set ring_p {10.58 13.58}
+set well_p {10.1 14.0}
+set row_p 12.1
+set bus_p {14.6 15.2 15.8 16.4}
+set cap_y 19.2
+set gates {cmr cmx cmrb cmxb}
+set join_x {0.5 1.1 1.7 2.3}
+
+# Capacitor row, mirrored: sense, refresh, refresh, sense
+set cap_x0 3.0
+set cap_gap 1.6
+set width [expr {4 * $capm + 3 * $cap_gap}]
+set mid [expr {$cap_x0 + $width / 2.0}]
+
+# Switch columns, mirrored about the middle: left net, right net, NMOS gate, PMOS gate, dummy
+set columns [list \
+    [list $out_p ap cmx cmxb 0] \
+    [list ap $ref cmr cmrb 0] \
+    [list $bias bp cmr cmrb 0] \
+    [list bp bp cmrb cmr 1] \
+    [list bp $ctl cmx cmxb 0] \
+    [list $ctl $ctl cmxb cmx 0] \
+    [list $ctl bn cmx cmxb 0] \
+    [list bn bn cmrb cmr 1] \
+    [list bn $bias cmr cmrb 0] \
+    [list $ref an cmr cmrb 0] \
+    [list an $out_n cmx cmxb 0]]
+set names {MR5 MR1 MR2 MD2 MR6 MD1 MR8 MD3 MR4 MR3 MR7}
+set pitch [expr {($width - 4.0) / 10.0}]
+
+# Place the switches
+set index 0
+foreach column $columns name $names {
+    set x [expr {$mid + ($index - 5) * $pitch}]
+    lassign $column left right gate_n gate_p dummy
+    if {$dummy} {
+        set nmos $nmos_half
+        set pmos $pmos_half
+    } else {
+        set nmos $nmos_wide
+        set pmos $pmos_wide
+    }
+    place $nmos ${name}N $x $row_n
+    place $pmos ${name}P $x $row_p
+    lappend placed [list $x $nmos $pmos $left $right $gate_n $gate_p]
+    incr index
+}
+
+# Place the capacitors
+set cap_names {CS2P CR2P CR2N CS2N}
+set cap_nets [list [list $out_p $ctl] {ap bp} {an bn} [list $out_n $ctl]]
+set cap_y_mid [expr {$cap_y + $capm / 2.0}]
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {$cap_x0 + $capm / 2.0 + $k * ($capm + $cap_gap)}]
+    place $cap [lindex $cap_names $k] $x $cap_y_mid
+    lappend caps [list $x [expr {$k < 2 ? -1 : 1}] {*}[lindex $cap_nets $k]]
+}
+
+# Flatten into the block cell
+flatten -nolabels $cell
+load $cell
+cellname delete ${cell}_draw
+
+# Connection points of each net on the tracks
+set points [dict create]
+
+# Join each transmission gate and tie its gates to the buses
+foreach entry $placed {
+    lassign $entry x nmos pmos left right gate_n gate_p
+    lassign [dict get $geometry $nmos] dx_n lo_n hi_n glo_n ghi_n
+    lassign [dict get $geometry $pmos] dx_p lo_p hi_p glo_p ghi_p
+    foreach side {-1 1} net [list $left $right] {
+        set xn [expr {$x + $side * $dx_n}]
+        set xp [expr {$x + $side * $dx_p}]
+        set x1 [expr {min($xn, $xp) - 0.1}]
+        set x2 [expr {max($xn, $xp) + 0.1}]
+        rect m2 $x1 [expr {$row_n + $lo_n}] $x2 [expr {$row_p + $hi_p}]
+        set y [dict get $track $net]
+        set xv [expr {($x1 + $x2) / 2.0}]
+        rect m2 [expr {$xv - 0.1}] [expr {$y - 0.15}] [expr {$xv + 0.1}] [expr {$y + 0.15}]
+        via via2 m2 m3 $xv $y
+        dict lappend points $net $xv
+    }
+
+    # Gate contacts carry no via, which would sit too close to the terminal vias
+    set yv [expr {$row_n + $glo_n - 0.3}]
+    rect m1 [expr {$x - 0.13}] [expr {$yv - 0.15}] [expr {$x + 0.13}] [expr {$row_n + $ghi_n}]
+    via via1 m1 m2 $x $yv
+    set y [lindex $bus_n [lsearch $gates $gate_n]]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $yv
+    via via2 m2 m3 $x $y
+    set yv [expr {$row_p + $ghi_p + 0.3}]
+    rect m1 [expr {$x - 0.13}] [expr {$row_p + $glo_p}] [expr {$x + 0.13}] [expr {$yv + 0.15}]
+    via via1 m1 m2 $x $yv
+    set y [lindex $bus_p [lsearch $gates $gate_p]]
+    rect m2 [expr {$x - 0.1}] $yv [expr {$x + 0.1}] [expr {$y + 0.15}]
+    via via2 m2 m3 $x $y
+
+    # Widen the terminal metal1 of the half-size NMOS to its minimum area
+    if {$nmos eq $nmos_half} {
+        foreach side {-1 1} {
+            rect m1 [expr {$x + $side * 0.135}] [expr {$row_n + 0.005}] [expr {$x + $side * 0.435}] [expr {$row_n + 0.4}]
+        }
+    }
+}
+
+# Capacitor plates down to their tracks: top plate through TopMetal1, bottom plate on a Metal5 tab
+foreach entry $caps {
+    lassign $entry x side top bottom
+    set xt [expr {$x + 3.0 * $side}]
+    set xb [expr {$x - 3.0 * $side}]
+    rect m6 [expr {$xt - 0.82}] [expr {$cap_y - 1.92}] [expr {$xt + 0.82}] [expr {$cap_y + 1.0}]
+    rect m5 [expr {$xt - 0.5}] [expr {$cap_y - 2.6}] [expr {$xt + 0.5}] [expr {$cap_y - 0.78}]
+    rect via5 [expr {$xt - 0.31}] [expr {$cap_y - 1.6}] [expr {$xt + 0.31}] [expr {$cap_y - 0.98}]
+    rect m5 [expr {$xb - 0.3}] [expr {$cap_y - 2.6}] [expr {$xb + 0.3}] [expr {$cap_y + 0.1}]
+    foreach xc [list $xt $xb] net [list $top $bottom] {
+        via via4 m4 m5 $xc [expr {$cap_y - 2.35}]
+        set y [dict get $track $net]
+        rect m4 [expr {$xc - 0.15}] [expr {$y - 0.15}] [expr {$xc + 0.15}] [expr {$cap_y - 2.2}]
+        via via3 m3 m4 $xc $y
+        dict lappend points $net $xc
+    }
+}
+
+# Tracks between the rows, one span per net and at least 0.7 um long for the Metal3 area
+dict for {net xs} $points {
+    set xs [lsort -real $xs]
+    set y [dict get $track $net]
+    set x1 [expr {[lindex $xs 0] - 0.15}]
+    set x2 [expr {[lindex $xs end] + 0.15}]
+    set centre [expr {($x1 + $x2) / 2.0}]
+    set x1 [expr {min($x1, $centre - 0.35)}]
+    set x2 [expr {max($x2, $centre + 0.35)}]
+    rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# Gate buses, joined at the left edge
+set last_x [expr {$mid + 5 * $pitch + 0.15}]
+foreach gate $gates xj $join_x yn $bus_n yp $bus_p {
+    rect m3 [expr {$xj - 0.15}] [expr {$yn - 0.15}] $last_x [expr {$yn + 0.15}]
+    rect m3 [expr {$xj - 0.15}] [expr {$yp - 0.15}] $last_x [expr {$yp + 0.15}]
+    via via3 m3 m4 $xj $yn
+    via via3 m3 m4 $xj $yp
+    rect m4 [expr {$xj - 0.15}] $yn [expr {$xj + 0.15}] $yp
+}
+
+# Substrate ring around the NMOS row, n-well with its ring around the PMOS row
+set ring_x1 [expr {$mid - 5 * $pitch - 1.2}]
+set ring_x2 [expr {$mid + 5 * $pitch + 1.2}]
+ring psd psc $ring_x1 [lindex $ring_n 0] $ring_x2 [lindex $ring_n 1]
+rect nwell [expr {$ring_x1 - 0.5}] [lindex $well_p 0] [expr {$ring_x2 + 0.5}] [lindex $well_p 1]
+ring nsd nsc $ring_x1 [lindex $ring_p 0] $ring_x2 [lindex $ring_p 1]
+
+# Ports
+foreach gate $gates yn $bus_n xj $join_x {
+    label_on $gate m3 [expr {$xj + 0.5}] [expr {$yn - 0.15}] [expr {$xj + 0.8}] [expr {$yn + 0.15}]
+}
+foreach net [list $ctl $ref $bias] {
+    set x [lindex [lsort -real [dict get $points $net]] 0]
+    set y [dict get $track $net]
+    label_on $net m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+foreach net [list $out_p $out_n] {
+    set x [lindex [dict get $points $net] end]
+    set y [dict get $track $net]
+    label_on $net m4 [expr {$x - 0.15}] [expr {$y + 0.5}] [expr {$x + 0.15}] [expr {$y + 0.8}]
+}
+set y [lindex $ring_p 1]
+label_on vdd m1 [expr {$mid - 0.13}] [expr {$y - 0.13}] [expr {$mid + 0.13}] [expr {$y + 0.13}]
+set y [lindex $ring_n 0]
+label_on vss m1 [expr {$mid - 0.13}] [expr {$y - 0.13}] [expr {$mid + 0.13}] [expr {$y + 0.13}]
+
+# Write the block
+select top cell
+puts "$cell: [box values]"
+save $cell
+gds write $cell
+quit -noprompt
