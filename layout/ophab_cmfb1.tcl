@@ -2,7 +2,7 @@
 
 set cell ophab_cmfb1
 
-# Capacitor unit and net names of this block
+# Set the capacitor unit and the net names of this block
 set capw 11.5
 set capm [expr {$capw + 1.2}]
 set out_p o1p
@@ -16,12 +16,13 @@ proc snap {v} {
     return [expr {round($v * 200) / 200.0}]
 }
 
+# Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
     box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     paint $layer
 }
 
-# Square via of a given size with its two metal pads
+# Paint a square via with its two metal pads
 proc via {type lower upper x y {size 0.2} {pad 0.3}} {
     set h [expr {$size / 2.0}]
     set p [expr {$pad / 2.0}]
@@ -30,7 +31,7 @@ proc via {type lower upper x y {size 0.2} {pad 0.3}} {
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Tie ring of a diffusion with its contact strip and metal1
+# Paint a tie ring of diffusion, contact strip and Metal1
 proc ring {diff cont x1 y1 x2 y2} {
     foreach {layer half} [list m1 0.13 $diff 0.18 $cont 0.08] {
         rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
@@ -40,6 +41,7 @@ proc ring {diff cont x1 y1 x2 y2} {
     }
 }
 
+# Label a port on metal
 proc label_on {name layer x1 y1 x2 y2} {
     box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     label $name c $layer
@@ -60,48 +62,50 @@ proc device_cell {generator params} {
     return $name
 }
 
+# Place a cell by its origin
 proc place {cellname instance x y} {
     box values 0 0 0 0
-    set use [getcell $cellname child 0 0 parent [snap $x] [snap $y]]
+    getcell $cellname child 0 0 parent [snap $x] [snap $y]
     identify $instance
 }
 
 load ${cell}_draw
 
-# Device cells; gate contacts face away from the channel between the rows
+# Generate the device cells, with the gate contacts facing away from the channel between the rows
 set nmos_wide [device_cell sg13_lv_nmos {w 0.5 l 0.13 nf 1 topc 0 botc 1 viagate 0 doports 0}]
 set nmos_half [device_cell sg13_lv_nmos {w 0.25 l 0.13 nf 1 topc 0 botc 1 viagate 0 doports 0}]
 set pmos_wide [device_cell sg13_lv_pmos {w 1.0 l 0.13 nf 1 topc 1 botc 0 viagate 0 doports 0}]
 set pmos_half [device_cell sg13_lv_pmos {w 0.5 l 0.13 nf 1 topc 1 botc 0 viagate 0 doports 0}]
 set cap [device_cell cap_cmim [list w $capw l $capw doports 0]]
 
-# Terminal x offset, terminal metal2 span and gate contact span of each cell
+# List the terminal x offset, terminal Metal2 span and gate contact span of each cell
 set geometry [dict create \
     $nmos_wide {0.255 -0.125 0.315 -0.455 -0.295} \
     $nmos_half {0.285 -0.035 0.255 -0.34 -0.18} \
     $pmos_wide {0.255 -0.565 0.375 0.545 0.705} \
     $pmos_half {0.255 -0.315 0.125 0.295 0.455}]
 
-# Rows, tracks and buses (y in um)
-set bus_n {0.6 1.2 1.8 2.4}
-set ring_n {3.18 5.82}
-set row_n 4.6
-set track [dict create $out_p 6.7 $out_n 6.7 ap 7.3 an 7.3 bp 7.9 bn 7.9 $ctl 8.5 $ref 9.1 $bias 9.7]
-set ring_p {10.58 13.58}
-set well_p {10.1 14.0}
-set row_p 12.1
-set bus_p {14.6 15.2 15.8 16.4}
-set cap_y 19.2
-set gates {cmr cmx cmrb cmxb}
+# Set the rows, tracks and buses (y in um); the refresh and share clocks sit 0.9 um apart
+set gates {cmr cmrb cmxb cmx}
+set bus_n {0.6 1.2 2.4 3.0}
+set ring_n {3.78 6.42}
+set row_n 5.2
+set track [dict create $out_p 7.3 $out_n 7.3 ap 7.9 an 7.9 bp 8.5 bn 8.5 $ctl 9.1 $ref 9.7 $bias 10.3]
+set ring_p {11.18 14.18}
+set well_p {10.7 14.6}
+set row_p 12.7
+set bus_p {15.2 15.8 17.0 17.6}
+set cap_y 20.4
 set join_x {0.5 1.1 1.7 2.3}
 
-# Capacitor row, mirrored: sense, refresh, refresh, sense
+# Mirror the capacitor row (sense, refresh, refresh, sense), so each pair shares the centroid of the row
 set cap_x0 3.0
 set cap_gap 1.6
 set width [expr {4 * $capm + 3 * $cap_gap}]
 set mid [expr {$cap_x0 + $width / 2.0}]
 
-# Switch columns, mirrored about the middle: left net, right net, NMOS gate, PMOS gate, dummy
+# List the switch columns (left net, right net, NMOS gate, PMOS gate, dummy), mirrored about the
+# middle with each dummy beside the switches that it compensates
 set columns [list \
     [list $out_p ap cmx cmxb 0] \
     [list ap $ref cmr cmrb 0] \
@@ -150,7 +154,7 @@ flatten -nolabels $cell
 load $cell
 cellname delete ${cell}_draw
 
-# Connection points of each net on the tracks
+# Collect the connection points of each net on the tracks
 set points [dict create]
 
 # Join each transmission gate and tie its gates to the buses
@@ -171,7 +175,8 @@ foreach entry $placed {
         dict lappend points $net $xv
     }
 
-    # Gate contacts carry no via, which would sit too close to the terminal vias
+    # Bring each gate out on Metal1 before its via, because a via on the gate contact sits too close
+    # to the terminal vias
     set yv [expr {$row_n + $glo_n - 0.3}]
     rect m1 [expr {$x - 0.13}] [expr {$yv - 0.15}] [expr {$x + 0.13}] [expr {$row_n + $ghi_n}]
     via via1 m1 m2 $x $yv
@@ -193,7 +198,7 @@ foreach entry $placed {
     }
 }
 
-# Capacitor plates down to their tracks: top plate through TopMetal1, bottom plate on a Metal5 tab
+# Take the plates down to their tracks, the top plate through TopMetal1 and the bottom plate on a Metal5 tab
 foreach entry $caps {
     lassign $entry x side top bottom
     set xt [expr {$x + 3.0 * $side}]
@@ -211,7 +216,7 @@ foreach entry $caps {
     }
 }
 
-# Tracks between the rows, one span per net and at least 0.7 um long for the Metal3 area
+# Draw the tracks between the rows, one span per net and at least 0.7 um long for the Metal3 area
 dict for {net xs} $points {
     set xs [lsort -real $xs]
     set y [dict get $track $net]
@@ -223,7 +228,7 @@ dict for {net xs} $points {
     rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
-# Gate buses, joined at the left edge
+# Draw the gate buses and join them at the left edge
 set last_x [expr {$mid + 5 * $pitch + 0.15}]
 foreach gate $gates xj $join_x yn $bus_n yp $bus_p {
     rect m3 [expr {$xj - 0.15}] [expr {$yn - 0.15}] $last_x [expr {$yn + 0.15}]
@@ -233,14 +238,14 @@ foreach gate $gates xj $join_x yn $bus_n yp $bus_p {
     rect m4 [expr {$xj - 0.15}] $yn [expr {$xj + 0.15}] $yp
 }
 
-# Substrate ring around the NMOS row, n-well with its ring around the PMOS row
+# Ring the NMOS row with substrate ties and the PMOS row, in one n-well, with well ties
 set ring_x1 [expr {$mid - 5 * $pitch - 1.2}]
 set ring_x2 [expr {$mid + 5 * $pitch + 1.2}]
 ring psd psc $ring_x1 [lindex $ring_n 0] $ring_x2 [lindex $ring_n 1]
 rect nwell [expr {$ring_x1 - 0.5}] [lindex $well_p 0] [expr {$ring_x2 + 0.5}] [lindex $well_p 1]
 ring nsd nsc $ring_x1 [lindex $ring_p 0] $ring_x2 [lindex $ring_p 1]
 
-# Ports
+# Label the ports
 foreach gate $gates yn $bus_n xj $join_x {
     label_on $gate m3 [expr {$xj + 0.5}] [expr {$yn - 0.15}] [expr {$xj + 0.8}] [expr {$yn + 0.15}]
 }
