@@ -84,8 +84,9 @@ test:
 	$(PYTHON) -m pytest -q meas/tests tests
 
 # Whole check, as CI runs it
-check: netlists layout check-schematics check-stimulus test rules
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+check: netlists layout check-schematics check-stimulus test
+	@status=0; $(MAKE) --no-print-directory rules || status=1; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
