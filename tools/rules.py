@@ -103,6 +103,7 @@ def latchup(dbu, regions):
     """Parts of N+ active outside an n-well further than the range from a substrate tie."""
     nplus = (regions["Activ"] - regions["pSD"]) - regions["NWell"]
     ties = ((regions["Activ"] & regions["pSD"]) - regions["NWell"]).interacting(regions["Cont"])
+    print(f"rules: {nplus.count()} N+ areas outside a well, {ties.count()} substrate ties")
     if nplus.is_empty():
         return []
     reach = ties.minkowski_sum(circle(LATCHUP_RANGE_UM / dbu)) if not ties.is_empty() else db.Region()
