@@ -10,13 +10,14 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists layout layout-plot stimulus check-stimulus test check settle ron sleep spread crossings mismatch cputime results clean
+.PHONY: all netlists layout rules layout-plots stimulus check-stimulus test check settle ron sleep spread crossings mismatch cputime results clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -31,18 +32,25 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS:%=build/layout/%.mag)
 
-# Draw each block in Magic, which writes its .mag and .gds in build/layout
-build/layout/%.mag: layout/%.tcl
+# Draw each block from its Magic script, as .mag for signoff and .gds for the rule script
+build/layout/%.mag build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
-	@test -s $@ || { echo "magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
+	@rm -f build/layout/$*.mag build/layout/$*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1 \
+	  || { cat $*.log; exit 1; }
+	@test -s build/layout/$*.mag && test -s build/layout/$*.gds \
+	  || { cat build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
+	@grep '^$*:' build/layout/$*.log
 
-# Picture of the drawn OTA, from the GDS that magic writes beside the .mag
-KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
-layout-plot: build/layout/ophab_ota.mag
-	$(KLAYOUT_PYTHON) tools/plot_layout.py build/layout/ophab_ota.gds doc/ophab_ota.png
+# Latch-up and wide-metal spacing on every drawn block
+rules: layout
+	$(KLAYOUT_PYTHON) tools/rules.py $(LAYOUTS:%=build/layout/%.gds)
+
+# Pictures of the drawn blocks
+layout-plots: layout
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $(foreach cell,$(LAYOUTS),build/layout/$(cell).gds doc/$(cell).png)
 
 # Type the bench stimuli
 stimulus:
@@ -59,11 +67,12 @@ check-stimulus:
 	done; echo "check-stimulus: stimuli match tools/stimgen.py"
 
 test:
-	$(PYTHON) -m pytest -q meas/tests
+	$(PYTHON) -m pytest -q meas/tests tests
 
 # Whole check, as CI runs it
 check: netlists layout check-stimulus test
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@status=0; $(MAKE) --no-print-directory rules || status=1; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

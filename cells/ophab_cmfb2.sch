@@ -10,7 +10,6 @@ T {Sense capacitors} -460 -1040 0 0 0.25 0.25 {}
 T {Refresh switches, from the references in p1} -2380 -640 0 0 0.25 0.25 {}
 T {Share switches, to the sense capacitors in p2 and asleep} -2380 -240 0 0 0.25 0.25 {}
 T {Charge-cancelling dummies} -2380 160 0 0 0.25 0.25 {}
-T {Estimated wire loads} -2380 560 0 0 0.25 0.25 {}
 C {iopin.sym} -2700 -1000 0 0 {name=p0 lab=outp}
 C {iopin.sym} -2700 -960 0 0 {name=p1 lab=outn}
 C {iopin.sym} 2700 -1000 0 1 {name=p2 lab=ctl2}
@@ -240,23 +239,3 @@ C {lab_pin.sym} 60 300 0 0 {name=l69 lab=vdd}
 C {lab_wire.sym} -40 240 0 0 {name=l70 lab=ctl2}
 T {dummy of half the two control-side NMOS, takes back their channel charge as cmx opens} -210 375 0 0 0.12 0.12 {}
 T {dummy of half the two control-side PMOS} 190 390 0 1 0.12 0.12 {}
-C {capa.sym} -2300 650 0 0 {name=CW2 value=1f m=1}
-C {lab_pin.sym} -2300 620 0 0 {name=l71 lab=ap}
-C {lab_pin.sym} -2300 680 0 0 {name=l72 lab=vss}
-T {refresh plate} -2230 630 0 0 0.12 0.12 {}
-C {capa.sym} -1700 650 0 0 {name=CW3 value=1f m=1}
-C {lab_pin.sym} -1700 620 0 0 {name=l73 lab=bp}
-C {lab_pin.sym} -1700 680 0 0 {name=l74 lab=vss}
-T {refresh plate} -1630 630 0 0 0.12 0.12 {}
-C {capa.sym} 0 650 0 0 {name=CW1 value=3f m=1}
-C {lab_pin.sym} 0 620 0 0 {name=l75 lab=ctl2}
-C {lab_pin.sym} 0 680 0 0 {name=l76 lab=vss}
-T {control route to the OTA} 70 630 0 0 0.12 0.12 {}
-C {capa.sym} 1700 650 0 0 {name=CW5 value=1f m=1}
-C {lab_pin.sym} 1700 620 0 0 {name=l77 lab=bn}
-C {lab_pin.sym} 1700 680 0 0 {name=l78 lab=vss}
-T {refresh plate} 1770 630 0 0 0.12 0.12 {}
-C {capa.sym} 2300 650 0 0 {name=CW4 value=1f m=1}
-C {lab_pin.sym} 2300 620 0 0 {name=l79 lab=an}
-C {lab_pin.sym} 2300 680 0 0 {name=l80 lab=vss}
-T {refresh plate} 2370 630 0 0 0.12 0.12 {}

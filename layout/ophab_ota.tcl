@@ -1,6 +1,5 @@
 # OPHAB OTA layout
 
-set out build/layout
 cellname rename (UNNAMED) ophab_ota_draw
 
 # The kit's via procedures read the box in internal units
@@ -296,6 +295,6 @@ flatten ophab_ota
 load ophab_ota
 select top cell
 puts "ophab_ota: [magic::i2u [box width]] x [magic::i2u [box height]] um"
-save $out/ophab_ota.mag
-gds write $out/ophab_ota.gds
+save ophab_ota
+gds write ophab_ota
 quit -noprompt
