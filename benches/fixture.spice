@@ -47,3 +47,9 @@ xloadn nextn 0 cap_cmim w=25.8u l=25.8u
 * the deck sets by .ic. The shunt carries under 130 pA at 1.32 V and moves a
 * 0.4 pF node by under 0.33 mV in a microsecond.
 .option rshunt=1e10
+
+* The transient decks solve with KLU (.option klu in each deck). With the
+* extracted CMFBs the default solver finds no power-down operating point at
+* ss_cold, and KLU does. The loop decks keep the default solver, because their
+* held operating points at ss_cold converge with it and fail with KLU, and so
+* does the noise deck, since KLU breaks .noise.

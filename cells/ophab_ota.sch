@@ -217,17 +217,17 @@ C {lab_wire.sym} 2250 -340 0 0 {name=l37 lab=m14}
 T {matched to M13} 2560 -300 0 0 0.12 0.12 {}
 T {Pair end dummies} -76 -170 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -150 -90 0 0 {name=MD1 l=0.2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -170 -90 0 0 {name=l56 lab=vdd}
-C {lab_pin.sym} -130 -120 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} -130 -60 0 1 {name=l58 lab=tail}
+C {lab_pin.sym} -170 -90 0 0 {name=l64 lab=vdd}
+C {lab_pin.sym} -130 -120 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} -130 -60 0 1 {name=l66 lab=tail}
 N -130 -90 -110 -90 {lab=vdd}
-C {lab_pin.sym} -110 -90 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} -110 -90 0 1 {name=l67 lab=vdd}
 T {a finger of M1 at each end of the pair array,
 held off with its gate and outer strip on vdd} -160 -40 0 1 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -90 0 1 {name=MD2 l=0.2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 -90 0 1 {name=l60 lab=vdd}
-C {lab_pin.sym} 130 -120 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 130 -60 0 0 {name=l62 lab=tail}
+C {lab_pin.sym} 170 -90 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 130 -120 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 130 -60 0 0 {name=l70 lab=tail}
 N 130 -90 110 -90 {lab=vdd}
-C {lab_pin.sym} 110 -90 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 110 -90 0 0 {name=l71 lab=vdd}
 T {matched to MD1} 160 -40 0 0 0.12 0.12 {}

@@ -98,6 +98,22 @@ python3 -m pip install -r requirements.txt && make check
 
 The plot comes from `make settle` on commit 4e59600: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run on the schematic netlists (0.00100 % at 40 ns), plotted by `tools/plot_settle.py`.
 
+## Layout
+
+The OTA and both CMFBs are drawn, each by a short Magic Tcl script in `layout/` that places the kit's generated devices and wires them with explicit rectangles and vias. `make layout` writes each block's .mag and .gds in `build/layout`, and the stage benches of `signoff/ophab.toml` simulate these three blocks as Magic extracts them (capacitance only). The other blocks are still schematics with estimated wire loads.
+
+| block | size (um) | matching |
+|---|---|---|
+| ophab_ota | 78.7 x 72.7 | input pair ABBAABBA in 2-finger units with end dummies, M3 and M4 interdigitated, M7 and M8 and the class AB drivers in two crossed rows, each output mirror centred on its diode, Cc1 and Cc2 side by side |
+| ophab_cmfb1 | 58.3 x 32.7 | sense and refresh capacitors in one mirrored row, sense-refresh-refresh-sense, transmission gates mirrored about the middle |
+| ophab_cmfb2 | 44.7 x 29.3 | as ophab_cmfb1, with the smaller capacitors |
+
+`signoff/ophab_amp.toml` judges the drawn core on its own: the kit's DRC, LVS against the schematics, the extraction, the planted layout fault (a crossed input-pair unit, caught by LVS) and the row amp_pm from the bench amp_loop, which places the extracted core in the stage's loop testbench. `make rules` measures the latch-up rule LU.b and the wide-metal spacing rules on the three layouts with `tools/rules.py`, whose passing and failing cases are in `tests/cases/`. `make layout-plots` writes the pictures below.
+
+![ophab_ota](doc/ophab_ota.png)
+
+![ophab_cmfb1](doc/ophab_cmfb1.png) ![ophab_cmfb2](doc/ophab_cmfb2.png)
+
 ## Sign-off
 
 The project needs `signoff`, which judges every row of the specification against the benches in `benches/` and the measurements in `meas/`. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN, and CI prints that list. The leaf schematics in `cells/` are the sources of the circuit, drawn in xschem with the reason for each size beside its device, and the Makefile netlists them. The bench stimuli in `benches/stim/` are typed by `tools/stimgen.py`.

@@ -109,3 +109,27 @@ With the cascoded bias legs, loop_fast at ss_cold stopped in its measurement: th
 ## settle_lp without an operating point at ss_cold
 
 With the plain CMFB gates and the cascoded bias legs, the power-down operating point of settle_lp failed at ss_cold in CI (gmin stepping, source stepping and the transient fallback, with 'trouble with node mset'; CI run of 2b778d9). Raising the iteration limits did not help, and neither did the limits together with a 10 Gohm shunt. The 10 Gohm shunt alone converges. settle_lp now sets it in its own deck, with the drift it costs stated beside it, and reads 0.0056 % at ss_cold, 0.000064 % at tt, 0.00079 % at ss_hot and 0.0070 % at ff_hot (signoff sim settle_lp at each corner). This deck still needs the shunt to find its start, which is what design review L2 set out to remove.
+
+## startup stopped at 4 ns time steps
+
+With its maximum time step raised from 1 ns to 4 ns to save run time, startup at ss_cold stopped on a time step too small at 689 ns of its supply ramp (trouble with node p1; signoff sim startup --corner ss_cold). At 1 ns it reads 0.0226 %. startup keeps 1 ns. wake, wake_p1, wake_mode, startup_lp and settle_lp run at 4 ns.
+
+## OTA layout: implant and gate-pad spacing
+
+The first drawing of the OTA failed the kit's DRC on pSD.i and pSD.j (134 and 70 markers), because with no bottom gate contact the generator places the guard ring 0.25 um from the gate end, where the implant needs 0.3 um. It also failed M1.b (20 markers), because with conn_gates 0 the generator grows each gate pad to 0.43 um and at a finger pitch of 0.58 um (l = 0.2 um) or 0.51 um (l = 0.13 um) the pads sit 0.15 um and 0.08 um apart. The script now passes diff_gate_space 0.17 and spreads short fingers to a 0.64 um pitch through gate_to_diffcont.
+
+## OTA layout: coupling between the halves
+
+In the first cut the differential tracks and straps ran side by side and the bands sat 0.3 um apart, so the extraction gave 38 fF from o1n to o1p and 8.8 fF from fn to fp (signoff extract). A quiet track or an empty slot now parts the two halves of each pair, and the bands are 1.2 um apart, which brings the two to 9.4 fF and 1.6 fF.
+
+## Pair end dummies carried the tail junction
+
+With the input pair's end dummies wired gate, drain and source to tail, Magic placed the whole junction area of the tail net (20.6 pm2, 0.164 mm of perimeter) on one dummy, and settle_fast at ss_cold found no operating point on the extracted OTA. Copies of the deck with that area zeroed or moved to a pair finger converged. The dummies now hold their gate and outer strip on vdd, and stand in the schematic as MD1 and MD2, because LVS drops only dummies whose terminals are all shorted.
+
+## CMFB layout: gate vias, dummy metal and clock coupling
+
+The kit's MOS generator with gate vias on placed the gate Metal2 pad 0.118 um from the terminal Metal2 (M2.b, V1.b in Magic's DRC), so each gate now leaves on Metal1 for 0.3 um before its via. The 0.25 um dummies had 0.063 um2 of terminal Metal1 (M1.d), now widened away from the gate. A jogged Metal2 strip formed a notch, and the CMFB2 outp track was 0.095 um long (M3.d). In the first routing the gate buses coupled the non-overlapping clocks by 18.4 to 18.7 fF (cmr to cmx, cmrb to cmx, cmrb to cmxb, signoff extract). The buses are now ordered by clock group with 0.9 um between groups, and the only pair across groups is cmrb to cmxb at 7.4 fF.
+
+## Extracted CMFBs without an ss_cold start
+
+With both CMFBs extracted, settle_fast at ss_cold found no operating point with ngspice's default solver, while the same bench on their schematics read 0.0352 %. Copies of the deck converged once the extracted coupling capacitors were removed, so the matrix rather than the circuit was at fault. Neither zeroed junction areas, pre_layout = 0 nor 100 source steps helped. KLU converges, and settle_fast reads the same at tt with either solver (0.00115 %). The transient decks now set klu. The loop decks tried it too, and their held operating points then failed at ss_cold (trouble with node mset), while with the default solver loop_lp reads 73.7 degrees there (signoff sim at ss_cold), so they keep the default solver, as the noise deck must.
