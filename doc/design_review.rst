@@ -91,17 +91,17 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The CMFB transmission gates read 250 to 265 kohm at ss_cold over 0.43 to 0.55 V, so their time constant with 200 fF is longer than a fast p1 and settle_fast carries a slow tail there.
      - high
      - A gate-boosted version met a seventh of p1 but kicked vb1 and vb2 at every edge and was taken out again (doc/failures.md). Still open and listed as cmfb_switches.
-     - ``make ron`` judges every CMFB path against a seventh of p1, through signoff sim at the four corners. settle_fast at ss_cold reads 0.035 %.
+     - ``make ron`` judges every CMFB path against a seventh of p1, through signoff sim at the four corners. settle_fast at ss_cold reads 0.0375 % with the core extracted.
    * - L2
      - Every transient deck started by source stepping from arbitrary CMFB charges, and at ss_cold settle_lp and the held loop operating point had no solution.
      - high
-     - Decks start with pd high for 198 ns and .ic on the CMFB control, summing, plate and output nodes. The loop decks seed 64 nodes of the held operating point from the end of their own transient. The 100 Gohm shunt stays as a regulariser.
+     - Decks start with pd high for 198 ns and .ic on the CMFB control, summing, plate and output nodes. The loop decks seed 64 nodes of the held operating point from the end of their own transient. A 10 Gohm shunt stays as a regulariser, which the power-down operating points of settle_fast and settle_lp need at ss_cold, and the transient decks solve with KLU, which the extracted CMFBs need there.
      - settle_lp, loop_lp, startup_lp and loop_fast have figures at ss_cold (CI, and signoff sim of loop_fast at each corner).
    * - L3
      - CMFB2 loses 56 mV of held charge in 5 us of sleep at ff_hot.
      - medium
-     - CMFB2's charge leaves through ctl2 as the outputs fall asleep, and CMFB1's held difference rose with the cascoded bias legs. Still open and listed as held_charge, with the OTA change it needs.
-     - wake prints held1_drift_mv and held2_drift_mv at every corner (53.3 and 71.0 mV at ff_hot). ``make sleep`` records the 50 us sleep in doc/wake_sleep.md.
+     - CMFB2's charge leaves through ctl2 as the outputs fall asleep, and CMFB1 leaks its held difference of about 57 mV through the open PMOS refresh switches toward its railed references. Both point to refresh switches that stay off with their terminals near a rail, such as NMOS-only switches with boosted gates, the repair that L1 needs too. Still open and listed as held_charge.
+     - wake prints held1_drift_mv and held2_drift_mv at every corner (59.1 and 48.6 mV at ff_hot with the OTA extracted). ``make sleep`` records the 50 us sleep in doc/wake_sleep.md.
    * - L4
      - Bias legs at other drain voltages than their diodes carry up to 1.5 times their design current in low-power mode.
      - medium

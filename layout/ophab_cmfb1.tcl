@@ -1,15 +1,18 @@
 # OPHAB first-stage CMFB layout
 
-set cell ophab_cmfb1
-
 # Set the capacitor unit and the net names of this block
-set capw 11.5
+# ophab_cmfb2.tcl sets its own before it runs this script.
+if {![info exists cell]} {
+    set cell ophab_cmfb1
+    set capw 11.5
+    set out_p o1p
+    set out_n o1n
+    set ctl ctl1
+    set ref vref1
+    set bias vb1
+    set cap_names {CS1P CR1P CR1N CS1N}
+}
 set capm [expr {$capw + 1.2}]
-set out_p o1p
-set out_n o1n
-set ctl ctl1
-set ref vref1
-set bias vb1
 
 # Snap to the 5 nm grid
 proc snap {v} {
@@ -140,7 +143,6 @@ foreach column $columns name $names {
 }
 
 # Place the capacitors
-set cap_names {CS1P CR1P CR1N CS1N}
 set cap_nets [list [list $out_p $ctl] {ap bp} {an bn} [list $out_n $ctl]]
 set cap_y_mid [expr {$cap_y + $capm / 2.0}]
 for {set k 0} {$k < 4} {incr k} {
