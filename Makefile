@@ -98,7 +98,7 @@ crossings: netlists
 mismatch: netlists
 	$(PYTHON) tools/record.py records/mismatch.toml doc/lp_mismatch.md settle_lp loop_lp --corners tt,ss_cold --samples 10
 
-# CPU table from a whole run: make cputime RUN=folder WALL=s CPU=s NAME="the run"
+# CPU table from a whole run: make cputime RUN="folders" WALL=s CPU=s NAME="the run"
 cputime:
 	$(PYTHON) tools/cputime.py $(RUN) --wall $(WALL) --cpu $(CPU) --name "$(NAME)"
 

@@ -131,7 +131,8 @@ def main(out, run_name="the last `signoff run signoff/ophab.toml` in build/signo
         item = items.get(name)
         if item is None:
             stretch = [note for note in report["checks"]["spec"]["notes"] if f"stretch row {name}," in note]
-            text = stretch[0].split(", ", 1)[1] if stretch else "not in report"
+            # The stage runs on extracted blocks too, so the note's 'on the schematic' is left out
+            text = stretch[0].split(", ", 1)[1].replace(" on the schematic", "") if stretch else "not in report"
         else:
             text = f"{item['status']}: {item['text']}"
         lines.append("")
