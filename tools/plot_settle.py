@@ -37,7 +37,7 @@ def main(source, out):
     upper.legend(loc="center right", fontsize=8)
     lower.set_ylabel("error (% of settled)")
     lower.set_xlabel("time into amplification (ns)")
-    upper.set_title("OPHAB fast-mode settling, tt, schematic")
+    upper.set_title("OPHAB fast-mode settling, tt, OTA and CMFBs extracted")
     figure.tight_layout()
     figure.savefig(out, dpi=80)
     print(f"plot_settle: wrote {out}")

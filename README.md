@@ -105,7 +105,7 @@ python3 -m pip install -r requirements.txt && make check
 
 ![Fast-mode settling at tt](doc/settle_fast_tt.png)
 
-The plot comes from `make settle` on commit 4e59600: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run on the schematic netlists (0.00100 % at 40 ns), plotted by `tools/plot_settle.py`.
+The plot comes from `make settle` on commit 28bca78: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run with the OTA and both CMFBs extracted (0.00155 % at 40 ns, the worse of the two signs), plotted by `tools/plot_settle.py`.
 
 ## Layout
 
