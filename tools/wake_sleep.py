@@ -59,9 +59,9 @@ def write_stimulus():
 def check_deck(end):
     # Refuse a deck whose transient stops short of the stimulus
     with open(DECK) as handle:
-        match = re.search(r"^tran\s+\S+\s+(\d+)n\s*$", handle.read(), re.M)
+        match = re.search(r"^tran\s+\S+\s+(\d+)n(\s+0\s+\S+)?\s*$", handle.read(), re.M)
     if not match:
-        raise RecordError(f"{DECK} has no 'tran STEP STOPn' line")
+        raise RecordError(f"{DECK} has no 'tran STEP STOPn [0 MAXSTEP]' line")
     if abs(float(match.group(1)) * 1e-9 - end) > 1e-9:
         raise RecordError(f"{DECK} stops at {match.group(1)} ns, the stimulus ends at {end * 1e9:.1f} ns")
 
