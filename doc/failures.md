@@ -133,3 +133,7 @@ The kit's MOS generator with gate vias on placed the gate Metal2 pad 0.118 um fr
 ## Extracted CMFBs without an ss_cold start
 
 With both CMFBs extracted, settle_fast at ss_cold found no operating point with ngspice's default solver, while the same bench on their schematics read 0.0352 %. Copies of the deck converged once the extracted coupling capacitors were removed, so the matrix rather than the circuit was at fault. Neither zeroed junction areas, pre_layout = 0 nor 100 source steps helped. KLU converges, and settle_fast reads the same at tt with either solver (0.00115 %). The transient decks now set klu. The loop decks tried it too, and their held operating points then failed at ss_cold (trouble with node mset), while with the default solver loop_lp reads 73.7 degrees there (signoff sim at ss_cold), so they keep the default solver, as the noise deck must.
+
+## Long-sleep record deck out of step with its stimulus
+
+`make sleep` refused its own deck: the deck stopped at 54600 ns while the stimulus, longer since the held phases became exactly 1 us, ends at 54804 ns, and its reader did not accept a tran line with a maximum step. The deck now stops with its stimulus and runs at 4 ns steps on KLU like the wake decks, and the reader takes the optional maximum step.
