@@ -2,9 +2,9 @@
 
 # Crossing corners
 
-Each block's shortest bench and the fast-mode stage benches are run once at the crossings that the specification's ranges allow beside the four locked corners, on the schematic netlists with estimated wire loads and no mismatch. The stage rows are held to the specification's limits, the block rows to their design targets.
+Each block's shortest bench and the fast-mode stage benches are run once at the crossings that the specification's ranges allow beside the four locked corners, with ophab_ota, ophab_cmfb1 and ophab_cmfb2 extracted from their layouts and the other blocks as schematics with estimated wire loads and no mismatch. The stage rows are held to the specification's limits, the block rows to their design targets.
 
-Run on commit 03839e3, 2026-12-25: `signoff sim records/crossings.toml bsw scnet clkgen settle_fast loop_fast --corner ss_cold_high,ss_cold_bcs,ss_hot_bcs,ff_hot_low,ff_hot_wcs,ff_cold --samples 0 -j 4`, exit 1.
+Run on commit c7694ac, 2026-12-25: `signoff sim records/crossings.toml bsw scnet clkgen settle_fast loop_fast --corner ss_cold_high,ss_cold_bcs,ss_hot_bcs,ff_hot_low,ff_hot_wcs,ff_cold --samples 0 -j 3`, exit 0.
 
 | corner | MOS | vdd (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -19,13 +19,13 @@ Run on commit 03839e3, 2026-12-25: `signoff sim records/crossings.toml bsw scnet
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| fast mode, full-scale differential output step, error 40 ns into amplification against the same phase held 1 us | at most 0.1 |  | % |  |  |  | not measured |
-| differential loop phase margin at the gain-of-two feedback factor, fast mode | at least 55 | 66.46 | deg | ff_cold | 66.46 | 71.863 | met on the schematic |
-| first-stage common-mode loop phase margin, fast mode | at least 45 | 90.834 | deg | ss_cold_bcs | 90.834 | 97.792 | met on the schematic |
-| second-stage common-mode loop phase margin, fast mode | at least 45 | 106.28 | deg | ss_cold_bcs | 106.28 | 113.47 | met on the schematic |
-| open-loop differential DC gain, fast mode | at least 66 | 63.043 | dB | ff_hot_low | 63.043 | 71.906 | missed on the schematic (stretch) |
-| first-stage common-mode loop phase margin in the p1 state, fast mode | at least 45 | 93.01 | deg | ss_cold_bcs | 93.01 | 96.908 | met on the schematic |
-| second-stage common-mode loop phase margin in the p1 state, where the outputs drive only Cf and the CMFB2 sense capacitors, fast mode | at least 45 | 115.85 | deg | ss_cold_high | 115.85 | 121.84 | met on the schematic |
+| fast mode, full-scale differential output step, error 40 ns into amplification against the same phase held 1 us | at most 0.1 | 0.030662 | % | ss_cold_bcs | 0.00055362 | 0.030662 | met on the schematic |
+| differential loop phase margin at the gain-of-two feedback factor, fast mode | at least 55 | 63.305 | deg | ff_cold | 63.305 | 69.01 | met on the schematic |
+| first-stage common-mode loop phase margin, fast mode | at least 45 | 87.363 | deg | ss_cold_bcs | 87.363 | 95.963 | met on the schematic |
+| second-stage common-mode loop phase margin, fast mode | at least 45 | 108.62 | deg | ss_cold_high | 108.62 | 115.47 | met on the schematic |
+| open-loop differential DC gain, fast mode | at least 66 | 62.935 | dB | ff_hot_low | 62.935 | 71.855 | missed on the schematic (stretch) |
+| first-stage common-mode loop phase margin in the p1 state, fast mode | at least 45 | 93.257 | deg | ss_cold_bcs | 93.257 | 97.519 | met on the schematic |
+| second-stage common-mode loop phase margin in the p1 state, where the outputs drive only Cf and the CMFB2 sense capacitors, fast mode | at least 45 | 119.57 | deg | ss_cold_high | 119.57 | 125.24 | met on the schematic |
 | bootstrapped switch on-resistance at 0.9 V, the top of the signal range | at most 300 | 257.81 | ohm | ss_cold_bcs | 105.67 | 257.81 | met on the schematic |
 | capacitor network gain around a two-stage stand-in amplifier | at least 1.96, at most 2.04 | 1.9973 | V/V | ss_hot_bcs | 1.9973 | 1.9993 | met on the schematic |
 | late p1 opens after the early p1, for bottom-plate sampling | at least 0.2 | 0.4114 | ns | ff_cold | 0.4114 | 0.97236 | met on the schematic |
@@ -40,31 +40,23 @@ Run on commit 03839e3, 2026-12-25: `signoff sim records/crossings.toml bsw scnet
 
 | row | ss_cold_high | ss_cold_bcs | ss_hot_bcs | ff_hot_low | ff_hot_wcs | ff_cold |
 |---|---|---|---|---|---|---|
-| pm_fast | 70.2878 | 69.0328 | 71.8634 | 69.6398 | 69.2784 | 66.4602 |
-| cm1_pm_fast | 92.7444 | 90.8341 | 93.4585 | 95.6607 | 97.7924 | 92.7093 |
-| cm2_pm_fast | 106.818 | 106.277 | 110.328 | 113.467 | 110.938 | 112.023 |
-| dc_gain_fast | 71.9055 | 69.3507 | 63.6546 | 63.0431 | 65.8027 | 71.0806 |
-| cm1_pm_p1_fast | 93.8182 | 93.0101 | 95.4412 | 96.2348 | 96.9084 | 93.2575 |
-| cm2_pm_p1_fast | 115.851 | 119.597 | 120.81 | 121.838 | 117.74 | 119.666 |
-| bsw_ron | 114.601 | 257.812 | 254.313 | 191.946 | 123.4 | 105.67 |
+| settle_fast | 0.00400206 | 0.0306619 | 0.0198399 | 0.008676 | 0.00567571 | 0.000553617 |
+| pm_fast | 67.872 | 67.4829 | 69.0102 | 66.5094 | 66.4784 | 63.3049 |
+| cm1_pm_fast | 89.4237 | 87.3633 | 90.6836 | 94.1969 | 95.9627 | 90.6069 |
+| cm2_pm_fast | 108.625 | 108.807 | 112.165 | 115.472 | 112.783 | 114.182 |
+| dc_gain_fast | 71.8549 | 69.1111 | 63.6211 | 62.9347 | 65.6712 | 71.0862 |
+| cm1_pm_p1_fast | 93.7366 | 93.257 | 96.2711 | 97.5187 | 97.4313 | 93.9254 |
+| cm2_pm_p1_fast | 119.571 | 124.391 | 124.69 | 125.238 | 120.832 | 123.209 |
+| bsw_ron | 114.601 | 257.812 | 254.309 | 191.946 | 123.4 | 105.67 |
 | scnet_gain | 1.99926 | 1.99801 | 1.99735 | 1.99802 | 1.99895 | 1.99857 |
-| clk_lag | 0.558302 | 0.879305 | 0.972357 | 0.671939 | 0.509235 | 0.411403 |
-| clk_gap | 1.52996 | 1.30292 | 1.20315 | 1.47144 | 1.58998 | 1.6703 |
-| clk_cm_gap | 0.222912 | 0.378211 | 0.369266 | 0.225585 | 0.162844 | 0.150143 |
-| clk_hold | 301.077 | 301.479 | 301.46 | 301.154 | 300.972 | 300.932 |
+| clk_lag | 0.558302 | 0.879268 | 0.972357 | 0.671939 | 0.509235 | 0.411403 |
+| clk_gap | 1.52992 | 1.30292 | 1.20315 | 1.47144 | 1.58998 | 1.67027 |
+| clk_cm_gap | 0.222986 | 0.37821 | 0.369266 | 0.225585 | 0.162843 | 0.150143 |
+| clk_hold | 301.076 | 301.479 | 301.46 | 301.154 | 300.972 | 300.932 |
 | clk_quiet | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | clk_states | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| clk_bias_order | 1.03641 | 1.43642 | 2.03161 | 1.62147 | 1.29523 | 0.892775 |
-
-## Figures of rows with a failed run
-
-These rows have no verdict above, because a run at some corner gave no figure. Each cell is what the run's measurement printed.
-
-| row | ss_cold_high | ss_cold_bcs | ss_hot_bcs | ff_hot_low | ff_hot_wcs | ff_cold |
-|---|---|---|---|---|---|---|
-| settle_fast | 0.00408391 | no figure | 0.0181078 | 0.00578272 | 0.00327962 | 0.000374193 |
+| clk_bias_order | 1.0364 | 1.43642 | 2.03161 | 1.62147 | 1.29523 | 0.892775 |
 
 ## Rows not met
 
-- row settle_fast, not measured: 1 of 6 runs gave no value: at ss_cold_bcs, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more; see build/records/crossings/spec/settle_fast/ss_cold_bcs/run.log
-- row dc_gain_fast, missed on the schematic: 63.0431 dB (at least 66) at ff_hot_low; 6 values from 63.043 to 71.906, 3 outside
+- row dc_gain_fast, missed on the schematic: 62.9347 dB (at least 66) at ff_hot_low; 6 values from 62.935 to 71.855, 3 outside
