@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Mc1 and Mc2 only sink, so when I15 exceeds I9 by more than the standing current of Mc the output common mode leaves its range, about one sample in seven in low-power mode with Mc at a quarter of the branch.
      - medium
      - Mc1 and Mc2 stand at 61 uA in fast mode and 12.5 uA in low-power mode at tt (mirror ratio 2.5, L = 0.4 um mirror devices to cut the spread). ``make spread`` (30 fixed-seed samples of the bias_op testbench through signoff sim, with ideal loop stand-ins) reads a mean of 5.0 sigma at tt and 4.7 sigma at ss_cold in low-power mode, so the four-sigma aim is met.
-     - ``make spread`` writes ``doc/branch_spread.md``. ``make mismatch`` (doc/lp_mismatch.md) meets settle_lp over 10 samples at tt and ss_cold, 0.030 % worst; loop_lp stops on its operating-point comparison in 3 of 20 samples, which is listed.
+     - ``make spread`` writes ``doc/branch_spread.md``. ``make mismatch`` (doc/lp_mismatch.md, on the extracted core) meets settle_lp over 10 samples at tt and ss_cold, 0.029 % worst, and every loop_lp operating point now matches its transient, but pm_lp reads 45.8 and 40.1 degrees in sample 8 at tt and ss_cold, under the 55 degrees of the row, which is listed as lp_mismatch_loop.
    * - R10
      - The CPU time of the longest runs was not costed, and a held reference per wake phase would cost about 80 us of simulation per corner.
      - medium

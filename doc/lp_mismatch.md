@@ -2,9 +2,9 @@
 
 # Low-power mode over mismatch
 
-settle_lp and loop_lp run over 10 fixed-seed mismatch samples at tt and ss_cold on the schematic netlists with estimated wire loads, because the class AB branch-current spread is widest in low-power mode and the main mismatch row runs fast mode only. Every sample is held to the specification's limits of the low-power rows.
+settle_lp and loop_lp run over 10 fixed-seed mismatch samples at tt and ss_cold with ophab_ota, ophab_cmfb1 and ophab_cmfb2 extracted from their layouts and the other blocks as schematics with estimated wire loads, because the class AB branch-current spread is widest in low-power mode and the main mismatch row runs fast mode only. Every sample is held to the specification's limits of the low-power rows.
 
-Run on commit 03839e3, 2026-12-25: `signoff sim records/mismatch.toml settle_lp loop_lp --corner tt,ss_cold --samples 10 -j 4`, exit 1.
+Run on commit c7694ac, 2026-12-25: `signoff sim records/mismatch.toml settle_lp loop_lp --corner tt,ss_cold --samples 10 -j 3`, exit 1.
 
 | corner | MOS | vdd (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -15,33 +15,34 @@ Run on commit 03839e3, 2026-12-25: `signoff sim records/mismatch.toml settle_lp 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| low-power mode, full-scale differential output step, error 160 ns into amplification against the same phase held 1 us | at most 0.1 | 0.0055844 | % | ss_cold | 6.4424e-05 | 0.0055844 | met on the schematic |
-| differential loop phase margin at the gain-of-two feedback factor, low-power mode | at least 55 | 70.859 | deg | tt | 70.859 | 75.017 | met on the schematic |
-| first-stage common-mode loop phase margin, low-power mode | at least 45 | 94.993 | deg | ss_cold | 94.993 | 98.363 | met on the schematic |
-| second-stage common-mode loop phase margin, low-power mode | at least 45 | 101.97 | deg | ss_cold | 101.97 | 109.07 | met on the schematic |
-| open-loop differential DC gain, low-power mode | at least 66 | 70.575 | dB | tt | 70.575 | 72.314 | met on the schematic (stretch) |
-| first-stage common-mode loop phase margin in the p1 state, low-power mode | at least 45 | 95.501 | deg | ss_cold | 95.501 | 96.163 | met on the schematic |
-| second-stage common-mode loop phase margin in the p1 state, where the outputs drive only Cf and the CMFB2 sense capacitors, low-power mode | at least 45 | 113.89 | deg | ss_cold | 113.89 | 116.48 | met on the schematic |
-| low-power settling over mismatch samples | at most 0.1 | 0.030304 | % | ss_cold sample 2 | 6.4707e-05 | 0.030304 | met on the schematic |
-| low-power differential phase margin over mismatch samples | at least 55 |  | deg |  |  |  | not measured |
-| low-power first-stage CM margin over mismatch samples | at least 45 |  | deg |  |  |  | not measured |
-| low-power second-stage CM margin over mismatch samples | at least 45 |  | deg |  |  |  | not measured |
+| low-power mode, full-scale differential output step, error 160 ns into amplification against the same phase held 1 us | at most 0.1 | 0.003331 | % | ss_cold | 0.00014873 | 0.003331 | met on the schematic |
+| differential loop phase margin at the gain-of-two feedback factor, low-power mode | at least 55 | 68.685 | deg | tt | 68.685 | 73.68 | met on the schematic |
+| first-stage common-mode loop phase margin, low-power mode | at least 45 | 88.847 | deg | ss_cold | 88.847 | 94.802 | met on the schematic |
+| second-stage common-mode loop phase margin, low-power mode | at least 45 | 102.76 | deg | ss_cold | 102.76 | 111.07 | met on the schematic |
+| open-loop differential DC gain, low-power mode | at least 66 | 70.529 | dB | tt | 70.529 | 72.124 | met on the schematic (stretch) |
+| first-stage common-mode loop phase margin in the p1 state, low-power mode | at least 45 | 94.484 | deg | ss_cold | 94.484 | 95.555 | met on the schematic |
+| second-stage common-mode loop phase margin in the p1 state, where the outputs drive only Cf and the CMFB2 sense capacitors, low-power mode | at least 45 | 118.08 | deg | ss_cold | 118.08 | 120.1 | met on the schematic |
+| low-power settling over mismatch samples | at most 0.1 | 0.029489 | % | ss_cold sample 8 | 2.0989e-05 | 0.029489 | met on the schematic |
+| low-power differential phase margin over mismatch samples | at least 55 | 40.084 | deg | ss_cold sample 8 | 40.084 | 79.85 | missed on the schematic |
+| low-power first-stage CM margin over mismatch samples | at least 45 | 83.305 | deg | ss_cold sample 6 | 83.305 | 111.98 | met on the schematic |
+| low-power second-stage CM margin over mismatch samples | at least 45 | 98.291 | deg | ss_cold sample 3 | 98.291 | 117.77 | met on the schematic |
 
 ## Figures by corner
 
 | row | tt | ss_cold |
 |---|---|---|
-| settle_lp | 6.44242e-05 | 0.00558441 |
-| pm_lp | 70.8586 | 75.0168 |
-| cm1_pm_lp | 98.3632 | 94.9933 |
-| cm2_pm_lp | 109.074 | 101.975 |
-| dc_gain_lp | 70.5746 | 72.3144 |
-| cm1_pm_p1_lp | 96.1631 | 95.5007 |
-| cm2_pm_p1_lp | 116.478 | 113.888 |
-| settle_lp_mismatch | 6.471e-05 to 0.001409 (10 samples) | 0.006794 to 0.0303 (10 samples) |
+| settle_lp | 0.000148727 | 0.00333103 |
+| pm_lp | 68.685 | 73.6804 |
+| cm1_pm_lp | 94.802 | 88.8472 |
+| cm2_pm_lp | 111.069 | 102.758 |
+| dc_gain_lp | 70.5288 | 72.1236 |
+| cm1_pm_p1_lp | 95.555 | 94.4838 |
+| cm2_pm_p1_lp | 120.096 | 118.082 |
+| settle_lp_mismatch | 2.099e-05 to 0.004312 (10 samples) | 0.005177 to 0.02949 (10 samples) |
+| pm_lp_mismatch | 45.8 to 76.19 (10 samples) | 40.08 to 79.85 (10 samples) |
+| cm1_pm_lp_mismatch | 88.53 to 108.5 (10 samples) | 83.31 to 112 (10 samples) |
+| cm2_pm_lp_mismatch | 105.9 to 117.8 (10 samples) | 98.29 to 110.7 (10 samples) |
 
 ## Rows not met
 
-- row pm_lp_mismatch, not measured: 3 of 20 runs gave no value: at tt sample 1, the post of bench loop_lp exited with 1: loop: error: loop_op.txt: operating point is 5.69 mV from the transient, above 5 mV; see build/records/mismatch/spec/loop_lp/tt_sample_1/post.log
-- row cm1_pm_lp_mismatch, not measured: 3 of 20 runs gave no value: at tt sample 1, the post of bench loop_lp exited with 1: loop: error: loop_op.txt: operating point is 5.69 mV from the transient, above 5 mV; see build/records/mismatch/spec/loop_lp/tt_sample_1/post.log
-- row cm2_pm_lp_mismatch, not measured: 3 of 20 runs gave no value: at tt sample 1, the post of bench loop_lp exited with 1: loop: error: loop_op.txt: operating point is 5.69 mV from the transient, above 5 mV; see build/records/mismatch/spec/loop_lp/tt_sample_1/post.log
+- row pm_lp_mismatch, missed on the schematic: 40.0837 deg (at least 55) at ss_cold sample 8; 20 values from 40.084 to 79.85, 2 outside
