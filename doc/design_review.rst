@@ -101,7 +101,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - CMFB2 loses 56 mV of held charge in 5 us of sleep at ff_hot.
      - medium
      - CMFB2's charge leaves through ctl2 as the outputs fall asleep, and CMFB1 leaks its held difference of about 57 mV through the open PMOS refresh switches toward its railed references. Both point to refresh switches that stay off with their terminals near a rail, such as NMOS-only switches with boosted gates, the repair that L1 needs too. Still open and listed as held_charge.
-     - wake prints held1_drift_mv and held2_drift_mv at every corner (59.1 and 48.6 mV at ff_hot with the OTA extracted). ``make sleep`` records the 50 us sleep in doc/wake_sleep.md.
+     - wake prints held1_drift_mv and held2_drift_mv at every corner (56.8 and 46.0 mV at ff_hot in the CI run of 4475d91, and 104.8 and 246.4 mV after 50 us of sleep). ``make sleep`` records the 50 us sleep in doc/wake_sleep.md.
    * - L4
      - Bias legs at other drain voltages than their diodes carry up to 1.5 times their design current in low-power mode.
      - medium
