@@ -137,3 +137,7 @@ With both CMFBs extracted, settle_fast at ss_cold found no operating point with 
 ## Long-sleep record deck out of step with its stimulus
 
 `make sleep` refused its own deck: the deck stopped at 54600 ns while the stimulus, longer since the held phases became exactly 1 us, ends at 54804 ns, and its reader did not accept a tran line with a maximum step. The deck now stops with its stimulus and runs at 4 ns steps on KLU like the wake decks, and the reader takes the optional maximum step.
+
+## Low-power margin lost over mismatch
+
+make mismatch on the extracted core reads pm_lp at 45.8 degrees in sample 8 at tt and 40.1 degrees in the same sample at ss_cold, against 55 degrees. The other 18 samples read 57.96 to 79.85 degrees (doc/lp_mismatch.md). The held operating point of that sample has o1 64 mV above the nominal sample's level, so M9 carries 9.1 uA against 38.3 uA and Mc1 2.8 against 12.4 uA (probed on a copy of the run's deck by summing the extracted fingers). The class AB stage runs at a quarter of its current, and its pole falls toward the crossover. o1 is set through vref1 and the vb1 replica, whose devices are small, and in low-power mode the drivers sit in weak inversion, where 64 mV is a factor of four. Not repaired yet.
