@@ -97,7 +97,7 @@ On a fresh machine with the PDK, xschem, ngspice and signoff installed, the main
 python3 -m pip install -r requirements.txt matplotlib && make settle
 ```
 
-The tests, as CI runs them (netlists from the xschem schematics, the comparison of the stimuli with their generator, the measurement tests, `signoff run` on each configuration in `signoff/`, then the pending list). `PDK_ROOT` must point at the folder that holds ihp-sg13g2. `.ci/run` installs the same packages and then calls `make check`:
+The tests, as CI runs them (netlists from the xschem schematics, the layouts from their Magic scripts, the comparison of the stimuli with their generator, the measurement and rule-script tests, the rule script on the three layouts, `signoff run` on each configuration in `signoff/`, then the pending list). The check needs xschem, ngspice, Magic and signoff on the path, and the klayout Python module from requirements.txt. `PDK_ROOT` must point at the folder that holds ihp-sg13g2. `.ci/run` installs the same packages and then calls `make check`:
 
 ```
 python3 -m pip install -r requirements.txt && make check
