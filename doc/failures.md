@@ -140,4 +140,4 @@ With both CMFBs extracted, settle_fast at ss_cold found no operating point with 
 
 ## Low-power margin lost over mismatch
 
-make mismatch on the extracted core reads pm_lp at 45.8 degrees in sample 8 at tt and 40.1 degrees in the same sample at ss_cold, against 55 degrees. The other 18 samples read 57.96 to 79.85 degrees (doc/lp_mismatch.md). The held operating point of that sample has o1 64 mV above the nominal sample's level, so M9 carries 9.1 uA against 38.3 uA and Mc1 2.8 against 12.4 uA (probed on a copy of the run's deck by summing the extracted fingers). The class AB stage runs at a quarter of its current, and its pole falls toward the crossover. o1 is set through vref1 and the vb1 replica, whose devices are small, and in low-power mode the drivers sit in weak inversion, where 64 mV is a factor of four. Not repaired yet.
+make mismatch on the extracted core reads pm_lp at 45.8 degrees in sample 8 at tt and 40.1 degrees in the same sample at ss_cold, against 55 degrees. The other 18 samples read 57.96 to 79.85 degrees (doc/lp_mismatch.md). The held operating point of that sample has o1 64 mV above the nominal sample's level, so M9 carries 9.1 uA against 38.3 uA and Mc1 2.8 against 12.4 uA (probed on a copy of the run's deck by summing the extracted fingers). The class AB stage runs at a quarter of its current, and its pole falls toward the crossover. CMFB1 still holds o1 - ctl1 at vref1 - vb1 (26 mV), but ctl1 sits 74 mV above vb1, against 9 mV in the nominal sample. The current mismatch of the folding sinks, loads and pair must be taken up by MT2, whose transconductance is small in low-power mode, and CMFB1 carries the shift of its gate onto o1, where the drivers sit in weak inversion and 64 mV is a factor of four. The repair is a larger MT2 transconductance in low-power mode or less mismatch in M3 and M7. It is not made yet.
