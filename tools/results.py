@@ -92,13 +92,30 @@ def failed_post(bench, corner, run=RUN):
         return any(re.match(r"^\w+: error:", line) for line in handle)
 
 
-def main(out, run_name="the last `signoff run signoff/ophab.toml` in build/signoff/ophab"):
-    report_path = os.path.join(RUN, "report.json")
+TABLE_HEAD = ["| row | limit | " + " | ".join(CORNERS) + " | verdict |", "|---|---|" + "---|" * len(CORNERS) + "---|"]
+
+
+def load_report(run, config):
+    """The report of a finished signoff run and its spec items by name."""
+    report_path = os.path.join(run, "report.json")
     if not os.path.exists(report_path):
-        raise SystemExit(f"results: {report_path} is missing; run signoff run signoff/ophab.toml first")
+        raise SystemExit(f"results: {report_path} is missing; run signoff run {config} first")
     with open(report_path) as handle:
         report = json.load(handle)
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
+    return report, items
+
+
+def row_line(row, cells, items):
+    item = items.get(row["name"])
+    verdict = "stretch" if row.get("stretch") else (item["status"] if item else "not in report")
+    label = LABELS.get(row["name"], row["name"])
+    unit = f" ({row['unit']})" if "unit" in row else ""
+    return f"| {label}{unit} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} |"
+
+
+def main(out, run_name="the last `signoff run signoff/ophab.toml` in build/signoff/ophab"):
+    report, items = load_report(RUN, CONFIG)
     drawn = [entry["name"] for entry in config_entries("cell") if entry.get("layout")]
     if drawn:
         source = (f"with {', '.join(drawn)} extracted from their layouts (capacitance only) and the other blocks "
@@ -110,20 +127,14 @@ def main(out, run_name="the last `signoff run signoff/ophab.toml` in build/signo
              f"{report['verdict']}), {source}. A cell reads 'failed' where the bench ran at that corner and gave no figure, and 'not run' where the row does not run there. "
              "Each row whose verdict is error or fail stands in signoff/pending with its reason. Rows whose bench is not "
              "built yet are left out here and listed there. Noise is an estimate from .noise with the sampled kT/C "
-             "added, since ngspice has no periodic noise analysis.", "",
-             "| row | limit | " + " | ".join(CORNERS) + " | verdict |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+             "added, since ngspice has no periodic noise analysis.", ""] + TABLE_HEAD
     for row in spec_rows():
         bench, figure = row["figure"].split(".", 1)
         if row.get("samples"):
             continue
         cells = [cell(bench, corner, figure) if corner in row.get("corners", CORNERS) else "not run"
                  for corner in CORNERS]
-        item = items.get(row["name"])
-        verdict = "stretch" if row.get("stretch") else (item["status"] if item else "not in report")
-        label = LABELS.get(row["name"], row["name"])
-        unit = f" ({row['unit']})" if "unit" in row else ""
-        lines.append(f"| {label}{unit} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} |")
+        lines.append(row_line(row, cells, items))
     for row in spec_rows():
         if not row.get("samples"):
             continue
@@ -144,30 +155,20 @@ def main(out, run_name="the last `signoff run signoff/ophab.toml` in build/signo
 
 def core_lines(run=CORE_RUN, config=CORE_CONFIG):
     """The drawn core's own rows, from the same CI run of signoff/ophab_amp.toml."""
-    report_path = os.path.join(run, "report.json")
-    if not os.path.exists(report_path):
-        raise SystemExit(f"results: {report_path} is missing; run signoff run {config} first")
-    with open(report_path) as handle:
-        report = json.load(handle)
+    report, items = load_report(run, config)
     checks = report["checks"]
     verdicts = ", ".join(f"{name} {checks[name]['status']}" for name in ("drc", "lvs", "pex") if name in checks)
-    items = {item["name"]: item for item in checks.get("spec", {}).get("items", [])}
     lines = ["", f"The drawn core alone, from signoff/ophab_amp.toml in the same run (verdict {report['verdict']}, "
-             f"{verdicts or 'no layout check in the report'}):", "",
-             "| row | limit | " + " | ".join(CORNERS) + " | verdict |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+             f"{verdicts or 'no layout check in the report'}):", ""] + TABLE_HEAD
     for row in config_entries("spec", config):
         bench, figure = row["figure"].split(".", 1)
-        unit = f" ({row['unit']})" if "unit" in row else ""
-        item = items.get(row["name"])
-        verdict = "stretch" if row.get("stretch") else (item["status"] if item else "not in report")
         if figure == "area_um2":
             value = report["figures"].get(row["figure"])
             text = f"{value:.0f}" if value is not None else "no value"
             cells = [text] + [""] * (len(CORNERS) - 1)
         else:
             cells = [cell(bench, corner, figure, run) for corner in CORNERS]
-        lines.append(f"| {row['name']}{unit} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} |")
+        lines.append(row_line(row, cells, items))
     return lines
 
 
