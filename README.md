@@ -117,6 +117,8 @@ The OTA and both CMFBs are drawn, each by a short Magic Tcl script in `layout/` 
 | ophab_cmfb1 | 58.3 x 32.7 | sense and refresh capacitors in one mirrored row, sense-refresh-refresh-sense, transmission gates mirrored about the middle |
 | ophab_cmfb2 | 44.7 x 29.3 | as ophab_cmfb1, with the smaller capacitors |
 
+The sizes are the bounding boxes that `make layout` printed, and the pictures below come from `make layout-plots`, both on commit 4204c27. The CI run of 4475d91 reads the same areas (5721, 1902 and 1306 um2).
+
 `signoff/ophab_amp.toml` judges the drawn core on its own: the kit's DRC, LVS against the schematics, the extraction, the planted layout fault (a crossed input-pair unit, caught by LVS) and the row amp_pm from the bench amp_loop, which places the extracted core in the stage's loop testbench. `make rules` measures the latch-up rule LU.b and the wide-metal spacing rules on the three layouts with `tools/rules.py`, whose passing and failing cases are in `tests/cases/`. `make layout-plots` writes the pictures below.
 
 ![ophab_ota](doc/ophab_ota.png)

@@ -110,6 +110,10 @@ With the cascoded bias legs, loop_fast at ss_cold stopped in its measurement: th
 
 With the plain CMFB gates and the cascoded bias legs, the power-down operating point of settle_lp failed at ss_cold in CI (gmin stepping, source stepping and the transient fallback, with 'trouble with node mset'; CI run of 2b778d9). Raising the iteration limits did not help, and neither did the limits together with a 10 Gohm shunt. The 10 Gohm shunt alone converges. settle_lp now sets it in its own deck, with the drift it costs stated beside it, and reads 0.0056 % at ss_cold, 0.000064 % at tt, 0.00079 % at ss_hot and 0.0070 % at ff_hot (signoff sim settle_lp at each corner). This deck still needs the shunt to find its start, which is what design review L2 set out to remove.
 
+## settle_fast lost its ss_cold start with the 1 um tail
+
+With the tail devices at 1 um, settle_fast at ss_cold found no power-down operating point (gmin and source stepping failed, and the transient fallback stopped on node mset; signoff sim settle_fast --corner ss_cold). On copies of that deck, 100 source steps or a nodeset on the bench mirror did not help, and a 10 Gohm shunt converged. The fixture's shunt went from 100 Gohm to 10 Gohm for every deck, with its drift stated beside it, and settle_lp lost its own override. settle_fast then read 0.0338 % at ss_cold, still on the schematic core.
+
 ## startup stopped at 4 ns time steps
 
 With its maximum time step raised from 1 ns to 4 ns to save run time, startup at ss_cold stopped on a time step too small at 689 ns of its supply ramp (trouble with node p1; signoff sim startup --corner ss_cold). At 1 ns it reads 0.0226 %. startup keeps 1 ns. wake, wake_p1, wake_mode, startup_lp and settle_lp run at 4 ns.
