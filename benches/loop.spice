@@ -56,7 +56,9 @@ iinj2 0 ctl2o dc 0 ac 0
 + v(xdut.xclk.pddly3)={seed60} v(xdut.xclk.pddly4)={seed61} v(xdut.xclk.pddly5)={seed62}
 + v(xdut.xclk.pddly6)={seed63} v(xdut.xclk.pdan)={seed64}
 
-.option method=gear reltol=1e-4
+* The transient only seeds the held operating point, so ngspice's usual
+* tolerance will do.
+.option method=gear reltol=1e-3
 
 * save what the analyses read
 .control

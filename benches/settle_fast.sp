@@ -20,7 +20,7 @@ xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
 set wr_singlescale
 set wr_vecnames
 save voutp voutn vid p1 p2 xdut.o1p xdut.o1n
-tran 0.5n 2904n 0 1n
+tran 0.5n 2904n 0 4n
 let vod = v(voutp) - v(voutn)
 let o1d = v(xdut.o1p) - v(xdut.o1n)
 wrdata settle.txt vod vid p2 p1 o1d

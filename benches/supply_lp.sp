@@ -15,7 +15,9 @@ vsupplysource vsupply 0 {vdd}
 xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
 .include benches/start.spice
 
-.option method=gear reltol=1e-4 klu
+* Read only averages or levels at the end of a phase, so ngspice's usual
+* tolerance will do. The settling decks keep 1e-4.
+.option method=gear reltol=1e-3 klu
 .control
 set wr_singlescale
 set wr_vecnames

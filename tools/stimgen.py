@@ -103,12 +103,13 @@ def write(name, seq, note, out_dir, held=False):
 
 
 def transfer():
+    # Each p1 resets the network, so two cycles a level give two settled samples of it
     seq = Sequence()
-    seq.alternate(8)
+    seq.alternate(4)
     for vid in (-FULL, -FULL / 2, 0.0, FULL / 2, FULL):
-        for _ in range(4):
+        for _ in range(2):
             seq.cycle(vid)
-    return seq, "fast mode, 200 ns of power-down, 8 alternating cycles, then five levels of 4 cycles each"
+    return seq, "fast mode, 200 ns of power-down, 4 alternating cycles, then five levels of 2 cycles each"
 
 
 def settle(period):
@@ -121,7 +122,7 @@ def settle(period):
 
 def wake(release, mode_change=False):
     seq = Sequence()
-    seq.alternate(8)
+    seq.alternate(4)
     seq.held_pair()
     seq.alternate(2, first=FULL)
     period = FAST
@@ -144,8 +145,9 @@ def wake(release, mode_change=False):
         seq.level("pd", start + FAST / 2 - GAP, 0)
     else:
         seq.level("pd", seq.time - GAP, 0)
+    # Run to phase twelve, counting the phase of the release as the first
     sign = -sign
-    for _ in range(14):
+    for _ in range(11):
         seq.cycle(sign)
         sign = -sign
     where = "2 ns before p2 rises" if release == "p2" else "2 ns before p1 rises"

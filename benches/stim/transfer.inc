@@ -1,6 +1,6 @@
 * transfer stimulus, typed by tools/stimgen.py, edit that file
-* fast mode, 200 ns of power-down, 8 alternating cycles, then five levels of 4 cycles each
-* ends at 3000.0 ns
+* fast mode, 200 ns of power-down, 4 alternating cycles, then five levels of 2 cycles each
+* ends at 1600.0 ns
 vp1s p1s 0 dc 0 pwl(
 + 0.0000n 0 200.0000n 0 200.2000n {vdd} 248.0000n {vdd}
 + 248.2000n 0 300.0000n 0 300.2000n {vdd} 348.0000n {vdd}
@@ -16,21 +16,7 @@ vp1s p1s 0 dc 0 pwl(
 + 1248.2000n 0 1300.0000n 0 1300.2000n {vdd} 1348.0000n {vdd}
 + 1348.2000n 0 1400.0000n 0 1400.2000n {vdd} 1448.0000n {vdd}
 + 1448.2000n 0 1500.0000n 0 1500.2000n {vdd} 1548.0000n {vdd}
-+ 1548.2000n 0 1600.0000n 0 1600.2000n {vdd} 1648.0000n {vdd}
-+ 1648.2000n 0 1700.0000n 0 1700.2000n {vdd} 1748.0000n {vdd}
-+ 1748.2000n 0 1800.0000n 0 1800.2000n {vdd} 1848.0000n {vdd}
-+ 1848.2000n 0 1900.0000n 0 1900.2000n {vdd} 1948.0000n {vdd}
-+ 1948.2000n 0 2000.0000n 0 2000.2000n {vdd} 2048.0000n {vdd}
-+ 2048.2000n 0 2100.0000n 0 2100.2000n {vdd} 2148.0000n {vdd}
-+ 2148.2000n 0 2200.0000n 0 2200.2000n {vdd} 2248.0000n {vdd}
-+ 2248.2000n 0 2300.0000n 0 2300.2000n {vdd} 2348.0000n {vdd}
-+ 2348.2000n 0 2400.0000n 0 2400.2000n {vdd} 2448.0000n {vdd}
-+ 2448.2000n 0 2500.0000n 0 2500.2000n {vdd} 2548.0000n {vdd}
-+ 2548.2000n 0 2600.0000n 0 2600.2000n {vdd} 2648.0000n {vdd}
-+ 2648.2000n 0 2700.0000n 0 2700.2000n {vdd} 2748.0000n {vdd}
-+ 2748.2000n 0 2800.0000n 0 2800.2000n {vdd} 2848.0000n {vdd}
-+ 2848.2000n 0 2900.0000n 0 2900.2000n {vdd} 2948.0000n {vdd}
-+ 2948.2000n 0 )
++ 1548.2000n 0 )
 vp2s p2s 0 dc 0 pwl(
 + 0.0000n 0 250.0000n 0 250.2000n {vdd} 298.0000n {vdd}
 + 298.2000n 0 350.0000n 0 350.2000n {vdd} 398.0000n {vdd}
@@ -46,21 +32,7 @@ vp2s p2s 0 dc 0 pwl(
 + 1298.2000n 0 1350.0000n 0 1350.2000n {vdd} 1398.0000n {vdd}
 + 1398.2000n 0 1450.0000n 0 1450.2000n {vdd} 1498.0000n {vdd}
 + 1498.2000n 0 1550.0000n 0 1550.2000n {vdd} 1598.0000n {vdd}
-+ 1598.2000n 0 1650.0000n 0 1650.2000n {vdd} 1698.0000n {vdd}
-+ 1698.2000n 0 1750.0000n 0 1750.2000n {vdd} 1798.0000n {vdd}
-+ 1798.2000n 0 1850.0000n 0 1850.2000n {vdd} 1898.0000n {vdd}
-+ 1898.2000n 0 1950.0000n 0 1950.2000n {vdd} 1998.0000n {vdd}
-+ 1998.2000n 0 2050.0000n 0 2050.2000n {vdd} 2098.0000n {vdd}
-+ 2098.2000n 0 2150.0000n 0 2150.2000n {vdd} 2198.0000n {vdd}
-+ 2198.2000n 0 2250.0000n 0 2250.2000n {vdd} 2298.0000n {vdd}
-+ 2298.2000n 0 2350.0000n 0 2350.2000n {vdd} 2398.0000n {vdd}
-+ 2398.2000n 0 2450.0000n 0 2450.2000n {vdd} 2498.0000n {vdd}
-+ 2498.2000n 0 2550.0000n 0 2550.2000n {vdd} 2598.0000n {vdd}
-+ 2598.2000n 0 2650.0000n 0 2650.2000n {vdd} 2698.0000n {vdd}
-+ 2698.2000n 0 2750.0000n 0 2750.2000n {vdd} 2798.0000n {vdd}
-+ 2798.2000n 0 2850.0000n 0 2850.2000n {vdd} 2898.0000n {vdd}
-+ 2898.2000n 0 2950.0000n 0 2950.2000n {vdd} 2998.0000n {vdd}
-+ 2998.2000n 0 )
++ 1598.2000n 0 )
 vpds pds 0 dc {vdd} pwl(
 + 0.0000n {vdd} 198.0000n {vdd} 198.2000n 0 )
 vmodes modes 0 dc {vdd} pwl(
@@ -68,16 +40,9 @@ vmodes modes 0 dc {vdd} pwl(
 vids vid 0 dc 0 pwl(
 + 0.0000n 0 200.0000n 0 201.0000n 0.25 300.0000n 0.25
 + 301.0000n -0.25 400.0000n -0.25 401.0000n 0.25 500.0000n 0.25
-+ 501.0000n -0.25 600.0000n -0.25 601.0000n 0.25 700.0000n 0.25
-+ 701.0000n -0.25 800.0000n -0.25 801.0000n 0.25 900.0000n 0.25
-+ 901.0000n -0.25 1000.0000n -0.25 1001.0000n -0.25 1100.0000n -0.25
-+ 1101.0000n -0.25 1200.0000n -0.25 1201.0000n -0.25 1300.0000n -0.25
-+ 1301.0000n -0.25 1400.0000n -0.25 1401.0000n -0.125 1500.0000n -0.125
-+ 1501.0000n -0.125 1600.0000n -0.125 1601.0000n -0.125 1700.0000n -0.125
-+ 1701.0000n -0.125 1800.0000n -0.125 1801.0000n 0 1900.0000n 0
-+ 1901.0000n 0 2000.0000n 0 2001.0000n 0 2100.0000n 0
-+ 2101.0000n 0 2200.0000n 0 2201.0000n 0.125 2300.0000n 0.125
-+ 2301.0000n 0.125 2400.0000n 0.125 2401.0000n 0.125 2500.0000n 0.125
-+ 2501.0000n 0.125 2600.0000n 0.125 2601.0000n 0.25 2700.0000n 0.25
-+ 2701.0000n 0.25 2800.0000n 0.25 2801.0000n 0.25 2900.0000n 0.25
-+ 2901.0000n 0.25 )
++ 501.0000n -0.25 600.0000n -0.25 601.0000n -0.25 700.0000n -0.25
++ 701.0000n -0.25 800.0000n -0.25 801.0000n -0.125 900.0000n -0.125
++ 901.0000n -0.125 1000.0000n -0.125 1001.0000n 0 1100.0000n 0
++ 1101.0000n 0 1200.0000n 0 1201.0000n 0.125 1300.0000n 0.125
++ 1301.0000n 0.125 1400.0000n 0.125 1401.0000n 0.25 1500.0000n 0.25
++ 1501.0000n 0.25 )
