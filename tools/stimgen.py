@@ -122,7 +122,7 @@ def settle(period):
 
 def wake(release, mode_change=False):
     seq = Sequence()
-    seq.alternate(4)
+    seq.alternate(8)
     seq.held_pair()
     seq.alternate(2, first=FULL)
     period = FAST

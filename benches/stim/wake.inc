@@ -1,18 +1,18 @@
 * wake stimulus, typed by tools/stimgen.py, edit that file
 * 200 ns of power-down at the start, then fast mode, held references, 5 us of power-down with clocks running, release 2 ns before p2 rises
-* ends at 9104.0 ns
+* ends at 9504.0 ns
 vp1s p1s 0 dc 0 pwl(
 + 0.0000n 0 200.0000n 0 200.2000n {vdd} 248.0000n {vdd}
 + 248.2000n 0 300.0000n 0 300.2000n {vdd} 348.0000n {vdd}
 + 348.2000n 0 400.0000n 0 400.2000n {vdd} 448.0000n {vdd}
 + 448.2000n 0 500.0000n 0 500.2000n {vdd} 548.0000n {vdd}
 + 548.2000n 0 600.0000n 0 600.2000n {vdd} 648.0000n {vdd}
-+ 648.2000n 0 1652.0000n 0 1652.2000n {vdd} 1700.0000n {vdd}
-+ 1700.2000n 0 2704.0000n 0 2704.2000n {vdd} 2752.0000n {vdd}
-+ 2752.2000n 0 2804.0000n 0 2804.2000n {vdd} 2852.0000n {vdd}
-+ 2852.2000n 0 2904.0000n 0 2904.2000n {vdd} 2952.0000n {vdd}
-+ 2952.2000n 0 3004.0000n 0 3004.2000n {vdd} 3052.0000n {vdd}
-+ 3052.2000n 0 3104.0000n 0 3104.2000n {vdd} 3152.0000n {vdd}
++ 648.2000n 0 700.0000n 0 700.2000n {vdd} 748.0000n {vdd}
++ 748.2000n 0 800.0000n 0 800.2000n {vdd} 848.0000n {vdd}
++ 848.2000n 0 900.0000n 0 900.2000n {vdd} 948.0000n {vdd}
++ 948.2000n 0 1000.0000n 0 1000.2000n {vdd} 1048.0000n {vdd}
++ 1048.2000n 0 2052.0000n 0 2052.2000n {vdd} 2100.0000n {vdd}
++ 2100.2000n 0 3104.0000n 0 3104.2000n {vdd} 3152.0000n {vdd}
 + 3152.2000n 0 3204.0000n 0 3204.2000n {vdd} 3252.0000n {vdd}
 + 3252.2000n 0 3304.0000n 0 3304.2000n {vdd} 3352.0000n {vdd}
 + 3352.2000n 0 3404.0000n 0 3404.2000n {vdd} 3452.0000n {vdd}
@@ -72,18 +72,22 @@ vp1s p1s 0 dc 0 pwl(
 + 8752.2000n 0 8804.0000n 0 8804.2000n {vdd} 8852.0000n {vdd}
 + 8852.2000n 0 8904.0000n 0 8904.2000n {vdd} 8952.0000n {vdd}
 + 8952.2000n 0 9004.0000n 0 9004.2000n {vdd} 9052.0000n {vdd}
-+ 9052.2000n 0 )
++ 9052.2000n 0 9104.0000n 0 9104.2000n {vdd} 9152.0000n {vdd}
++ 9152.2000n 0 9204.0000n 0 9204.2000n {vdd} 9252.0000n {vdd}
++ 9252.2000n 0 9304.0000n 0 9304.2000n {vdd} 9352.0000n {vdd}
++ 9352.2000n 0 9404.0000n 0 9404.2000n {vdd} 9452.0000n {vdd}
++ 9452.2000n 0 )
 vp2s p2s 0 dc 0 pwl(
 + 0.0000n 0 250.0000n 0 250.2000n {vdd} 298.0000n {vdd}
 + 298.2000n 0 350.0000n 0 350.2000n {vdd} 398.0000n {vdd}
 + 398.2000n 0 450.0000n 0 450.2000n {vdd} 498.0000n {vdd}
 + 498.2000n 0 550.0000n 0 550.2000n {vdd} 598.0000n {vdd}
-+ 598.2000n 0 650.0000n 0 650.2000n {vdd} 1650.0000n {vdd}
-+ 1650.2000n 0 1702.0000n 0 1702.2000n {vdd} 2702.0000n {vdd}
-+ 2702.2000n 0 2754.0000n 0 2754.2000n {vdd} 2802.0000n {vdd}
-+ 2802.2000n 0 2854.0000n 0 2854.2000n {vdd} 2902.0000n {vdd}
-+ 2902.2000n 0 2954.0000n 0 2954.2000n {vdd} 3002.0000n {vdd}
-+ 3002.2000n 0 3054.0000n 0 3054.2000n {vdd} 3102.0000n {vdd}
++ 598.2000n 0 650.0000n 0 650.2000n {vdd} 698.0000n {vdd}
++ 698.2000n 0 750.0000n 0 750.2000n {vdd} 798.0000n {vdd}
++ 798.2000n 0 850.0000n 0 850.2000n {vdd} 898.0000n {vdd}
++ 898.2000n 0 950.0000n 0 950.2000n {vdd} 998.0000n {vdd}
++ 998.2000n 0 1050.0000n 0 1050.2000n {vdd} 2050.0000n {vdd}
++ 2050.2000n 0 2102.0000n 0 2102.2000n {vdd} 3102.0000n {vdd}
 + 3102.2000n 0 3154.0000n 0 3154.2000n {vdd} 3202.0000n {vdd}
 + 3202.2000n 0 3254.0000n 0 3254.2000n {vdd} 3302.0000n {vdd}
 + 3302.2000n 0 3354.0000n 0 3354.2000n {vdd} 3402.0000n {vdd}
@@ -144,19 +148,23 @@ vp2s p2s 0 dc 0 pwl(
 + 8802.2000n 0 8854.0000n 0 8854.2000n {vdd} 8902.0000n {vdd}
 + 8902.2000n 0 8954.0000n 0 8954.2000n {vdd} 9002.0000n {vdd}
 + 9002.2000n 0 9054.0000n 0 9054.2000n {vdd} 9102.0000n {vdd}
-+ 9102.2000n 0 )
++ 9102.2000n 0 9154.0000n 0 9154.2000n {vdd} 9202.0000n {vdd}
++ 9202.2000n 0 9254.0000n 0 9254.2000n {vdd} 9302.0000n {vdd}
++ 9302.2000n 0 9354.0000n 0 9354.2000n {vdd} 9402.0000n {vdd}
++ 9402.2000n 0 9454.0000n 0 9454.2000n {vdd} 9502.0000n {vdd}
++ 9502.2000n 0 )
 vpds pds 0 dc {vdd} pwl(
-+ 0.0000n {vdd} 198.0000n {vdd} 198.2000n 0 2914.0000n 0
-+ 2914.2000n {vdd} 7952.0000n {vdd} 7952.2000n 0 )
++ 0.0000n {vdd} 198.0000n {vdd} 198.2000n 0 3314.0000n 0
++ 3314.2000n {vdd} 8352.0000n {vdd} 8352.2000n 0 )
 vmodes modes 0 dc {vdd} pwl(
 + 0.0000n {vdd} )
 vids vid 0 dc 0 pwl(
 + 0.0000n 0 200.0000n 0 201.0000n 0.25 300.0000n 0.25
 + 301.0000n -0.25 400.0000n -0.25 401.0000n 0.25 500.0000n 0.25
-+ 501.0000n -0.25 600.0000n -0.25 601.0000n 0.25 1652.0000n 0.25
-+ 1653.0000n -0.25 2704.0000n -0.25 2705.0000n 0.25 2804.0000n 0.25
-+ 2805.0000n -0.25 2904.0000n -0.25 2905.0000n 0.25 3004.0000n 0.25
-+ 3005.0000n -0.25 3104.0000n -0.25 3105.0000n 0.25 3204.0000n 0.25
++ 501.0000n -0.25 600.0000n -0.25 601.0000n 0.25 700.0000n 0.25
++ 701.0000n -0.25 800.0000n -0.25 801.0000n 0.25 900.0000n 0.25
++ 901.0000n -0.25 1000.0000n -0.25 1001.0000n 0.25 2052.0000n 0.25
++ 2053.0000n -0.25 3104.0000n -0.25 3105.0000n 0.25 3204.0000n 0.25
 + 3205.0000n -0.25 3304.0000n -0.25 3305.0000n 0.25 3404.0000n 0.25
 + 3405.0000n -0.25 3504.0000n -0.25 3505.0000n 0.25 3604.0000n 0.25
 + 3605.0000n -0.25 3704.0000n -0.25 3705.0000n 0.25 3804.0000n 0.25
@@ -186,4 +194,6 @@ vids vid 0 dc 0 pwl(
 + 8405.0000n -0.25 8504.0000n -0.25 8505.0000n 0.25 8604.0000n 0.25
 + 8605.0000n -0.25 8704.0000n -0.25 8705.0000n 0.25 8804.0000n 0.25
 + 8805.0000n -0.25 8904.0000n -0.25 8905.0000n 0.25 9004.0000n 0.25
-+ 9005.0000n -0.25 )
++ 9005.0000n -0.25 9104.0000n -0.25 9105.0000n 0.25 9204.0000n 0.25
++ 9205.0000n -0.25 9304.0000n -0.25 9305.0000n 0.25 9404.0000n 0.25
++ 9405.0000n -0.25 )

@@ -1,27 +1,27 @@
 * wake_mode stimulus, typed by tools/stimgen.py, edit that file
 * 200 ns of power-down at the start, then held references in fast mode, then low-power mode at 2.5 MS/s, power-down, mode and clock rate raised to fast while asleep, release 2 ns before p2 rises
-* ends at 10704.0 ns
+* ends at 11104.0 ns
 vp1s p1s 0 dc 0 pwl(
 + 0.0000n 0 200.0000n 0 200.2000n {vdd} 248.0000n {vdd}
 + 248.2000n 0 300.0000n 0 300.2000n {vdd} 348.0000n {vdd}
 + 348.2000n 0 400.0000n 0 400.2000n {vdd} 448.0000n {vdd}
 + 448.2000n 0 500.0000n 0 500.2000n {vdd} 548.0000n {vdd}
 + 548.2000n 0 600.0000n 0 600.2000n {vdd} 648.0000n {vdd}
-+ 648.2000n 0 1652.0000n 0 1652.2000n {vdd} 1700.0000n {vdd}
-+ 1700.2000n 0 2704.0000n 0 2704.2000n {vdd} 2752.0000n {vdd}
-+ 2752.2000n 0 2804.0000n 0 2804.2000n {vdd} 2852.0000n {vdd}
-+ 2852.2000n 0 2904.0000n 0 2904.2000n {vdd} 3102.0000n {vdd}
-+ 3102.2000n 0 3304.0000n 0 3304.2000n {vdd} 3502.0000n {vdd}
++ 648.2000n 0 700.0000n 0 700.2000n {vdd} 748.0000n {vdd}
++ 748.2000n 0 800.0000n 0 800.2000n {vdd} 848.0000n {vdd}
++ 848.2000n 0 900.0000n 0 900.2000n {vdd} 948.0000n {vdd}
++ 948.2000n 0 1000.0000n 0 1000.2000n {vdd} 1048.0000n {vdd}
++ 1048.2000n 0 2052.0000n 0 2052.2000n {vdd} 2100.0000n {vdd}
++ 2100.2000n 0 3104.0000n 0 3104.2000n {vdd} 3152.0000n {vdd}
++ 3152.2000n 0 3204.0000n 0 3204.2000n {vdd} 3252.0000n {vdd}
++ 3252.2000n 0 3304.0000n 0 3304.2000n {vdd} 3502.0000n {vdd}
 + 3502.2000n 0 3704.0000n 0 3704.2000n {vdd} 3902.0000n {vdd}
 + 3902.2000n 0 4104.0000n 0 4104.2000n {vdd} 4302.0000n {vdd}
 + 4302.2000n 0 4504.0000n 0 4504.2000n {vdd} 4702.0000n {vdd}
 + 4702.2000n 0 4904.0000n 0 4904.2000n {vdd} 5102.0000n {vdd}
 + 5102.2000n 0 5304.0000n 0 5304.2000n {vdd} 5502.0000n {vdd}
-+ 5502.2000n 0 5704.0000n 0 5704.2000n {vdd} 5752.0000n {vdd}
-+ 5752.2000n 0 5804.0000n 0 5804.2000n {vdd} 5852.0000n {vdd}
-+ 5852.2000n 0 5904.0000n 0 5904.2000n {vdd} 5952.0000n {vdd}
-+ 5952.2000n 0 6004.0000n 0 6004.2000n {vdd} 6052.0000n {vdd}
-+ 6052.2000n 0 6104.0000n 0 6104.2000n {vdd} 6152.0000n {vdd}
++ 5502.2000n 0 5704.0000n 0 5704.2000n {vdd} 5902.0000n {vdd}
++ 5902.2000n 0 6104.0000n 0 6104.2000n {vdd} 6152.0000n {vdd}
 + 6152.2000n 0 6204.0000n 0 6204.2000n {vdd} 6252.0000n {vdd}
 + 6252.2000n 0 6304.0000n 0 6304.2000n {vdd} 6352.0000n {vdd}
 + 6352.2000n 0 6404.0000n 0 6404.2000n {vdd} 6452.0000n {vdd}
@@ -67,27 +67,31 @@ vp1s p1s 0 dc 0 pwl(
 + 10352.2000n 0 10404.0000n 0 10404.2000n {vdd} 10452.0000n {vdd}
 + 10452.2000n 0 10504.0000n 0 10504.2000n {vdd} 10552.0000n {vdd}
 + 10552.2000n 0 10604.0000n 0 10604.2000n {vdd} 10652.0000n {vdd}
-+ 10652.2000n 0 )
++ 10652.2000n 0 10704.0000n 0 10704.2000n {vdd} 10752.0000n {vdd}
++ 10752.2000n 0 10804.0000n 0 10804.2000n {vdd} 10852.0000n {vdd}
++ 10852.2000n 0 10904.0000n 0 10904.2000n {vdd} 10952.0000n {vdd}
++ 10952.2000n 0 11004.0000n 0 11004.2000n {vdd} 11052.0000n {vdd}
++ 11052.2000n 0 )
 vp2s p2s 0 dc 0 pwl(
 + 0.0000n 0 250.0000n 0 250.2000n {vdd} 298.0000n {vdd}
 + 298.2000n 0 350.0000n 0 350.2000n {vdd} 398.0000n {vdd}
 + 398.2000n 0 450.0000n 0 450.2000n {vdd} 498.0000n {vdd}
 + 498.2000n 0 550.0000n 0 550.2000n {vdd} 598.0000n {vdd}
-+ 598.2000n 0 650.0000n 0 650.2000n {vdd} 1650.0000n {vdd}
-+ 1650.2000n 0 1702.0000n 0 1702.2000n {vdd} 2702.0000n {vdd}
-+ 2702.2000n 0 2754.0000n 0 2754.2000n {vdd} 2802.0000n {vdd}
-+ 2802.2000n 0 2854.0000n 0 2854.2000n {vdd} 2902.0000n {vdd}
-+ 2902.2000n 0 3104.0000n 0 3104.2000n {vdd} 3302.0000n {vdd}
++ 598.2000n 0 650.0000n 0 650.2000n {vdd} 698.0000n {vdd}
++ 698.2000n 0 750.0000n 0 750.2000n {vdd} 798.0000n {vdd}
++ 798.2000n 0 850.0000n 0 850.2000n {vdd} 898.0000n {vdd}
++ 898.2000n 0 950.0000n 0 950.2000n {vdd} 998.0000n {vdd}
++ 998.2000n 0 1050.0000n 0 1050.2000n {vdd} 2050.0000n {vdd}
++ 2050.2000n 0 2102.0000n 0 2102.2000n {vdd} 3102.0000n {vdd}
++ 3102.2000n 0 3154.0000n 0 3154.2000n {vdd} 3202.0000n {vdd}
++ 3202.2000n 0 3254.0000n 0 3254.2000n {vdd} 3302.0000n {vdd}
 + 3302.2000n 0 3504.0000n 0 3504.2000n {vdd} 3702.0000n {vdd}
 + 3702.2000n 0 3904.0000n 0 3904.2000n {vdd} 4102.0000n {vdd}
 + 4102.2000n 0 4304.0000n 0 4304.2000n {vdd} 4502.0000n {vdd}
 + 4502.2000n 0 4704.0000n 0 4704.2000n {vdd} 4902.0000n {vdd}
 + 4902.2000n 0 5104.0000n 0 5104.2000n {vdd} 5302.0000n {vdd}
 + 5302.2000n 0 5504.0000n 0 5504.2000n {vdd} 5702.0000n {vdd}
-+ 5702.2000n 0 5754.0000n 0 5754.2000n {vdd} 5802.0000n {vdd}
-+ 5802.2000n 0 5854.0000n 0 5854.2000n {vdd} 5902.0000n {vdd}
-+ 5902.2000n 0 5954.0000n 0 5954.2000n {vdd} 6002.0000n {vdd}
-+ 6002.2000n 0 6054.0000n 0 6054.2000n {vdd} 6102.0000n {vdd}
++ 5702.2000n 0 5904.0000n 0 5904.2000n {vdd} 6102.0000n {vdd}
 + 6102.2000n 0 6154.0000n 0 6154.2000n {vdd} 6202.0000n {vdd}
 + 6202.2000n 0 6254.0000n 0 6254.2000n {vdd} 6302.0000n {vdd}
 + 6302.2000n 0 6354.0000n 0 6354.2000n {vdd} 6402.0000n {vdd}
@@ -134,24 +138,28 @@ vp2s p2s 0 dc 0 pwl(
 + 10402.2000n 0 10454.0000n 0 10454.2000n {vdd} 10502.0000n {vdd}
 + 10502.2000n 0 10554.0000n 0 10554.2000n {vdd} 10602.0000n {vdd}
 + 10602.2000n 0 10654.0000n 0 10654.2000n {vdd} 10702.0000n {vdd}
-+ 10702.2000n 0 )
++ 10702.2000n 0 10754.0000n 0 10754.2000n {vdd} 10802.0000n {vdd}
++ 10802.2000n 0 10854.0000n 0 10854.2000n {vdd} 10902.0000n {vdd}
++ 10902.2000n 0 10954.0000n 0 10954.2000n {vdd} 11002.0000n {vdd}
++ 11002.2000n 0 11054.0000n 0 11054.2000n {vdd} 11102.0000n {vdd}
++ 11102.2000n 0 )
 vpds pds 0 dc {vdd} pwl(
-+ 0.0000n {vdd} 198.0000n {vdd} 198.2000n 0 4514.0000n 0
-+ 4514.2000n {vdd} 9552.0000n {vdd} 9552.2000n 0 )
++ 0.0000n {vdd} 198.0000n {vdd} 198.2000n 0 4914.0000n 0
++ 4914.2000n {vdd} 9952.0000n {vdd} 9952.2000n 0 )
 vmodes modes 0 dc {vdd} pwl(
-+ 0.0000n {vdd} 2904.0000n {vdd} 2904.2000n 0 5724.0000n 0
-+ 5724.2000n {vdd} )
++ 0.0000n {vdd} 3304.0000n {vdd} 3304.2000n 0 6124.0000n 0
++ 6124.2000n {vdd} )
 vids vid 0 dc 0 pwl(
 + 0.0000n 0 200.0000n 0 201.0000n 0.25 300.0000n 0.25
 + 301.0000n -0.25 400.0000n -0.25 401.0000n 0.25 500.0000n 0.25
-+ 501.0000n -0.25 600.0000n -0.25 601.0000n 0.25 1652.0000n 0.25
-+ 1653.0000n -0.25 2704.0000n -0.25 2705.0000n 0.25 2804.0000n 0.25
-+ 2805.0000n -0.25 2904.0000n -0.25 2905.0000n 0.25 3304.0000n 0.25
-+ 3305.0000n -0.25 3704.0000n -0.25 3705.0000n 0.25 4104.0000n 0.25
-+ 4105.0000n -0.25 4504.0000n -0.25 4505.0000n 0.25 4904.0000n 0.25
-+ 4905.0000n -0.25 5304.0000n -0.25 5305.0000n 0.25 5704.0000n 0.25
-+ 5705.0000n -0.25 5804.0000n -0.25 5805.0000n 0.25 5904.0000n 0.25
-+ 5905.0000n -0.25 6004.0000n -0.25 6005.0000n 0.25 6104.0000n 0.25
++ 501.0000n -0.25 600.0000n -0.25 601.0000n 0.25 700.0000n 0.25
++ 701.0000n -0.25 800.0000n -0.25 801.0000n 0.25 900.0000n 0.25
++ 901.0000n -0.25 1000.0000n -0.25 1001.0000n 0.25 2052.0000n 0.25
++ 2053.0000n -0.25 3104.0000n -0.25 3105.0000n 0.25 3204.0000n 0.25
++ 3205.0000n -0.25 3304.0000n -0.25 3305.0000n 0.25 3704.0000n 0.25
++ 3705.0000n -0.25 4104.0000n -0.25 4105.0000n 0.25 4504.0000n 0.25
++ 4505.0000n -0.25 4904.0000n -0.25 4905.0000n 0.25 5304.0000n 0.25
++ 5305.0000n -0.25 5704.0000n -0.25 5705.0000n 0.25 6104.0000n 0.25
 + 6105.0000n -0.25 6204.0000n -0.25 6205.0000n 0.25 6304.0000n 0.25
 + 6305.0000n -0.25 6404.0000n -0.25 6405.0000n 0.25 6504.0000n 0.25
 + 6505.0000n -0.25 6604.0000n -0.25 6605.0000n 0.25 6704.0000n 0.25
@@ -174,4 +182,6 @@ vids vid 0 dc 0 pwl(
 + 9905.0000n -0.25 10004.0000n -0.25 10005.0000n 0.25 10104.0000n 0.25
 + 10105.0000n -0.25 10204.0000n -0.25 10205.0000n 0.25 10304.0000n 0.25
 + 10305.0000n -0.25 10404.0000n -0.25 10405.0000n 0.25 10504.0000n 0.25
-+ 10505.0000n -0.25 10604.0000n -0.25 10605.0000n 0.25 )
++ 10505.0000n -0.25 10604.0000n -0.25 10605.0000n 0.25 10704.0000n 0.25
++ 10705.0000n -0.25 10804.0000n -0.25 10805.0000n 0.25 10904.0000n 0.25
++ 10905.0000n -0.25 11004.0000n -0.25 11005.0000n 0.25 )

@@ -25,7 +25,7 @@ def test_every_time_rises(tmp_path):
         for series in times(tmp_path / f"{name}.inc"):
             assert all(later > earlier for earlier, later in zip(series, series[1:])), name
     last = max(max(series) for series in times(tmp_path / "wake_mode.inc"))
-    assert last > 10000
+    assert last > 11000
 
 
 def test_start_in_power_down(tmp_path):
