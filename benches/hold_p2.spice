@@ -23,11 +23,17 @@ rhold2 hold2s lhold2 {hold_r}
 lhold2 lhold2 ctl2o {hold_l}
 
 * feedback capacitors charged to the output common mode less vcmi
+* With mismatch the amplifier's offset leaves its own charge on Cf in p2,
+* which a DC path to the output alone would set at unity feedback instead.
+* The loop decks measure it at the end of the last p2 and set vholdfpoff
+* and vholdfnoff to it.
 bholdfp holdfp 0 v=v(voutp) - v(vcmo) + v(xdut.vcmi)
-rholdfp holdfp lholdfp {hold_r2}
+vholdfpoff holdfp holdfps dc 0
+rholdfp holdfps lholdfp {hold_r2}
 lholdfp lholdfp xn {hold_l}
 bholdfn holdfn 0 v=v(voutn) - v(vcmo) + v(xdut.vcmi)
-rholdfn holdfn lholdfn {hold_r2}
+vholdfnoff holdfn holdfns dc 0
+rholdfn holdfns lholdfn {hold_r2}
 lholdfn lholdfn xp {hold_l}
 
 * bottom plates at the input common mode

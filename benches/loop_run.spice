@@ -55,6 +55,12 @@ let off2_p2 = t_cm2[$p2_index]
 let off1_p1 = t_cm1[$p1_index]
 let off2_p1 = t_cm2[$p1_index]
 
+* the charge that the offset leaves on Cf at the end of the last p2
+let t_fp = v(voutp) - v(vcmo) + v(xdut.vcmi) - v(xn)
+let t_fn = v(voutn) - v(vcmo) + v(xdut.vcmi) - v(xp)
+let offfp_p2 = t_fp[$p2_index]
+let offfn_p2 = t_fn[$p2_index]
+
 * hold p2 for the operating point, seeded from the end of the last p2
 let index = 1
 foreach node $seeds
@@ -71,6 +77,8 @@ alterparam held_pd = 0
 reset
 alter @vhold1off[dc] = $&off1_p2
 alter @vhold2off[dc] = $&off2_p2
+alter @vholdfpoff[dc] = $&offfp_p2
+alter @vholdfnoff[dc] = $&offfn_p2
 save all
 op
 let o1p = v(o1p)
