@@ -18,7 +18,7 @@ T {First-stage replica} -4480 230 0 0 0.25 0.25 {}
 T {Input common-mode reference vcmi, about 0.2 V above vss} -2580 230 0 0 0.25 0.25 {}
 T {Output common-mode reference vcmo} -1000 160 0 0 0.25 0.25 {}
 T {Power-down pulls} -480 230 0 0 0.25 0.25 {}
-T {The replica is a quarter of one half of the folded cascode, with its MT2 gate closed on its own o1,
+T {The replica is one half of the folded cascode at full size, with its MT2 gate closed on its own o1,
 so that vb1 is the ctl1 that balances the stage, and CMFB1 then holds o1 at vref1 at every corner and mode.} -4480 1210 0 0 0.15 0.15 {}
 T {The summing nodes fall about 60 mV below their p1 level in p2. Reset to vss, they would forward-bias
 the drain junctions of the vcmi switches, which at 125 C drift the held phase by 0.1 % in a microsecond.
@@ -319,13 +319,30 @@ N 0 -220 0 -190 {lab=vss}
 N 0 -190 0 -120 {lab=vss}
 T {5 uA from the replica, 0.99 and 1.04 at tt,
 0.94 and 0.96 at ss_cold} 8 -178 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -4220 400 0 0 {name=MRT1 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -940 0 0 {name=MSPT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 -940 0 0 {name=l_MSPT_g lab=mode}
+N 400 -970 400 -1000 {lab=vdd}
+N 400 -940 400 -970 {lab=vdd}
+N 400 -910 400 -850 {lab=pt2}
+C {lab_wire.sym} 400 -880 0 0 {name=l_pt2 lab=pt2}
+T {low-power switch, on with mode low} 408 -978 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -820 0 0 {name=MPT2 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 -820 0 0 {name=l_MPT2_g lab=vbpt}
+N 400 -820 470 -820 {lab=vdd}
+C {lab_pin.sym} 470 -820 0 1 {name=l_MPT2_b lab=vdd}
+N 400 -790 400 -700 {lab=vbpt}
+C {lab_pin.sym} 400 -700 0 1 {name=l_MPT2_d lab=vbpt}
+T {two units beside MPT in low-power mode, so MT1 carries a third
+of its share there and MT2, on ctl1, the other two thirds of the tail.
+MT2 then has the transconductance to take up the current mismatch of the
+folding sinks and the replica with a small move of ctl1 and o1} 408 -778 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -4220 400 0 0 {name=MRT1 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -4240 400 0 0 {name=l_MRT1_g lab=vbpt}
 N -4200 370 -4200 300 {lab=vdd}
 N -4200 400 -4200 370 {lab=vdd}
 N -4200 430 -4200 480 {lab=rt}
-T {an eighth of MT1, the replica carries half a tail} -4192 442 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -3820 400 0 0 {name=MRT2 l=1u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half of MT1, the replica carries half a tail} -4192 442 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -3820 400 0 0 {name=MRT2 l=1u w=8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -3840 400 0 0 {name=l_MRT2_g lab=vb1gate}
 N -3800 370 -3800 300 {lab=vdd}
 N -3800 400 -3800 370 {lab=vdd}
@@ -335,7 +352,7 @@ bias_loops testbench), ctl1 - vb1 reads 4 to 11 mV at the four corners in both m
 (bias_op testbench, fast and low power)} -3792 495 0 0 0.12 0.12 {}
 N -4200 480 -3800 480 {lab=rt}
 C {lab_wire.sym} -4080 480 0 0 {name=l_rt lab=rt}
-C {sg13g2_pr/sg13_lv_pmos.sym} -4020 660 0 0 {name=MRI l=0.2u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -4020 660 0 0 {name=MRI l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -4040 660 0 0 {name=l_MRI_g lab=vss}
 N -4000 630 -4000 480 {lab=rt}
 N -4000 660 -3930 660 {lab=vdd}
@@ -343,26 +360,26 @@ C {lab_pin.sym} -3930 660 0 1 {name=l_MRI_b lab=vdd}
 N -4000 690 -4000 780 {lab=rf}
 N -4000 780 -3400 780 {lab=rf}
 C {lab_wire.sym} -3700 780 0 0 {name=l_rf lab=rf}
-T {a quarter of M1 with its gate at vss, 0.22 V under the gates of the pair at vcmi at tt,
+T {M1 with its gate at vss, 0.22 V under the gates of the pair at vcmi at tt,
 which the sizes of MRT2 and MRS take up, body on vdd as M1} -3992 702 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -3420 400 0 0 {name=MRL l=2u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -3420 400 0 0 {name=MRL l=2u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -3440 400 0 0 {name=l_MRL_g lab=vbpl}
 N -3400 370 -3400 300 {lab=vdd}
 N -3400 400 -3400 370 {lab=vdd}
 N -3400 430 -3400 530 {lab=vb1}
 N -3400 530 -3400 630 {lab=vb1}
-T {a quarter of M7, its drain is the replica o1} -3392 442 0 0 0.12 0.12 {}
+T {M7, its drain is the replica o1} -3392 442 0 0 0.12 0.12 {}
 N -3400 530 -3100 530 {lab=vb1}
 N -3100 530 -3100 570 {lab=vb1}
 C {lab_wire.sym} -3220 530 0 0 {name=l_vb1 lab=vb1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -3420 660 0 0 {name=MRC l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -3420 660 0 0 {name=MRC l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -3440 660 0 0 {name=l_MRC_g lab=vbnc}
 N -3400 660 -3330 660 {lab=vss}
 C {lab_pin.sym} -3330 660 0 1 {name=l_MRC_b lab=vss}
 N -3400 690 -3400 780 {lab=rf}
 N -3400 780 -3400 1050 {lab=rf}
-T {a quarter of M5} -3392 702 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -3420 1080 0 0 {name=MRS l=0.5u w=6.1u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5} -3392 702 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -3420 1080 0 0 {name=MRS l=0.5u w=24.4u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -3440 1080 0 0 {name=l_MRS_g lab=vbn}
 N -3400 1080 -3400 1110 {lab=vss}
 N -3400 1110 -3400 1180 {lab=vss}

@@ -22,7 +22,7 @@ def simulate(corner):
     """Run the bias bench over the mismatch samples of one corner through signoff; return its folder."""
     out = os.path.join("build", "branch_spread", corner)
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(SAMPLES),
-               "-j", "2", "--out", out]
+               "-j", "2", "--schematic", "--out", out]
     print(f"branch_spread: {' '.join(command)}", file=sys.stderr, flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
