@@ -582,3 +582,7 @@ C {capa.sym} 1100 1500 0 0 {name=CW12 value=10f m=1}
 C {lab_pin.sym} 1100 1470 0 0 {name=l_CW12_p lab=vcmi}
 C {lab_pin.sym} 1100 1530 0 0 {name=l_CW12_m lab=vss}
 T {route to the vcmi switches} 1170 1480 0 0 0.12 0.12 {}
+C {capa.sym} 1600 1500 0 0 {name=CW13 value=3f m=1}
+C {lab_pin.sym} 1600 1470 0 0 {name=l_CW13_p lab=pt2}
+C {lab_pin.sym} 1600 1530 0 0 {name=l_CW13_m lab=vss}
+T {MSPT to MPT2} 1670 1480 0 0 0.12 0.12 {}
