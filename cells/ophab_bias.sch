@@ -19,7 +19,10 @@ T {Input common-mode reference vcmi, about 0.2 V above vss} -2580 230 0 0 0.25 0
 T {Output common-mode reference vcmo} -1000 160 0 0 0.25 0.25 {}
 T {Power-down pulls} -480 230 0 0 0.25 0.25 {}
 T {The replica is one half of the folded cascode at full size, with its MT2 gate closed on its own o1,
-so that vb1 is the ctl1 that balances the stage, and CMFB1 then holds o1 at vref1 at every corner and mode.} -4480 1210 0 0 0.15 0.15 {}
+so that vb1 is the ctl1 that balances the stage, and CMFB1 then holds o1 at vref1 at every corner and mode.
+CMFB1 carries any error of vb1 onto o1 one for one, and the class AB current follows o1 exponentially in
+low-power mode. With the replica at a quarter of this size and MT2 a third of the tail there, ctl1 - vb1
+read a sigma of 25 mV low power at tt (bias_op testbench, 30 samples), against 5.7 mV now.} -4480 1210 0 0 0.15 0.15 {}
 T {The summing nodes fall about 60 mV below their p1 level in p2. Reset to vss, they would forward-bias
 the drain junctions of the vcmi switches, which at 125 C drift the held phase by 0.1 % in a microsecond.
 A follower holds vcmi at the drop of a 60 kohm resistor, from fixed legs that do not follow the mode.} -2580 1210 0 0 0.15 0.15 {}
@@ -335,7 +338,8 @@ C {lab_pin.sym} 400 -700 0 1 {name=l_MPT2_d lab=vbpt}
 T {two units beside MPT in low-power mode, so MT1 carries a third
 of its share there and MT2, on ctl1, the other two thirds of the tail.
 MT2 then has the transconductance to take up the current mismatch of the
-folding sinks and the replica with a small move of ctl1 and o1} 408 -778 0 0 0.12 0.12 {}
+folding sinks and the replica with a small move of ctl1 and o1.
+MT1 reads 1.07 of its low-power share at tt and 0.98 at ss_cold (bias_op testbench)} 408 -778 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -4220 400 0 0 {name=MRT1 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -4240 400 0 0 {name=l_MRT1_g lab=vbpt}
 N -4200 370 -4200 300 {lab=vdd}
@@ -347,9 +351,10 @@ C {lab_pin.sym} -3840 400 0 0 {name=l_MRT2_g lab=vb1gate}
 N -3800 370 -3800 300 {lab=vdd}
 N -3800 400 -3800 370 {lab=vdd}
 N -3800 430 -3800 480 {lab=rt}
-T {a tenth of MT2, its gate is the servoed vb1 (tied at the top level, and opened by the
-bias_loops testbench), ctl1 - vb1 reads 4 to 11 mV at the four corners in both modes
-(bias_op testbench, fast and low power)} -3792 495 0 0 0.12 0.12 {}
+T {half the width of MT2 in its own 1.6 um fingers, its gate is the servoed vb1 (tied at the top level,
+and opened by the bias_loops testbench), ctl1 - vb1 reads -1.0 to -1.9 mV fast and -2.6 to -5.7 mV
+low power at the four corners, with a sigma of 5.7 mV low power over 30 mismatch samples at tt
+(bias_op testbench)} -3792 495 0 0 0.12 0.12 {}
 N -4200 480 -3800 480 {lab=rt}
 C {lab_wire.sym} -4080 480 0 0 {name=l_rt lab=rt}
 C {sg13g2_pr/sg13_lv_pmos.sym} -4020 660 0 0 {name=MRI l=0.2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -378,16 +383,16 @@ N -3400 660 -3330 660 {lab=vss}
 C {lab_pin.sym} -3330 660 0 1 {name=l_MRC_b lab=vss}
 N -3400 690 -3400 780 {lab=rf}
 N -3400 780 -3400 1050 {lab=rf}
-T {M5} -3392 702 0 0 0.12 0.12 {}
+T {as M5} -3392 702 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -3420 1080 0 0 {name=MRS l=0.5u w=24.4u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -3440 1080 0 0 {name=l_MRS_g lab=vbn}
 N -3400 1080 -3400 1110 {lab=vss}
 N -3400 1110 -3400 1180 {lab=vss}
-T {a quarter of M3, 2% wide to centre ctl1 - vb1 over the corners} -3392 1122 0 0 0.12 0.12 {}
+T {M3, 2% wide to centre ctl1 - vb1 over the corners} -3392 1122 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} -3100 600 0 0 {name=CR1 model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
 N -3100 630 -3100 1180 {lab=vss}
-T {0.5 pF, dominant pole of the replica loop, which crosses over at 4.0 MHz fast
-and 1.8 MHz low power at tt with 99 and 96 deg of margin (bias_loops testbench),
+T {0.5 pF, dominant pole of the replica loop, which crosses over at 20.6 MHz fast
+and 15.7 MHz low power at tt with 103 and 98 deg of margin (bias_loops testbench),
 and a reservoir for the CMFB1 refresh} -3090 650 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2520 1080 0 0 {name=MQ10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -2540 1080 0 0 {name=l_MQ10_g lab=pda}

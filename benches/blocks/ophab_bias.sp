@@ -13,8 +13,10 @@ xbias iref mode pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vb1 vcmi vdd
 xota inp inn outp outn o1p o1n ctl1 ctl2 vbpt vbn vbnc vbpl pdab vdd 0 ophab_ota
 
 * Stand in for the clocked loops in this operating point only: the
-* differential loop closed at beta 0.3 with the gates at vcmi, and both
-* CMFB loops at a gain of 20 about their references.
+* differential loop closed at beta 0.3 with the gates at vcmi, and each
+* CMFB as its switched-capacitor law at DC, ctl - vb = level - reference.
+* A CMFB stand-in with gain would hide the shift of o1 and of the class AB
+* current that a mismatch of ctl1 against vb1 causes.
 einp inp 0 vol='v(vcmi) - 0.15*(v(outp)-v(outn))'
 einn inn 0 vol='v(vcmi) + 0.15*(v(outp)-v(outn))'
 ecmfb1 ctl1 0 vol='max(0, min({vdd}, v(vb1) + (v(o1p)+v(o1n))/2 - v(vref1)))'
@@ -32,6 +34,7 @@ foreach mode 1 0
     alter vmode dc = 0
     set name = lp
     let scale = 0.25
+    * MT1 carries a third of its fast-mode share here
     let tail1 = 40u/12
   end
   op
