@@ -2,13 +2,13 @@
 
 # Class AB branch-current spread
 
-Operating points of ophab_ota with ophab_bias (the bias_op testbench) over 30 fixed-seed mismatch samples, run through signoff at each corner, with the differential loop and both CMFB loops replaced by ideal stand-ins in the testbench. Mc1 carries I9 - I15, so its spread is that of the class AB branch, and design review R9 asks for a mean of at least four sigma in low-power mode.
+Operating points of ophab_ota with ophab_bias (the bias_op testbench) over 30 fixed-seed mismatch samples, run through signoff at each corner on the schematics, with the differential loop replaced by an ideal stand-in and each CMFB by its switched-capacitor law at DC, so that o1 moves with ctl1 - vb1 as it does in the stage. Mc1 carries I9 - I15, so its spread is that of the class AB branch, and design review R9 asks for a mean of at least four sigma in low-power mode.
 
-Run by `make spread` on commit e5166d8, 2026-12-25.
+Run by `make spread` on commit 7326a36, 2026-12-26.
 
-| corner | mode | I9 mean (uA) | Mc1 mean (uA) | Mc1 sigma (uA) | mean / sigma | Mc1 lowest (uA) |
-|---|---|---|---|---|---|---|
-| tt | fast | 150.9 | 60.6 | 6.81 | 8.9 | 45.2 |
-| tt | low power | 40.5 | 12.5 | 2.50 | 5.0 | 6.9 |
-| ss_cold | fast | 138.9 | 64.0 | 7.88 | 8.1 | 46.7 |
-| ss_cold | low power | 36.5 | 14.7 | 3.15 | 4.7 | 8.3 |
+| corner | mode | ctl1 - vb1 sigma (mV) | I9 mean (uA) | Mc1 mean (uA) | Mc1 sigma (uA) | mean / sigma | Mc1 lowest (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | fast | 10.5 | 156.4 | 63.4 | 10.47 | 6.1 | 43.0 |
+| tt | low power | 5.7 | 44.7 | 14.4 | 3.08 | 4.7 | 9.3 |
+| ss_cold | fast | 10.6 | 146.3 | 67.4 | 12.41 | 5.4 | 43.6 |
+| ss_cold | low power | 5.9 | 40.1 | 16.5 | 3.91 | 4.2 | 9.9 |

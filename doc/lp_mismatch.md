@@ -4,7 +4,7 @@
 
 settle_lp and loop_lp run over 10 fixed-seed mismatch samples at tt and ss_cold with ophab_ota, ophab_cmfb1 and ophab_cmfb2 extracted from their layouts and the other blocks as schematics with estimated wire loads, because the class AB branch-current spread is widest in low-power mode and the main mismatch row runs fast mode only. Every sample is held to the specification's limits of the low-power rows.
 
-Run on commit c7694ac, 2026-12-25: `signoff sim records/mismatch.toml settle_lp loop_lp --corner tt,ss_cold --samples 10 -j 3`, exit 1.
+Run on commit c709b22, 2026-12-26: `signoff sim records/mismatch.toml settle_lp loop_lp --corner tt,ss_cold --samples 10 -j 2`, exit 1.
 
 | corner | MOS | vdd (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -15,34 +15,33 @@ Run on commit c7694ac, 2026-12-25: `signoff sim records/mismatch.toml settle_lp 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| low-power mode, full-scale differential output step, error 160 ns into amplification against the same phase held 1 us | at most 0.1 | 0.003331 | % | ss_cold | 0.00014873 | 0.003331 | met on the schematic |
-| differential loop phase margin at the gain-of-two feedback factor, low-power mode | at least 55 | 68.685 | deg | tt | 68.685 | 73.68 | met on the schematic |
-| first-stage common-mode loop phase margin, low-power mode | at least 45 | 88.847 | deg | ss_cold | 88.847 | 94.802 | met on the schematic |
-| second-stage common-mode loop phase margin, low-power mode | at least 45 | 102.76 | deg | ss_cold | 102.76 | 111.07 | met on the schematic |
-| open-loop differential DC gain, low-power mode | at least 66 | 70.529 | dB | tt | 70.529 | 72.124 | met on the schematic (stretch) |
-| first-stage common-mode loop phase margin in the p1 state, low-power mode | at least 45 | 94.484 | deg | ss_cold | 94.484 | 95.555 | met on the schematic |
-| second-stage common-mode loop phase margin in the p1 state, where the outputs drive only Cf and the CMFB2 sense capacitors, low-power mode | at least 45 | 118.08 | deg | ss_cold | 118.08 | 120.1 | met on the schematic |
-| low-power settling over mismatch samples | at most 0.1 | 0.029489 | % | ss_cold sample 8 | 2.0989e-05 | 0.029489 | met on the schematic |
-| low-power differential phase margin over mismatch samples | at least 55 | 40.084 | deg | ss_cold sample 8 | 40.084 | 79.85 | missed on the schematic |
-| low-power first-stage CM margin over mismatch samples | at least 45 | 83.305 | deg | ss_cold sample 6 | 83.305 | 111.98 | met on the schematic |
-| low-power second-stage CM margin over mismatch samples | at least 45 | 98.291 | deg | ss_cold sample 3 | 98.291 | 117.77 | met on the schematic |
+| low-power mode, full-scale differential output step, error 160 ns into amplification against the same phase held 1 us | at most 0.1 | 0.020415 | % | ss_cold | 0.0001106 | 0.020415 | met on the schematic |
+| differential loop phase margin at the gain-of-two feedback factor, low-power mode | at least 55 | 71.776 | deg | tt | 71.776 | 75.687 | met on the schematic |
+| first-stage common-mode loop phase margin, low-power mode | at least 45 | 89.791 | deg | ss_cold | 89.791 | 92.454 | met on the schematic |
+| second-stage common-mode loop phase margin, low-power mode | at least 45 | 102.91 | deg | ss_cold | 102.91 | 109.57 | met on the schematic |
+| open-loop differential DC gain, low-power mode | at least 66 | 70.182 | dB | tt | 70.182 | 71.703 | met on the schematic (stretch) |
+| first-stage common-mode loop phase margin in the p1 state, low-power mode | at least 45 | 91.683 | deg | ss_cold | 91.683 | 92.318 | met on the schematic |
+| second-stage common-mode loop phase margin in the p1 state, where the outputs drive only Cf and the CMFB2 sense capacitors, low-power mode | at least 45 | 116.76 | deg | ss_cold | 116.76 | 118.35 | met on the schematic |
+| low-power settling over mismatch samples | at most 0.1 | 0.034467 | % | ss_cold sample 9 | 0.0006476 | 0.034467 | met on the schematic |
+| low-power differential phase margin over mismatch samples | at least 55 |  | deg |  |  |  | not measured |
+| low-power first-stage CM margin over mismatch samples | at least 45 |  | deg |  |  |  | not measured |
+| low-power second-stage CM margin over mismatch samples | at least 45 |  | deg |  |  |  | not measured |
 
 ## Figures by corner
 
 | row | tt | ss_cold |
 |---|---|---|
-| settle_lp | 0.000148727 | 0.00333103 |
-| pm_lp | 68.685 | 73.6804 |
-| cm1_pm_lp | 94.802 | 88.8472 |
-| cm2_pm_lp | 111.069 | 102.758 |
-| dc_gain_lp | 70.5288 | 72.1236 |
-| cm1_pm_p1_lp | 95.555 | 94.4838 |
-| cm2_pm_p1_lp | 120.096 | 118.082 |
-| settle_lp_mismatch | 2.099e-05 to 0.004312 (10 samples) | 0.005177 to 0.02949 (10 samples) |
-| pm_lp_mismatch | 45.8 to 76.19 (10 samples) | 40.08 to 79.85 (10 samples) |
-| cm1_pm_lp_mismatch | 88.53 to 108.5 (10 samples) | 83.31 to 112 (10 samples) |
-| cm2_pm_lp_mismatch | 105.9 to 117.8 (10 samples) | 98.29 to 110.7 (10 samples) |
+| settle_lp | 0.000110602 | 0.0204152 |
+| pm_lp | 71.7764 | 75.6874 |
+| cm1_pm_lp | 92.4535 | 89.7914 |
+| cm2_pm_lp | 109.574 | 102.913 |
+| dc_gain_lp | 70.1822 | 71.7033 |
+| cm1_pm_p1_lp | 92.3179 | 91.683 |
+| cm2_pm_p1_lp | 118.35 | 116.764 |
+| settle_lp_mismatch | 0.0006476 to 0.006032 (10 samples) | 0.003899 to 0.03447 (10 samples) |
 
 ## Rows not met
 
-- row pm_lp_mismatch, missed on the schematic: 40.0837 deg (at least 55) at ss_cold sample 8; 20 values from 40.084 to 79.85, 2 outside
+- row pm_lp_mismatch, not measured: 5 of 20 runs gave no value: at tt sample 6, the post of bench loop_lp exited with 1: loop: error: loop_op.txt: operating point is 5.92 mV from the transient, above 5 mV; see build/records/mismatch/spec/loop_lp/tt_sample_6/post.log
+- row cm1_pm_lp_mismatch, not measured: 5 of 20 runs gave no value: at tt sample 6, the post of bench loop_lp exited with 1: loop: error: loop_op.txt: operating point is 5.92 mV from the transient, above 5 mV; see build/records/mismatch/spec/loop_lp/tt_sample_6/post.log
+- row cm2_pm_lp_mismatch, not measured: 5 of 20 runs gave no value: at tt sample 6, the post of bench loop_lp exited with 1: loop: error: loop_op.txt: operating point is 5.92 mV from the transient, above 5 mV; see build/records/mismatch/spec/loop_lp/tt_sample_6/post.log
