@@ -55,8 +55,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R9
      - Mc1 and Mc2 only sink, so when I15 exceeds I9 by more than the standing current of Mc the output common mode leaves its range, about one sample in seven in low-power mode with Mc at a quarter of the branch.
      - medium
-     - Mc1 and Mc2 stand at 61 uA in fast mode and 12.5 uA in low-power mode at tt (mirror ratio 2.5, L = 0.4 um mirror devices to cut the spread). ``make spread`` (30 fixed-seed samples of the bias_op testbench through signoff sim, with ideal loop stand-ins) reads a mean of 5.0 sigma at tt and 4.7 sigma at ss_cold in low-power mode, so the four-sigma aim is met.
-     - ``make spread`` writes ``doc/branch_spread.md``. ``make mismatch`` (doc/lp_mismatch.md, on the extracted core) meets settle_lp over 10 samples at tt and ss_cold, 0.029 % worst, and every loop_lp operating point now matches its transient, but pm_lp reads 45.8 and 40.1 degrees in sample 8 at tt and ss_cold, under the 55 degrees of the row, which is listed as lp_mismatch_loop.
+     - Mc1 and Mc2 stand at 61 uA in fast mode and 12.5 uA in low-power mode at tt (mirror ratio 2.5, L = 0.4 um mirror devices to cut the spread). The spread of ctl1 - vb1, which CMFB1 carries onto o1, came mostly from the quarter-size vb1 replica, which is now a full-size half of the folded cascode, and in low-power mode MT2 carries two thirds of the tail. ``make spread`` (30 fixed-seed samples of the bias_op testbench through signoff sim, with each CMFB replaced by its switched-capacitor law) reads a mean of 4.7 sigma at tt and 4.2 sigma at ss_cold in low-power mode, so the four-sigma aim is met. The earlier 5.0 sigma came from stand-ins with a gain of 20 and did not hold.
+     - ``make spread`` writes ``doc/branch_spread.md``. ``make mismatch`` writes ``doc/lp_mismatch.md`` (settle_lp and loop_lp over 10 samples at tt and ss_cold, on the extracted core).
    * - R10
      - The CPU time of the longest runs was not costed, and a held reference per wake phase would cost about 80 us of simulation per corner.
      - medium
@@ -105,7 +105,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L4
      - Bias legs at other drain voltages than their diodes carry up to 1.5 times their design current in low-power mode.
      - medium
-     - Cascoded diodes and legs, units with the finger width of their devices. Measured ratios are stated in the cell. ff_hot in low-power mode stays at 1.30 and is listed as bias_lp_ff_hot.
+     - Cascoded diodes and legs, units with the finger width of their devices. Measured ratios are stated in the cell. ff_hot in low-power mode stays at 1.30 to 1.36 after three attempts (the cascodes and two vbn followers, doc/failures.md) and is listed as bias_lp_ff_hot, with every row still met there.
      - bias_op testbench (operating points at every corner, both modes), supply_fast and supply_lp.
    * - L5
      - The vb1 replica servo, the vcmi follower and both CM loops in the p1 state have no margin figure.

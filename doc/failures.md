@@ -144,4 +144,17 @@ With both CMFBs extracted, settle_fast at ss_cold found no operating point with 
 
 ## Low-power margin lost over mismatch
 
-make mismatch on the extracted core reads pm_lp at 45.8 degrees in sample 8 at tt and 40.1 degrees in the same sample at ss_cold, against 55 degrees. The other 18 samples read 57.96 to 79.85 degrees (doc/lp_mismatch.md). The held operating point of that sample has o1 64 mV above the nominal sample's level, so M9 carries 9.1 uA against 38.3 uA and Mc1 2.8 against 12.4 uA (probed on a copy of the run's deck by summing the extracted fingers). The class AB stage runs at a quarter of its current, and its pole falls toward the crossover. CMFB1 still holds o1 - ctl1 at vref1 - vb1 (26 mV), but ctl1 sits 74 mV above vb1, against 9 mV in the nominal sample. The current mismatch of the folding sinks, loads and pair must be taken up by MT2, whose transconductance is small in low-power mode, and CMFB1 carries the shift of its gate onto o1, where the drivers sit in weak inversion and 64 mV is a factor of four. The repair is a larger MT2 transconductance in low-power mode or less mismatch in M3 and M7. It is not made yet.
+make mismatch on the extracted core reads pm_lp at 45.8 degrees in sample 8 at tt and 40.1 degrees in the same sample at ss_cold, against 55 degrees. The other 18 samples read 57.96 to 79.85 degrees (doc/lp_mismatch.md). The held operating point of that sample has o1 64 mV above the nominal sample's level, so M9 carries 9.1 uA against 38.3 uA and Mc1 2.8 against 12.4 uA (probed on a copy of the run's deck by summing the extracted fingers). The class AB stage runs at a quarter of its current, and its pole falls toward the crossover. CMFB1 still holds o1 - ctl1 at vref1 - vb1 (26 mV), but ctl1 sits 74 mV above vb1, against 9 mV in the nominal sample. The current mismatch of the folding sinks, loads and pair must be taken up by MT2, whose transconductance is small in low-power mode, and CMFB1 carries the shift of its gate onto o1, where the drivers sit in weak inversion and 64 mV is a factor of four. A sensitivity run of the bias cell's thresholds (a block deck outside the project) then showed that the vb1 replica itself set most of that spread: its sink MRS, at a quarter of M3, gave 16 mV of the 17.8 mV sigma of ctl1 - vb1 in low-power mode at tt. The replica is now one half of the folded cascode at full size (MRT1, MRT2, MRI, MRL, MRC and MRS), with MRT2 at 8 um so that ctl1 - vb1 reads -1.1 to -1.9 mV in fast mode and -2.6 to -5.7 mV in low-power mode over the corners (bias_op testbench; 6.4 um read +12 to +24 mV). In low-power mode a second tail diode MPT2, switched in by MSPT, lowers MT1 to a third of its share, so MT2 on ctl1 carries two thirds of the tail. make spread then reads a sigma of ctl1 - vb1 of 5.7 mV at tt and 5.9 mV at ss_cold in low-power mode, and pm_lp reads 67.3 to 74.8 degrees over the 10 samples at tt (signoff sim records/mismatch.toml loop_lp --corner tt --samples 10). The split costs low-power settling at ss_cold, where settle_lp reads 0.0204 % against 0.0033 % and startup_lp 0.0171 % against 0.0037 % (signoff sim at ss_cold), still well within the rows. The first cut of startup_lp at ss_cold stopped on 'timestep too small' at 720 ns until the new node pt2 got its wire load (CW13, 3 fF).
+
+## Held loop operating point under mismatch missed the offset on Cf
+
+With the new replica, 5 of the 20 loop_lp runs of make mismatch failed their operating-point comparison by 5.0 to 9.9 mV, differentially at the outputs (tt samples 6 and 9, ss_cold samples 2, 6 and 9). The old bias failed on the same draws when it was rerun by hand, so the circuit was not the cause. In p2 the offset of the amplifier leaves its own charge on Cf, while the DC path of the hold held Cf at the output less vcmo, which closes the amplifier at unity feedback and gives another differential output. The loop decks now measure that charge at the end of the last p2 and add it to the Cf holds (vholdfpoff and vholdfnoff), as they do for the CMFB charge offsets. The 11 runs at tt then read 0.62 to 0.66 mV (signoff sim records/mismatch.toml loop_lp --corner tt --samples 10).
+
+## Low-power bias legs at ff_hot
+
+At ff_hot in low-power mode the legs mirrored from MNB read 1.30 to 1.36 of design and M9 1.52 (bias_op testbench), because vbn drops to 0.17 V under the folding node and MNB leaves saturation. The cascoded legs were the first attempt. The second drove vbn from the MNBC drain through an NMOS follower (4 um by 0.13 um, 5 uA sink, 0.3 pF on its gate node). It brought ff_hot to 1.07 to 1.11, but at ss_cold in fast mode the follower's gate node sat at 0.98 V, MPA lost its headroom and the legs fell to 0.54 to 0.60. The third used an 8 um follower with a 2.5 uA sink, MNBC at 0.13 um and MP0, MPA and MPD four times wider. ff_hot read 1.15 to 1.20 and ss_hot 1.02 to 1.06, but ss_cold fast fell to 0.84 to 0.88, because the follower's Vgs moves by about 0.3 V over the corners against a window of about 0.17 V. Both trials were operating points on copies of the cell and were not kept. Every row still holds at ff_hot in low-power mode, and the case stays listed as bias_lp_ff_hot after three attempts.
+
+## Branch spread stand-ins hid the o1 shift
+
+The bias_op testbench closed its CMFB stand-ins with a gain of 20, which attenuated the shift of ctl1 that a switched-capacitor CMFB carries onto o1 one for one. Its earlier figure of 5.0 sigma of Mc standing current in low-power mode at tt came from them, and under stand-ins that follow the switched-capacitor law the old design reads 1.2 sigma. The stand-ins now hold each control node at its sensed level less the reference difference, and make spread runs the schematics, because the probes of the extracted OTA carry other names.
+
