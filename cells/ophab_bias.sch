@@ -244,8 +244,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -1220 -220 0 0 {name=MND l=0.4u w=1.9u ng=1 m=1 m
 N -1240 -220 -1260 -220 {lab=vb2}
 N -1260 -220 -1260 -300 {lab=vb2}
 N -1260 -300 -1200 -300 {lab=vb2}
-N -1200 -220 -1200 -190 {lab=vss}
-N -1200 -190 -1200 -120 {lab=vss}
+C {lab_pin.sym} -1200 -220 0 1 {name=l_MND_b lab=vss}
+C {lab_pin.sym} -1200 -190 0 1 {name=l_MND_s lab=vb2s}
 T {reference of Mc1 and Mc2 and of CMFB2, Mc1 (10.5 times this diode) draws about I9 - I15
 near ctl2 = vb2, and ctl2 - vb2 reads -15 and -28 mV at tt, -6 and -15 mV at ss_cold,
 -23 and -44 mV at ff_hot (bias_op testbench, fast and low power)} -1192 -178 0 0 0.12 0.12 {}
@@ -482,13 +482,6 @@ N 1200 400 1200 370 {lab=vdd}
 N 1200 430 1200 480 {lab=vbpf}
 C {lab_pin.sym} 1200 480 0 0 {name=l_MQ8_d lab=vbpf}
 T {off rail} 1208 442 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 400 0 0 {name=MQ9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1560 400 0 0 {name=l_MQ9_g lab=pdab}
-N 1600 370 1600 300 {lab=vdd}
-N 1600 400 1600 370 {lab=vdd}
-N 1600 430 1600 480 {lab=vb1}
-C {lab_pin.sym} 1600 480 0 0 {name=l_MQ9_d lab=vb1}
-T {replica o1 to vdd asleep, so MRT2 is off} 1608 442 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 1080 0 0 {name=MQ0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -440 1080 0 0 {name=l_MQ0_g lab=pda}
 N -400 1080 -400 1110 {lab=vss}
@@ -510,13 +503,14 @@ N 400 1110 400 1180 {lab=vss}
 N 400 1050 400 1000 {lab=vbnc}
 C {lab_pin.sym} 400 1000 0 0 {name=l_MQ2_d lab=vbnc}
 T {off rail} 408 1122 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1080 0 0 {name=MQ3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 1080 0 0 {name=l_MQ3_g lab=pda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1080 0 0 {name=MQ11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 1080 0 0 {name=l_MQ11_g lab=pdab}
 N 800 1080 800 1110 {lab=vss}
 N 800 1110 800 1180 {lab=vss}
-N 800 1050 800 1000 {lab=vb2}
-C {lab_pin.sym} 800 1000 0 0 {name=l_MQ3_d lab=vb2}
-T {off rail} 808 1122 0 0 0.12 0.12 {}
+N 800 1050 800 1000 {lab=vb2s}
+C {lab_pin.sym} 800 1000 0 0 {name=l_MQ11_d lab=vb2s}
+T {source of MND, opened asleep so that
+MQ3 can lift vb2 with no current} 808 1122 0 0 0.12 0.12 {}
 C {capa.sym} -4400 1500 0 0 {name=CW1 value=3f m=1}
 C {lab_pin.sym} -4400 1470 0 0 {name=l_CW1_p lab=ng0}
 C {lab_pin.sym} -4400 1530 0 0 {name=l_CW1_m lab=vss}
@@ -565,3 +559,26 @@ C {capa.sym} 1100 1500 0 0 {name=CW12 value=10f m=1}
 C {lab_pin.sym} 1100 1470 0 0 {name=l_CW12_p lab=vcmi}
 C {lab_pin.sym} 1100 1530 0 0 {name=l_CW12_m lab=vss}
 T {route to the vcmi switches} 1170 1480 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 400 0 0 {name=MQ9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 400 0 0 {name=l_MQ9_g lab=pdab}
+N 1600 370 1600 300 {lab=vdd}
+N 1600 400 1600 370 {lab=vdd}
+N 1600 430 1600 480 {lab=vb1}
+C {lab_pin.sym} 1600 480 0 0 {name=l_MQ9_d lab=vb1}
+T {replica o1 to vdd asleep, so MRT2 is off} 1608 442 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 400 0 0 {name=MQ3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 400 0 0 {name=l_MQ3_g lab=pdab}
+C {lab_pin.sym} 2400 370 0 1 {name=l_MQ3_s lab=vdd}
+N 2400 400 2400 370 {lab=vdd}
+N 2400 430 2400 480 {lab=vb2}
+C {lab_pin.sym} 2400 480 0 0 {name=l_MQ3_d lab=vb2}
+T {vb2 to vdd asleep, above the CMFB2 plates,
+so its NMOS-only refresh switches stay off} 2408 442 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 400 0 0 {name=MQ12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 400 0 0 {name=l_MQ12_g lab=pdab}
+C {lab_pin.sym} 2000 370 0 1 {name=l_MQ12_s lab=vdd}
+N 2000 400 2000 370 {lab=vdd}
+N 2000 430 2000 480 {lab=vcmo}
+C {lab_pin.sym} 2000 480 0 0 {name=l_MQ12_d lab=vcmo}
+T {vcmo to vdd asleep, where the outputs
+and the CMFB2 refresh plates sit} 2008 442 0 0 0.12 0.12 {}

@@ -34,6 +34,8 @@ C {iopin.sym} 900 -600 0 1 {name=p14 lab=modeq}
 C {iopin.sym} 900 -560 0 1 {name=p15 lab=modeqb}
 C {iopin.sym} 900 -520 0 1 {name=p16 lab=pda}
 C {iopin.sym} 900 -480 0 1 {name=p17 lab=pdab}
+C {iopin.sym} 900 -440 0 1 {name=p20 lab=cmrh}
+C {iopin.sym} 900 -400 0 1 {name=p21 lab=cmxh}
 C {iopin.sym} -3300 -840 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -3300 -800 0 0 {name=p19 lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -2850 -900 0 0 {name=XPDB VDD=vdd VSS=vss prefix=sg13g2_}
@@ -233,8 +235,8 @@ T {pd holds cmx high before p2g falls at entry} -1160 425 0 0 0.12 0.12 {}
 N -1040 350 -940 350 {lab=cmxoff}
 C {lab_wire.sym} -970 350 0 0 {name=l_cmxoff lab=cmxoff}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} -880 370 0 0 {name=XX2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -940 390 0 0 {name=l_XX2_B lab=cmr}
-T {cmx waits for cmr to open} -940 425 0 0 0.12 0.12 {}
+C {lab_pin.sym} -940 390 0 0 {name=l_XX2_B lab=cmrh}
+T {cmx waits for the boosted cmrh to open} -940 425 0 0 0.12 0.12 {}
 N -820 370 -720 370 {lab=cmxon}
 C {lab_wire.sym} -750 370 0 0 {name=l_cmxon lab=cmxon}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -680 370 0 0 {name=XX3 VDD=vdd VSS=vss prefix=sg13g2_}
@@ -415,3 +417,101 @@ C {lab_pin.sym} -480 1530 0 0 {name=l_CW32_m lab=vss}
 C {capa.sym} -200 1500 0 0 {name=CW33 value=1f m=1}
 C {lab_pin.sym} -200 1470 0 0 {name=l_CW33_p lab=pdan}
 C {lab_pin.sym} -200 1530 0 0 {name=l_CW33_m lab=vss}
+T {Boosted NMOS gate lines of the CMFB switches} -340 20 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -300 120 0 0 {name=XBR VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -340 120 0 0 {name=l_XBR_A lab=cmrb}
+C {lab_pin.sym} -260 120 0 1 {name=l_XBR_Y lab=cmrbot}
+T {drives the 200 fF boost capacitor} -340 155 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} -80 120 0 0 {name=CBR model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} -80 90 0 0 {name=l_CBR_p lab=cmrbst}
+C {lab_pin.sym} -80 150 0 0 {name=l_CBR_m lab=cmrbot}
+T {200 fF, lifts the line by about 0.4 vdd
+of vdd over its gate load} -60 160 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 120 0 0 {name=MPR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 120 0 0 {name=l_MPR_g lab=cmrh}
+C {lab_pin.sym} 140 90 0 1 {name=l_MPR_s lab=vdd}
+C {lab_pin.sym} 140 120 0 1 {name=l_MPR_b lab=cmrbst}
+C {lab_pin.sym} 140 150 0 1 {name=l_MPR_d lab=cmrbst}
+T {recharges the boost node in the off phase,
+small so little charge returns at the edge} 160 160 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 120 0 0 {name=MKR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 120 0 0 {name=l_MKR_g lab=vdd}
+C {lab_pin.sym} 360 90 0 1 {name=l_MKR_s lab=cmrbst}
+C {lab_pin.sym} 360 120 0 1 {name=l_MKR_b lab=cmrbst}
+C {lab_pin.sym} 360 150 0 1 {name=l_MKR_d lab=vdd}
+T {clamp, holds the line near 1.6 V at ff_hot
+where the kit rates the gate oxide} 380 160 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 80 0 0 {name=MUR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 80 0 0 {name=l_MUR_g lab=cmrb}
+C {lab_pin.sym} 580 50 0 1 {name=l_MUR_s lab=cmrbst}
+C {lab_pin.sym} 580 80 0 1 {name=l_MUR_b lab=cmrbst}
+N 580 110 580 130 {lab=cmrh}
+C {lab_pin.sym} 580 120 0 1 {name=l_R_line lab=cmrh}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 160 0 0 {name=MNR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 160 0 0 {name=l_MNR_g lab=cmrb}
+C {lab_pin.sym} 580 160 0 1 {name=l_MNR_b lab=vss}
+C {lab_pin.sym} 580 190 0 1 {name=l_MNR_s lab=vss}
+T {line driver, 0.2 ns into the gates of both CMFBs} 520 215 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} -80 370 0 0 {name=CBX model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} -80 340 0 0 {name=l_CBX_p lab=cmxbst}
+C {lab_pin.sym} -80 400 0 0 {name=l_CBX_m lab=cmxbot}
+T {200 fF, lifts the line by about 0.4 vdd
+of vdd over its gate load} -60 410 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 370 0 0 {name=MPX l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 100 370 0 0 {name=l_MPX_g lab=cmxh}
+C {lab_pin.sym} 140 340 0 1 {name=l_MPX_s lab=vdd}
+C {lab_pin.sym} 140 370 0 1 {name=l_MPX_b lab=cmxbst}
+C {lab_pin.sym} 140 400 0 1 {name=l_MPX_d lab=cmxbst}
+T {recharges the boost node in the off phase,
+small so little charge returns at the edge} 160 410 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 370 0 0 {name=MKX l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 370 0 0 {name=l_MKX_g lab=vdd}
+C {lab_pin.sym} 360 340 0 1 {name=l_MKX_s lab=cmxbst}
+C {lab_pin.sym} 360 370 0 1 {name=l_MKX_b lab=cmxbst}
+C {lab_pin.sym} 360 400 0 1 {name=l_MKX_d lab=vdd}
+T {clamp, holds the line near 1.6 V at ff_hot
+where the kit rates the gate oxide} 380 410 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 330 0 0 {name=MUX l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 330 0 0 {name=l_MUX_g lab=cmxb}
+C {lab_pin.sym} 580 300 0 1 {name=l_MUX_s lab=cmxbst}
+C {lab_pin.sym} 580 330 0 1 {name=l_MUX_b lab=cmxbst}
+N 580 360 580 380 {lab=cmxh}
+C {lab_pin.sym} 580 370 0 1 {name=l_X_line lab=cmxh}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 410 0 0 {name=MNX l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 410 0 0 {name=l_MNX_g lab=cmxb}
+C {lab_pin.sym} 580 410 0 1 {name=l_MNX_b lab=vss}
+C {lab_pin.sym} 580 440 0 1 {name=l_MNX_s lab=vss}
+T {line driver, 0.2 ns into the gates of both CMFBs} 520 465 0 0 0.12 0.12 {}
+C {capa.sym} -3000 1700 0 0 {name=CW34 value=12f m=1}
+C {lab_pin.sym} -3000 1670 0 0 {name=l_CW34_p lab=cmrh}
+C {lab_pin.sym} -3000 1730 0 0 {name=l_CW34_m lab=vss}
+T {to both CMFBs} -3000 1750 0 0 0.12 0.12 {}
+C {capa.sym} -2720 1700 0 0 {name=CW35 value=12f m=1}
+C {lab_pin.sym} -2720 1670 0 0 {name=l_CW35_p lab=cmxh}
+C {lab_pin.sym} -2720 1730 0 0 {name=l_CW35_m lab=vss}
+T {to both CMFBs} -2720 1750 0 0 0.12 0.12 {}
+C {capa.sym} -2440 1700 0 0 {name=CW36 value=2f m=1}
+C {lab_pin.sym} -2440 1670 0 0 {name=l_CW36_p lab=cmrbst}
+C {lab_pin.sym} -2440 1730 0 0 {name=l_CW36_m lab=vss}
+C {capa.sym} -2160 1700 0 0 {name=CW37 value=2f m=1}
+C {lab_pin.sym} -2160 1670 0 0 {name=l_CW37_p lab=cmxbst}
+C {lab_pin.sym} -2160 1730 0 0 {name=l_CW37_m lab=vss}
+C {capa.sym} -1880 1700 0 0 {name=CW38 value=2f m=1}
+C {lab_pin.sym} -1880 1670 0 0 {name=l_CW38_p lab=cmrbot}
+C {lab_pin.sym} -1880 1730 0 0 {name=l_CW38_m lab=vss}
+C {capa.sym} -1600 1700 0 0 {name=CW39 value=2f m=1}
+C {lab_pin.sym} -1600 1670 0 0 {name=l_CW39_p lab=cmxbot}
+C {lab_pin.sym} -1600 1730 0 0 {name=l_CW39_m lab=vss}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} -300 370 0 0 {name=XBX VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -360 350 0 0 {name=l_XBX_A lab=cmxb}
+C {lab_pin.sym} -360 390 0 0 {name=l_XBX_B lab=pd}
+C {lab_pin.sym} -240 370 0 1 {name=l_XBX_Y lab=cmxbot}
+T {drives the 200 fF boost capacitor. pd holds it low, so asleep
+cmxh sits at vdd through MQX and does not droop} -360 415 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 370 0 0 {name=MQX l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 760 370 0 0 {name=l_MQX_g lab=pdb}
+C {lab_pin.sym} 800 340 0 1 {name=l_MQX_s lab=vdd}
+C {lab_pin.sym} 800 370 0 1 {name=l_MQX_b lab=cmxbst}
+C {lab_pin.sym} 800 400 0 1 {name=l_MQX_d lab=cmxbst}
+T {holds the boost node, and so cmxh, at vdd asleep,
+where the off pull-down would drain it} 820 410 0 0 0.12 0.12 {}

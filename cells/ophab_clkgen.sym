@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 420 60 420 {}
-L 4 -60 -20 -60 420 {}
-L 4 60 -20 60 420 {}
+L 4 -60 460 60 460 {}
+L 4 -60 -20 -60 460 {}
+L 4 60 -20 60 460 {}
 T {@symname} -50 -40 0 0 0.2 0.2 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=p1 dir=inout}
 L 4 -80 0 -60 0 {}
@@ -69,3 +69,9 @@ T {vdd} -55 355 0 0 0.15 0.15 {}
 B 5 -62.5 377.5 -57.5 382.5 {name=vss dir=inout}
 L 4 -80 380 -60 380 {}
 T {vss} -55 375 0 0 0.15 0.15 {}
+B 5 -62.5 397.5 -57.5 402.5 {name=cmrh dir=inout}
+L 4 -80 400 -60 400 {}
+T {cmrh} -55 395 0 0 0.15 0.15 {}
+B 5 -62.5 417.5 -57.5 422.5 {name=cmxh dir=inout}
+L 4 -80 420 -60 420 {}
+T {cmxh} -55 415 0 0 0.15 0.15 {}

@@ -58,25 +58,22 @@ C {lab_pin.sym} -2090 -500 0 0 {name=l11 lab=vdd}
 C {lab_wire.sym} -2200 -560 0 0 {name=l12 lab=ap}
 C {lab_wire.sym} -2200 -440 0 0 {name=l13 lab=vref1}
 T {refresh switch to the replica level} -2360 -425 0 0 0.12 0.12 {}
-T {PMOS half, the gate is too slow for a fast p1 at ss_cold (make ron)} -1960 -410 0 1 0.12 0.12 {}
+T {PMOS half for the upper levels. The stage drives cmr and cmx from the
+boosted cmrh and cmxh of ophab_clkgen, because plain NMOS gates were
+too slow for a fast p1 at ss_cold (make ron)} -1960 -410 0 1 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1700 -500 0 0 {name=MR2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -500 2 0 {name=MR2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1720 -500 0 0 {name=l14 lab=cmr}
-C {lab_pin.sym} -1380 -500 0 1 {name=l15 lab=cmrb}
 N -1680 -530 -1680 -560 {lab=bp}
-N -1680 -560 -1420 -560 {lab=bp}
-N -1420 -560 -1420 -530 {lab=bp}
+N -1680 -560 -1580 -560 {lab=bp}
 N -1680 -470 -1680 -440 {lab=vb1}
-N -1680 -440 -1420 -440 {lab=vb1}
-N -1420 -440 -1420 -470 {lab=vb1}
+N -1680 -440 -1580 -440 {lab=vb1}
 N -1680 -500 -1610 -500 {lab=vss}
 C {lab_pin.sym} -1610 -500 0 1 {name=l16 lab=vss}
-N -1420 -500 -1490 -500 {lab=vdd}
-C {lab_pin.sym} -1490 -500 0 0 {name=l17 lab=vdd}
 C {lab_wire.sym} -1600 -560 0 0 {name=l18 lab=bp}
 C {lab_wire.sym} -1600 -440 0 0 {name=l19 lab=vb1}
-T {same size on every switch so the injected charge is common mode} -1760 -425 0 0 0.12 0.12 {}
-T {PMOS half} -1360 -410 0 1 0.12 0.12 {}
+T {same size on every switch so the injected charge is common mode.
+NMOS only, because asleep vb1 sits at vdd and the plates near it,
+where a PMOS half would leak into the plates} -1760 -425 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -500 0 1 {name=MR3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 2 1 {name=MR3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -500 0 1 {name=l20 lab=cmr}
@@ -96,23 +93,16 @@ C {lab_wire.sym} 2200 -440 0 0 {name=l25 lab=vref1}
 T {matched} 2360 -425 0 1 0.12 0.12 {}
 T {PMOS half} 1960 -410 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 1 {name=MR4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 2 1 {name=MR4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -500 0 1 {name=l26 lab=cmr}
-C {lab_pin.sym} 1380 -500 0 0 {name=l27 lab=cmrb}
 N 1680 -530 1680 -560 {lab=bn}
-N 1680 -560 1420 -560 {lab=bn}
-N 1420 -560 1420 -530 {lab=bn}
+N 1680 -560 1580 -560 {lab=bn}
 N 1680 -470 1680 -440 {lab=vb1}
-N 1680 -440 1420 -440 {lab=vb1}
-N 1420 -440 1420 -470 {lab=vb1}
+N 1680 -440 1580 -440 {lab=vb1}
 N 1680 -500 1610 -500 {lab=vss}
 C {lab_pin.sym} 1610 -500 0 0 {name=l28 lab=vss}
-N 1420 -500 1490 -500 {lab=vdd}
-C {lab_pin.sym} 1490 -500 0 1 {name=l29 lab=vdd}
 C {lab_wire.sym} 1600 -560 0 0 {name=l30 lab=bn}
 C {lab_wire.sym} 1600 -440 0 0 {name=l31 lab=vb1}
 T {matched} 1760 -425 0 1 0.12 0.12 {}
-T {PMOS half} 1360 -410 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -2300 -100 0 0 {name=MR5N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2000 -100 2 0 {name=MR5P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -2320 -100 0 0 {name=l32 lab=cmx}

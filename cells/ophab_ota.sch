@@ -135,14 +135,14 @@ C {lab_wire.sym} 1650 -420 0 0 {name=l25 lab=outn}
 T {matched to Cc1} 1470 -472 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1370 -340 0 0 {name=Mc1 l=0.4u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -1390 -340 0 0 {name=l26 lab=ctl2}
-N -1350 -340 -1350 -310 {lab=vss}
-N -1350 -310 -1350 -240 {lab=vss}
+C {lab_pin.sym} -1350 -340 0 0 {name=l_body_Mc1 lab=vss}
+C {lab_pin.sym} -1350 -310 0 0 {name=l_source_Mc1 lab=mcs}
 T {61 uA fast and 12.5 uA low power at tt (bias_op testbench), 5.0 and 4.7 sigma of its mismatch spread
 in low-power mode at tt and ss_cold (branch-current spread record), the standing current of design review R9} -1342 -300 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1370 -340 0 1 {name=Mc2 l=0.4u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1390 -340 0 1 {name=l27 lab=ctl2}
-N 1350 -340 1350 -310 {lab=vss}
-N 1350 -310 1350 -240 {lab=vss}
+C {lab_pin.sym} 1350 -340 0 1 {name=l_body_Mc2 lab=vss}
+C {lab_pin.sym} 1350 -310 0 1 {name=l_source_Mc2 lab=mcs}
 T {matched to Mc1} 1342 -300 0 1 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1370 -900 0 0 {name=MPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1390 -900 0 0 {name=l28 lab=pdab}
@@ -231,3 +231,24 @@ C {lab_pin.sym} 130 -60 0 0 {name=l70 lab=tail}
 N 130 -90 110 -90 {lab=vdd}
 C {lab_pin.sym} 110 -90 0 0 {name=l71 lab=vdd}
 T {matched to MD1} 160 -40 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1370 -140 0 0 {name=MPD3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1390 -140 0 0 {name=l_MPD3_g lab=pdab}
+C {lab_pin.sym} -1350 -170 0 1 {name=l_MPD3_d lab=mcs}
+C {lab_pin.sym} -1350 -140 0 1 {name=l_MPD3_b lab=vss}
+C {lab_pin.sym} -1350 -110 0 1 {name=l_MPD3_s lab=vss}
+T {opens Mc1 and Mc2 asleep, so the outputs can sit at vdd while ctl2 holds its charge.
+16 um drops under 5 mV at their standing current} -1330 -120 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1970 -140 0 0 {name=MPD4 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1990 -140 0 0 {name=l_MPD4_g lab=pdab}
+C {lab_pin.sym} -1950 -170 0 1 {name=l_MPD4_s lab=vdd}
+C {lab_pin.sym} -1950 -140 0 1 {name=l_MPD4_b lab=vdd}
+C {lab_pin.sym} -1950 -110 0 1 {name=l_MPD4_d lab=outp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1930 -140 0 0 {name=MPD5 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1910 -140 0 0 {name=l_MPD5_g lab=pdab}
+C {lab_pin.sym} 1950 -170 0 1 {name=l_MPD5_s lab=vdd}
+C {lab_pin.sym} 1950 -140 0 1 {name=l_MPD5_b lab=vdd}
+C {lab_pin.sym} 1950 -110 0 1 {name=l_MPD5_d lab=outn}
+T {pull the outputs to vdd asleep, as MPD1 and MPD2 do o1, so the CMFB2
+plates sit away from both rails. 6 um holds them within a millivolt
+of vdd against the leakage of M15 and Mc at ff_hot} -1930 -80 0 0 0.12 0.12 {}
+T {matched to MPD4} 1970 -80 0 0 0.12 0.12 {}

@@ -11,6 +11,7 @@ if {![info exists cell]} {
     set ref vref1
     set bias vb1
     set cap_names {CS1P CR1P CR1N CS1N}
+    set nmos_only {MR2 MR4}
 }
 set capm [expr {$capw + 1.2}]
 
@@ -136,8 +137,13 @@ foreach column $columns name $names {
         set nmos $nmos_wide
         set pmos $pmos_wide
     }
+    if {[lsearch $nmos_only $name] >= 0} {
+        set pmos {}
+    }
     place $nmos ${name}N $x $row_n
-    place $pmos ${name}P $x $row_p
+    if {$pmos ne {}} {
+        place $pmos ${name}P $x $row_p
+    }
     lappend placed [list $x $nmos $pmos $left $right $gate_n $gate_p]
     incr index
 }
@@ -163,14 +169,20 @@ set points [dict create]
 foreach entry $placed {
     lassign $entry x nmos pmos left right gate_n gate_p
     lassign [dict get $geometry $nmos] dx_n lo_n hi_n glo_n ghi_n
-    lassign [dict get $geometry $pmos] dx_p lo_p hi_p glo_p ghi_p
     foreach side {-1 1} net [list $left $right] {
+        set y [dict get $track $net]
         set xn [expr {$x + $side * $dx_n}]
-        set xp [expr {$x + $side * $dx_p}]
+        if {$pmos ne {}} {
+            lassign [dict get $geometry $pmos] dx_p lo_p hi_p glo_p ghi_p
+            set xp [expr {$x + $side * $dx_p}]
+            set top [expr {$row_p + $hi_p}]
+        } else {
+            set xp $xn
+            set top [expr {$y + 0.15}]
+        }
         set x1 [expr {min($xn, $xp) - 0.1}]
         set x2 [expr {max($xn, $xp) + 0.1}]
-        rect m2 $x1 [expr {$row_n + $lo_n}] $x2 [expr {$row_p + $hi_p}]
-        set y [dict get $track $net]
+        rect m2 $x1 [expr {$row_n + $lo_n}] $x2 $top
         set xv [expr {($x1 + $x2) / 2.0}]
         rect m2 [expr {$xv - 0.1}] [expr {$y - 0.15}] [expr {$xv + 0.1}] [expr {$y + 0.15}]
         via via2 m2 m3 $xv $y
@@ -185,12 +197,14 @@ foreach entry $placed {
     set y [lindex $bus_n [lsearch $gates $gate_n]]
     rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $yv
     via via2 m2 m3 $x $y
-    set yv [expr {$row_p + $ghi_p + 0.3}]
-    rect m1 [expr {$x - 0.13}] [expr {$row_p + $glo_p}] [expr {$x + 0.13}] [expr {$yv + 0.15}]
-    via via1 m1 m2 $x $yv
-    set y [lindex $bus_p [lsearch $gates $gate_p]]
-    rect m2 [expr {$x - 0.1}] $yv [expr {$x + 0.1}] [expr {$y + 0.15}]
-    via via2 m2 m3 $x $y
+    if {$pmos ne {}} {
+        set yv [expr {$row_p + $ghi_p + 0.3}]
+        rect m1 [expr {$x - 0.13}] [expr {$row_p + $glo_p}] [expr {$x + 0.13}] [expr {$yv + 0.15}]
+        via via1 m1 m2 $x $yv
+        set y [lindex $bus_p [lsearch $gates $gate_p]]
+        rect m2 [expr {$x - 0.1}] $yv [expr {$x + 0.1}] [expr {$y + 0.15}]
+        via via2 m2 m3 $x $y
+    }
 
     # Widen the terminal metal1 of the half-size NMOS to its minimum area
     if {$nmos eq $nmos_half} {

@@ -9,5 +9,6 @@ set ctl ctl2
 set ref vcmo
 set bias vb2
 set cap_names {CS2P CR2P CR2N CS2N}
+set nmos_only {MR2 MR4}
 
 source [file join [file dirname [info script]] ophab_cmfb1.tcl]

@@ -35,13 +35,13 @@ proc draw_pin {name layer x y} {
 # above it. Metal4 straps on the left join the bands. A vdd, vss or other quiet track, or an empty slot (-), parts the two
 # halves of each differential pair of tracks.
 set bands {
-    mirror  4 {m13 outp vss outn m14}     {m13 ctl2 m14}
+    mirror  4 {m13 outp vss mcs outn m14} {m13 ctl2 m14 pdab}
     sink    5 {o1n fn vss fp o1p}         {vbn vbnc}
     input   6 {o1n fn tail fp o1p vdd}    {inp ctl1 inn vbpt pdab}
     loadb   2 {o1n vdd o1p}               {vbpl}
     loada   2 {o1n vdd o1p}               {vbpl}
     driveb  2 {m13 outp vdd outn m14}     {o1n - o1p}
-    drivea  2 {m13 outp vdd outn m14}     {o1n - o1p}
+    drivea  2 {m13 outp vdd outn m14}     {o1n - o1p pdab}
 }
 
 # Place the bands and their track heights
@@ -156,8 +156,11 @@ set gap 1.52
 set table {M13 {m13 m13} M14 {m14 m14} M15 {m13 outp} M16 {m14 outn}}
 lassign [unit_row {M15 M15 M13 M15 M13 M15 M15 M16 M16 M14 M16 M14 M16 M16} $table vss] strips gates
 set x [draw_row mirror sg13_lv_nmos mirror 0.0 2 0.4 $strips $gates]
-draw_row mc sg13_lv_nmos mirror [expr {$x + $gap}] 4 0.4 \
-    {outp vss outp vss outp vss outn vss outn vss outn} [lrepeat 10 ctl2]
+set x [draw_row mc sg13_lv_nmos mirror [expr {$x + $gap}] 4 0.4 \
+    {outp mcs outp mcs outp mcs outn mcs outn mcs outn} [lrepeat 10 ctl2]]
+
+# Power-down switch of the Mc sources
+draw_row mcsw sg13_lv_nmos mirror [expr {$x + $gap}] 4 0.13 {vss mcs vss mcs vss} [lrepeat 4 pdab]
 
 # Folding sinks and cascodes
 set table {M3 {vbn fn} M4 {vbn fp}}
@@ -199,7 +202,12 @@ set order {M12 M11}
 foreach i {1 2 3} {lappend order M10 M9 M9 M10}
 lappend order M10 M9 M11 M12
 lassign [unit_row $order $table vdd] strips gates
-draw_row drivea sg13_lv_pmos drivea 0.0 2 0.3 $strips $gates
+set x [draw_row drivea sg13_lv_pmos drivea 0.0 2 0.3 $strips $gates]
+
+# Power-down clamps of the outputs
+set x [draw_row oclamp sg13_lv_pmos drivea [expr {$x + $gap}] 2 0.13 \
+    {outp vdd outp vdd outn vdd outn} [lrepeat 6 pdab]]
+set right [expr {max($right, $x)}]
 
 # One well over every PMOS band
 draw_rect nwell -0.46 [expr {$bandy(input) - 0.46}] [expr {$right + 0.46}] [expr {$bandy(drivea) + 3.65}]
@@ -216,6 +224,7 @@ foreach cap {Cc1 Cc2} {
 # Metal4 straps: x and the tracks that each joins
 # The supply straps are 1 um wide with two vias at each track.
 set straps {
+    pdab -9.2 {input,pdab,g drivea,pdab,g mirror,pdab,g}
     fn   -8.5 {input,fn,s sink,fn,s}
     outp -7.8 {drivea,outp,s driveb,outp,s mirror,outp,s}
     fp   -7.1 {input,fp,s sink,fp,s}

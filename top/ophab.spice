@@ -7,15 +7,15 @@
 + o1p o1n vref1 vb1 vcmo vb2 vdd vss
 
 * clocks and power-down
-xclk p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pda pdab vdd vss ophab_clkgen
+xclk p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pda pdab vdd vss cmrh cmxh ophab_clkgen
 
 * bias, its two loop pins closed on vb1 and vcmi
 xbias iref modeq pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vb1 vcmi vdd vss ophab_bias
 
-* amplifier and common-mode loops
+* amplifier and common-mode loops, the CMFB NMOS gates on the boosted cmrh and cmxh
 xota gp gn voutp voutn o1p o1n ctl1i ctl2i vbpt vbn vbnc vbpl pdab vdd vss ophab_ota
-xcmfb1 o1p o1n ctl1o vref1 vb1 cmr cmrb cmx cmxb vdd vss ophab_cmfb1
-xcmfb2 voutp voutn ctl2o vcmo vb2 cmr cmrb cmx cmxb vdd vss ophab_cmfb2
+xcmfb1 o1p o1n ctl1o vref1 vb1 cmrh cmrb cmxh cmxb vdd vss ophab_cmfb1
+xcmfb2 voutp voutn ctl2o vcmo vb2 cmrh cmrb cmxh cmxb vdd vss ophab_cmfb2
 
 * capacitor network
 xnet bp bn xp xn voutp voutn p1e vcmi vss ophab_scnet

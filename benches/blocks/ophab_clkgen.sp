@@ -19,9 +19,9 @@ vpd pd 0 pwl(0 {vdd} 548n {vdd} 548.2n 0 1270n 0 1270.2n {vdd} 1899.5n {vdd} 189
 * drop mode while asleep and raise it while running
 vmode mode 0 pwl(0 {vdd} 1500n {vdd} 1500.2n 0 2230n 0 2230.2n {vdd})
 
-xdut p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pda pdab vddcell 0 ophab_clkgen
+xdut p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pda pdab vddcell 0 cmrh cmxh ophab_clkgen
 
-* load the outputs
+* load the outputs, the boosted lines with the NMOS gates of both CMFBs
 cl1 p1e 0 50f
 cl2 p1eb 0 50f
 cl3 p1d 0 50f
@@ -36,6 +36,8 @@ cl11 modeq 0 20f
 cl12 modeqb 0 20f
 cl13 pda 0 20f
 cl14 pdab 0 20f
+cl15 cmrh 0 60f
+cl16 cmxh 0 60f
 
 .option method=gear reltol=1e-4
 .tran 0.05n 2950n 0 1n
