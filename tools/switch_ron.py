@@ -143,12 +143,13 @@ def report(results, names, where):
              f"{CONFIG}. Do not edit, run `make ron` again.", "",
              f"Run by `make ron` on {where}.", "",
              "# Switch on-resistance", "",
-             "Each CMFB switch is a transmission gate whose NMOS gate line (cmr or cmx) ophab_clkgen boosts "
-             "above vdd. The refresh switches to vb2 in CMFB2 are NMOS only. The testbench instantiates the cell "
-             "with its bias cell in both modes and clocks it through ophab_clkgen, each generator driving two "
-             "cells as in the stage. With 5 mV forced across each switch inside the cell, the on-resistance is "
-             "read 40 ns into its on phase. The swept terminal steps from 0.1 to 1.0 V, one level in each clock "
-             "period, and the terminal on the lower reference is read at that reference.", "",
+             "Each CMFB switch is a transmission gate whose NMOS gate takes a line that ophab_clkgen "
+             "boosts above vdd (cmrh or cmxh). The refresh switches to vb1 and vb2 are NMOS only. The "
+             "testbench instantiates the cell with its bias cell in both modes and clocks it through "
+             "ophab_clkgen, each generator driving two cells as in the stage. With 5 mV forced across each "
+             "switch inside the cell, the on-resistance is read 40 ns into its on phase. The swept terminal "
+             "steps from 0.1 to 1.0 V, one level in each clock period, and the terminal on the lower reference "
+             "is read at that reference.", "",
              f"The time constant of a path is the sum of its two switches, each at its worst level, times the "
              f"refresh capacitor. The target is a seventh of the fast p1 ({FAST_P1 * 1e9:g} ns), so "
              f"{TARGET * 1e9:.2f} ns.", ""]
