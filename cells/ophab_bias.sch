@@ -574,11 +574,3 @@ N 2400 430 2400 480 {lab=vb2}
 C {lab_pin.sym} 2400 480 0 0 {name=l_MQ3_d lab=vb2}
 T {vb2 to vdd asleep, above the CMFB2 plates,
 so its NMOS-only refresh switches stay off} 2408 442 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 400 0 0 {name=MQ12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1960 400 0 0 {name=l_MQ12_g lab=pdab}
-C {lab_pin.sym} 2000 370 0 1 {name=l_MQ12_s lab=vdd}
-N 2000 400 2000 370 {lab=vdd}
-N 2000 430 2000 480 {lab=vcmo}
-C {lab_pin.sym} 2000 480 0 0 {name=l_MQ12_d lab=vcmo}
-T {vcmo to vdd asleep, where the outputs
-and the CMFB2 refresh plates sit} 2008 442 0 0 0.12 0.12 {}

@@ -236,19 +236,6 @@ C {lab_pin.sym} -1390 -140 0 0 {name=l_MPD3_g lab=pdab}
 C {lab_pin.sym} -1350 -170 0 1 {name=l_MPD3_d lab=mcs}
 C {lab_pin.sym} -1350 -140 0 1 {name=l_MPD3_b lab=vss}
 C {lab_pin.sym} -1350 -110 0 1 {name=l_MPD3_s lab=vss}
-T {opens Mc1 and Mc2 asleep, so the outputs can sit at vdd while ctl2 holds its charge.
-16 um drops under 5 mV at their standing current} -1330 -120 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1970 -140 0 0 {name=MPD4 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -1990 -140 0 0 {name=l_MPD4_g lab=pdab}
-C {lab_pin.sym} -1950 -170 0 1 {name=l_MPD4_s lab=vdd}
-C {lab_pin.sym} -1950 -140 0 1 {name=l_MPD4_b lab=vdd}
-C {lab_pin.sym} -1950 -110 0 1 {name=l_MPD4_d lab=outp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1930 -140 0 0 {name=MPD5 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1910 -140 0 0 {name=l_MPD5_g lab=pdab}
-C {lab_pin.sym} 1950 -170 0 1 {name=l_MPD5_s lab=vdd}
-C {lab_pin.sym} 1950 -140 0 1 {name=l_MPD5_b lab=vdd}
-C {lab_pin.sym} 1950 -110 0 1 {name=l_MPD5_d lab=outn}
-T {pull the outputs to vdd asleep, as MPD1 and MPD2 do o1, so the CMFB2
-plates sit away from both rails. 6 um holds them within a millivolt
-of vdd against the leakage of M15 and Mc at ff_hot} -1930 -80 0 0 0.12 0.12 {}
-T {matched to MPD4} 1970 -80 0 0 0.12 0.12 {}
+T {opens Mc1 and Mc2 asleep, so the held ctl2 no longer pulls the outputs down
+and below it. The outputs rest where the next stage leaves them.
+16 um drops under 5 mV at the standing current of Mc1 and Mc2} -1330 -120 0 0 0.12 0.12 {}

@@ -41,7 +41,7 @@ set bands {
     loadb   2 {o1n vdd o1p}               {vbpl}
     loada   2 {o1n vdd o1p}               {vbpl}
     driveb  2 {m13 outp vdd outn m14}     {o1n - o1p}
-    drivea  2 {m13 outp vdd outn m14}     {o1n - o1p pdab}
+    drivea  2 {m13 outp vdd outn m14}     {o1n - o1p}
 }
 
 # Place the bands and their track heights
@@ -202,12 +202,7 @@ set order {M12 M11}
 foreach i {1 2 3} {lappend order M10 M9 M9 M10}
 lappend order M10 M9 M11 M12
 lassign [unit_row $order $table vdd] strips gates
-set x [draw_row drivea sg13_lv_pmos drivea 0.0 2 0.3 $strips $gates]
-
-# Power-down clamps of the outputs
-set x [draw_row oclamp sg13_lv_pmos drivea [expr {$x + $gap}] 2 0.13 \
-    {outp vdd outp vdd outn vdd outn} [lrepeat 6 pdab]]
-set right [expr {max($right, $x)}]
+draw_row drivea sg13_lv_pmos drivea 0.0 2 0.3 $strips $gates
 
 # One well over every PMOS band
 draw_rect nwell -0.46 [expr {$bandy(input) - 0.46}] [expr {$right + 0.46}] [expr {$bandy(drivea) + 3.65}]
@@ -224,7 +219,7 @@ foreach cap {Cc1 Cc2} {
 # Metal4 straps: x and the tracks that each joins
 # The supply straps are 1 um wide with two vias at each track.
 set straps {
-    pdab -9.2 {input,pdab,g drivea,pdab,g mirror,pdab,g}
+    pdab -9.2 {input,pdab,g mirror,pdab,g}
     fn   -8.5 {input,fn,s sink,fn,s}
     outp -7.8 {drivea,outp,s driveb,outp,s mirror,outp,s}
     fp   -7.1 {input,fp,s sink,fp,s}
