@@ -418,10 +418,11 @@ C {capa.sym} -200 1500 0 0 {name=CW33 value=1f m=1}
 C {lab_pin.sym} -200 1470 0 0 {name=l_CW33_p lab=pdan}
 C {lab_pin.sym} -200 1530 0 0 {name=l_CW33_m lab=vss}
 T {Boosted NMOS gate lines of the CMFB switches} -340 20 0 0 0.25 0.25 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} -300 120 0 0 {name=XBR VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 120 0 0 {name=XBR VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -340 120 0 0 {name=l_XBR_A lab=cmrb}
 C {lab_pin.sym} -260 120 0 1 {name=l_XBR_Y lab=cmrbot}
-T {drives the 200 fF boost capacitor} -340 155 0 0 0.12 0.12 {}
+T {drives the 200 fF boost capacitor, weak so that the
+boost edge is slower than the clamp} -340 155 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} -80 120 0 0 {name=CBR model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} -80 90 0 0 {name=l_CBR_p lab=cmrbst}
 C {lab_pin.sym} -80 150 0 0 {name=l_CBR_m lab=cmrbot}
@@ -434,13 +435,13 @@ C {lab_pin.sym} 140 120 0 1 {name=l_MPR_b lab=cmrbst}
 C {lab_pin.sym} 140 150 0 1 {name=l_MPR_d lab=cmrbst}
 T {recharges the boost node in the off phase,
 small so little charge returns at the edge} 160 160 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 120 0 0 {name=MKR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 120 0 0 {name=MKR l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 120 0 0 {name=l_MKR_g lab=vdd}
 C {lab_pin.sym} 360 90 0 1 {name=l_MKR_s lab=cmrbst}
 C {lab_pin.sym} 360 120 0 1 {name=l_MKR_b lab=cmrbst}
 C {lab_pin.sym} 360 150 0 1 {name=l_MKR_d lab=vdd}
-T {clamp, holds the line near 1.6 V at ff_hot
-where the kit rates the gate oxide} 380 160 0 0 0.12 0.12 {}
+T {clamp, holds the line under 1.6 V at ff_hot, where the kit
+rates the gate oxide, also through the boost edge} 380 160 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 80 0 0 {name=MUR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 80 0 0 {name=l_MUR_g lab=cmrb}
 C {lab_pin.sym} 580 50 0 1 {name=l_MUR_s lab=cmrbst}
@@ -464,13 +465,13 @@ C {lab_pin.sym} 140 370 0 1 {name=l_MPX_b lab=cmxbst}
 C {lab_pin.sym} 140 400 0 1 {name=l_MPX_d lab=cmxbst}
 T {recharges the boost node in the off phase,
 small so little charge returns at the edge} 160 410 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 340 370 0 0 {name=MKX l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 370 0 0 {name=MKX l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l_MKX_g lab=vdd}
 C {lab_pin.sym} 360 340 0 1 {name=l_MKX_s lab=cmxbst}
 C {lab_pin.sym} 360 370 0 1 {name=l_MKX_b lab=cmxbst}
 C {lab_pin.sym} 360 400 0 1 {name=l_MKX_d lab=vdd}
-T {clamp, holds the line near 1.6 V at ff_hot
-where the kit rates the gate oxide} 380 410 0 0 0.12 0.12 {}
+T {clamp, holds the line under 1.6 V at ff_hot, where the kit
+rates the gate oxide, also through the boost edge} 380 410 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 330 0 0 {name=MUX l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 330 0 0 {name=l_MUX_g lab=cmxb}
 C {lab_pin.sym} 580 300 0 1 {name=l_MUX_s lab=cmxbst}
@@ -502,7 +503,7 @@ C {lab_pin.sym} -1880 1730 0 0 {name=l_CW38_m lab=vss}
 C {capa.sym} -1600 1700 0 0 {name=CW39 value=2f m=1}
 C {lab_pin.sym} -1600 1670 0 0 {name=l_CW39_p lab=cmxbot}
 C {lab_pin.sym} -1600 1730 0 0 {name=l_CW39_m lab=vss}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} -300 370 0 0 {name=XBX VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -300 370 0 0 {name=XBX VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -360 350 0 0 {name=l_XBX_A lab=cmxb}
 C {lab_pin.sym} -360 390 0 0 {name=l_XBX_B lab=pd}
 C {lab_pin.sym} -240 370 0 1 {name=l_XBX_Y lab=cmxbot}
