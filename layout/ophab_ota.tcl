@@ -35,7 +35,7 @@ proc draw_pin {name layer x y} {
 # above it. Metal4 straps on the left join the bands. A vdd, vss or other quiet track, or an empty slot (-), parts the two
 # halves of each differential pair of tracks.
 set bands {
-    mirror  4 {m13 outp vss outn m14}     {m13 ctl2 m14}
+    mirror  4 {m13 outp vss mcs outn m14} {m13 ctl2 m14 pdab}
     sink    5 {o1n fn vss fp o1p}         {vbn vbnc}
     input   6 {o1n fn tail fp o1p vdd}    {inp ctl1 inn vbpt pdab}
     loadb   2 {o1n vdd o1p}               {vbpl}
@@ -156,8 +156,11 @@ set gap 1.52
 set table {M13 {m13 m13} M14 {m14 m14} M15 {m13 outp} M16 {m14 outn}}
 lassign [unit_row {M15 M15 M13 M15 M13 M15 M15 M16 M16 M14 M16 M14 M16 M16} $table vss] strips gates
 set x [draw_row mirror sg13_lv_nmos mirror 0.0 2 0.4 $strips $gates]
-draw_row mc sg13_lv_nmos mirror [expr {$x + $gap}] 4 0.4 \
-    {outp vss outp vss outp vss outn vss outn vss outn} [lrepeat 10 ctl2]
+set x [draw_row mc sg13_lv_nmos mirror [expr {$x + $gap}] 4 0.4 \
+    {outp mcs outp mcs outp mcs outn mcs outn mcs outn} [lrepeat 10 ctl2]]
+
+# Power-down switch of the Mc sources
+draw_row mcsw sg13_lv_nmos mirror [expr {$x + $gap}] 4 0.13 {vss mcs vss mcs vss} [lrepeat 4 pdab]
 
 # Folding sinks and cascodes
 set table {M3 {vbn fn} M4 {vbn fp}}
@@ -216,6 +219,7 @@ foreach cap {Cc1 Cc2} {
 # Metal4 straps: x and the tracks that each joins
 # The supply straps are 1 um wide with two vias at each track.
 set straps {
+    pdab -9.2 {input,pdab,g mirror,pdab,g}
     fn   -8.5 {input,fn,s sink,fn,s}
     outp -7.8 {drivea,outp,s driveb,outp,s mirror,outp,s}
     fp   -7.1 {input,fp,s sink,fp,s}
