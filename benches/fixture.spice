@@ -44,8 +44,10 @@ xloadn nextn 0 cap_cmim w=25.8u l=25.8u
 * with almost no conductance: the power-down operating points of settle_fast
 * and settle_lp fail there with 100 Gohm (gmin and source stepping, trouble
 * with node mset) and converge with 10 Gohm. It places no stored charge, which
-* the deck sets by .ic. The shunt carries under 130 pA at 1.32 V and moves a
-* 0.4 pF node by under 0.33 mV in a microsecond.
+* the deck sets by .ic. ngspice places the shunt on every node, the internal
+* nodes of each device included, so a node on many device terminals drains
+* through many of them: asleep, ctl2 on the gates of the extracted Mc fingers
+* loses about 0.85 nA. The wake decks, which report the held drift, widen it.
 .option rshunt=1e10
 
 * The transient decks solve with KLU (.option klu in each deck). With the

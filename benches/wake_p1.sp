@@ -15,6 +15,10 @@ vsupplysource vsupply 0 {vdd}
 xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
 .include benches/start.spice
 
+* Widen the fixture's shunt, which drains the held CMFB nodes asleep through
+* every device terminal on them. The power-down start of this deck converges
+* with it at ss_cold.
+.option rshunt=1e13
 .option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale

@@ -158,3 +158,15 @@ At ff_hot in low-power mode the legs mirrored from MNB read 1.30 to 1.36 of desi
 
 The bias_op testbench closed its CMFB stand-ins with a gain of 20, which attenuated the shift of ctl1 that a switched-capacitor CMFB carries onto o1 one for one. Its earlier figure of 5.0 sigma of Mc standing current in low-power mode at tt came from them, and under stand-ins that follow the switched-capacitor law the old design reads 1.2 sigma. The stand-ins now hold each control node at its sensed level less the reference difference, and make spread runs the schematics, because the probes of the extracted OTA carry other names.
 
+## Boosted CMFB gate lines
+
+The second repair of the slow CMFB switches takes the boost charge from lines of their own. ophab_clkgen makes cmrh and cmxh, each from a 200 fF boost capacitor driven by a kit cell, a precharge PMOS, a diode clamp to vdd and a driver, and every NMOS of the CMFB refresh and sharing switches is gated from them, so vb1 and vb2 no longer supply the boost charge. make ron then reads every CMFB path at ss_cold at 2.14 ns at most against 6.71 ns, and settle_fast at ss_cold reads 0.00277 % against 0.0338 % (signoff sim settle_fast --corner ss_cold on the branch of this work). Three slips came up on the way. On the cmr and cmx ports the boosted nodes broke loop_fast at tt, whose operating-point comparison read 456.7 mV at cmx and 464.0 mV at cmr, because a boosted node has no DC level, so the lines got nets of their own. A 110 fF boost capacitor lifted the line to only 1.195 V at ss_cold (ron_cmfb1 at ss_cold), because the switch gates load it more than estimated, so it is 200 fF with a clamp. At ff_hot the first cut peaked at 1.78 V at its edges, over the kit's 1.6 V rating; the 16 um clamp and weaker bottom-plate drivers brought it to 1.71 V, still over (trial deck of ophab_clkgen with both extracted CMFBs). With the PMOS halves of the vb1 and vb2 refresh switches removed (below), the vb1 path at ff_hot in low-power mode reads 10.32 ns, because vb1 sits at 0.985 V there and the NMOS alone has little drive; that is a seventh of the low-power p1 but over the fast-mode target that make ron applies at every corner.
+
+## Held charge asleep, third attempt
+
+The refresh switches to vb1 and vb2 are now NMOS only. Asleep, vb1 goes to vdd as before (MQ9) and vb2 now goes to vdd (MQ3) instead of vss, above the plates, so those switches stay off with a negative gate drive, and MND's source opens (MQ11). In the OTA, MPD3 opens the sources of Mc1 and Mc2 asleep, so the outputs no longer pull ctl2 below vss. A first cut with vb1 floating asleep read 11.1 and 8.8 mV of held drift at ff_hot (wake, ff_hot), because ctl1 rose to 1.20 V asleep and the PMOS halves of the vb1 switches leaked, and cmxh drooped from 1.49 to 1.30 V within 1 us through its off pull-down, which MQX and XBX now hold at vdd. Clamping the outputs to vdd asleep cost 18.1 uA of ipd at ff_hot, because the bench's next stage is reset to vdd/2 in p1 and sampled in p2, so the clamps recharged 1 pF a side every period. Without the clamps ipd reads 2.80 uA, and wake at ff_hot reads 5.72 mV (CMFB1) and 13.42 mV (CMFB2) of held drift over 5 us against 5 mV, with the wake row at 0.0060 %. The outputs float between the next-stage samples asleep, so the CMFB2 sense plates ripple by about 40 mV peak to peak.
+
+## The fixture's shunt drained the held nodes
+
+ngspice places the fixture's 10 Gohm shunt on every node, the internal nodes of each device included. Asleep, three NMOS gates on one source drew 339 pA at 0.854 V with the shunt and 2.6 pA without it (a trial copy of the wake deck), and ctl2, on the gates of the extracted Mc fingers, lost about 0.85 nA, so the shunt and not the circuit set most of the held drift that the wake decks reported. The wake decks now widen it to 10 Tohm, and their power-down start still converges at ss_cold. wake at ff_hot then reads held drifts of 0.87 mV (CMFB1) and 15.0 mV (CMFB2) over 5 us, and at ss_cold 0.50 and 1.62 mV (signoff sim wake at each corner). The CMFB2 figure is not charge leaving ctl2: asleep the outputs float between the next-stage samples and wander in common mode, and ctl2 follows them only by the ratio of the sense capacitors to everything on ctl2, so outcm - ctl2 moves by a fraction of the output's wander while the charge on ctl2 stays.
+
