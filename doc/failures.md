@@ -168,5 +168,5 @@ The refresh switches to vb1 and vb2 are now NMOS only. Asleep, vb1 goes to vdd a
 
 ## The fixture's shunt drained the held nodes
 
-ngspice places the fixture's 10 Gohm shunt on every node, the internal nodes of each device included. Asleep, three NMOS gates on one source drew 339 pA at 0.854 V with the shunt and 2.6 pA without it (a trial copy of the wake deck), and ctl2, on the gates of the extracted Mc fingers, lost about 0.85 nA, so the shunt and not the circuit set most of the held drift that the wake decks reported. The wake decks now widen it to 10 Tohm, and their power-down start still converges at ss_cold. wake at ff_hot then reads held drifts of 0.87 mV (CMFB1) and 15.0 mV (CMFB2) over 5 us, and at ss_cold 0.50 and 1.62 mV (signoff sim wake at each corner). The CMFB2 figure is not charge leaving ctl2: asleep the outputs float between the next-stage samples and wander in common mode, and ctl2 follows them only by the ratio of the sense capacitors to everything on ctl2, so outcm - ctl2 moves by a fraction of the output's wander while the charge on ctl2 stays.
+ngspice places the fixture's 10 Gohm shunt on every node, the internal nodes of each device included. Asleep, three NMOS gates on one source drew 339 pA at 0.854 V with the shunt and 2.6 pA without it (a trial copy of the wake deck), and ctl2, on the gates of the extracted Mc fingers, lost about 0.85 nA, so the shunt and not the circuit set most of the held drift that the wake decks reported. The wake decks now widen it to 10 Tohm, and their power-down start still converges at ss_cold. wake at ff_hot then reads held drifts of 0.87 mV (CMFB1) and 15.0 mV (CMFB2) over 5 us, and at ss_cold 0.50 and 1.62 mV (signoff sim wake at each corner). The CMFB2 figure barely moved with the shunt, so it is not set by leakage. Asleep the outputs float between the next-stage samples and wander in common mode, and ctl2 follows them only by the ratio of the sense capacitors to everything on ctl2, so outcm - ctl2 moves with the outputs' wander even where no charge is lost. The charge on ctl2 itself was not measured.
 
