@@ -90,18 +90,18 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L1
      - The CMFB transmission gates read 250 to 265 kohm at ss_cold over 0.43 to 0.55 V, so their time constant with 200 fF is longer than a fast p1 and settle_fast carries a slow tail there.
      - high
-     - A gate-boosted version met a seventh of p1 but kicked vb1 and vb2 at every edge and was taken out again (doc/failures.md). Still open and listed as cmfb_switches.
-     - ``make ron`` judges every CMFB path against a seventh of p1, through signoff sim at the four corners. settle_fast at ss_cold reads 0.0375 % with the core extracted.
+     - A gate-boosted version that took its charge from vb1 and vb2 kicked them at every edge and was taken out again. Every NMOS of the CMFB refresh and sharing switches is now gated from boosted lines (cmrh, cmxh) that ophab_clkgen makes from vdd, and the vb1 and vb2 refresh switches are NMOS only (doc/failures.md). Every path reads at most 2.14 ns at ss_cold. The vb1 path at ff_hot in low-power mode reads 10.32 ns, under a seventh of the low-power p1 but over the fast-mode target that the record applies everywhere.
+     - ``make ron`` judges every CMFB path against a seventh of the fast p1, through signoff sim at the four corners (doc/switch_ron.md). settle_fast at ss_cold in CI.
    * - L2
      - Every transient deck started by source stepping from arbitrary CMFB charges, and at ss_cold settle_lp and the held loop operating point had no solution.
      - high
-     - Decks start with pd high for 198 ns and .ic on the CMFB control, summing, plate and output nodes. The loop decks seed 64 nodes of the held operating point from the end of their own transient. A 10 Gohm shunt stays as a regulariser, which the power-down operating points of settle_fast and settle_lp need at ss_cold, and the transient decks solve with KLU, which the extracted CMFBs need there.
+     - Decks start with pd high for 198 ns and .ic on the CMFB control, summing, plate and output nodes. The loop decks seed 64 nodes of the held operating point from the end of their own transient. A 10 Gohm shunt stays as a regulariser, which the power-down operating points of settle_fast and settle_lp needed at ss_cold (the wake decks, which report held drifts, widen it to 10 Tohm), and the transient decks solve with KLU, which the extracted CMFBs need there.
      - settle_lp, loop_lp, startup_lp and loop_fast have figures at ss_cold (CI, and signoff sim of loop_fast at each corner).
    * - L3
      - CMFB2 loses 56 mV of held charge in 5 us of sleep at ff_hot.
      - medium
-     - CMFB2's charge leaves through ctl2 as the outputs fall asleep, and CMFB1 leaks its held difference of about 57 mV through the open PMOS refresh switches toward its railed references. Both point to refresh switches that stay off with their terminals near a rail, such as NMOS-only switches with boosted gates, the repair that L1 needs too. Still open and listed as held_charge.
-     - wake prints held1_drift_mv and held2_drift_mv at every corner (56.8 and 46.0 mV at ff_hot in the CI run of 4475d91, and 104.8 and 246.4 mV after 50 us of sleep). ``make sleep`` records the 50 us sleep in doc/wake_sleep.md.
+     - Asleep, vb1 and vb2 go to vdd above the plates, their refresh switches are NMOS only, MND's source opens, and MPD3 in the OTA opens the sources of Mc1 and Mc2, so the outputs no longer drag ctl2 below vss. The fixture's shunt drained the held nodes through every device terminal, and the wake decks widen it. CMFB1 then holds within 5 mV at ff_hot. CMFB2's outcm - ctl2 still moves by about 15 mV, because the outputs float between the next-stage samples asleep, and clamping them to vdd cost 18.1 uA of ipd. Listed as held_charge after three attempts (doc/failures.md).
+     - wake prints held1_drift_mv and held2_drift_mv at every corner. ``make sleep`` records the 50 us sleep in doc/wake_sleep.md.
    * - L4
      - Bias legs at other drain voltages than their diodes carry up to 1.5 times their design current in low-power mode.
      - medium
