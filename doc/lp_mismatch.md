@@ -4,7 +4,7 @@
 
 settle_lp and loop_lp run over 10 fixed-seed mismatch samples at tt and ss_cold with ophab_ota, ophab_cmfb1 and ophab_cmfb2 extracted from their layouts and the other blocks as schematics with estimated wire loads, because the class AB branch-current spread is widest in low-power mode and the main mismatch row runs fast mode only. Every sample is held to the specification's limits of the low-power rows.
 
-Run on commit c709b22, 2026-12-26: `signoff sim records/mismatch.toml settle_lp loop_lp --corner tt,ss_cold --samples 10 -j 2`, exit 1.
+Run on commit e2d02d6, 2026-12-26: `signoff sim records/mismatch.toml settle_lp loop_lp --corner tt,ss_cold --samples 10 -j 4`, exit 0.
 
 | corner | MOS | vdd (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -15,33 +15,34 @@ Run on commit c709b22, 2026-12-26: `signoff sim records/mismatch.toml settle_lp 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| low-power mode, full-scale differential output step, error 160 ns into amplification against the same phase held 1 us | at most 0.1 | 0.020415 | % | ss_cold | 0.0001106 | 0.020415 | met on the schematic |
-| differential loop phase margin at the gain-of-two feedback factor, low-power mode | at least 55 | 71.776 | deg | tt | 71.776 | 75.687 | met on the schematic |
-| first-stage common-mode loop phase margin, low-power mode | at least 45 | 89.791 | deg | ss_cold | 89.791 | 92.454 | met on the schematic |
-| second-stage common-mode loop phase margin, low-power mode | at least 45 | 102.91 | deg | ss_cold | 102.91 | 109.57 | met on the schematic |
-| open-loop differential DC gain, low-power mode | at least 66 | 70.182 | dB | tt | 70.182 | 71.703 | met on the schematic (stretch) |
-| first-stage common-mode loop phase margin in the p1 state, low-power mode | at least 45 | 91.683 | deg | ss_cold | 91.683 | 92.318 | met on the schematic |
-| second-stage common-mode loop phase margin in the p1 state, where the outputs drive only Cf and the CMFB2 sense capacitors, low-power mode | at least 45 | 116.76 | deg | ss_cold | 116.76 | 118.35 | met on the schematic |
-| low-power settling over mismatch samples | at most 0.1 | 0.034467 | % | ss_cold sample 9 | 0.0006476 | 0.034467 | met on the schematic |
-| low-power differential phase margin over mismatch samples | at least 55 |  | deg |  |  |  | not measured |
-| low-power first-stage CM margin over mismatch samples | at least 45 |  | deg |  |  |  | not measured |
-| low-power second-stage CM margin over mismatch samples | at least 45 |  | deg |  |  |  | not measured |
+| low-power mode, full-scale differential output step, error 160 ns into amplification against the same phase held 1 us | at most 0.1 | 0.00013998 | % | tt | 0.00012391 | 0.00013998 | met on the schematic |
+| differential loop phase margin at the gain-of-two feedback factor, low-power mode | at least 55 | 69.837 | deg | tt | 69.837 | 73.181 | met on the schematic |
+| first-stage common-mode loop phase margin, low-power mode | at least 45 | 94.262 | deg | tt | 94.262 | 94.624 | met on the schematic |
+| second-stage common-mode loop phase margin, low-power mode | at least 45 | 107.51 | deg | tt | 107.51 | 108.05 | met on the schematic |
+| open-loop differential DC gain, low-power mode | at least 66 | 70.513 | dB | tt | 70.513 | 72.246 | met on the schematic (stretch) |
+| first-stage common-mode loop phase margin in the p1 state, low-power mode | at least 45 | 93.602 | deg | ss_cold | 93.602 | 93.655 | met on the schematic |
+| second-stage common-mode loop phase margin in the p1 state, where the outputs drive only Cf and the CMFB2 sense capacitors, low-power mode | at least 45 | 114.54 | deg | ss_cold | 114.54 | 117.07 | met on the schematic |
+| low-power settling over mismatch samples | at most 0.1 | 0.0019618 | % | tt sample 10 | 0.00013972 | 0.0019618 | met on the schematic |
+| low-power differential phase margin over mismatch samples | at least 55 | 66.897 | deg | tt sample 3 | 66.897 | 78.723 | met on the schematic |
+| low-power first-stage CM margin over mismatch samples | at least 45 | 91.57 | deg | ss_cold sample 7 | 91.57 | 98.877 | met on the schematic |
+| low-power second-stage CM margin over mismatch samples | at least 45 | 105.82 | deg | ss_cold sample 3 | 105.82 | 111.15 | met on the schematic |
 
 ## Figures by corner
 
 | row | tt | ss_cold |
 |---|---|---|
-| settle_lp | 0.000110602 | 0.0204152 |
-| pm_lp | 71.7764 | 75.6874 |
-| cm1_pm_lp | 92.4535 | 89.7914 |
-| cm2_pm_lp | 109.574 | 102.913 |
-| dc_gain_lp | 70.1822 | 71.7033 |
-| cm1_pm_p1_lp | 92.3179 | 91.683 |
-| cm2_pm_p1_lp | 118.35 | 116.764 |
-| settle_lp_mismatch | 0.0006476 to 0.006032 (10 samples) | 0.003899 to 0.03447 (10 samples) |
+| settle_lp | 0.000139977 | 0.000123912 |
+| pm_lp | 69.8365 | 73.1813 |
+| cm1_pm_lp | 94.2619 | 94.6245 |
+| cm2_pm_lp | 107.506 | 108.047 |
+| dc_gain_lp | 70.5132 | 72.2464 |
+| cm1_pm_p1_lp | 93.6554 | 93.6016 |
+| cm2_pm_p1_lp | 117.072 | 114.536 |
+| settle_lp_mismatch | 0.0001998 to 0.001962 (10 samples) | 0.0001397 to 0.001663 (10 samples) |
+| pm_lp_mismatch | 66.9 to 74.48 (10 samples) | 69.61 to 78.72 (10 samples) |
+| cm1_pm_lp_mismatch | 92.27 to 97.59 (10 samples) | 91.57 to 98.88 (10 samples) |
+| cm2_pm_lp_mismatch | 106 to 110.4 (10 samples) | 105.8 to 111.2 (10 samples) |
 
 ## Rows not met
 
-- row pm_lp_mismatch, not measured: 5 of 20 runs gave no value: at tt sample 6, the post of bench loop_lp exited with 1: loop: error: loop_op.txt: operating point is 5.92 mV from the transient, above 5 mV; see build/records/mismatch/spec/loop_lp/tt_sample_6/post.log
-- row cm1_pm_lp_mismatch, not measured: 5 of 20 runs gave no value: at tt sample 6, the post of bench loop_lp exited with 1: loop: error: loop_op.txt: operating point is 5.92 mV from the transient, above 5 mV; see build/records/mismatch/spec/loop_lp/tt_sample_6/post.log
-- row cm2_pm_lp_mismatch, not measured: 5 of 20 runs gave no value: at tt sample 6, the post of bench loop_lp exited with 1: loop: error: loop_op.txt: operating point is 5.92 mV from the transient, above 5 mV; see build/records/mismatch/spec/loop_lp/tt_sample_6/post.log
+Every row is met at every corner of this record.
