@@ -56,7 +56,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Mc1 and Mc2 only sink, so when I15 exceeds I9 by more than the standing current of Mc the output common mode leaves its range, about one sample in seven in low-power mode with Mc at a quarter of the branch.
      - medium
      - Mc1 and Mc2 stand at 61 uA in fast mode and 12.5 uA in low-power mode at tt (mirror ratio 2.5, L = 0.4 um mirror devices to cut the spread). The spread of ctl1 - vb1, which CMFB1 carries onto o1, came mostly from the quarter-size vb1 replica, which is now a full-size half of the folded cascode, and in low-power mode MT2 carries two thirds of the tail. ``make spread`` (30 fixed-seed samples of the bias_op testbench through signoff sim, with each CMFB replaced by its switched-capacitor law) reads a mean of 4.7 sigma at tt and 4.2 sigma at ss_cold in low-power mode, so the four-sigma aim is met. The earlier 5.0 sigma came from stand-ins with a gain of 20 and did not hold.
-     - ``make spread`` writes ``doc/branch_spread.md``. ``make mismatch`` writes ``doc/lp_mismatch.md`` (settle_lp and loop_lp over 10 samples at tt and ss_cold, on the extracted core).
+     - ``make spread`` writes ``doc/branch_spread.md``. ``make mismatch`` writes ``doc/lp_mismatch.md`` (settle_lp and loop_lp over 10 samples at tt and ss_cold, on the extracted core), which meets every row in all 20 samples on commit e2d02d6, pm_lp at 66.9 degrees at least.
    * - R10
      - The CPU time of the longest runs was not costed, and a held reference per wake phase would cost about 80 us of simulation per corner.
      - medium

@@ -144,7 +144,7 @@ With both CMFBs extracted, settle_fast at ss_cold found no operating point with 
 
 ## Low-power margin lost over mismatch
 
-make mismatch on the extracted core reads pm_lp at 45.8 degrees in sample 8 at tt and 40.1 degrees in the same sample at ss_cold, against 55 degrees. The other 18 samples read 57.96 to 79.85 degrees (doc/lp_mismatch.md). The held operating point of that sample has o1 64 mV above the nominal sample's level, so M9 carries 9.1 uA against 38.3 uA and Mc1 2.8 against 12.4 uA (probed on a copy of the run's deck by summing the extracted fingers). The class AB stage runs at a quarter of its current, and its pole falls toward the crossover. CMFB1 still holds o1 - ctl1 at vref1 - vb1 (26 mV), but ctl1 sits 74 mV above vb1, against 9 mV in the nominal sample. The current mismatch of the folding sinks, loads and pair must be taken up by MT2, whose transconductance is small in low-power mode, and CMFB1 carries the shift of its gate onto o1, where the drivers sit in weak inversion and 64 mV is a factor of four. A sensitivity run of the bias cell's thresholds (a block deck outside the project) then showed that the vb1 replica itself set most of that spread: its sink MRS, at a quarter of M3, gave 16 mV of the 17.8 mV sigma of ctl1 - vb1 in low-power mode at tt. The replica is now one half of the folded cascode at full size (MRT1, MRT2, MRI, MRL, MRC and MRS), with MRT2 at 8 um so that ctl1 - vb1 reads -1.1 to -1.9 mV in fast mode and -2.6 to -5.7 mV in low-power mode over the corners (bias_op testbench; 6.4 um read +12 to +24 mV). In low-power mode a second tail diode MPT2, switched in by MSPT, lowers MT1 to a third of its share, so MT2 on ctl1 carries two thirds of the tail. make spread then reads a sigma of ctl1 - vb1 of 5.7 mV at tt and 5.9 mV at ss_cold in low-power mode, and pm_lp reads 67.3 to 74.8 degrees over the 10 samples at tt (signoff sim records/mismatch.toml loop_lp --corner tt --samples 10). The split costs low-power settling at ss_cold, where settle_lp reads 0.0204 % against 0.0033 % and startup_lp 0.0171 % against 0.0037 % (signoff sim at ss_cold), still well within the rows. The first cut of startup_lp at ss_cold stopped on 'timestep too small' at 720 ns until the new node pt2 got its wire load (CW13, 3 fF).
+make mismatch on the extracted core reads pm_lp at 45.8 degrees in sample 8 at tt and 40.1 degrees in the same sample at ss_cold, against 55 degrees. The other 18 samples read 57.96 to 79.85 degrees (doc/lp_mismatch.md). The held operating point of that sample has o1 64 mV above the nominal sample's level, so M9 carries 9.1 uA against 38.3 uA and Mc1 2.8 against 12.4 uA (probed on a copy of the run's deck by summing the extracted fingers). The class AB stage runs at a quarter of its current, and its pole falls toward the crossover. CMFB1 still holds o1 - ctl1 at vref1 - vb1 (26 mV), but ctl1 sits 74 mV above vb1, against 9 mV in the nominal sample. The current mismatch of the folding sinks, loads and pair must be taken up by MT2, whose transconductance is small in low-power mode, and CMFB1 carries the shift of its gate onto o1, where the drivers sit in weak inversion and 64 mV is a factor of four. A sensitivity run of the bias cell's thresholds (a block deck outside the project) then showed that the vb1 replica itself set most of that spread: its sink MRS, at a quarter of M3, gave 16 mV of the 17.8 mV sigma of ctl1 - vb1 in low-power mode at tt. The replica is now one half of the folded cascode at full size (MRT1, MRT2, MRI, MRL, MRC and MRS), with MRT2 at 8 um so that ctl1 - vb1 reads -1.1 to -1.9 mV in fast mode and -2.6 to -5.7 mV in low-power mode over the corners (bias_op testbench; 6.4 um read +12 to +24 mV). In low-power mode a second tail diode MPT2, switched in by MSPT, lowers MT1 to a third of its share, so MT2 on ctl1 carries two thirds of the tail. make spread then reads a sigma of ctl1 - vb1 of 5.7 mV at tt and 5.9 mV at ss_cold in low-power mode, and pm_lp reads 67.3 to 74.8 degrees over the 10 samples at tt (signoff sim records/mismatch.toml loop_lp --corner tt --samples 10). The split costs low-power settling at ss_cold, where settle_lp reads 0.0204 % against 0.0033 % and startup_lp 0.0171 % against 0.0037 % (signoff sim at ss_cold), still well within the rows. The first cut of startup_lp at ss_cold stopped on 'timestep too small' at 720 ns until the new node pt2 got its wire load (CW13, 3 fF). With the boosted CMFB switches merged as well, make mismatch meets every row in all 20 samples, pm_lp at 66.9 to 78.7 degrees (doc/lp_mismatch.md, commit e2d02d6).
 
 ## Held loop operating point under mismatch missed the offset on Cf
 
