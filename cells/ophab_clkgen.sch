@@ -436,12 +436,12 @@ C {lab_pin.sym} 140 150 0 1 {name=l_MPR_d lab=cmrbst}
 T {recharges the boost node in the off phase,
 small so little charge returns at the edge} 160 160 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 120 0 0 {name=MKR l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 120 0 0 {name=l_MKR_g lab=vdd}
+C {lab_pin.sym} 320 120 0 0 {name=l_MKR_g lab=vclamp}
 C {lab_pin.sym} 360 90 0 1 {name=l_MKR_s lab=cmrbst}
 C {lab_pin.sym} 360 120 0 1 {name=l_MKR_b lab=cmrbst}
 C {lab_pin.sym} 360 150 0 1 {name=l_MKR_d lab=vdd}
-T {clamp, holds the line under 1.6 V at ff_hot, where the kit
-rates the gate oxide, also through the boost edge} 380 160 0 0 0.12 0.12 {}
+T {clamp of the boost node to vclamp, with MCR it holds
+every gate under the kit's 1.6 V rating at every corner} 380 160 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 80 0 0 {name=MUR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 80 0 0 {name=l_MUR_g lab=cmrb}
 C {lab_pin.sym} 580 50 0 1 {name=l_MUR_s lab=cmrbst}
@@ -453,11 +453,11 @@ C {lab_pin.sym} 540 160 0 0 {name=l_MNR_g lab=cmrb}
 C {lab_pin.sym} 580 160 0 1 {name=l_MNR_b lab=vss}
 C {lab_pin.sym} 580 190 0 1 {name=l_MNR_s lab=vss}
 T {line driver, 0.2 ns into the gates of both CMFBs} 520 215 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} -80 370 0 0 {name=CBX model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -80 370 0 0 {name=CBX model=cap_cmim w=10.6u l=10.6u m=1 spiceprefix=X}
 C {lab_pin.sym} -80 340 0 0 {name=l_CBX_p lab=cmxbst}
 C {lab_pin.sym} -80 400 0 0 {name=l_CBX_m lab=cmxbot}
-T {200 fF, lifts the line by about 0.4 vdd
-of vdd over its gate load} -60 410 0 0 0.12 0.12 {}
+T {170 fF, less than CBR because the cmx line is lighter,
+so both lines settle near the same level} -60 410 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 370 0 0 {name=MPX l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 370 0 0 {name=l_MPX_g lab=cmxh}
 C {lab_pin.sym} 140 340 0 1 {name=l_MPX_s lab=vdd}
@@ -466,12 +466,12 @@ C {lab_pin.sym} 140 400 0 1 {name=l_MPX_d lab=cmxbst}
 T {recharges the boost node in the off phase,
 small so little charge returns at the edge} 160 410 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 370 0 0 {name=MKX l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 0 {name=l_MKX_g lab=vdd}
+C {lab_pin.sym} 320 370 0 0 {name=l_MKX_g lab=vclamp}
 C {lab_pin.sym} 360 340 0 1 {name=l_MKX_s lab=cmxbst}
 C {lab_pin.sym} 360 370 0 1 {name=l_MKX_b lab=cmxbst}
 C {lab_pin.sym} 360 400 0 1 {name=l_MKX_d lab=vdd}
-T {clamp, holds the line under 1.6 V at ff_hot, where the kit
-rates the gate oxide, also through the boost edge} 380 410 0 0 0.12 0.12 {}
+T {clamp of the boost node to vclamp, with MCX it holds
+every gate under the kit's 1.6 V rating at every corner} 380 410 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 330 0 0 {name=MUX l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 330 0 0 {name=l_MUX_g lab=cmxb}
 C {lab_pin.sym} 580 300 0 1 {name=l_MUX_s lab=cmxbst}
@@ -503,12 +503,12 @@ C {lab_pin.sym} -1880 1730 0 0 {name=l_CW38_m lab=vss}
 C {capa.sym} -1600 1700 0 0 {name=CW39 value=2f m=1}
 C {lab_pin.sym} -1600 1670 0 0 {name=l_CW39_p lab=cmxbot}
 C {lab_pin.sym} -1600 1730 0 0 {name=l_CW39_m lab=vss}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} -300 370 0 0 {name=XBX VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -360 350 0 0 {name=l_XBX_A lab=cmxb}
-C {lab_pin.sym} -360 390 0 0 {name=l_XBX_B lab=pd}
-C {lab_pin.sym} -240 370 0 1 {name=l_XBX_Y lab=cmxbot}
-T {drives the 200 fF boost capacitor. pd holds it low, so asleep
-cmxh sits at vdd through MQX and does not droop} -360 415 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 370 0 0 {name=XBX VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -340 370 0 0 {name=l_XBX_A lab=cmxb}
+C {lab_pin.sym} -260 370 0 1 {name=l_XBX_Y lab=cmxbot}
+T {drives the boost capacitor. Its bottom plate stays high asleep, so
+the release of pd does not lift cmxh from the vdd that MQX holds,
+where a boost reached 1.72 V at ff_hot (boost testbench)} -360 415 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 370 0 0 {name=MQX l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 370 0 0 {name=l_MQX_g lab=pdb}
 C {lab_pin.sym} 800 340 0 1 {name=l_MQX_s lab=vdd}
@@ -516,3 +516,51 @@ C {lab_pin.sym} 800 370 0 1 {name=l_MQX_b lab=cmxbst}
 C {lab_pin.sym} 800 400 0 1 {name=l_MQX_d lab=cmxbst}
 T {holds the boost node, and so cmxh, at vdd asleep,
 where the off pull-down would drain it} 820 410 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 120 0 0 {name=MCR l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 120 0 0 {name=l_MCR_g lab=vclamp}
+C {lab_pin.sym} 1120 90 0 1 {name=l_MCR_s lab=cmrh}
+C {lab_pin.sym} 1120 120 0 1 {name=l_MCR_b lab=cmrbst}
+C {lab_pin.sym} 1120 150 0 1 {name=l_MCR_d lab=vdd}
+T {clamp on the line itself, which the cmrb edge
+kicks through the CMFB layouts at turn-off} 1140 160 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 370 0 0 {name=MCX l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 370 0 0 {name=l_MCX_g lab=vclamp}
+C {lab_pin.sym} 1120 340 0 1 {name=l_MCX_s lab=cmxh}
+C {lab_pin.sym} 1120 370 0 1 {name=l_MCX_b lab=cmxbst}
+C {lab_pin.sym} 1120 400 0 1 {name=l_MCX_d lab=vdd}
+T {clamp on the line itself, which the cmxb edge
+kicks through the CMFB layouts at turn-off} 1140 410 0 0 0.12 0.12 {}
+T {Clamp gate level} 1460 20 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1500 120 0 0 {name=RCA model=rhigh body=vss w=0.5u l=13.5u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 90 0 0 {name=l_RCA_p lab=vdd}
+C {lab_pin.sym} 1500 150 0 0 {name=l_RCA_m lab=vclamp}
+T {40 kohm over 360 kohm sets vclamp a tenth of vdd below vdd,
+3 uA while awake. The clamps then hold the lines and boost
+nodes at or under 1.53 V at every corner (boost testbench).} 1530 105 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 1500 240 0 0 {name=RCB model=rhigh body=vss w=0.5u l=122u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 210 0 0 {name=l_RCB_p lab=vclamp}
+C {lab_pin.sym} 1500 270 0 0 {name=l_RCB_m lab=vclampn}
+T {360 kohm} 1530 225 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 360 0 0 {name=MNC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 360 0 0 {name=l_MNC_g lab=pdb}
+C {lab_pin.sym} 1500 330 0 1 {name=l_MNC_d lab=vclampn}
+C {lab_pin.sym} 1500 360 0 1 {name=l_MNC_b lab=vss}
+C {lab_pin.sym} 1500 390 0 1 {name=l_MNC_s lab=vss}
+T {opens the divider asleep, so vclamp
+rises to vdd and the clamps stay off} 1520 400 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 120 0 0 {name=CCL model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 90 0 0 {name=l_CCL_p lab=vdd}
+C {lab_pin.sym} 1800 150 0 0 {name=l_CCL_m lab=vclamp}
+T {300 fF, keeps the line edges from
+lifting vclamp through the clamp gates} 1820 160 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 {name=CNR model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 90 0 0 {name=l_CNR_p lab=cmrh}
+C {lab_pin.sym} 800 150 0 0 {name=l_CNR_m lab=cmr}
+T {38 fF from cmr against the 34 fF that the two CMFB
+layouts couple from cmrb into cmrh (extracted), so the
+opposite edges nearly cancel on the line} 820 160 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CNX model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 470 0 0 {name=l_CNX_p lab=cmxh}
+C {lab_pin.sym} 1000 530 0 0 {name=l_CNX_m lab=cmx}
+T {38 fF from cmx against the 33 fF that the two CMFB
+layouts couple from cmxb into cmxh (extracted)} 1020 540 0 0 0.12 0.12 {}
