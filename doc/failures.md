@@ -170,3 +170,7 @@ The refresh switches to vb1 and vb2 are now NMOS only. Asleep, vb1 goes to vdd a
 
 ngspice places the fixture's 10 Gohm shunt on every node, the internal nodes of each device included. Asleep, three NMOS gates on one source drew 339 pA at 0.854 V with the shunt and 2.6 pA without it (a trial copy of the wake deck), and ctl2, on the gates of the extracted Mc fingers, lost about 0.85 nA, so the shunt and not the circuit set most of the held drift that the wake decks reported. The wake decks now widen it to 10 Tohm, and their power-down start still converges at ss_cold. wake at ff_hot then reads held drifts of 0.87 mV (CMFB1) and 15.0 mV (CMFB2) over 5 us, and at ss_cold 0.50 and 1.62 mV (signoff sim wake at each corner). The CMFB2 figure barely moved with the shunt, so it is not set by leakage. Asleep the outputs float between the next-stage samples and wander in common mode, and ctl2 follows them only by the ratio of the sense capacitors to everything on ctl2, so outcm - ctl2 moves with the outputs' wander even where no charge is lost. The charge on ctl2 itself was not measured.
 
+## Boosted lines over the kit's rating
+
+The boosted CMFB gate lines peaked at 1.69 V (cmrh) and 1.75 V (cmxh) at ff_hot, over the 1.6 V that the kit's model card allows for VGS, VGD and VGB, with the cmxh peak at the pd release (boost testbench, benches/blocks/ophab_boost.sp, at ff_hot). A 20 kohm resistor in series with each bottom plate left the plate floating, so the turn-off edge lifted the boost node to 1.73 V at ss_cold. 80 fF boost capacitors cut the peak but left the lines at 1.10 and 1.18 V at ss_cold, too low for the switches. An inv_1 in place of the nor2 that drives the cmxh plate removed the boost at the pd release but left both lines near 1.70 V. Clamps referenced to a level below vdd brought ss_cold to 1.58 and 1.66 V, 24 um clamps made it worse (1.64 V), and the clamp reference rose by 0.06 V at each edge. The turn-off kick of about 0.24 V came from the coupling of cmrb into cmr and of cmxb into cmx in the extracted CMFB layouts (18.8 + 15.0 fF and 18.4 + 14.5 fF). The lines now have clamps on a reference a tenth of vdd below vdd (a 400 kohm divider opened asleep, with 300 fF on it), clamps on the lines themselves, and 38 fF capacitors from each line to its complement that cancel that coupling. The boost_peak row reads 1.53 V at most over the four corners. The clamps hold the lines near vdd at ff_hot, so the CMFB1 refresh through vb1 slowed there (listed as cmfb_refresh_ff_hot).
+
