@@ -90,8 +90,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L1
      - The CMFB transmission gates read 250 to 265 kohm at ss_cold over 0.43 to 0.55 V, so their time constant with 200 fF is longer than a fast p1 and settle_fast carries a slow tail there.
      - high
-     - A gate-boosted version that took its charge from vb1 and vb2 kicked them at every edge and was taken out again. Every NMOS of the CMFB refresh and sharing switches is now gated from boosted lines (cmrh, cmxh) that ophab_clkgen makes from vdd, and the vb1 and vb2 refresh switches are NMOS only (doc/failures.md). Every path reads at most 2.14 ns at ss_cold. The vb1 path at ff_hot in low-power mode reads 10.32 ns, under a seventh of the low-power p1 but over the fast-mode target that the record applies everywhere.
-     - ``make ron`` judges every CMFB path against a seventh of the fast p1, through signoff sim at the four corners (doc/switch_ron.md). settle_fast at ss_cold in CI.
+     - A gate-boosted version that took its charge from vb1 and vb2 kicked them at every edge and was taken out again. Every NMOS of the CMFB refresh and sharing switches is now gated from boosted lines (cmrh, cmxh) that ophab_clkgen makes from vdd, and the vb1 and vb2 refresh switches are NMOS only (doc/failures.md). The lines are clamped under the kit's 1.6 V rating (row boost_peak). Every path meets at ss_cold, but at ff_hot the clamps hold the lines near vdd and the vb1 path is slow, which is listed as cmfb_refresh_ff_hot.
+     - ``make ron`` judges every CMFB path against a seventh of the fast p1, through signoff sim at the four corners (doc/switch_ron.md). settle_fast at ss_cold and boost_peak at every corner in CI.
    * - L2
      - Every transient deck started by source stepping from arbitrary CMFB charges, and at ss_cold settle_lp and the held loop operating point had no solution.
      - high
