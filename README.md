@@ -2,7 +2,7 @@
 
 OPHAB is a fully differential switched-capacitor gain-of-two stage for the front end of a sensor ADC that sleeps between bursts. It is built on IHP SG13G2 at 1.2 V with sg13_lv devices and MIM capacitors. In fast mode it settles a 1.0 Vpp differential output step to 0.1 % in 40 ns at 10 MS/s, a low-power mode runs at 2.5 MS/s, and a power-down pin gates every bias current while the CMFB capacitors keep their charge.
 
-The amplifier is a hybrid class A/AB OTA. A PMOS-input folded cascode drives a class AB second stage with gain-scaled NMOS active mirrors, compensated by cascode (Ahuja) capacitors into the folding nodes. A switched-capacitor CMFB servoes the first-stage outputs to a replica level that sets the class AB current, and a second, independent one sets the output common mode. The reference that CMFB1 compares its control voltage with comes from a quarter-scale replica of the folded cascode, so the first-stage common mode stays at the replica level over the corners.
+The amplifier is a hybrid class A/AB OTA. A PMOS-input folded cascode drives a class AB second stage with gain-scaled NMOS active mirrors, compensated by cascode (Ahuja) capacitors into the folding nodes. A switched-capacitor CMFB servoes the first-stage outputs to a replica level that sets the class AB current, and a second, independent one sets the output common mode. The reference that CMFB1 compares its control voltage with comes from a full-size replica of one half of the folded cascode, so the first-stage common mode stays at the replica level over the corners and over mismatch. The CMFB switches are gated from boosted lines, so they stay fast at ss_cold, and asleep the CMFB references sit above their plates, so the held charge survives a sleep.
 
 ## Block diagram
 
@@ -27,12 +27,12 @@ The amplifier is a hybrid class A/AB OTA. A PMOS-input folded cascode drives a c
 
 | block | contents |
 |---|---|
-| ophab_ota | PMOS input pair, folded cascode, class AB drivers and mirrors, Ahuja capacitors, Mc1 and Mc2, power-down clamps |
-| ophab_cmfb1, ophab_cmfb2 | sense and refresh capacitors, transmission gates, charge-cancelling dummies |
-| ophab_bias | mode-scaled bias from iref with cascoded diodes and legs, replica level vref1, first-stage replica that gives the CMFB1 reference vb1, vcmi follower at about 0.22 V, vcmo divider, power-down pulls, loop-break pins for the bias loop testbench |
+| ophab_ota | PMOS input pair, folded cascode, class AB drivers and mirrors, Ahuja capacitors, Mc1 and Mc2 with their power-down source switch, power-down clamps |
+| ophab_cmfb1, ophab_cmfb2 | sense and refresh capacitors, switches gated from the boosted lines (NMOS only toward vb1 and vb2), charge-cancelling dummies |
+| ophab_bias | mode-scaled bias from iref with cascoded diodes and legs, a second tail diode in low-power mode, replica level vref1, full-size first-stage replica that gives the CMFB1 reference vb1, vcmi follower at about 0.22 V, vcmo divider, power-down pulls, loop-break pins for the bias loop testbench |
 | ophab_bsw | bootstrapped NMOS switch for every mid-supply signal switch |
 | ophab_scnet | Cs, Cf and the switches that reset the summing nodes to vcmi |
-| ophab_clkgen | early and late phases, refresh hold after release, mode synchroniser loaded from the pin while asleep, bias gate |
+| ophab_clkgen | early and late phases, refresh hold after release, boosted CMFB gate lines with clamps under the kit's rating, mode synchroniser loaded from the pin while asleep, bias gate |
 | ophab (top/ophab.spice) | hand-written top level, with ophab_core exposing the loop-break points for the loop benches |
 
 ## Results
