@@ -114,11 +114,11 @@ The OTA and both CMFBs are drawn, each by a short Magic Tcl script in `layout/` 
 
 | block | size (um) | matching |
 |---|---|---|
-| ophab_ota | 78.7 x 72.7 | input pair ABBAABBA in 2-finger units with end dummies, M3 and M4 interdigitated, M7 and M8 and the class AB drivers in two crossed rows, each output mirror centred on its diode, Cc1 and Cc2 side by side |
-| ophab_cmfb1 | 58.3 x 32.7 | sense and refresh capacitors in one mirrored row, sense-refresh-refresh-sense, transmission gates mirrored about the middle |
+| ophab_ota | 78.7 x 73.9 | input pair ABBAABBA in 2-finger units with end dummies, M3 and M4 interdigitated, M7 and M8 and the class AB drivers in two crossed rows, each output mirror centred on its diode, the power-down switch of the Mc sources in a row of its own, Cc1 and Cc2 side by side |
+| ophab_cmfb1 | 58.3 x 32.7 | sense and refresh capacitors in one mirrored row, sense-refresh-refresh-sense, switches mirrored about the middle |
 | ophab_cmfb2 | 44.7 x 29.3 | as ophab_cmfb1, with the smaller capacitors |
 
-The sizes are the bounding boxes that `make layout` printed, and the pictures below come from `make layout-plots`, both on commit 4204c27. The CI run of 4475d91 reads the same areas (5721, 1902 and 1306 um2).
+The sizes are the bounding boxes that `make layout` printed, and the pictures below come from `make layout-plots`, both on commit d61fcdf, whose layout scripts are those of the CI run of 8803ba9. That run reads areas of 5816, 1902 and 1306 um2.
 
 `signoff/ophab_amp.toml` judges the drawn core on its own: the kit's DRC, LVS against the schematics, the extraction, the planted layout fault (a crossed input-pair unit, caught by LVS) and the row amp_pm from the bench amp_loop, which places the extracted core in the stage's loop testbench. `make rules` measures the latch-up rule LU.b and the wide-metal spacing rules on the three layouts with `tools/rules.py`, whose passing and failing cases are in `tests/cases/`. `make layout-plots` writes the pictures below.
 
