@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The CPU time of the longest runs was not costed, and a held reference per wake phase would cost about 80 us of simulation per corner.
      - medium
      - wake and startup use steady-state held references in the same transient, the logic appears only where ready is judged, and planted faults aim at short rows.
-     - ``make cputime`` times one settle_fast and one wake run at tt and writes the table into the README.
+     - ``make cputime`` tallies the ngspice runs of a whole CI run into the README's CPU table. The CI run of 8803ba9 took 224.9 CPU minutes against the aim of 200, which is listed as ci_cpu.
    * - W1
      - After a supply ramp with pd high, or a long sleep, ready rises at the fourth phase while the CMFB capacitors are still far from their bias values.
      - medium
