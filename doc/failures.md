@@ -174,3 +174,7 @@ ngspice places the fixture's 10 Gohm shunt on every node, the internal nodes of 
 
 The boosted CMFB gate lines peaked at 1.69 V (cmrh) and 1.75 V (cmxh) at ff_hot, over the 1.6 V that the kit's model card allows for VGS, VGD and VGB, with the cmxh peak at the pd release (boost testbench, benches/blocks/ophab_boost.sp, at ff_hot). A 20 kohm resistor in series with each bottom plate left the plate floating, so the turn-off edge lifted the boost node to 1.73 V at ss_cold. 80 fF boost capacitors cut the peak but left the lines at 1.10 and 1.18 V at ss_cold, too low for the switches. An inv_1 in place of the nor2 that drives the cmxh plate removed the boost at the pd release but left both lines near 1.70 V. Clamps referenced to a level below vdd brought ss_cold to 1.58 and 1.66 V, 24 um clamps made it worse (1.64 V), and the clamp reference rose by 0.06 V at each edge. The turn-off kick of about 0.24 V came from the coupling of cmrb into cmr and of cmxb into cmx in the extracted CMFB layouts (18.8 + 15.0 fF and 18.4 + 14.5 fF). The lines now have clamps on a reference a tenth of vdd below vdd (a 400 kohm divider opened asleep, with 300 fF on it), clamps on the lines themselves, and 38 fF capacitors from each line to its complement that cancel that coupling. The boost_peak row reads 1.53 V at most over the four corners. The clamps hold the lines near vdd at ff_hot, so the CMFB1 refresh through vb1 slowed there (listed as cmfb_refresh_ff_hot).
 
+## CI cost over its aim
+
+With the extracted core CI took 264.5 CPU minutes (clean clone of 4475d91) against the aim of 200. The second attempt set ngspice's usual tolerance of 1e-3 in the decks that read averages or levels at the end of a phase (transfer, offset, the supply decks and the loop transients), gave settle_fast 4 ns steps through its held phases, cut the transfer deck to four warm-up cycles and two cycles a level, and ended the wake decks at phase twelve. The figures moved by little at tt (gain 1.9967 against 1.997, offset of two samples within 0.002 mV, idd_fast 0.581 against 0.5806 mA, loop_fast 67.72 against 67.71 degrees; signoff sim of each bench at tt). Shorter warm-ups elsewhere moved the figures and were not kept: settle_fast with four alternating cycles read 0.0325 % at ss_hot against 0.0385 % with six, the wake decks with four cycles before their held references read 0.0058 % at tt against 0.00097 %, and loop_fast with 12 cycles moved pm_fast by 0.9 degrees at ss_cold, because the common modes are still settling there. The CI run of 8803ba9 then took 224.9 CPU minutes, with the new boost testbench, the larger replica and make ron and make sleep running beside it. The three wake decks cost about 37 minutes each, half of it in their 5 us of sleep, where the bench's next-stage switches still switch every period.
+
