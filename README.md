@@ -106,7 +106,7 @@ python3 -m pip install -r requirements.txt && make check
 
 ![Fast-mode settling at tt](doc/settle_fast_tt.png)
 
-The plot comes from `make settle` on commit 28bca78: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run with the OTA and both CMFBs extracted (0.00155 % at 40 ns, the worse of the two signs), plotted by `tools/plot_settle.py`.
+The plot comes from `make settle` on commit 8931d93, whose circuit and benches are those of the CI run of 8803ba9: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run with the OTA and both CMFBs extracted (0.00223 % at 40 ns, the worse of the two signs), plotted by `tools/plot_settle.py`.
 
 ## Layout
 
