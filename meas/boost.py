@@ -93,7 +93,9 @@ def top_instances(deck):
 
 def net_wave(wave, net, cache):
     if net in GROUND:
-        return 0.0
+        net = GROUND[0]
+        if net not in cache:
+            cache[net] = np.zeros(len(wave.data))
     if net not in cache:
         cache[net] = wave.real(net)
     return cache[net]
@@ -109,7 +111,7 @@ def device_stress(wave, devices, boosted):
         checked += 1
         gate_wave = net_wave(wave, gate, cache)
         for key, other in (("vgs", source), ("vgd", drain), ("vgb", bulk)):
-            value = float(np.max(np.abs(gate_wave - net_wave(wave, other, cache)) + np.zeros(len(wave.data))))
+            value = float(np.max(np.abs(gate_wave - net_wave(wave, other, cache))))
             if value > worst[key][0] or worst[key][1] is None:
                 worst[key] = (value, name)
     if checked == 0:
@@ -167,9 +169,10 @@ def measure(argv):
     # Peak of every boosted net
     peaks = []
     for net in sorted(boosted):
-        peak = float(np.max(wave.real(net)))
+        level = wave.real(net)
+        peak = float(np.max(level))
         peaks.append(peak)
-        progress(TOOL, f"{net} peaks at {peak:.4f} V at {time[np.argmax(wave.real(net))] * 1e9:.2f} ns")
+        progress(TOOL, f"{net} peaks at {peak:.4f} V at {time[np.argmax(level)] * 1e9:.2f} ns")
         figure(f"{figure_name(net)}_max_v", peak)
 
     # Worst gate voltages of the devices on boosted nets
