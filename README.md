@@ -29,7 +29,7 @@ The amplifier is a hybrid class A/AB OTA. A PMOS-input folded cascode drives a c
 |---|---|
 | ophab_ota | PMOS input pair, folded cascode, class AB drivers and mirrors, Ahuja capacitors, Mc1 and Mc2 with their power-down source switch, power-down clamps |
 | ophab_cmfb1, ophab_cmfb2 | sense and refresh capacitors, switches gated from the boosted lines (NMOS only toward vb1 and vb2), charge-cancelling dummies |
-| ophab_bias | mode-scaled bias from iref with cascoded diodes and legs, a second tail diode in low-power mode, replica level vref1, full-size first-stage replica that gives the CMFB1 reference vb1, vcmi follower at about 0.22 V, vcmo divider, power-down pulls, loop-break pins for the bias loop testbench |
+| ophab_bias | mode-scaled bias from iref with cascoded diodes and legs, a second tail diode in low-power mode, replica level vref1, full-size first-stage replica that gives the CMFB1 reference vb1, vcmi follower, vcmo divider, power-down pulls, loop-break pins for the bias loop testbench |
 | ophab_bsw | bootstrapped NMOS switch for every mid-supply signal switch |
 | ophab_scnet | Cs, Cf and the switches that reset the summing nodes to vcmi |
 | ophab_clkgen | early and late phases, refresh hold after release, boosted CMFB gate lines with clamps under the kit's rating, mode synchroniser loaded from the pin while asleep, bias gate |
@@ -88,7 +88,7 @@ The drawn core alone, from signoff/ophab_amp.toml in the same run (verdict PASS,
 | cmfb2_area (um2) | stretch, at most 2500 | 1306 |  |  |  | stretch |
 <!-- results end -->
 
-Every binding row of the stage is met at all four corners in that run, and signoff/ophab.toml ends OPEN only on rows that stand in signoff/pending (the model and the ready logic, not built yet, and the Miller compensation fault, which the design tolerates). signoff/ophab_amp.toml ends with SIGNOFF PASS: DRC, LVS and extraction of the three drawn blocks, amp_pm and the planted layout fault. The wake decks also print the drift of the held CMFB voltages over the 5 us of power-down. CMFB1 holds within 0.9 mV at every corner in that run, and CMFB2 reads up to 14.7 mV (wake) and 56.7 mV (wake_mode) at ff_hot, against the 5 mV of the plan, which stands in signoff/pending as held_charge. CI took 224.9 CPU minutes, still over the aim of 200 (ci_cpu in signoff/pending). make ron and make sleep ran beside it on the same machine for most of the run, so its figures read somewhat above a run alone. Only documents and records changed after commit 8803ba9.
+Every binding row of the stage is met at all four corners in that run, and signoff/ophab.toml ends OPEN only on rows that stand in signoff/pending (the model and the ready logic, not built yet, and the Miller compensation fault, which the design tolerates). signoff/ophab_amp.toml ends with SIGNOFF PASS: DRC, LVS and extraction of the three drawn blocks, amp_pm and the planted layout fault. The wake decks also print the drift of the held CMFB voltages over the 5 us of power-down. CMFB1 holds within 0.9 mV at every corner in that run, and CMFB2 reads up to 14.7 mV (wake) and 56.7 mV (wake_mode) at ff_hot, against the 5 mV of the plan, which stands in signoff/pending as held_charge. CI took 224.9 CPU minutes, still over the aim of 200 (ci_cpu in signoff/pending). make ron and make sleep ran beside it on the same machine for most of the run, so its figures read somewhat above a run alone. After commit 8803ba9 only documents, records and one tidy-up of meas/boost.py changed; the tidy-up gives the same figures on that run's ff_hot boost folder and passes make test, and was not run through CI.
 
 ## Running it
 
