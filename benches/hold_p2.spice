@@ -53,17 +53,22 @@ bholdnn holdnn 0 v=v(voutn) + 0.87*{vdd}
 rholdnn holdnn lholdnn {hold_r2}
 lholdnn lholdnn xnextn.ctop {hold_l}
 
-* Force the latches and flops of the clock logic to their running p2 state
-* and the mode flops to the mode of the deck. An operating point leaves a
-* bistable where it lands, and a nodeset is lost once it falls back on source
-* stepping. hold_rm does for these 100 ohm paths what hold_r does above.
+* Force the latches of the clock logic to their running state and the mode
+* synchroniser to the mode of the deck. An operating point leaves a bistable
+* where it lands, and a nodeset is lost once it falls back on source stepping.
+* hold_rm does for these 100 ohm paths what hold_r does above.
 vholdm holdm 0 {held_mode*vdd}
+vholdmb holdmb 0 {(1-held_mode)*vdd}
 vholdhi holdhi 0 {vdd}
 vholdlo holdlo 0 0
 rholdm1 holdm lholdm1 {hold_rm}
-lholdm1 lholdm1 xdut.xclk.xm1.pre_q {hold_l}
+lholdm1 lholdm1 xdut.xclk.mode1m {hold_l}
+rholdm1s holdmb lholdm1s {hold_rm}
+lholdm1s lholdm1s xdut.xclk.mode1s {hold_l}
 rholdm2 holdm lholdm2 {hold_rm}
-lholdm2 lholdm2 xdut.xclk.xm2.pre_q {hold_l}
+lholdm2 lholdm2 xdut.xclk.mode2m {hold_l}
+rholdm2s holdmb lholdm2s {hold_rm}
+lholdm2s lholdm2s xdut.xclk.mode2s {hold_l}
 rforcep1en holdhi lforcep1en {hold_rm}
 lforcep1en lforcep1en xdut.xclk.p1en {hold_l}
 rforcep1enb holdlo lforcep1enb {hold_rm}
@@ -72,13 +77,17 @@ rforcep2en holdhi lforcep2en {hold_rm}
 lforcep2en lforcep2en xdut.xclk.p2en {hold_l}
 rforcep2enb holdlo lforcep2enb {hold_rm}
 lforcep2enb lforcep2enb xdut.xclk.p2enb {hold_l}
-rforcerun1 holdhi lforcerun1 {hold_rm}
-lforcerun1 lforcerun1 xdut.xclk.run1 {hold_l}
-rforcerun2 holdhi lforcerun2 {hold_rm}
-lforcerun2 lforcerun2 xdut.xclk.run2 {hold_l}
-rforcerun3 holdhi lforcerun3 {hold_rm}
-lforcerun3 lforcerun3 xdut.xclk.run3 {hold_l}
-rforcerun4 holdhi lforcerun4 {hold_rm}
-lforcerun4 lforcerun4 xdut.xclk.run4 {hold_l}
-rforcehold4 holdlo lforcehold4 {hold_rm}
-lforcehold4 lforcehold4 xdut.xclk.hold4 {hold_l}
+
+* hold count run out
+rforcecnt1 holdlo lforcecnt1 {hold_rm}
+lforcecnt1 lforcecnt1 xdut.xclk.cnt1 {hold_l}
+rforcecnt2 holdhi lforcecnt2 {hold_rm}
+lforcecnt2 lforcecnt2 xdut.xclk.cnt2 {hold_l}
+rforcecnt3 holdlo lforcecnt3 {hold_rm}
+lforcecnt3 lforcecnt3 xdut.xclk.cnt3 {hold_l}
+rforcecnt4 holdhi lforcecnt4 {hold_rm}
+lforcecnt4 lforcecnt4 xdut.xclk.cnt4 {hold_l}
+rforcecnt5 holdlo lforcecnt5 {hold_rm}
+lforcecnt5 lforcecnt5 xdut.xclk.cnt5 {hold_l}
+rforcecnt6 holdhi lforcecnt6 {hold_rm}
+lforcecnt6 lforcecnt6 xdut.xclk.cnt6 {hold_l}

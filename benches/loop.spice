@@ -38,23 +38,25 @@ iinj2 0 ctl2o dc 0 ac 0
 + seed31=0 seed32=0 seed33=0 seed34=0 seed35=0 seed36=0 seed37=0 seed38=0 seed39=0 seed40=0
 + seed41=0 seed42=0 seed43=0 seed44=0 seed45=0 seed46=0 seed47=0 seed48=0 seed49=0 seed50=0
 + seed51=0 seed52=0 seed53=0 seed54=0 seed55=0 seed56=0 seed57=0 seed58=0 seed59=0 seed60=0
-+ seed61=0 seed62=0 seed63=0 seed64=0
++ seed61=0 seed62=0 seed63=0 seed64=0 seed65=0 seed66=0 seed67=0 seed68=0
 .nodeset v(o1p)={seed1} v(o1n)={seed2} v(voutp)={seed3} v(voutn)={seed4} v(ctl1o)={seed5} v(ctl2o)={seed6}
 + v(xp)={seed7} v(xn)={seed8} v(vref1)={seed9} v(vb1)={seed10} v(vcmo)={seed11} v(vb2)={seed12}
-+ v(xdut.vbpt)={seed13} v(xdut.vbn)={seed14} v(xdut.vbnc)={seed15} v(xdut.vbpl)={seed16}
-+ v(xdut.vcmi)={seed17} v(xdut.xota.tail)={seed18} v(xdut.xota.fn)={seed19} v(xdut.xota.fp)={seed20}
-+ v(xdut.xota.m13)={seed21} v(xdut.xota.m14)={seed22} v(nextp)={seed23} v(nextn)={seed24}
-+ v(xdut.bp)={seed25} v(xdut.bn)={seed26} v(xdut.xclk.p1en)={seed27} v(xdut.xclk.p1enb)={seed28}
-+ v(xdut.xclk.p2en)={seed29} v(xdut.xclk.p2enb)={seed30} v(xdut.xclk.run1)={seed31} v(xdut.xclk.run2)={seed32}
-+ v(xdut.xclk.run3)={seed33} v(xdut.xclk.run4)={seed34} v(xdut.xclk.hold4)={seed35} v(xdut.xclk.pdb)={seed36}
-+ v(xdut.xclk.p1set)={seed37} v(xdut.xclk.p2set)={seed38} v(xdut.xclk.p1gb)={seed39} v(xdut.xclk.p1g)={seed40}
-+ v(xdut.xclk.p1late)={seed41} v(xdut.xclk.p1dn)={seed42} v(xdut.xclk.p1dp)={seed43} v(xdut.xclk.p2gb)={seed44}
-+ v(xdut.xclk.p2g)={seed45} v(xdut.xclk.clkcount)={seed46} v(xdut.xclk.hold1)={seed47} v(xdut.xclk.hold2)={seed48}
-+ v(xdut.xclk.hold3)={seed49} v(xdut.xclk.cmrn)={seed50} v(xdut.xclk.cmxoff)={seed51} v(xdut.xclk.cmxon)={seed52}
-+ v(xdut.xclk.modeb)={seed53} v(xdut.xclk.modesetb)={seed54} v(xdut.xclk.moderesetb)={seed55}
-+ v(xdut.xclk.mode1b)={seed56} v(xdut.xclk.mode1)={seed57} v(xdut.xclk.pddly1)={seed58} v(xdut.xclk.pddly2)={seed59}
-+ v(xdut.xclk.pddly3)={seed60} v(xdut.xclk.pddly4)={seed61} v(xdut.xclk.pddly5)={seed62}
-+ v(xdut.xclk.pddly6)={seed63} v(xdut.xclk.pdan)={seed64}
++ v(xdut.vbpt)={seed13} v(xdut.vbn)={seed14} v(xdut.vbnc)={seed15} v(xdut.vbpl)={seed16} v(xdut.vcmi)={seed17}
++ v(xdut.xota.tail)={seed18} v(xdut.xota.fn)={seed19} v(xdut.xota.fp)={seed20} v(xdut.xota.m13)={seed21}
++ v(xdut.xota.m14)={seed22} v(nextp)={seed23} v(nextn)={seed24} v(xdut.bp)={seed25} v(xdut.bn)={seed26}
++ v(xdut.xclk.p1en)={seed27} v(xdut.xclk.p1enb)={seed28} v(xdut.xclk.p2en)={seed29}
++ v(xdut.xclk.p2enb)={seed30} v(xdut.xclk.pdb)={seed31} v(xdut.xclk.p1set)={seed32}
++ v(xdut.xclk.p2set)={seed33} v(xdut.xclk.p1gb)={seed34} v(xdut.xclk.p1g)={seed35}
++ v(xdut.xclk.p1late)={seed36} v(xdut.xclk.p1dn)={seed37} v(xdut.xclk.p1dp)={seed38}
++ v(xdut.xclk.p2gb)={seed39} v(xdut.xclk.p2g)={seed40} v(xdut.xclk.clkcount)={seed41}
++ v(xdut.xclk.cmrn)={seed42} v(xdut.xclk.cmxoff)={seed43} v(xdut.xclk.cmxon)={seed44}
++ v(xdut.xclk.cnt1)={seed45} v(xdut.xclk.run1)={seed46} v(xdut.xclk.cnt2)={seed47} v(xdut.xclk.hold2)={seed48}
++ v(xdut.xclk.cnt3)={seed49} v(xdut.xclk.run3)={seed50} v(xdut.xclk.cnt4)={seed51} v(xdut.xclk.hold4)={seed52}
++ v(xdut.xclk.cnt5)={seed53} v(xdut.xclk.run5)={seed54} v(xdut.xclk.cnt6)={seed55} v(xdut.xclk.hold6)={seed56}
++ v(xdut.xclk.mode1m)={seed57} v(xdut.xclk.mode1mb)={seed58} v(xdut.xclk.mode1s)={seed59}
++ v(xdut.xclk.mode1)={seed60} v(xdut.xclk.mode2m)={seed61} v(xdut.xclk.mode2mb)={seed62}
++ v(xdut.xclk.mode2s)={seed63} v(xdut.xclk.modeck1)={seed64} v(xdut.xclk.modeck1b)={seed65}
++ v(xdut.xclk.modeck2)={seed66} v(xdut.xclk.modeck2b)={seed67} v(xdut.xclk.pddly)={seed68}
 
 * The transient only seeds the held operating point, so ngspice's usual
 * tolerance will do.
@@ -62,6 +64,6 @@ iinj2 0 ctl2o dc 0 ac 0
 
 * save what the analyses read
 .control
-set seeds = ( o1p o1n voutp voutn ctl1o ctl2o xp xn vref1 vb1 vcmo vb2 xdut.vbpt xdut.vbn xdut.vbnc xdut.vbpl xdut.vcmi xdut.xota.tail xdut.xota.fn xdut.xota.fp xdut.xota.m13 xdut.xota.m14 nextp nextn xdut.bp xdut.bn xdut.xclk.p1en xdut.xclk.p1enb xdut.xclk.p2en xdut.xclk.p2enb xdut.xclk.run1 xdut.xclk.run2 xdut.xclk.run3 xdut.xclk.run4 xdut.xclk.hold4 xdut.xclk.pdb xdut.xclk.p1set xdut.xclk.p2set xdut.xclk.p1gb xdut.xclk.p1g xdut.xclk.p1late xdut.xclk.p1dn xdut.xclk.p1dp xdut.xclk.p2gb xdut.xclk.p2g xdut.xclk.clkcount xdut.xclk.hold1 xdut.xclk.hold2 xdut.xclk.hold3 xdut.xclk.cmrn xdut.xclk.cmxoff xdut.xclk.cmxon xdut.xclk.modeb xdut.xclk.modesetb xdut.xclk.moderesetb xdut.xclk.mode1b xdut.xclk.mode1 xdut.xclk.pddly1 xdut.xclk.pddly2 xdut.xclk.pddly3 xdut.xclk.pddly4 xdut.xclk.pddly5 xdut.xclk.pddly6 xdut.xclk.pdan )
+set seeds = ( o1p o1n voutp voutn ctl1o ctl2o xp xn vref1 vb1 vcmo vb2 xdut.vbpt xdut.vbn xdut.vbnc xdut.vbpl xdut.vcmi xdut.xota.tail xdut.xota.fn xdut.xota.fp xdut.xota.m13 xdut.xota.m14 nextp nextn xdut.bp xdut.bn xdut.xclk.p1en xdut.xclk.p1enb xdut.xclk.p2en xdut.xclk.p2enb xdut.xclk.pdb xdut.xclk.p1set xdut.xclk.p2set xdut.xclk.p1gb xdut.xclk.p1g xdut.xclk.p1late xdut.xclk.p1dn xdut.xclk.p1dp xdut.xclk.p2gb xdut.xclk.p2g xdut.xclk.clkcount xdut.xclk.cmrn xdut.xclk.cmxoff xdut.xclk.cmxon xdut.xclk.cnt1 xdut.xclk.run1 xdut.xclk.cnt2 xdut.xclk.hold2 xdut.xclk.cnt3 xdut.xclk.run3 xdut.xclk.cnt4 xdut.xclk.hold4 xdut.xclk.cnt5 xdut.xclk.run5 xdut.xclk.cnt6 xdut.xclk.hold6 xdut.xclk.mode1m xdut.xclk.mode1mb xdut.xclk.mode1s xdut.xclk.mode1 xdut.xclk.mode2m xdut.xclk.mode2mb xdut.xclk.mode2s xdut.xclk.modeck1 xdut.xclk.modeck1b xdut.xclk.modeck2 xdut.xclk.modeck2b xdut.xclk.pddly )
 save $seeds xdut.p1d xdut.p2d xdut.cmr xdut.cmx xdut.modeq
 .endc

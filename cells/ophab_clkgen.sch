@@ -13,7 +13,7 @@ T {Non-overlap generator} -1980 -790 0 0 0.25 0.25 {}
 T {Falling-edge delay of p1d} -900 -790 0 0 0.25 0.25 {}
 T {Refresh hold counter} -2900 60 0 0 0.25 0.25 {}
 T {CMFB switch drivers, break before make} -1180 40 0 0 0.25 0.25 {}
-T {Mode latch, loaded from the pin while asleep} -2900 460 0 0 0.25 0.25 {}
+T {Mode synchroniser, loaded from the pin while asleep} -2900 500 0 0 0.25 0.25 {}
 T {Bias release after the switches settle} -1180 540 0 0 0.25 0.25 {}
 T {Estimated wire loads} -3000 990 0 0 0.25 0.25 {}
 C {iopin.sym} -3300 -1000 0 0 {name=p0 lab=p1}
@@ -38,10 +38,10 @@ C {iopin.sym} 900 -440 0 1 {name=p20 lab=cmrh}
 C {iopin.sym} 900 -400 0 1 {name=p21 lab=cmxh}
 C {iopin.sym} -3300 -840 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -3300 -800 0 0 {name=p19 lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -2850 -900 0 0 {name=XPDB VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -2850 -900 0 0 {name=XPDB VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -2890 -900 0 0 {name=l_XPDB_A lab=pd}
 C {lab_pin.sym} -2810 -900 0 1 {name=l_XPDB_Y lab=pdb}
-T {drives four flop resets and one D input} -2890 -865 0 0 0.12 0.12 {}
+T {drives the hold and mode gates, the bias delay and its NOR} -2890 -865 0 0 0.12 0.12 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} -2800 -600 0 0 {name=XS1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -2860 -620 0 0 {name=l_XS1_A lab=p1}
 C {lab_pin.sym} -2860 -580 0 0 {name=l_XS1_B lab=pd}
@@ -104,7 +104,7 @@ N -1780 -600 -1780 -700 {lab=p1gb}
 N -1780 -700 -1540 -700 {lab=p1gb}
 C {lab_wire.sym} -1680 -700 0 0 {name=l_p1gb lab=p1gb}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -1700 -600 0 0 {name=XG1I VDD=vdd VSS=vss prefix=sg13g2_}
-T {fanout of seven} -1740 -570 0 0 0.12 0.12 {}
+T {five gates and three pass devices} -1740 -570 0 0 0.12 0.12 {}
 N -1660 -600 -1540 -600 {lab=p1g}
 C {lab_wire.sym} -1570 -600 0 0 {name=l_p1g lab=p1g}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} -1500 -700 0 0 {name=XE1 VDD=vdd VSS=vss prefix=sg13g2_}
@@ -124,7 +124,7 @@ N -1780 -200 -1780 -300 {lab=p2gb}
 N -1780 -300 -1540 -300 {lab=p2gb}
 C {lab_wire.sym} -1680 -300 0 0 {name=l_p2gb lab=p2gb}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -1700 -200 0 0 {name=XG2I VDD=vdd VSS=vss prefix=sg13g2_}
-T {drives p2db, a flop clock and the cmx gate} -1740 -170 0 0 0.12 0.12 {}
+T {drives p2db, the cmx gate and three pass devices} -1740 -170 0 0 0.12 0.12 {}
 N -1660 -200 -1540 -200 {lab=p2g}
 C {lab_wire.sym} -1570 -200 0 0 {name=l_p2g lab=p2g}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} -1500 -300 0 0 {name=XP2A VDD=vdd VSS=vss prefix=sg13g2_}
@@ -161,63 +161,15 @@ C {lab_wire.sym} -270 -450 0 0 {name=l_p1dp lab=p1dp}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} -200 -450 0 0 {name=XD3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -160 -450 0 1 {name=l_XD3_Y lab=p1db}
 T {same drive as p1d} -240 -415 0 0 0.12 0.12 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -2800 200 0 0 {name=XCK VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -2840 200 0 0 {name=l_XCK_A lab=p1g}
-T {counts on the falling
-edge of p1} -2840 235 0 0 0.12 0.12 {}
-N -2760 200 -2700 200 {lab=clkcount}
-N -2700 200 -2700 140 {lab=clkcount}
-N -2700 140 -1980 140 {lab=clkcount}
-C {lab_wire.sym} -2640 140 0 0 {name=l_clkcount lab=clkcount}
-N -2620 140 -2620 180 {lab=clkcount}
-N -2620 180 -2590 180 {lab=clkcount}
-N -2300 140 -2300 180 {lab=clkcount}
-N -2300 180 -2270 180 {lab=clkcount}
-N -1980 140 -1980 180 {lab=clkcount}
-N -1980 180 -1950 180 {lab=clkcount}
-N -2640 260 -1645 260 {lab=pdb}
-C {lab_pin.sym} -2640 260 0 0 {name=l_pdb_bus lab=pdb}
-N -2605 260 -2605 220 {lab=pdb}
-N -2605 220 -2605 200 {lab=pdb}
-N -2605 220 -2590 220 {lab=pdb}
-N -2605 200 -2590 200 {lab=pdb}
-N -2285 260 -2285 220 {lab=pdb}
-N -2285 220 -2270 220 {lab=pdb}
-N -1965 260 -1965 220 {lab=pdb}
-N -1965 220 -1950 220 {lab=pdb}
-N -1645 260 -1645 220 {lab=pdb}
-N -1645 220 -1630 220 {lab=pdb}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -2500 200 0 0 {name=XF1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -2410 200 0 1 {name=l_XF1_QN lab=hold1}
-T {shifts in a one after release} -2590 285 0 0 0.12 0.12 {}
-N -2410 180 -2320 180 {lab=run1}
-N -2320 180 -2320 200 {lab=run1}
-N -2320 200 -2270 200 {lab=run1}
-C {lab_wire.sym} -2350 180 0 0 {name=l_run1 lab=run1}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -2180 200 0 0 {name=XF2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -2090 200 0 1 {name=l_XF2_QN lab=hold2}
-T {second p1 falling edge} -2270 285 0 0 0.12 0.12 {}
-N -2090 180 -2000 180 {lab=run2}
-N -2000 180 -2000 200 {lab=run2}
-N -2000 200 -1950 200 {lab=run2}
-C {lab_wire.sym} -2030 180 0 0 {name=l_run2 lab=run2}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -1860 200 0 0 {name=XF3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -1770 200 0 1 {name=l_XF3_QN lab=hold3}
-T {third p1 falling edge ends the cmr hold} -1950 285 0 0 0.12 0.12 {}
-N -1770 180 -1680 180 {lab=run3}
-N -1680 180 -1680 200 {lab=run3}
-N -1680 200 -1630 200 {lab=run3}
-C {lab_wire.sym} -1710 180 0 0 {name=l_run3 lab=run3}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} -1540 200 0 0 {name=XF4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -1630 180 0 0 {name=l_XF4_CLK lab=p2g}
-C {lab_pin.sym} -1450 180 0 1 {name=l_XF4_Q lab=run4}
-C {lab_pin.sym} -1450 200 0 1 {name=l_XF4_QN lab=hold4}
-T {ends the cmx hold inside the next p2, so cmx has no gap} -1630 285 0 0 0.12 0.12 {}
-C {sg13g2_stdcells/sg13g2_nand3_1.sym} -1100 150 0 0 {name=XR1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -1160 110 0 0 {name=l_XR1_A lab=run3}
-C {lab_pin.sym} -1160 150 0 0 {name=l_XR1_B lab=cmxb}
-C {lab_pin.sym} -1160 190 0 0 {name=l_XR1_C lab=p1g}
-T {cmr waits for cmx to open} -1160 225 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -1700 -60 0 0 {name=XCK VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1740 -60 0 0 {name=l_XCK_A lab=p1g}
+C {lab_pin.sym} -1660 -60 0 1 {name=l_XCK_Y lab=clkcount}
+T {inverted p1 for the pass gates} -1740 -25 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -1100 150 0 0 {name=XR1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1160 130 0 0 {name=l_XR1_A lab=cmxb}
+C {lab_pin.sym} -1160 170 0 0 {name=l_XR1_B lab=p1g}
+T {cmr waits for cmx to open, which the hold
+keeps closed until its count is out} -1160 205 0 0 0.12 0.12 {}
 N -1040 150 -940 150 {lab=cmrn}
 C {lab_wire.sym} -970 150 0 0 {name=l_cmrn lab=cmrn}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -900 150 0 0 {name=XR2 VDD=vdd VSS=vss prefix=sg13g2_}
@@ -229,7 +181,7 @@ C {lab_pin.sym} -660 150 0 1 {name=l_XR3_Y lab=cmrb}
 T {20 fF load} -740 185 0 0 0.12 0.12 {}
 C {sg13g2_stdcells/sg13g2_nor3_1.sym} -1100 350 0 0 {name=XX1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -1160 310 0 0 {name=l_XX1_A lab=p2g}
-C {lab_pin.sym} -1160 350 0 0 {name=l_XX1_B lab=hold4}
+C {lab_pin.sym} -1160 350 0 0 {name=l_XX1_B lab=hold6}
 C {lab_pin.sym} -1160 390 0 0 {name=l_XX1_C lab=pd}
 T {pd holds cmx high before p2g falls at entry} -1160 425 0 0 0.12 0.12 {}
 N -1040 350 -940 350 {lab=cmxoff}
@@ -246,80 +198,10 @@ C {lab_wire.sym} -550 370 0 0 {name=l_cmxb lab=cmxb}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -480 370 0 0 {name=XX4 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -440 370 0 1 {name=l_XX4_Y lab=cmx}
 T {20 fF load} -520 405 0 0 0.12 0.12 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -2850 650 0 0 {name=XM0 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -2890 650 0 0 {name=l_XM0_A lab=mode}
-T {static input} -2890 685 0 0 0.12 0.12 {}
-N -2810 650 -2720 650 {lab=modeb}
-N -2720 650 -2720 820 {lab=modeb}
-N -2720 820 -2660 820 {lab=modeb}
-C {lab_wire.sym} -2740 650 0 0 {name=l_modeb lab=modeb}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} -2600 560 0 0 {name=XMS VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -2660 540 0 0 {name=l_XMS_A lab=pd}
-C {lab_pin.sym} -2660 580 0 0 {name=l_XMS_B lab=mode}
-C {lab_pin.sym} -2540 560 0 1 {name=l_XMS_Y lab=modesetb}
-T {sets both flops when mode is 1 asleep} -2660 610 0 0 0.12 0.12 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} -2600 800 0 0 {name=XMR VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -2660 780 0 0 {name=l_XMR_A lab=pd}
-C {lab_pin.sym} -2540 800 0 1 {name=l_XMR_Y lab=moderesetb}
-T {clears both flops when mode is 0 asleep} -2660 850 0 0 0.12 0.12 {}
-C {sg13g2_stdcells/sg13g2_sdfbbp_1.sym} -2200 700 0 0 {name=XM1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -2290 650 0 0 {name=l_XM1_CLK lab=p1g}
-C {lab_pin.sym} -2290 670 0 0 {name=l_XM1_D lab=mode}
-C {lab_pin.sym} -2290 690 0 0 {name=l_XM1_R lab=moderesetb}
-C {lab_pin.sym} -2290 710 0 0 {name=l_XM1_SCD lab=vss}
-C {lab_pin.sym} -2290 730 0 0 {name=l_XM1_SCE lab=vss}
-C {lab_pin.sym} -2290 750 0 0 {name=l_XM1_S lab=modesetb}
-C {lab_pin.sym} -2110 670 0 1 {name=l_XM1_QN lab=mode1b}
-T {first stage, may go metastable} -2290 790 0 0 0.12 0.12 {}
-N -2110 650 -2000 650 {lab=mode1}
-N -2000 650 -2000 670 {lab=mode1}
-N -2000 670 -1890 670 {lab=mode1}
-C {lab_wire.sym} -2030 650 0 0 {name=l_mode1 lab=mode1}
-C {sg13g2_stdcells/sg13g2_sdfbbp_1.sym} -1800 700 0 0 {name=XM2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -1890 650 0 0 {name=l_XM2_CLK lab=p1g}
-C {lab_pin.sym} -1890 690 0 0 {name=l_XM2_R lab=moderesetb}
-C {lab_pin.sym} -1890 710 0 0 {name=l_XM2_SCD lab=vss}
-C {lab_pin.sym} -1890 730 0 0 {name=l_XM2_SCE lab=vss}
-C {lab_pin.sym} -1890 750 0 0 {name=l_XM2_S lab=modesetb}
-C {lab_pin.sym} -1710 650 0 1 {name=l_XM2_Q lab=modeq}
-C {lab_pin.sym} -1710 670 0 1 {name=l_XM2_QN lab=modeqb}
-T {second stage, drives the 20 fF outputs} -1890 790 0 0 0.12 0.12 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -1100 650 0 0 {name=XPA1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -1140 650 0 0 {name=l_XPA1_A lab=pd}
-T {six stages of about 0.35 ns at ff_hot} -1140 700 0 0 0.12 0.12 {}
-N -1060 650 -940 650 {lab=pddly1}
-C {lab_wire.sym} -970 650 0 0 {name=l_pddly1 lab=pddly1}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -900 650 0 0 {name=XPA2 VDD=vdd VSS=vss prefix=sg13g2_}
-N -860 650 -740 650 {lab=pddly2}
-C {lab_wire.sym} -770 650 0 0 {name=l_pddly2 lab=pddly2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -700 650 0 0 {name=XPA3 VDD=vdd VSS=vss prefix=sg13g2_}
-N -660 650 -540 650 {lab=pddly3}
-C {lab_wire.sym} -570 650 0 0 {name=l_pddly3 lab=pddly3}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -500 650 0 0 {name=XPA4 VDD=vdd VSS=vss prefix=sg13g2_}
-N -460 650 -340 650 {lab=pddly4}
-C {lab_wire.sym} -370 650 0 0 {name=l_pddly4 lab=pddly4}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -300 650 0 0 {name=XPA5 VDD=vdd VSS=vss prefix=sg13g2_}
-N -260 650 -140 650 {lab=pddly5}
-C {lab_wire.sym} -170 650 0 0 {name=l_pddly5 lab=pddly5}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} -100 650 0 0 {name=XPA6 VDD=vdd VSS=vss prefix=sg13g2_}
-N -60 650 40 650 {lab=pddly6}
-C {lab_wire.sym} 10 650 0 0 {name=l_pddly6 lab=pddly6}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 100 630 0 0 {name=XPA7 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 610 0 0 {name=l_XPA7_A lab=pd}
-T {release passes straight through pd} 40 680 0 0 0.12 0.12 {}
-N 160 630 260 630 {lab=pdan}
-C {lab_wire.sym} 230 630 0 0 {name=l_pdan lab=pdan}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 300 630 0 0 {name=XPA8 VDD=vdd VSS=vss prefix=sg13g2_}
-T {bias generator gates} 260 700 0 0 0.12 0.12 {}
-N 340 630 460 630 {lab=pda}
-C {lab_wire.sym} 430 630 0 0 {name=l_pda lab=pda}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 500 630 0 0 {name=XPA9 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 540 630 0 1 {name=l_XPA9_Y lab=pdab}
-T {complement for the bias generator} 460 700 0 0 0.12 0.12 {}
 C {capa.sym} -3000 1100 0 0 {name=CW1 value=3f m=1}
 C {lab_pin.sym} -3000 1070 0 0 {name=l_CW1_p lab=pdb}
 C {lab_pin.sym} -3000 1130 0 0 {name=l_CW1_m lab=vss}
-T {five flops across the cell} -3000 1150 0 0 0.12 0.12 {}
+T {runs across the cell} -3000 1150 0 0 0.12 0.12 {}
 C {capa.sym} -2720 1100 0 0 {name=CW2 value=1f m=1}
 C {lab_pin.sym} -2720 1070 0 0 {name=l_CW2_p lab=p1set}
 C {lab_pin.sym} -2720 1130 0 0 {name=l_CW2_m lab=vss}
@@ -344,7 +226,7 @@ C {lab_pin.sym} -1040 1130 0 0 {name=l_CW8_m lab=vss}
 C {capa.sym} -760 1100 0 0 {name=CW9 value=4f m=1}
 C {lab_pin.sym} -760 1070 0 0 {name=l_CW9_p lab=p1g}
 C {lab_pin.sym} -760 1130 0 0 {name=l_CW9_m lab=vss}
-T {runs to the flops} -760 1150 0 0 0.12 0.12 {}
+T {runs to the hold latches} -760 1150 0 0 0.12 0.12 {}
 C {capa.sym} -480 1100 0 0 {name=CW10 value=1f m=1}
 C {lab_pin.sym} -480 1070 0 0 {name=l_CW10_p lab=p1late}
 C {lab_pin.sym} -480 1130 0 0 {name=l_CW10_m lab=vss}
@@ -354,7 +236,7 @@ C {lab_pin.sym} -200 1130 0 0 {name=l_CW11_m lab=vss}
 C {capa.sym} -3000 1300 0 0 {name=CW12 value=1f m=1}
 C {lab_pin.sym} -3000 1270 0 0 {name=l_CW12_p lab=p1dp}
 C {lab_pin.sym} -3000 1330 0 0 {name=l_CW12_m lab=vss}
-C {capa.sym} -2720 1300 0 0 {name=CW13 value=2f m=1}
+C {capa.sym} -2720 1300 0 0 {name=CW13 value=3f m=1}
 C {lab_pin.sym} -2720 1270 0 0 {name=l_CW13_p lab=p2gb}
 C {lab_pin.sym} -2720 1330 0 0 {name=l_CW13_m lab=vss}
 C {capa.sym} -2440 1300 0 0 {name=CW14 value=3f m=1}
@@ -363,18 +245,6 @@ C {lab_pin.sym} -2440 1330 0 0 {name=l_CW14_m lab=vss}
 C {capa.sym} -2160 1300 0 0 {name=CW15 value=2f m=1}
 C {lab_pin.sym} -2160 1270 0 0 {name=l_CW15_p lab=clkcount}
 C {lab_pin.sym} -2160 1330 0 0 {name=l_CW15_m lab=vss}
-C {capa.sym} -1880 1300 0 0 {name=CW16 value=1f m=1}
-C {lab_pin.sym} -1880 1270 0 0 {name=l_CW16_p lab=run1}
-C {lab_pin.sym} -1880 1330 0 0 {name=l_CW16_m lab=vss}
-C {capa.sym} -1600 1300 0 0 {name=CW17 value=1f m=1}
-C {lab_pin.sym} -1600 1270 0 0 {name=l_CW17_p lab=run2}
-C {lab_pin.sym} -1600 1330 0 0 {name=l_CW17_m lab=vss}
-C {capa.sym} -1320 1300 0 0 {name=CW18 value=2f m=1}
-C {lab_pin.sym} -1320 1270 0 0 {name=l_CW18_p lab=run3}
-C {lab_pin.sym} -1320 1330 0 0 {name=l_CW18_m lab=vss}
-C {capa.sym} -1040 1300 0 0 {name=CW19 value=1f m=1}
-C {lab_pin.sym} -1040 1270 0 0 {name=l_CW19_p lab=hold4}
-C {lab_pin.sym} -1040 1330 0 0 {name=l_CW19_m lab=vss}
 C {capa.sym} -760 1300 0 0 {name=CW20 value=1f m=1}
 C {lab_pin.sym} -760 1270 0 0 {name=l_CW20_p lab=cmrn}
 C {lab_pin.sym} -760 1330 0 0 {name=l_CW20_m lab=vss}
@@ -384,39 +254,6 @@ C {lab_pin.sym} -480 1330 0 0 {name=l_CW21_m lab=vss}
 C {capa.sym} -200 1300 0 0 {name=CW22 value=1f m=1}
 C {lab_pin.sym} -200 1270 0 0 {name=l_CW22_p lab=cmxon}
 C {lab_pin.sym} -200 1330 0 0 {name=l_CW22_m lab=vss}
-C {capa.sym} -3000 1500 0 0 {name=CW23 value=1f m=1}
-C {lab_pin.sym} -3000 1470 0 0 {name=l_CW23_p lab=modeb}
-C {lab_pin.sym} -3000 1530 0 0 {name=l_CW23_m lab=vss}
-C {capa.sym} -2720 1500 0 0 {name=CW24 value=2f m=1}
-C {lab_pin.sym} -2720 1470 0 0 {name=l_CW24_p lab=modesetb}
-C {lab_pin.sym} -2720 1530 0 0 {name=l_CW24_m lab=vss}
-C {capa.sym} -2440 1500 0 0 {name=CW25 value=2f m=1}
-C {lab_pin.sym} -2440 1470 0 0 {name=l_CW25_p lab=moderesetb}
-C {lab_pin.sym} -2440 1530 0 0 {name=l_CW25_m lab=vss}
-C {capa.sym} -2160 1500 0 0 {name=CW26 value=1f m=1}
-C {lab_pin.sym} -2160 1470 0 0 {name=l_CW26_p lab=mode1}
-C {lab_pin.sym} -2160 1530 0 0 {name=l_CW26_m lab=vss}
-C {capa.sym} -1880 1500 0 0 {name=CW27 value=1f m=1}
-C {lab_pin.sym} -1880 1470 0 0 {name=l_CW27_p lab=pddly1}
-C {lab_pin.sym} -1880 1530 0 0 {name=l_CW27_m lab=vss}
-C {capa.sym} -1600 1500 0 0 {name=CW28 value=1f m=1}
-C {lab_pin.sym} -1600 1470 0 0 {name=l_CW28_p lab=pddly2}
-C {lab_pin.sym} -1600 1530 0 0 {name=l_CW28_m lab=vss}
-C {capa.sym} -1320 1500 0 0 {name=CW29 value=1f m=1}
-C {lab_pin.sym} -1320 1470 0 0 {name=l_CW29_p lab=pddly3}
-C {lab_pin.sym} -1320 1530 0 0 {name=l_CW29_m lab=vss}
-C {capa.sym} -1040 1500 0 0 {name=CW30 value=1f m=1}
-C {lab_pin.sym} -1040 1470 0 0 {name=l_CW30_p lab=pddly4}
-C {lab_pin.sym} -1040 1530 0 0 {name=l_CW30_m lab=vss}
-C {capa.sym} -760 1500 0 0 {name=CW31 value=1f m=1}
-C {lab_pin.sym} -760 1470 0 0 {name=l_CW31_p lab=pddly5}
-C {lab_pin.sym} -760 1530 0 0 {name=l_CW31_m lab=vss}
-C {capa.sym} -480 1500 0 0 {name=CW32 value=1f m=1}
-C {lab_pin.sym} -480 1470 0 0 {name=l_CW32_p lab=pddly6}
-C {lab_pin.sym} -480 1530 0 0 {name=l_CW32_m lab=vss}
-C {capa.sym} -200 1500 0 0 {name=CW33 value=1f m=1}
-C {lab_pin.sym} -200 1470 0 0 {name=l_CW33_p lab=pdan}
-C {lab_pin.sym} -200 1530 0 0 {name=l_CW33_m lab=vss}
 T {Boosted NMOS gate lines of the CMFB switches} -340 20 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 120 0 0 {name=XBR VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -340 120 0 0 {name=l_XBR_A lab=cmrb}
@@ -564,3 +401,357 @@ C {lab_pin.sym} 1000 470 0 0 {name=l_CNX_p lab=cmxh}
 C {lab_pin.sym} 1000 530 0 0 {name=l_CNX_m lab=cmx}
 T {38 fF from cmx against the 33 fF that the two CMFB
 layouts couple from cmxb into cmxh (extracted)} 1020 540 0 0 0.12 0.12 {}
+T {Six static latches, opened in turn by p1g and p2g, pass a token from
+the first p1 after release to the third p2, whose rising edge ends the
+cmx hold, so cmr first closes in the fourth p1. Each latch is a pass gate
+into a NOR or NAND that pd clears, with a weak keeper back to its input.} -2900 85 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2800 180 0 0 {name=MH1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2820 180 0 0 {name=l_MH1N_g lab=p1g}
+C {lab_pin.sym} -2780 150 0 1 {name=l_MH1N_d lab=cnt1}
+C {lab_pin.sym} -2780 180 0 1 {name=l_MH1N_b lab=vss}
+C {lab_pin.sym} -2780 210 0 1 {name=l_MH1N_s lab=vss}
+T {pulls the first latch in the first p1} -2840 240 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2700 180 0 0 {name=MH1KP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2720 180 0 0 {name=l_MH1KP_g lab=run1}
+C {lab_pin.sym} -2680 150 0 1 {name=l_MH1KP_s lab=vdd}
+C {lab_pin.sym} -2680 180 0 1 {name=l_MH1KP_b lab=vdd}
+C {lab_pin.sym} -2680 210 0 1 {name=l_MH1KP_d lab=cnt1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2700 300 0 0 {name=MH1KN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2720 300 0 0 {name=l_MH1KN_g lab=run1}
+C {lab_pin.sym} -2680 270 0 1 {name=l_MH1KN_d lab=cnt1}
+C {lab_pin.sym} -2680 300 0 1 {name=l_MH1KN_b lab=vss}
+C {lab_pin.sym} -2680 330 0 1 {name=l_MH1KN_s lab=vss}
+T {keepers, long so that any pass gate overrides them} -2720 345 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -2670 410 0 0 {name=XH1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2730 390 0 0 {name=l_XH1_A lab=cnt1}
+C {lab_pin.sym} -2730 430 0 0 {name=l_XH1_B lab=pd}
+C {lab_pin.sym} -2610 410 0 1 {name=l_XH1_Y lab=run1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2540 180 0 0 {name=MH2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2560 180 0 0 {name=l_MH2N_g lab=p2g}
+C {lab_pin.sym} -2520 150 0 1 {name=l_MH2N_d lab=run1}
+C {lab_pin.sym} -2520 180 0 1 {name=l_MH2N_b lab=vss}
+C {lab_pin.sym} -2520 210 0 1 {name=l_MH2N_s lab=cnt2}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2540 300 0 0 {name=MH2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2560 300 0 0 {name=l_MH2P_g lab=p2gb}
+C {lab_pin.sym} -2520 270 0 1 {name=l_MH2P_s lab=run1}
+C {lab_pin.sym} -2520 300 0 1 {name=l_MH2P_b lab=vdd}
+C {lab_pin.sym} -2520 330 0 1 {name=l_MH2P_d lab=cnt2}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2440 180 0 0 {name=MH2KP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2460 180 0 0 {name=l_MH2KP_g lab=hold2}
+C {lab_pin.sym} -2420 150 0 1 {name=l_MH2KP_s lab=vdd}
+C {lab_pin.sym} -2420 180 0 1 {name=l_MH2KP_b lab=vdd}
+C {lab_pin.sym} -2420 210 0 1 {name=l_MH2KP_d lab=cnt2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2440 300 0 0 {name=MH2KN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2460 300 0 0 {name=l_MH2KN_g lab=hold2}
+C {lab_pin.sym} -2420 270 0 1 {name=l_MH2KN_d lab=cnt2}
+C {lab_pin.sym} -2420 300 0 1 {name=l_MH2KN_b lab=vss}
+C {lab_pin.sym} -2420 330 0 1 {name=l_MH2KN_s lab=vss}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -2410 410 0 0 {name=XH2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2470 390 0 0 {name=l_XH2_A lab=cnt2}
+C {lab_pin.sym} -2470 430 0 0 {name=l_XH2_B lab=pdb}
+C {lab_pin.sym} -2350 410 0 1 {name=l_XH2_Y lab=hold2}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2280 180 0 0 {name=MH3N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2300 180 0 0 {name=l_MH3N_g lab=p1g}
+C {lab_pin.sym} -2260 150 0 1 {name=l_MH3N_d lab=hold2}
+C {lab_pin.sym} -2260 180 0 1 {name=l_MH3N_b lab=vss}
+C {lab_pin.sym} -2260 210 0 1 {name=l_MH3N_s lab=cnt3}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2280 300 0 0 {name=MH3P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2300 300 0 0 {name=l_MH3P_g lab=clkcount}
+C {lab_pin.sym} -2260 270 0 1 {name=l_MH3P_s lab=hold2}
+C {lab_pin.sym} -2260 300 0 1 {name=l_MH3P_b lab=vdd}
+C {lab_pin.sym} -2260 330 0 1 {name=l_MH3P_d lab=cnt3}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2180 180 0 0 {name=MH3KP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2200 180 0 0 {name=l_MH3KP_g lab=run3}
+C {lab_pin.sym} -2160 150 0 1 {name=l_MH3KP_s lab=vdd}
+C {lab_pin.sym} -2160 180 0 1 {name=l_MH3KP_b lab=vdd}
+C {lab_pin.sym} -2160 210 0 1 {name=l_MH3KP_d lab=cnt3}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2180 300 0 0 {name=MH3KN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2200 300 0 0 {name=l_MH3KN_g lab=run3}
+C {lab_pin.sym} -2160 270 0 1 {name=l_MH3KN_d lab=cnt3}
+C {lab_pin.sym} -2160 300 0 1 {name=l_MH3KN_b lab=vss}
+C {lab_pin.sym} -2160 330 0 1 {name=l_MH3KN_s lab=vss}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -2150 410 0 0 {name=XH3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2210 390 0 0 {name=l_XH3_A lab=cnt3}
+C {lab_pin.sym} -2210 430 0 0 {name=l_XH3_B lab=pd}
+C {lab_pin.sym} -2090 410 0 1 {name=l_XH3_Y lab=run3}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2020 180 0 0 {name=MH4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2040 180 0 0 {name=l_MH4N_g lab=p2g}
+C {lab_pin.sym} -2000 150 0 1 {name=l_MH4N_d lab=run3}
+C {lab_pin.sym} -2000 180 0 1 {name=l_MH4N_b lab=vss}
+C {lab_pin.sym} -2000 210 0 1 {name=l_MH4N_s lab=cnt4}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2020 300 0 0 {name=MH4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2040 300 0 0 {name=l_MH4P_g lab=p2gb}
+C {lab_pin.sym} -2000 270 0 1 {name=l_MH4P_s lab=run3}
+C {lab_pin.sym} -2000 300 0 1 {name=l_MH4P_b lab=vdd}
+C {lab_pin.sym} -2000 330 0 1 {name=l_MH4P_d lab=cnt4}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1920 180 0 0 {name=MH4KP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1940 180 0 0 {name=l_MH4KP_g lab=hold4}
+C {lab_pin.sym} -1900 150 0 1 {name=l_MH4KP_s lab=vdd}
+C {lab_pin.sym} -1900 180 0 1 {name=l_MH4KP_b lab=vdd}
+C {lab_pin.sym} -1900 210 0 1 {name=l_MH4KP_d lab=cnt4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1920 300 0 0 {name=MH4KN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1940 300 0 0 {name=l_MH4KN_g lab=hold4}
+C {lab_pin.sym} -1900 270 0 1 {name=l_MH4KN_d lab=cnt4}
+C {lab_pin.sym} -1900 300 0 1 {name=l_MH4KN_b lab=vss}
+C {lab_pin.sym} -1900 330 0 1 {name=l_MH4KN_s lab=vss}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -1890 410 0 0 {name=XH4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1950 390 0 0 {name=l_XH4_A lab=cnt4}
+C {lab_pin.sym} -1950 430 0 0 {name=l_XH4_B lab=pdb}
+C {lab_pin.sym} -1830 410 0 1 {name=l_XH4_Y lab=hold4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1760 180 0 0 {name=MH5N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1780 180 0 0 {name=l_MH5N_g lab=p1g}
+C {lab_pin.sym} -1740 150 0 1 {name=l_MH5N_d lab=hold4}
+C {lab_pin.sym} -1740 180 0 1 {name=l_MH5N_b lab=vss}
+C {lab_pin.sym} -1740 210 0 1 {name=l_MH5N_s lab=cnt5}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1760 300 0 0 {name=MH5P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1780 300 0 0 {name=l_MH5P_g lab=clkcount}
+C {lab_pin.sym} -1740 270 0 1 {name=l_MH5P_s lab=hold4}
+C {lab_pin.sym} -1740 300 0 1 {name=l_MH5P_b lab=vdd}
+C {lab_pin.sym} -1740 330 0 1 {name=l_MH5P_d lab=cnt5}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1660 180 0 0 {name=MH5KP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1680 180 0 0 {name=l_MH5KP_g lab=run5}
+C {lab_pin.sym} -1640 150 0 1 {name=l_MH5KP_s lab=vdd}
+C {lab_pin.sym} -1640 180 0 1 {name=l_MH5KP_b lab=vdd}
+C {lab_pin.sym} -1640 210 0 1 {name=l_MH5KP_d lab=cnt5}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1660 300 0 0 {name=MH5KN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1680 300 0 0 {name=l_MH5KN_g lab=run5}
+C {lab_pin.sym} -1640 270 0 1 {name=l_MH5KN_d lab=cnt5}
+C {lab_pin.sym} -1640 300 0 1 {name=l_MH5KN_b lab=vss}
+C {lab_pin.sym} -1640 330 0 1 {name=l_MH5KN_s lab=vss}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -1630 410 0 0 {name=XH5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1690 390 0 0 {name=l_XH5_A lab=cnt5}
+C {lab_pin.sym} -1690 430 0 0 {name=l_XH5_B lab=pd}
+C {lab_pin.sym} -1570 410 0 1 {name=l_XH5_Y lab=run5}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1500 180 0 0 {name=MH6N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1520 180 0 0 {name=l_MH6N_g lab=p2g}
+C {lab_pin.sym} -1480 150 0 1 {name=l_MH6N_d lab=run5}
+C {lab_pin.sym} -1480 180 0 1 {name=l_MH6N_b lab=vss}
+C {lab_pin.sym} -1480 210 0 1 {name=l_MH6N_s lab=cnt6}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 300 0 0 {name=MH6P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1520 300 0 0 {name=l_MH6P_g lab=p2gb}
+C {lab_pin.sym} -1480 270 0 1 {name=l_MH6P_s lab=run5}
+C {lab_pin.sym} -1480 300 0 1 {name=l_MH6P_b lab=vdd}
+C {lab_pin.sym} -1480 330 0 1 {name=l_MH6P_d lab=cnt6}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 180 0 0 {name=MH6KP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1420 180 0 0 {name=l_MH6KP_g lab=hold6}
+C {lab_pin.sym} -1380 150 0 1 {name=l_MH6KP_s lab=vdd}
+C {lab_pin.sym} -1380 180 0 1 {name=l_MH6KP_b lab=vdd}
+C {lab_pin.sym} -1380 210 0 1 {name=l_MH6KP_d lab=cnt6}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 300 0 0 {name=MH6KN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1420 300 0 0 {name=l_MH6KN_g lab=hold6}
+C {lab_pin.sym} -1380 270 0 1 {name=l_MH6KN_d lab=cnt6}
+C {lab_pin.sym} -1380 300 0 1 {name=l_MH6KN_b lab=vss}
+C {lab_pin.sym} -1380 330 0 1 {name=l_MH6KN_s lab=vss}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -1370 410 0 0 {name=XH6 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1430 390 0 0 {name=l_XH6_A lab=cnt6}
+C {lab_pin.sym} -1430 430 0 0 {name=l_XH6_B lab=pdb}
+C {lab_pin.sym} -1310 410 0 1 {name=l_XH6_Y lab=hold6}
+T {falls at the third p2 after release} -1430 455 0 0 0.12 0.12 {}
+T {Masters open in p2 and slaves in p1, so the gap between the phases keeps
+a change of mode from racing through, and modeq moves only at a p1 rise,
+two p1 edges after mode. pd opens all four, so modeq follows the pin asleep.} -2900 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2800 640 0 0 {name=MM1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2820 640 0 0 {name=l_MM1N_g lab=modeck2}
+C {lab_pin.sym} -2780 610 0 1 {name=l_MM1N_d lab=mode}
+C {lab_pin.sym} -2780 640 0 1 {name=l_MM1N_b lab=vss}
+C {lab_pin.sym} -2780 670 0 1 {name=l_MM1N_s lab=mode1m}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2800 760 0 0 {name=MM1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2820 760 0 0 {name=l_MM1P_g lab=modeck2b}
+C {lab_pin.sym} -2780 730 0 1 {name=l_MM1P_s lab=mode}
+C {lab_pin.sym} -2780 760 0 1 {name=l_MM1P_b lab=vdd}
+C {lab_pin.sym} -2780 790 0 1 {name=l_MM1P_d lab=mode1m}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2700 640 0 0 {name=MM1KP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2720 640 0 0 {name=l_MM1KP_g lab=mode1mb}
+C {lab_pin.sym} -2680 610 0 1 {name=l_MM1KP_s lab=vdd}
+C {lab_pin.sym} -2680 640 0 1 {name=l_MM1KP_b lab=vdd}
+C {lab_pin.sym} -2680 670 0 1 {name=l_MM1KP_d lab=mode1m}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2700 760 0 0 {name=MM1KN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2720 760 0 0 {name=l_MM1KN_g lab=mode1mb}
+C {lab_pin.sym} -2680 730 0 1 {name=l_MM1KN_d lab=mode1m}
+C {lab_pin.sym} -2680 760 0 1 {name=l_MM1KN_b lab=vss}
+C {lab_pin.sym} -2680 790 0 1 {name=l_MM1KN_s lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -2650 880 0 0 {name=XM1M VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2690 880 0 0 {name=l_XM1M_A lab=mode1m}
+C {lab_pin.sym} -2610 880 0 1 {name=l_XM1M_Y lab=mode1mb}
+T {first stage, may go metastable} -2840 910 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2540 640 0 0 {name=MM2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2560 640 0 0 {name=l_MM2N_g lab=modeck1}
+C {lab_pin.sym} -2520 610 0 1 {name=l_MM2N_d lab=mode1mb}
+C {lab_pin.sym} -2520 640 0 1 {name=l_MM2N_b lab=vss}
+C {lab_pin.sym} -2520 670 0 1 {name=l_MM2N_s lab=mode1s}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2540 760 0 0 {name=MM2P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2560 760 0 0 {name=l_MM2P_g lab=modeck1b}
+C {lab_pin.sym} -2520 730 0 1 {name=l_MM2P_s lab=mode1mb}
+C {lab_pin.sym} -2520 760 0 1 {name=l_MM2P_b lab=vdd}
+C {lab_pin.sym} -2520 790 0 1 {name=l_MM2P_d lab=mode1s}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2440 640 0 0 {name=MM2KP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2460 640 0 0 {name=l_MM2KP_g lab=mode1}
+C {lab_pin.sym} -2420 610 0 1 {name=l_MM2KP_s lab=vdd}
+C {lab_pin.sym} -2420 640 0 1 {name=l_MM2KP_b lab=vdd}
+C {lab_pin.sym} -2420 670 0 1 {name=l_MM2KP_d lab=mode1s}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2440 760 0 0 {name=MM2KN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2460 760 0 0 {name=l_MM2KN_g lab=mode1}
+C {lab_pin.sym} -2420 730 0 1 {name=l_MM2KN_d lab=mode1s}
+C {lab_pin.sym} -2420 760 0 1 {name=l_MM2KN_b lab=vss}
+C {lab_pin.sym} -2420 790 0 1 {name=l_MM2KN_s lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -2390 880 0 0 {name=XM1S VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2430 880 0 0 {name=l_XM1S_A lab=mode1s}
+C {lab_pin.sym} -2350 880 0 1 {name=l_XM1S_Y lab=mode1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2280 640 0 0 {name=MM3N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2300 640 0 0 {name=l_MM3N_g lab=modeck2}
+C {lab_pin.sym} -2260 610 0 1 {name=l_MM3N_d lab=mode1}
+C {lab_pin.sym} -2260 640 0 1 {name=l_MM3N_b lab=vss}
+C {lab_pin.sym} -2260 670 0 1 {name=l_MM3N_s lab=mode2m}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2280 760 0 0 {name=MM3P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2300 760 0 0 {name=l_MM3P_g lab=modeck2b}
+C {lab_pin.sym} -2260 730 0 1 {name=l_MM3P_s lab=mode1}
+C {lab_pin.sym} -2260 760 0 1 {name=l_MM3P_b lab=vdd}
+C {lab_pin.sym} -2260 790 0 1 {name=l_MM3P_d lab=mode2m}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2180 640 0 0 {name=MM3KP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2200 640 0 0 {name=l_MM3KP_g lab=mode2mb}
+C {lab_pin.sym} -2160 610 0 1 {name=l_MM3KP_s lab=vdd}
+C {lab_pin.sym} -2160 640 0 1 {name=l_MM3KP_b lab=vdd}
+C {lab_pin.sym} -2160 670 0 1 {name=l_MM3KP_d lab=mode2m}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2180 760 0 0 {name=MM3KN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2200 760 0 0 {name=l_MM3KN_g lab=mode2mb}
+C {lab_pin.sym} -2160 730 0 1 {name=l_MM3KN_d lab=mode2m}
+C {lab_pin.sym} -2160 760 0 1 {name=l_MM3KN_b lab=vss}
+C {lab_pin.sym} -2160 790 0 1 {name=l_MM3KN_s lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -2130 880 0 0 {name=XM2M VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -2170 880 0 0 {name=l_XM2M_A lab=mode2m}
+C {lab_pin.sym} -2090 880 0 1 {name=l_XM2M_Y lab=mode2mb}
+C {sg13g2_pr/sg13_lv_nmos.sym} -2020 640 0 0 {name=MM4N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -2040 640 0 0 {name=l_MM4N_g lab=modeck1}
+C {lab_pin.sym} -2000 610 0 1 {name=l_MM4N_d lab=mode2mb}
+C {lab_pin.sym} -2000 640 0 1 {name=l_MM4N_b lab=vss}
+C {lab_pin.sym} -2000 670 0 1 {name=l_MM4N_s lab=mode2s}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2020 760 0 0 {name=MM4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -2040 760 0 0 {name=l_MM4P_g lab=modeck1b}
+C {lab_pin.sym} -2000 730 0 1 {name=l_MM4P_s lab=mode2mb}
+C {lab_pin.sym} -2000 760 0 1 {name=l_MM4P_b lab=vdd}
+C {lab_pin.sym} -2000 790 0 1 {name=l_MM4P_d lab=mode2s}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1920 640 0 0 {name=MM4KP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1940 640 0 0 {name=l_MM4KP_g lab=modeq}
+C {lab_pin.sym} -1900 610 0 1 {name=l_MM4KP_s lab=vdd}
+C {lab_pin.sym} -1900 640 0 1 {name=l_MM4KP_b lab=vdd}
+C {lab_pin.sym} -1900 670 0 1 {name=l_MM4KP_d lab=mode2s}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1920 760 0 0 {name=MM4KN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1940 760 0 0 {name=l_MM4KN_g lab=modeq}
+C {lab_pin.sym} -1900 730 0 1 {name=l_MM4KN_d lab=mode2s}
+C {lab_pin.sym} -1900 760 0 1 {name=l_MM4KN_b lab=vss}
+C {lab_pin.sym} -1900 790 0 1 {name=l_MM4KN_s lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -1870 880 0 0 {name=XM2S VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1910 880 0 0 {name=l_XM2S_A lab=mode2s}
+C {lab_pin.sym} -1830 880 0 1 {name=l_XM2S_Y lab=modeq}
+T {20 fF output and its complement} -1910 910 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -1450 920 0 0 {name=XMQB VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1490 920 0 0 {name=l_XMQB_A lab=modeq}
+C {lab_pin.sym} -1410 920 0 1 {name=l_XMQB_Y lab=modeqb}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -1600 640 0 0 {name=XMC2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1660 620 0 0 {name=l_XMC2_A lab=p2gb}
+C {lab_pin.sym} -1660 660 0 0 {name=l_XMC2_B lab=pdb}
+C {lab_pin.sym} -1540 640 0 1 {name=l_XMC2_Y lab=modeck2}
+T {masters open in p2 or asleep} -1660 685 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -1450 640 0 0 {name=XMC2I VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1490 640 0 0 {name=l_XMC2I_A lab=modeck2}
+C {lab_pin.sym} -1410 640 0 1 {name=l_XMC2I_Y lab=modeck2b}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} -1600 800 0 0 {name=XMC1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1660 780 0 0 {name=l_XMC1_A lab=clkcount}
+C {lab_pin.sym} -1660 820 0 0 {name=l_XMC1_B lab=pdb}
+C {lab_pin.sym} -1540 800 0 1 {name=l_XMC1_Y lab=modeck1}
+T {slaves open in p1 or asleep} -1660 845 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -1450 800 0 0 {name=XMC1I VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -1490 800 0 0 {name=l_XMC1I_A lab=modeck1}
+C {lab_pin.sym} -1410 800 0 1 {name=l_XMC1I_Y lab=modeck1b}
+C {sg13g2_pr/rhigh.sym} -1000 680 0 0 {name=RPD model=rhigh body=vss w=0.5u l=27u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -1000 650 0 0 {name=l_RPD_p lab=pdb}
+C {lab_pin.sym} -1000 710 0 0 {name=l_RPD_m lab=pddly}
+T {about 75 kohm} -970 665 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} -850 700 0 0 {name=CPD model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} -850 670 0 0 {name=l_CPD_p lab=pddly}
+C {lab_pin.sym} -850 730 0 0 {name=l_CPD_m lab=vss}
+T {38 fF, so pddly falls through the
+NOR threshold about 2.5 ns after pd at tt} -830 740 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} -600 680 0 0 {name=XPA7 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -660 660 0 0 {name=l_XPA7_A lab=pdb}
+C {lab_pin.sym} -660 700 0 0 {name=l_XPA7_B lab=pddly}
+C {lab_pin.sym} -540 680 0 1 {name=l_XPA7_Y lab=pda}
+T {release passes straight through pdb} -660 740 0 0 0.12 0.12 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} -400 680 0 0 {name=XPA9 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -440 680 0 0 {name=l_XPA9_A lab=pda}
+C {lab_pin.sym} -360 680 0 1 {name=l_XPA9_Y lab=pdab}
+T {complement for the bias generator} -440 715 0 0 0.12 0.12 {}
+C {capa.sym} -1880 1300 0 0 {name=CW16 value=1f m=1}
+C {lab_pin.sym} -1880 1270 0 0 {name=l_CW16_p lab=run1}
+C {lab_pin.sym} -1880 1330 0 0 {name=l_CW16_m lab=vss}
+C {capa.sym} -1600 1300 0 0 {name=CW17 value=1f m=1}
+C {lab_pin.sym} -1600 1270 0 0 {name=l_CW17_p lab=hold2}
+C {lab_pin.sym} -1600 1330 0 0 {name=l_CW17_m lab=vss}
+C {capa.sym} -1320 1300 0 0 {name=CW18 value=1f m=1}
+C {lab_pin.sym} -1320 1270 0 0 {name=l_CW18_p lab=run3}
+C {lab_pin.sym} -1320 1330 0 0 {name=l_CW18_m lab=vss}
+C {capa.sym} -1040 1300 0 0 {name=CW19 value=1f m=1}
+C {lab_pin.sym} -1040 1270 0 0 {name=l_CW19_p lab=hold4}
+C {lab_pin.sym} -1040 1330 0 0 {name=l_CW19_m lab=vss}
+C {capa.sym} -3000 1500 0 0 {name=CW23 value=1f m=1}
+C {lab_pin.sym} -3000 1470 0 0 {name=l_CW23_p lab=run5}
+C {lab_pin.sym} -3000 1530 0 0 {name=l_CW23_m lab=vss}
+C {capa.sym} -2720 1500 0 0 {name=CW24 value=2f m=1}
+C {lab_pin.sym} -2720 1470 0 0 {name=l_CW24_p lab=hold6}
+C {lab_pin.sym} -2720 1530 0 0 {name=l_CW24_m lab=vss}
+T {to the cmx gate} -2720 1550 0 0 0.12 0.12 {}
+C {capa.sym} -2440 1500 0 0 {name=CW25 value=1f m=1}
+C {lab_pin.sym} -2440 1470 0 0 {name=l_CW25_p lab=cnt1}
+C {lab_pin.sym} -2440 1530 0 0 {name=l_CW25_m lab=vss}
+C {capa.sym} -2160 1500 0 0 {name=CW26 value=1f m=1}
+C {lab_pin.sym} -2160 1470 0 0 {name=l_CW26_p lab=cnt2}
+C {lab_pin.sym} -2160 1530 0 0 {name=l_CW26_m lab=vss}
+C {capa.sym} -1880 1500 0 0 {name=CW27 value=1f m=1}
+C {lab_pin.sym} -1880 1470 0 0 {name=l_CW27_p lab=cnt3}
+C {lab_pin.sym} -1880 1530 0 0 {name=l_CW27_m lab=vss}
+C {capa.sym} -1600 1500 0 0 {name=CW28 value=1f m=1}
+C {lab_pin.sym} -1600 1470 0 0 {name=l_CW28_p lab=cnt4}
+C {lab_pin.sym} -1600 1530 0 0 {name=l_CW28_m lab=vss}
+C {capa.sym} -1320 1500 0 0 {name=CW29 value=1f m=1}
+C {lab_pin.sym} -1320 1470 0 0 {name=l_CW29_p lab=cnt5}
+C {lab_pin.sym} -1320 1530 0 0 {name=l_CW29_m lab=vss}
+C {capa.sym} -1040 1500 0 0 {name=CW30 value=1f m=1}
+C {lab_pin.sym} -1040 1470 0 0 {name=l_CW30_p lab=cnt6}
+C {lab_pin.sym} -1040 1530 0 0 {name=l_CW30_m lab=vss}
+C {capa.sym} -760 1500 0 0 {name=CW31 value=1f m=1}
+C {lab_pin.sym} -760 1470 0 0 {name=l_CW31_p lab=mode1m}
+C {lab_pin.sym} -760 1530 0 0 {name=l_CW31_m lab=vss}
+C {capa.sym} -480 1500 0 0 {name=CW32 value=1f m=1}
+C {lab_pin.sym} -480 1470 0 0 {name=l_CW32_p lab=mode1mb}
+C {lab_pin.sym} -480 1530 0 0 {name=l_CW32_m lab=vss}
+C {capa.sym} -200 1500 0 0 {name=CW33 value=1f m=1}
+C {lab_pin.sym} -200 1470 0 0 {name=l_CW33_p lab=mode1s}
+C {lab_pin.sym} -200 1530 0 0 {name=l_CW33_m lab=vss}
+C {capa.sym} -3000 1900 0 0 {name=CW40 value=1f m=1}
+C {lab_pin.sym} -3000 1870 0 0 {name=l_CW40_p lab=mode1}
+C {lab_pin.sym} -3000 1930 0 0 {name=l_CW40_m lab=vss}
+C {capa.sym} -2720 1900 0 0 {name=CW41 value=1f m=1}
+C {lab_pin.sym} -2720 1870 0 0 {name=l_CW41_p lab=mode2m}
+C {lab_pin.sym} -2720 1930 0 0 {name=l_CW41_m lab=vss}
+C {capa.sym} -2440 1900 0 0 {name=CW42 value=1f m=1}
+C {lab_pin.sym} -2440 1870 0 0 {name=l_CW42_p lab=mode2mb}
+C {lab_pin.sym} -2440 1930 0 0 {name=l_CW42_m lab=vss}
+C {capa.sym} -2160 1900 0 0 {name=CW43 value=1f m=1}
+C {lab_pin.sym} -2160 1870 0 0 {name=l_CW43_p lab=mode2s}
+C {lab_pin.sym} -2160 1930 0 0 {name=l_CW43_m lab=vss}
+C {capa.sym} -1880 1900 0 0 {name=CW44 value=2f m=1}
+C {lab_pin.sym} -1880 1870 0 0 {name=l_CW44_p lab=modeck1}
+C {lab_pin.sym} -1880 1930 0 0 {name=l_CW44_m lab=vss}
+T {to all four latches} -1880 1950 0 0 0.12 0.12 {}
+C {capa.sym} -1600 1900 0 0 {name=CW45 value=2f m=1}
+C {lab_pin.sym} -1600 1870 0 0 {name=l_CW45_p lab=modeck1b}
+C {lab_pin.sym} -1600 1930 0 0 {name=l_CW45_m lab=vss}
+C {capa.sym} -1320 1900 0 0 {name=CW46 value=2f m=1}
+C {lab_pin.sym} -1320 1870 0 0 {name=l_CW46_p lab=modeck2}
+C {lab_pin.sym} -1320 1930 0 0 {name=l_CW46_m lab=vss}
+C {capa.sym} -1040 1900 0 0 {name=CW47 value=2f m=1}
+C {lab_pin.sym} -1040 1870 0 0 {name=l_CW47_p lab=modeck2b}
+C {lab_pin.sym} -1040 1930 0 0 {name=l_CW47_m lab=vss}
+C {capa.sym} -760 1900 0 0 {name=CW48 value=1f m=1}
+C {lab_pin.sym} -760 1870 0 0 {name=l_CW48_p lab=pddly}
+C {lab_pin.sym} -760 1930 0 0 {name=l_CW48_m lab=vss}

@@ -70,7 +70,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - W2
      - A mode change made while asleep reaches the applied mode only after two p1 edges following release, just as the refresh resumes, so the refresh samples bias lines of the other mode.
      - medium
-     - While pd is high, ophab_clkgen loads the mode pin straight into both mode flops, so the bias wakes in the new mode.
+     - While pd is high, ophab_clkgen opens all four latches of its mode synchroniser, so modeq follows the pin and the bias wakes in the new mode.
      - wake_mode sleeps in low-power mode, raises mode and the clock rate while asleep, and holds phases four to twelve to 0.1 %. The ready count after such a wake waits for ophab_ctrl.
    * - W3
      - supply_pd leaves out ophab_ctrl, whose clocked flops could add 2 uA or more at ff_hot.

@@ -17,8 +17,9 @@ OFF_HIGH = ["p1eb", "p1db", "p2db", "cmx"]
 
 # nodes that a clock edge reaches, quiet while asleep
 CLOCKED = SWITCH_LINES + ["xdut.p1en", "xdut.p2en", "xdut.p1gb", "xdut.p1g", "xdut.p2gb", "xdut.p2g",
-                          "xdut.p1late", "xdut.p1dn", "xdut.clkcount", "xdut.run1", "xdut.run2",
-                          "xdut.run3", "xdut.run4", "xdut.hold4", "xdut.cmrn", "xdut.cmxoff", "xdut.cmxon"]
+                          "xdut.p1late", "xdut.p1dn", "xdut.clkcount", "xdut.run1", "xdut.hold2",
+                          "xdut.run3", "xdut.hold4", "xdut.run5", "xdut.hold6", "xdut.cmrn", "xdut.cmxoff",
+                          "xdut.cmxon", "xdut.modeck1", "xdut.modeck2"]
 OTHERS = ["p1", "pd", "mode", "modeq", "pda"]
 
 

@@ -44,8 +44,8 @@ cl16 cmxh 0 60f
 .save v(p1) v(p2) v(pd) v(mode) v(p1e) v(p1eb) v(p1d) v(p1db) v(p2d) v(p2db) v(cmr) v(cmrb)
 + v(cmx) v(cmxb) v(modeq) v(modeqb) v(pda) v(pdab) i(vidd)
 + v(xdut.p1en) v(xdut.p2en) v(xdut.p1gb) v(xdut.p1g) v(xdut.p2gb) v(xdut.p2g) v(xdut.p1late)
-+ v(xdut.p1dn) v(xdut.clkcount) v(xdut.run1) v(xdut.run2) v(xdut.run3) v(xdut.run4) v(xdut.hold4)
-+ v(xdut.cmrn) v(xdut.cmxoff) v(xdut.cmxon) v(xdut.mode1)
++ v(xdut.p1dn) v(xdut.clkcount) v(xdut.run1) v(xdut.hold2) v(xdut.run3) v(xdut.hold4) v(xdut.run5)
++ v(xdut.hold6) v(xdut.cmrn) v(xdut.cmxoff) v(xdut.cmxon) v(xdut.modeck1) v(xdut.modeck2) v(xdut.mode1)
 
 .control
 * write the waveforms for meas.clkgen
@@ -57,8 +57,8 @@ echo "writing clkgen.txt"
 wrdata clkgen.txt v(p1) v(p2) v(pd) v(mode) v(p1e) v(p1eb) v(p1d) v(p1db) v(p2d) v(p2db)
 + v(cmr) v(cmrb) v(cmx) v(cmxb) v(modeq) v(modeqb) v(pda) v(pdab) i(vidd)
 + v(xdut.p1en) v(xdut.p2en) v(xdut.p1gb) v(xdut.p1g) v(xdut.p2gb) v(xdut.p2g) v(xdut.p1late)
-+ v(xdut.p1dn) v(xdut.clkcount) v(xdut.run1) v(xdut.run2) v(xdut.run3) v(xdut.run4) v(xdut.hold4)
-+ v(xdut.cmrn) v(xdut.cmxoff) v(xdut.cmxon) v(xdut.mode1)
++ v(xdut.p1dn) v(xdut.clkcount) v(xdut.run1) v(xdut.hold2) v(xdut.run3) v(xdut.hold4) v(xdut.run5)
++ v(xdut.hold6) v(xdut.cmrn) v(xdut.cmxoff) v(xdut.cmxon) v(xdut.modeck1) v(xdut.modeck2) v(xdut.mode1)
 .endc
 
 .end

@@ -127,7 +127,7 @@ def test_worst_sleep_current(tmp_path, currents):
     assert found["idd_pd_ua"] == pytest.approx(1.5, rel=1e-6)
 
 
-@pytest.mark.parametrize("column", ["p1d", "cmx", "i(vidd)", "xdut.hold4"])
+@pytest.mark.parametrize("column", ["p1d", "cmx", "i(vidd)", "xdut.hold6"])
 def test_missing_column(tmp_path, column):
     clkgen_file(tmp_path, drop=column)
     result = run("clkgen", tmp_path)

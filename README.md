@@ -32,7 +32,7 @@ The amplifier is a hybrid class A/AB OTA. A PMOS-input folded cascode drives a c
 | ophab_bias | mode-scaled bias from iref with cascoded diodes and legs, a second tail diode in low-power mode, replica level vref1, full-size first-stage replica that gives the CMFB1 reference vb1, vcmi follower, vcmo divider, power-down pulls, loop-break pins for the bias loop testbench |
 | ophab_bsw | bootstrapped NMOS switch for every mid-supply signal switch |
 | ophab_scnet | Cs, Cf and the switches that reset the summing nodes to vcmi |
-| ophab_clkgen | early and late phases, refresh hold after release, boosted CMFB gate lines with clamps under the kit's rating, mode synchroniser loaded from the pin while asleep, bias gate |
+| ophab_clkgen | early and late phases, refresh hold after release counted in six static latches, boosted CMFB gate lines with clamps under the kit's rating, mode synchroniser of four static latches loaded from the pin while asleep, bias gate behind an RC delay |
 | ophab (top/ophab.spice) | hand-written top level, with ophab_core exposing the loop-break points for the loop benches |
 
 ## Results
