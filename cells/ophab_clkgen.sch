@@ -670,8 +670,9 @@ T {about 75 kohm} -970 665 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} -850 700 0 0 {name=CPD model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} -850 670 0 0 {name=l_CPD_p lab=pddly}
 C {lab_pin.sym} -850 730 0 0 {name=l_CPD_m lab=vss}
-T {38 fF, so pddly falls through the
-NOR threshold about 2.5 ns after pd at tt} -830 740 0 0 0.12 0.12 {}
+T {38 fF, so pda rises 3.7 ns after pd at tt
+and 2.1 ns at ff_hot, where the switch lines
+settle within 0.8 ns} -830 740 0 0 0.12 0.12 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} -600 680 0 0 {name=XPA7 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -660 660 0 0 {name=l_XPA7_A lab=pdb}
 C {lab_pin.sym} -660 700 0 0 {name=l_XPA7_B lab=pddly}
