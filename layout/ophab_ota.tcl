@@ -156,8 +156,14 @@ set gap 1.52
 set table {M13 {m13 m13} M14 {m14 m14} M15 {m13 outp} M16 {m14 outn}}
 lassign [unit_row {M15 M15 M13 M15 M13 M15 M15 M16 M16 M14 M16 M14 M16 M16} $table vss] strips gates
 set x [draw_row mirror sg13_lv_nmos mirror 0.0 2 0.4 $strips $gates]
+
+# Second-stage CM devices, interleaved A BB AA BB AA B
+# Mc1 and Mc2 have five fingers each, and a row that shares its strips pairs
+# every inner finger with its neighbour about a drain strip. No mirrored row
+# or pair of crossed rows then centres both, so their centroids stay 0.2
+# finger pitch (0.16 um) apart, and each has one finger at a row end.
 set x [draw_row mc sg13_lv_nmos mirror [expr {$x + $gap}] 4 0.4 \
-    {outp mcs outp mcs outp mcs outn mcs outn mcs outn} [lrepeat 10 ctl2]]
+    {outp mcs outn mcs outp mcs outn mcs outp mcs outn} [lrepeat 10 ctl2]]
 
 # Power-down switch of the Mc sources
 draw_row mcsw sg13_lv_nmos mirror [expr {$x + $gap}] 4 0.13 {vss mcs vss mcs vss} [lrepeat 4 pdab]
@@ -191,18 +197,28 @@ lassign [unit_row {M8 M7 M7 M8 M8 M7} $table vdd] strips gates
 set x [draw_row loada sg13_lv_pmos loada 0.0 2 2 $strips $gates]
 set right [expr {max($right, $x)}]
 
-# Class AB drivers and the mirror feeds, in two crossed rows
-set table {M9 {o1n outp} M10 {o1p outn} M11 {o1p m13} M12 {o1n m14}}
-set order {M11}
+# Class AB drivers in two crossed rows
+# The lower row starts one unit to the left, so that both centre on one axis.
+set table {M9 {o1n outp} M10 {o1p outn}}
+set order {}
 foreach i {1 2 3 4} {lappend order M9 M10 M10 M9}
-lappend order M12
 lassign [unit_row $order $table vdd] strips gates
-draw_row driveb sg13_lv_pmos driveb 0.0 2 0.3 $strips $gates
-set order {M12 M11}
+set x [draw_row driveb sg13_lv_pmos driveb 0.0 2 0.3 $strips $gates]
+set order {}
 foreach i {1 2 3} {lappend order M10 M9 M9 M10}
-lappend order M10 M9 M11 M12
+lappend order M10 M9
 lassign [unit_row $order $table vdd] strips gates
-draw_row drivea sg13_lv_pmos drivea 0.0 2 0.3 $strips $gates
+draw_row drivea sg13_lv_pmos drivea 1.36 2 0.3 $strips $gates
+
+# Mirror feeds M11 and M12 in two crossed rows, A BB AA B over B AA BB A
+# Each row ends on drain strips, which leaves no room for dummies, but
+# each device then has one finger at each of the two row ends.
+set x [expr {$x + $gap}]
+draw_row feedb sg13_lv_pmos driveb $x 2 0.3 \
+    {m13 vdd m14 vdd m13 vdd m14} {o1p o1n o1n o1p o1p o1n}
+set x [draw_row feeda sg13_lv_pmos drivea $x 2 0.3 \
+    {m14 vdd m13 vdd m14 vdd m13} {o1n o1p o1p o1n o1n o1p}]
+set right [expr {max($right, $x)}]
 
 # One well over every PMOS band
 draw_rect nwell -0.46 [expr {$bandy(input) - 0.46}] [expr {$right + 0.46}] [expr {$bandy(drivea) + 3.65}]
