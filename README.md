@@ -88,7 +88,7 @@ The drawn core alone, from signoff/ophab_amp.toml in the same run (verdict PASS,
 | cmfb2_area (um2) | stretch, at most 2500 | 1306 |  |  |  | stretch |
 <!-- results end -->
 
-Every binding row of the stage is met at all four corners in that run, and signoff/ophab.toml ends OPEN only on rows that stand in signoff/pending (the model and the ready logic, not built yet, and the Miller compensation fault, which the design tolerates). signoff/ophab_amp.toml ends with SIGNOFF PASS: DRC, LVS and extraction of the three drawn blocks, amp_pm and the planted layout fault. The wake decks also print the drift of the held CMFB voltages over the 5 us of power-down. CMFB1 holds within 0.9 mV at every corner in that run, and CMFB2 reads up to 14.7 mV (wake) and 56.7 mV (wake_mode) at ff_hot, against the 5 mV of the plan, which stands in signoff/pending as held_charge. CI took 224.9 CPU minutes, still over the aim of 200 (ci_cpu in signoff/pending). make ron and make sleep ran beside it on the same machine for most of the run, so its figures read somewhat above a run alone. After commit 8803ba9 only documents, records and one tidy-up of meas/boost.py changed; the tidy-up gives the same figures on that run's ff_hot boost folder and passes make test, and was not run through CI.
+Every binding row of the stage is met at all four corners in that run, and signoff/ophab.toml ends OPEN only on rows that stand in signoff/pending (the model and the ready logic, not built yet, and the Miller compensation fault, which the design tolerates). signoff/ophab_amp.toml ends with SIGNOFF PASS: DRC, LVS and extraction of the three drawn blocks, amp_pm and the planted layout fault. The wake decks also print the drift of the held CMFB voltages over the 5 us of power-down. CMFB1 holds within 0.9 mV at every corner in that run, and CMFB2 reads up to 14.7 mV (wake) and 56.7 mV (wake_mode) at ff_hot, against the 5 mV of the plan, which stands in signoff/pending as held_charge. CI took 224.9 CPU minutes, still over the aim of 200 (ci_cpu in signoff/pending). make ron and make sleep ran beside it on the same machine for most of the run, so its figures read somewhat above a run alone. After commit 8803ba9 only documents, records and one tidy-up of meas/boost.py changed; the tidy-up gives the same figures on that run's ff_hot boost folder and passes make test, and was not run through CI. Commit 2e4d6fa regroups M11 and M12 and Mc1 and Mc2 in the OTA layout (see Layout) and was not run through CI either. On it `signoff run signoff/ophab_amp.toml` ends with SIGNOFF PASS, with amp_pm at 68.78, 69.16, 72.34 and 65.87 degrees (tt, ss_cold, ss_hot, ff_hot), and `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` reads 0.002297 %.
 
 ## Running it
 
@@ -114,11 +114,11 @@ The OTA and both CMFBs are drawn, each by a short Magic Tcl script in `layout/` 
 
 | block | size (um) | matching |
 |---|---|---|
-| ophab_ota | 78.7 x 73.9 | input pair ABBAABBA in 2-finger units with end dummies, M3 and M4 interdigitated, M7 and M8 and the class AB drivers in two crossed rows, each output mirror centred on its diode, the power-down switch of the Mc sources in a row of its own, Cc1 and Cc2 side by side |
+| ophab_ota | 78.7 x 73.9 | input pair ABBAABBA in 2-finger units with end dummies, M3 and M4 interdigitated, M7 and M8 and the class AB drivers M9 and M10 each in two crossed rows, M11 and M12 common-centroid in two crossed rows in finger units (A BB AA B over B AA BB A), each output mirror centred on its diode, Mc1 and Mc2 interleaved in one row (A BB AA BB AA B, centroids 0.16 um apart, because each has five fingers), the power-down switch of the Mc sources in a row of its own, Cc1 and Cc2 one above the other left of the devices |
 | ophab_cmfb1 | 58.3 x 32.7 | sense and refresh capacitors in one mirrored row, sense-refresh-refresh-sense, switches mirrored about the middle |
 | ophab_cmfb2 | 44.7 x 29.3 | as ophab_cmfb1, with the smaller capacitors |
 
-The sizes are the bounding boxes that `make layout` printed, and the pictures below come from `make layout-plots`, both on commit d61fcdf, whose layout scripts are those of the CI run of 8803ba9. That run reads areas of 5816, 1902 and 1306 um2.
+The sizes are the bounding boxes that `make layout` printed, and the pictures below come from `make layout-plots`, for ophab_ota on commit 2e4d6fa and for both CMFBs on commit d61fcdf, whose CMFB layout scripts are those of the CI run of 8803ba9. That run reads areas of 5816, 1902 and 1306 um2. The OTA of commit 2e4d6fa keeps the same bounding box, and `signoff run signoff/ophab_amp.toml` on it reads 5816 um2.
 
 `signoff/ophab_amp.toml` judges the drawn core on its own: the kit's DRC, LVS against the schematics, the extraction, the planted layout fault (a crossed input-pair unit, caught by LVS) and the row amp_pm from the bench amp_loop, which places the extracted core in the stage's loop testbench. `make rules` measures the latch-up rule LU.b and the wide-metal spacing rules on the three layouts with `tools/rules.py`, whose passing and failing cases are in `tests/cases/`. `make layout-plots` writes the pictures below.
 
