@@ -210,7 +210,7 @@ lappend order M10 M9
 lassign [unit_row $order $table vdd] strips gates
 draw_row drivea sg13_lv_pmos drivea 1.36 2 0.3 $strips $gates
 
-# Mirror feeds M11 and M12 in two crossed rows, A BB AA B over B AA BB A
+# Mirror feeds M11 (A) and M12 (B) in two crossed rows, B AA BB A over A BB AA B
 # Each row ends on drain strips, which leaves no room for dummies, but
 # each device then has one finger at each of the two row ends.
 set x [expr {$x + $gap}]

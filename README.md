@@ -114,7 +114,7 @@ The OTA and both CMFBs are drawn, each by a short Magic Tcl script in `layout/` 
 
 | block | size (um) | matching |
 |---|---|---|
-| ophab_ota | 78.7 x 73.9 | input pair ABBAABBA in 2-finger units with end dummies, M3 and M4 interdigitated, M7 and M8 and the class AB drivers M9 and M10 each in two crossed rows, M11 and M12 common-centroid in two crossed rows in finger units (A BB AA B over B AA BB A), each output mirror centred on its diode, Mc1 and Mc2 interleaved in one row (A BB AA BB AA B, centroids 0.16 um apart, because each has five fingers), the power-down switch of the Mc sources in a row of its own, Cc1 and Cc2 one above the other left of the devices |
+| ophab_ota | 78.7 x 73.9 | input pair ABBAABBA in 2-finger units with end dummies, M3 and M4 interdigitated, M7 and M8 and the class AB drivers M9 and M10 each in two crossed rows, M11 and M12 common-centroid in two crossed rows in finger units (M11 as A, B AA BB A over A BB AA B), each output mirror centred on its diode, Mc1 and Mc2 interleaved in one row (A BB AA BB AA B, centroids 0.16 um apart, because each has five fingers), the power-down switch of the Mc sources in a row of its own, Cc1 and Cc2 one above the other left of the devices |
 | ophab_cmfb1 | 58.3 x 32.7 | sense and refresh capacitors in one mirrored row, sense-refresh-refresh-sense, switches mirrored about the middle |
 | ophab_cmfb2 | 44.7 x 29.3 | as ophab_cmfb1, with the smaller capacitors |
 
