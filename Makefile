@@ -32,7 +32,7 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-layout: $(LAYOUTS:%=build/layout/%.mag)
+layout: $(LAYOUTS:%=build/layout/%.mag) $(LAYOUTS:%=build/merged/%.spice)
 
 # Draw each block from its Magic script, as .mag for signoff and .gds for the rule script
 build/layout/%.mag build/layout/%.gds: layout/%.tcl
@@ -43,6 +43,17 @@ build/layout/%.mag build/layout/%.gds: layout/%.tcl
 	@test -s build/layout/$*.mag && test -s build/layout/$*.gds \
 	  || { cat build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
 	@grep '^$*:' build/layout/$*.log
+
+# Extract each drawn block as signoff's Magic run does (flat, capacitance only), then merge the
+# fingers of each device into one instance for the benches
+build/merged/%.spice: build/layout/%.mag build/netlist/%.spice tools/extract.tcl tools/merge_fingers.py
+	@rm -rf build/extract/$* && mkdir -p build/extract/$* build/merged
+	cd build/extract/$* && EXTRACT_CELL=$* EXTRACT_LAYOUT=$(CURDIR)/build/layout \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/tools/extract.tcl </dev/null >extract.log 2>&1 \
+	  || { cat extract.log; exit 1; }
+	@grep -q '^extract: $*.spice written' build/extract/$*/extract.log && test -s build/extract/$*/$*.spice \
+	  || { cat build/extract/$*/extract.log; echo "magic extracted no netlist of $*"; exit 1; }
+	$(PYTHON) tools/merge_fingers.py build/extract/$*/$*.spice $@ --schematic build/netlist/$*.spice
 
 # Latch-up and wide-metal spacing on every drawn block
 rules: layout
@@ -77,25 +88,25 @@ check: netlists layout check-stimulus test
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Main job: fast settling at typical, with its plot
-settle: netlists
+settle: netlists layout
 	signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0
 	$(PYTHON) tools/plot_settle.py build/signoff/ophab.sim.settle_fast/spec/settle_fast/tt/settle.txt doc/settle_fast_tt.png
 
 # Records kept outside CI
-ron: netlists
+ron: netlists layout
 	$(PYTHON) tools/switch_ron.py doc/switch_ron.md
 
 # Wake after 50 us of sleep at ff_hot, one long run
-sleep: netlists
+sleep: netlists layout
 	$(PYTHON) tools/wake_sleep.py doc/wake_sleep.md
 
-spread: netlists
+spread: netlists layout
 	$(PYTHON) tools/branch_spread.py doc/branch_spread.md
 
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) tools/record.py records/crossings.toml doc/crossings.md bsw scnet clkgen settle_fast loop_fast
 
-mismatch: netlists
+mismatch: netlists layout
 	$(PYTHON) tools/record.py records/mismatch.toml doc/lp_mismatch.md settle_lp loop_lp --corners tt,ss_cold --samples 10
 
 # CPU table from a whole run: make cputime RUN="folders" WALL=s CPU=s NAME="the run"

@@ -280,6 +280,14 @@ label_on vdd m1 [expr {$mid - 0.13}] [expr {$y - 0.13}] [expr {$mid + 0.13}] [ex
 set y [lindex $ring_n 0]
 label_on vss m1 [expr {$mid - 0.13}] [expr {$y - 0.13}] [expr {$mid + 0.13}] [expr {$y + 0.13}]
 
+# Name the inner nets, with labels that are no ports
+foreach net {ap an bp bn} {
+    set x [lindex [lsort -real [dict get $points $net]] 0]
+    box values [snap [expr {$x - 0.15}]] [snap [expr {[dict get $track $net] - 0.15}]] \
+        [snap [expr {$x + 0.15}]] [snap [expr {[dict get $track $net] + 0.15}]]
+    label $net c m3
+}
+
 # Write the block
 select top cell
 puts "$cell: [box values]"

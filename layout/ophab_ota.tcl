@@ -294,6 +294,18 @@ foreach {band net} {input inp input inn input vbpt input ctl1 input pdab sink vb
     draw_pin $net m3 [expr {[lindex $xs 0] - 0.2}] $track($band,$net,g)
 }
 
+# Name the inner nets that the testbenches seed, with labels that are no ports
+foreach net {fn fp m13 m14} {
+    box values [um $strapx($net)] [um $strapy($net)] [um $strapx($net)] [um $strapy($net)]
+    label $net c m4
+}
+foreach {band net} {input tail mirror mcs} {
+    set xs [lsort -real $span($band,$net,s)]
+    box values [um [expr {[lindex $xs 0] - 0.2}]] [um $track($band,$net,s)] \
+        [um [expr {[lindex $xs 0] - 0.2}]] [um $track($band,$net,s)]
+    label $net c m3
+}
+
 # Flatten and write
 flatten ophab_ota
 load ophab_ota
