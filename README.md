@@ -110,7 +110,7 @@ The plot comes from `make settle` on commit 8931d93, whose circuit and benches a
 
 ## Layout
 
-The OTA and both CMFBs are drawn, each by a short Magic Tcl script in `layout/` that places the kit's generated devices and wires them with explicit rectangles and vias. `make layout` writes each block's .mag and .gds in `build/layout`, and the stage benches of `signoff/ophab.toml` simulate these three blocks as Magic extracts them (capacitance only). The other blocks are still schematics with estimated wire loads.
+The OTA and both CMFBs are drawn, each by a short Magic Tcl script in `layout/` that places the kit's generated devices and wires them with explicit rectangles and vias. `make layout` writes each block's .mag and .gds in `build/layout`, then extracts each block with Magic (flat, capacitance only, as signoff extracts it) and merges the fingers of each device into one instance with `tools/merge_fingers.py`, which writes `build/merged/CELL.spice`. The stage benches of `signoff/ophab.toml` and `signoff/ophab_amp.toml` simulate these merged netlists through signoff's `extracted` key, and signoff checks that each one matches its schematic. The merge keeps every capacitor and sums w, ad, as, pd and ps, with ng the finger count, so the OTA runs as 28 instances instead of 218. `doc/extraction_merge.md` compares it with the finger-by-finger netlist. A fault that patches a layout rebuilds its merged netlist with `make layout`. The layout scripts also label the inner nets that the testbenches seed or save (fn, fp, tail, m13, m14 and mcs in the OTA, ap, an, bp and bn in the CMFBs). The other blocks are still schematics with estimated wire loads.
 
 | block | size (um) | matching |
 |---|---|---|
