@@ -1,7 +1,7 @@
 OPHAB design review
 ===================
 
-The plan was reviewed before design by reviewers who had only the specification and the plan, a second reading of the plan added the cases W1 to W5, and a review of the first built stage added L1 to L13. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and the item stands in ``signoff/pending``.
+The plan was reviewed before design by reviewers who had only the specification and the plan, a second reading of the plan added the cases W1 to W5, a review of the first built stage added L1 to L13, and a review of the drawn core and a reading of the plan for the last parts added the D and P cases. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose test is not built yet says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,13 @@ The plan was reviewed before design by reviewers who had only the specification 
      - high until measured
      - With the defined start the step is monotonic, and loop_fast reads 70.4 degrees at ss_cold, so the differential margin needed no repair. The first-stage CM loop there was positive at DC through the tail's output conductance, which the 1 um tail devices removed (doc/failures.md).
      - settle_fast and loop_fast at ss_cold, loop_lp at ss_cold (74.6 degrees).
+   * - D7
+     - On a fresh clone ``make settle`` stopped on a missing ``build/layout/ophab_ota.mag``, because the bench targets built the netlists but not the layouts that signoff simulates.
+     - medium
+     - Every target that runs a bench (settle, ron, sleep, spread, crossings, mismatch) depends on the netlists and the layouts, and ``make layout`` also writes the merged netlists of the drawn core.
+     - ``make settle`` on a clean clone of the branch.
+   * - P2
+     - A merged netlist made once would still describe the clean layout in a fault's copy.
+     - high
+     - ``make layout`` extracts each drawn block with Magic and merges its fingers from the present layout, so the fault build (``make netlists layout`` or ``make layout``) rebuilds it. Nothing merged is stored.
+     - ``signoff run signoff/ophab.toml --only faults`` (crossed_compensation) and ``signoff run signoff/ophab_amp.toml`` (ota_crossed_finger).
