@@ -31,6 +31,12 @@ The settle_fast pair at tt did not start together: the finger-by-finger run bega
 
 The merged core saves 16 to 23 % of the wall time of these benches, less than the fall from 258 to 68 MOS instances, because the clock generator (408 transistors) and the other schematic blocks are unchanged. The 40 ns error differs by 0.0004 % at tt (higher merged) and by 0.00015 % at ss_hot (lower merged), while both readings stay at least 20 times under the specification's 0.1 %. The differential loop reads 0.6 to 0.7 degrees less phase margin and 1 to 1.5 % less crossover merged, and the DC gain and both common-mode margins agree within 0.5 degrees and 0.03 dB. The cause of the margin shift was not traced. The kit's MOS subcircuits pass ng to the PSP model as its finger count, whose treatment of a multi-finger device is the most likely source. Every row of these benches is met both ways with margin, except the stretch row on DC gain, which reads 63.6 dB at ss_hot both ways.
 
+## Planted faults on the merged core
+
+Each fault build runs `make layout`, so the merged netlists of a fault's copy come from its patched layout. crossed_compensation, which crosses Cc1 and Cc2 in the OTA's schematic and layout, breaks the gain row at tt: the transfer bench of its copy reads a gain of 2.2011 against 1.9967 without the fault and the specification's 1.96 to 2.04. miller_compensation stays a listed miss, as it was finger by finger, with settle_fast at 0.0278 % (tt), 0.0358 % (ss_cold), 0.0349 % (ss_hot) and 0.0174 % (ff_hot) against 0.0026 to 0.0051 % without the fault. In `signoff/ophab_amp.toml` the layout fault ota_crossed_finger is caught by LVS of the OTA, and amp_pm reads 65.25 to 71.85 degrees over the four corners.
+
+`signoff run signoff/ophab.toml --only faults` also runs every row on the clean design before it judges the faults. That part was stopped after transfer, settle_fast with its ten mismatch samples and three corners of settle_lp, so the run printed no verdict, and the figures above come from its fault and clean folders.
+
 ## How the runs were made
 
 The runs were made on commit d582373. Each pair ran as two commands at once, one in each tree:
@@ -42,4 +48,4 @@ signoff sim signoff/ophab.toml loop_fast --corner tt --samples 0
 signoff sim signoff/ophab.toml loop_fast --corner ss_hot --samples 0
 ```
 
-The finger-by-finger tree was made with `git clone` of the commit, `sed -i '/^extracted = /d' signoff/ophab.toml` and `make netlists layout`.
+The faults ran on commit f949ce7, whose circuit is that of d582373, with `signoff run signoff/ophab.toml --only faults` pinned to one core and `signoff run signoff/ophab_amp.toml` (SIGNOFF PASS) pinned to another. The finger-by-finger tree was made with `git clone` of the commit, `sed -i '/^extracted = /d' signoff/ophab.toml` and `make netlists layout`.
