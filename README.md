@@ -106,11 +106,11 @@ python3 -m pip install -r requirements.txt && make check
 
 ![Fast-mode settling at tt](doc/settle_fast_tt.png)
 
-The plot comes from `make settle` on commit 8931d93, whose circuit and benches are those of the CI run of 8803ba9: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run with the OTA and both CMFBs extracted (0.00223 % at 40 ns, the worse of the two signs), plotted by `tools/plot_settle.py`.
+The plot comes from the command above on a clean clone of commit f949ce7: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run with the OTA and both CMFBs extracted and their fingers merged (0.00264 % at 40 ns, the worse of the two signs), plotted by `tools/plot_settle.py`. The CI run of 8803ba9 simulated them finger by finger and read 0.00223 % there.
 
 ## Layout
 
-The OTA and both CMFBs are drawn, each by a short Magic Tcl script in `layout/` that places the kit's generated devices and wires them with explicit rectangles and vias. `make layout` writes each block's .mag and .gds in `build/layout`, and the stage benches of `signoff/ophab.toml` simulate these three blocks as Magic extracts them (capacitance only). The other blocks are still schematics with estimated wire loads.
+The OTA and both CMFBs are drawn, each by a short Magic Tcl script in `layout/` that places the kit's generated devices and wires them with explicit rectangles and vias. `make layout` writes each block's .mag and .gds in `build/layout`, then extracts each block with Magic (flat, capacitance only, as signoff extracts it) and merges the fingers of each device into one instance with `tools/merge_fingers.py`, which writes `build/merged/CELL.spice`. The stage benches of `signoff/ophab.toml` and `signoff/ophab_amp.toml` simulate these merged netlists through signoff's `extracted` key, and signoff checks that each one matches its schematic. The merge keeps every capacitor and sums w, ad, as, pd and ps, with ng the finger count, so the OTA runs as 28 instances instead of 218. `doc/extraction_merge.md` compares it with the finger-by-finger netlist. A fault that patches a layout rebuilds its merged netlist with `make layout`. The layout scripts also label the inner nets that the testbenches seed or save (fn, fp, tail, m13, m14 and mcs in the OTA, ap, an, bp and bn in the CMFBs). The other blocks are still schematics with estimated wire loads.
 
 | block | size (um) | matching |
 |---|---|---|
