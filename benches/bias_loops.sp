@@ -18,7 +18,7 @@ ciref iref 0 200f
 vmode mode 0 {vdd}
 vpda pda 0 0
 vpdab pdab 0 {vdd}
-xbias iref mode pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vb1gate vcmisource vdd 0 ophab_bias
+xbias iref mode pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vb1gate vcmisource vdd 0 vclamp ophab_bias
 
 * break the replica servo at the gate of MRT2 and the follower at its source
 vinjs vb1gate vb1 dc 0 ac 0

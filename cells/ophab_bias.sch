@@ -44,6 +44,7 @@ C {iopin.sym} -5100 -840 0 0 {name=p13 lab=vb1gate}
 C {iopin.sym} 2000 -640 0 1 {name=p14 lab=vcmisource}
 C {iopin.sym} -5100 -800 0 0 {name=p15 lab=vdd}
 C {iopin.sym} -5100 -760 0 0 {name=p16 lab=vss}
+C {iopin.sym} 2000 -600 0 1 {name=p17 lab=vclamp}
 N -4500 -1000 400 -1000 {lab=vdd}
 C {lab_pin.sym} -4500 -1000 0 0 {name=l_rail_a_vdd lab=vdd}
 N -4500 -120 400 -120 {lab=vss}
@@ -600,3 +601,50 @@ N 2400 430 2400 480 {lab=vb2}
 C {lab_pin.sym} 2400 480 0 0 {name=l_MQ3_d lab=vb2}
 T {vb2 to vdd asleep, above the CMFB2 plates,
 so its NMOS-only refresh switches stay off} 2408 442 0 0 0.12 0.12 {}
+T {Clamp level of the boosted CMFB gate lines} 2600 -1070 0 0 0.25 0.25 {}
+T {A fixed current into a poly resistor gives the clamp gate of ophab_clkgen a level that does
+not follow vdd, so the boosted lines stay under the kit's rating at 1.32 V. Asleep ng0
+falls to vss, the leg turns off and the resistor pulls the gate to vss, which holds the lines at vdd.} 2600 -1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -700 0 0 {name=MNCLC l=0.13u w=1.667u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2800 -700 0 0 {name=l_MNCLC_g lab=vbnc}
+C {lab_pin.sym} 2840 -730 0 1 {name=l_MNCLC_d lab=vclp}
+C {lab_pin.sym} 2840 -700 0 1 {name=l_MNCLC_b lab=vss}
+C {lab_pin.sym} 2840 -670 0 1 {name=l_MNCLC_s lab=ncl}
+T {cascode as the other legs, so the current does not follow vdd} 2860 -660 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -600 0 0 {name=MNCL l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2800 -600 0 0 {name=l_MNCL_g lab=ng0}
+C {lab_pin.sym} 2840 -630 0 1 {name=l_MNCL_d lab=ncl}
+C {lab_pin.sym} 2840 -600 0 1 {name=l_MNCL_b lab=vss}
+C {lab_pin.sym} 2840 -570 0 1 {name=l_MNCL_s lab=vss}
+T {two units of the iref mirror, 5 uA in both modes} 2860 -560 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -900 0 0 {name=MPCD l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2400 -900 0 0 {name=l_MPCD_g lab=vclp}
+C {lab_pin.sym} 2440 -930 0 1 {name=l_MPCD_s lab=vdd}
+C {lab_pin.sym} 2440 -900 0 1 {name=l_MPCD_b lab=vdd}
+C {lab_pin.sym} 2440 -870 0 1 {name=l_MPCD_d lab=vclp}
+T {wide diode, so MPCL keeps its current with 0.15 V across it at 1.08 V} 2460 -860 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2620 -800 0 0 {name=MPCL l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2600 -800 0 0 {name=l_MPCL_g lab=vclp}
+C {lab_pin.sym} 2640 -830 0 1 {name=l_MPCL_s lab=vdd}
+C {lab_pin.sym} 2640 -800 0 1 {name=l_MPCL_b lab=vdd}
+C {lab_pin.sym} 2640 -770 0 1 {name=l_MPCL_d lab=vclamp}
+T {mirrors 5 uA into RCL, long for a small change of current with its drain} 2660 -760 0 0 0.12 0.12 {}
+C {sg13g2_pr/rppd.sym} 2640 -600 0 0 {name=RCL model=rppd body=vss w=0.5u l=340u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2640 -630 0 0 {name=l_RCL_p lab=vclamp}
+C {lab_pin.sym} 2640 -570 0 0 {name=l_RCL_m lab=vss}
+T {177 kohm, rppd for its small temperature coefficient,
+sets vclamp near 0.9 V at ss_cold} 2660 -590 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 2640 -400 0 0 {name=CCL model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 2640 -430 0 0 {name=l_CCL_p lab=vclamp}
+C {lab_pin.sym} 2640 -370 0 0 {name=l_CCL_m lab=vss}
+T {300 fF to vss, keeps the line edges from lifting vclamp through the clamp gates} 2660 -390 0 0 0.12 0.12 {}
+C {capa.sym} 3200 -400 0 0 {name=CW30 value=10f m=1}
+C {lab_pin.sym} 3200 -430 0 0 {name=l_CW30_p lab=vclamp}
+C {lab_pin.sym} 3200 -370 0 0 {name=l_CW30_m lab=vss}
+T {route to ophab_clkgen} 3220 -390 0 0 0.12 0.12 {}
+C {capa.sym} 3400 -400 0 0 {name=CW31 value=1f m=1}
+C {lab_pin.sym} 3400 -430 0 0 {name=l_CW31_p lab=vclp}
+C {lab_pin.sym} 3400 -370 0 0 {name=l_CW31_m lab=vss}
+C {capa.sym} 3600 -400 0 0 {name=CW32 value=1f m=1}
+C {lab_pin.sym} 3600 -430 0 0 {name=l_CW32_p lab=ncl}
+C {lab_pin.sym} 3600 -370 0 0 {name=l_CW32_m lab=vss}

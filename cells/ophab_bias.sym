@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 360 60 360 {}
-L 4 -60 -20 -60 360 {}
-L 4 60 -20 60 360 {}
+L 4 -60 380 60 380 {}
+L 4 -60 -20 -60 380 {}
+L 4 60 -20 60 380 {}
 T {@symname} -50 -40 0 0 0.2 0.2 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=iref dir=inout}
 L 4 -80 0 -60 0 {}
@@ -60,3 +60,6 @@ T {vdd} -55 295 0 0 0.15 0.15 {}
 B 5 -62.5 317.5 -57.5 322.5 {name=vss dir=inout}
 L 4 -80 320 -60 320 {}
 T {vss} -55 315 0 0 0.15 0.15 {}
+B 5 -62.5 337.5 -57.5 342.5 {name=vclamp dir=inout}
+L 4 -80 340 -60 340 {}
+T {vclamp} -55 335 0 0 0.15 0.15 {}

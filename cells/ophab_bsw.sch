@@ -100,12 +100,19 @@ N 600 30 600 70 {lab=mid}
 C {lab_pin.sym} 600 50 0 0 {name=l24 lab=mid}
 T {cascode, keeps MOFF1 within vdd
 while the gate is boosted} 610 38 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 100 0 0 {name=MOFF1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 100 0 0 {name=MOFF1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 100 0 0 {name=l25 lab=onb}
 N 600 100 600 130 {lab=vss}
 N 600 130 600 160 {lab=vss}
 C {lab_pin.sym} 600 160 0 0 {name=l26 lab=vss}
 T {pulls the gate to vss while off and at power-down} 610 140 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 50 0 0 {name=MMID l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 50 0 0 {name=l40 lab=onb}
+C {lab_pin.sym} 820 20 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 820 50 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 820 80 0 1 {name=l43 lab=mid}
+T {holds mid at vdd while on, so MOFF2 sees only a across drain and source,
+where a cascode node at vdd - vth left 1.62 V at ss_cold and 1.32 V (boost testbench)} 840 90 0 0 0.12 0.12 {}
 C {capa.sym} -700 470 0 0 {name=CW1 value=3f m=1}
 C {lab_pin.sym} -700 440 0 0 {name=l27 lab=gate}
 C {lab_pin.sym} -700 500 0 0 {name=l28 lab=vss}

@@ -38,6 +38,7 @@ C {iopin.sym} 900 -440 0 1 {name=p20 lab=cmrh}
 C {iopin.sym} 900 -400 0 1 {name=p21 lab=cmxh}
 C {iopin.sym} -3300 -840 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -3300 -800 0 0 {name=p19 lab=vss}
+C {iopin.sym} -3300 -760 0 0 {name=p22 lab=vclamp}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} -2850 -900 0 0 {name=XPDB VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -2890 -900 0 0 {name=l_XPDB_A lab=pd}
 C {lab_pin.sym} -2810 -900 0 1 {name=l_XPDB_Y lab=pdb}
@@ -257,9 +258,13 @@ C {lab_pin.sym} -200 1330 0 0 {name=l_CW22_m lab=vss}
 T {Boosted NMOS gate lines of the CMFB switches} -340 20 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 120 0 0 {name=XBR VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -340 120 0 0 {name=l_XBR_A lab=cmrb}
-C {lab_pin.sym} -260 120 0 1 {name=l_XBR_Y lab=cmrbot}
-T {drives the 200 fF boost capacitor, weak so that the
-boost edge is slower than the clamp} -340 155 0 0 0.12 0.12 {}
+C {lab_pin.sym} -260 120 0 1 {name=l_XBR_Y lab=cmrdrv}
+T {drives the 200 fF boost capacitor through RBR} -340 155 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} -180 220 0 0 {name=RBR model=rhigh body=vss w=0.5u l=15u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -180 190 0 0 {name=l_RBR_p lab=cmrdrv}
+C {lab_pin.sym} -180 250 0 0 {name=l_RBR_m lab=cmrbot}
+T {40 kohm, a boost edge of about 8 ns that the clamps follow,
+where a fast edge overshot the clamp level by 0.15 V at ss_cold and 1.32 V} -160 235 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} -80 120 0 0 {name=CBR model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} -80 90 0 0 {name=l_CBR_p lab=cmrbst}
 C {lab_pin.sym} -80 150 0 0 {name=l_CBR_m lab=cmrbot}
@@ -278,7 +283,7 @@ C {lab_pin.sym} 360 90 0 1 {name=l_MKR_s lab=cmrbst}
 C {lab_pin.sym} 360 120 0 1 {name=l_MKR_b lab=cmrbst}
 C {lab_pin.sym} 360 150 0 1 {name=l_MKR_d lab=vdd}
 T {clamp of the boost node to vclamp, with MCR it holds
-every gate under the kit's 1.6 V rating at every corner} 380 160 0 0 0.12 0.12 {}
+the line at 1.5 V or less from 1.08 to 1.32 V} 380 160 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 80 0 0 {name=MUR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 80 0 0 {name=l_MUR_g lab=cmrb}
 C {lab_pin.sym} 580 50 0 1 {name=l_MUR_s lab=cmrbst}
@@ -290,6 +295,13 @@ C {lab_pin.sym} 540 160 0 0 {name=l_MNR_g lab=cmrb}
 C {lab_pin.sym} 580 160 0 1 {name=l_MNR_b lab=vss}
 C {lab_pin.sym} 580 190 0 1 {name=l_MNR_s lab=vss}
 T {line driver, 0.2 ns into the gates of both CMFBs} 520 215 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 160 0 0 {name=MNR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 160 0 0 {name=l_MNR2_g lab=cmrn}
+C {lab_pin.sym} 720 130 0 1 {name=l_MNR2_d lab=cmrh}
+C {lab_pin.sym} 720 160 0 1 {name=l_MNR2_b lab=vss}
+C {lab_pin.sym} 720 190 0 1 {name=l_MNR2_s lab=vss}
+T {pulls the line down from cmrn, one gate before cmrb rises. Otherwise the
+inverters on cmrb kick the line 0.15 V up at turn-off, at ss_cold, before MNR conducts} 660 235 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} -80 370 0 0 {name=CBX model=cap_cmim w=10.6u l=10.6u m=1 spiceprefix=X}
 C {lab_pin.sym} -80 340 0 0 {name=l_CBX_p lab=cmxbst}
 C {lab_pin.sym} -80 400 0 0 {name=l_CBX_m lab=cmxbot}
@@ -308,7 +320,7 @@ C {lab_pin.sym} 360 340 0 1 {name=l_MKX_s lab=cmxbst}
 C {lab_pin.sym} 360 370 0 1 {name=l_MKX_b lab=cmxbst}
 C {lab_pin.sym} 360 400 0 1 {name=l_MKX_d lab=vdd}
 T {clamp of the boost node to vclamp, with MCX it holds
-every gate under the kit's 1.6 V rating at every corner} 380 410 0 0 0.12 0.12 {}
+the line at 1.5 V or less from 1.08 to 1.32 V} 380 410 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 330 0 0 {name=MUX l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 330 0 0 {name=l_MUX_g lab=cmxb}
 C {lab_pin.sym} 580 300 0 1 {name=l_MUX_s lab=cmxbst}
@@ -320,6 +332,12 @@ C {lab_pin.sym} 540 410 0 0 {name=l_MNX_g lab=cmxb}
 C {lab_pin.sym} 580 410 0 1 {name=l_MNX_b lab=vss}
 C {lab_pin.sym} 580 440 0 1 {name=l_MNX_s lab=vss}
 T {line driver, 0.2 ns into the gates of both CMFBs} 520 465 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 410 0 0 {name=MNX2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 410 0 0 {name=l_MNX2_g lab=cmxoff}
+C {lab_pin.sym} 720 380 0 1 {name=l_MNX2_d lab=cmxh}
+C {lab_pin.sym} 720 410 0 1 {name=l_MNX2_b lab=vss}
+C {lab_pin.sym} 720 440 0 1 {name=l_MNX2_s lab=vss}
+T {pulls the line down from cmxoff, as MNR2} 660 485 0 0 0.12 0.12 {}
 C {capa.sym} -3000 1700 0 0 {name=CW34 value=12f m=1}
 C {lab_pin.sym} -3000 1670 0 0 {name=l_CW34_p lab=cmrh}
 C {lab_pin.sym} -3000 1730 0 0 {name=l_CW34_m lab=vss}
@@ -340,9 +358,19 @@ C {lab_pin.sym} -1880 1730 0 0 {name=l_CW38_m lab=vss}
 C {capa.sym} -1600 1700 0 0 {name=CW39 value=2f m=1}
 C {lab_pin.sym} -1600 1670 0 0 {name=l_CW39_p lab=cmxbot}
 C {lab_pin.sym} -1600 1730 0 0 {name=l_CW39_m lab=vss}
+C {capa.sym} -1320 1700 0 0 {name=CW49 value=1f m=1}
+C {lab_pin.sym} -1320 1670 0 0 {name=l_CW49_p lab=cmrdrv}
+C {lab_pin.sym} -1320 1730 0 0 {name=l_CW49_m lab=vss}
+C {capa.sym} -1040 1700 0 0 {name=CW50 value=1f m=1}
+C {lab_pin.sym} -1040 1670 0 0 {name=l_CW50_p lab=cmxdrv}
+C {lab_pin.sym} -1040 1730 0 0 {name=l_CW50_m lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 370 0 0 {name=XBX VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -340 370 0 0 {name=l_XBX_A lab=cmxb}
-C {lab_pin.sym} -260 370 0 1 {name=l_XBX_Y lab=cmxbot}
+C {lab_pin.sym} -260 370 0 1 {name=l_XBX_Y lab=cmxdrv}
+C {sg13g2_pr/rhigh.sym} -180 520 0 0 {name=RBX model=rhigh body=vss w=0.5u l=15u b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} -180 490 0 0 {name=l_RBX_p lab=cmxdrv}
+C {lab_pin.sym} -180 550 0 0 {name=l_RBX_m lab=cmxbot}
+T {40 kohm, as RBR} -160 535 0 0 0.12 0.12 {}
 T {drives the boost capacitor. Its bottom plate stays high asleep, so
 the release of pd does not lift cmxh from the vdd that MQX holds,
 where a boost reached 1.72 V at ff_hot (boost testbench)} -360 415 0 0 0.12 0.12 {}
@@ -368,28 +396,10 @@ C {lab_pin.sym} 1120 400 0 1 {name=l_MCX_d lab=vdd}
 T {clamp on the line itself, which the cmxb edge
 kicks through the CMFB layouts at turn-off} 1140 410 0 0 0.12 0.12 {}
 T {Clamp gate level} 1460 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1500 120 0 0 {name=RCA model=rhigh body=vss w=0.5u l=13.5u b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 90 0 0 {name=l_RCA_p lab=vdd}
-C {lab_pin.sym} 1500 150 0 0 {name=l_RCA_m lab=vclamp}
-T {40 kohm over 360 kohm sets vclamp a tenth of vdd below vdd,
-3 uA while awake. The clamps then hold the lines and boost
-nodes at or under 1.53 V at every corner (boost testbench).} 1530 105 0 0 0.12 0.12 {}
-C {sg13g2_pr/rhigh.sym} 1500 240 0 0 {name=RCB model=rhigh body=vss w=0.5u l=122u b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 210 0 0 {name=l_RCB_p lab=vclamp}
-C {lab_pin.sym} 1500 270 0 0 {name=l_RCB_m lab=vclampn}
-T {360 kohm} 1530 225 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 360 0 0 {name=MNC l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 360 0 0 {name=l_MNC_g lab=pdb}
-C {lab_pin.sym} 1500 330 0 1 {name=l_MNC_d lab=vclampn}
-C {lab_pin.sym} 1500 360 0 1 {name=l_MNC_b lab=vss}
-C {lab_pin.sym} 1500 390 0 1 {name=l_MNC_s lab=vss}
-T {opens the divider asleep, so vclamp
-rises to vdd and the clamps stay off} 1520 400 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 120 0 0 {name=CCL model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 90 0 0 {name=l_CCL_p lab=vdd}
-C {lab_pin.sym} 1800 150 0 0 {name=l_CCL_m lab=vclamp}
-T {300 fF, keeps the line edges from
-lifting vclamp through the clamp gates} 1820 160 0 0 0.12 0.12 {}
+T {vclamp comes from a fixed current into a poly resistor in ophab_bias, so the clamp
+level does not follow vdd. It sits near 0.9 V at ss_cold, where the lines then reach
+at most 1.46 V at 1.32 V and settle near 1.31 V at 1.08 V (boost testbench). Asleep
+and for about 100 ns after release it sits near vss, which holds the lines at vdd.} 1460 60 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 800 120 0 0 {name=CNR model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 90 0 0 {name=l_CNR_p lab=cmrh}
 C {lab_pin.sym} 800 150 0 0 {name=l_CNR_m lab=cmr}

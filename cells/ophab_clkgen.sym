@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 460 60 460 {}
-L 4 -60 -20 -60 460 {}
-L 4 60 -20 60 460 {}
+L 4 -60 480 60 480 {}
+L 4 -60 -20 -60 480 {}
+L 4 60 -20 60 480 {}
 T {@symname} -50 -40 0 0 0.2 0.2 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=p1 dir=inout}
 L 4 -80 0 -60 0 {}
@@ -75,3 +75,6 @@ T {cmrh} -55 395 0 0 0.15 0.15 {}
 B 5 -62.5 417.5 -57.5 422.5 {name=cmxh dir=inout}
 L 4 -80 420 -60 420 {}
 T {cmxh} -55 415 0 0 0.15 0.15 {}
+B 5 -62.5 437.5 -57.5 442.5 {name=vclamp dir=inout}
+L 4 -80 440 -60 440 {}
+T {vclamp} -55 435 0 0 0.15 0.15 {}

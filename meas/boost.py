@@ -101,21 +101,28 @@ def net_wave(wave, net, cache):
     return cache[net]
 
 
-def device_stress(wave, devices, boosted):
+def device_stress(wave, devices, stressed, shielded):
     cache = {}
-    worst = {"vgs": (0.0, None), "vgd": (0.0, None), "vgb": (0.0, None)}
+    worst = {key: (0.0, None) for key in ("vgs", "vgd", "vgb", "vds", "vdb", "vsb", "vgb_shielded")}
     checked = 0
     for name, model, drain, gate, source, bulk in devices:
-        if not boosted.intersection((drain, gate, source, bulk)):
+        if not stressed.intersection((drain, gate, source, bulk)):
             continue
         checked += 1
-        gate_wave = net_wave(wave, gate, cache)
-        for key, other in (("vgs", source), ("vgd", drain), ("vgb", bulk)):
-            value = float(np.max(np.abs(gate_wave - net_wave(wave, other, cache))))
-            if value > worst[key][0] or worst[key][1] is None:
-                worst[key] = (value, name)
+        waves = {terminal: net_wave(wave, net, cache)
+                 for terminal, net in (("d", drain), ("g", gate), ("s", source), ("b", bulk))}
+        for key in ("gs", "gd", "gb", "ds", "db", "sb"):
+            label = "v" + key
+            if label == "vgb" and name in shielded:
+                label = "vgb_shielded"
+            value = float(np.max(np.abs(waves[key[0]] - waves[key[1]])))
+            if value > worst[label][0] or worst[label][1] is None:
+                worst[label] = (value, name)
     if checked == 0:
-        raise MeasError("no device has a terminal on a boosted net")
+        raise MeasError("no device has a terminal on a boosted or bootstrapped net")
+    missing = shielded.difference(name for name, *_ in devices)
+    if missing:
+        raise MeasError(f"shielded device {', '.join(sorted(missing))} is not in the deck")
     return worst, checked
 
 
@@ -141,11 +148,18 @@ def figure_name(net):
     return re.sub(r"[^a-z0-9]+", "_", net.split(".")[-1])
 
 
+def net_list(text):
+    return {net.strip().lower() for net in text.split(",") if net.strip()}
+
+
 def measure(argv):
     parser = argparse.ArgumentParser(prog="meas.boost")
     parser.add_argument("--deck", required=True)
     parser.add_argument("--netlist", action="append", required=True)
-    parser.add_argument("--boosted", required=True, help="comma-separated flat net names")
+    parser.add_argument("--boosted", required=True, help="comma-separated flat nets held to the line rating")
+    parser.add_argument("--bootstrapped", default="", help="comma-separated flat nets that ride on a signal")
+    parser.add_argument("--shielded", default="", help="comma-separated flat devices whose gate-to-bulk "
+                        "voltage only exceeds the rating while their inverted channel shields the oxide")
     parser.add_argument("--line", action="append", required=True)
     args = parser.parse_args(argv)
 
@@ -157,28 +171,32 @@ def measure(argv):
     cells = read_subcircuits(paths)
     devices = []
     flatten(top_instances(args.deck), cells, "", {}, devices)
-    boosted = {net.strip().lower() for net in args.boosted.split(",") if net.strip()}
+    boosted = net_list(args.boosted)
     if not boosted:
         raise MeasError("no boosted net given")
+    bootstrapped = net_list(args.bootstrapped)
     progress(TOOL, f"{len(devices)} MOS devices flattened from {args.deck}")
 
     wave = WaveFile(os.path.join(run_dir(), "boost.txt"))
     time = wave.axis("time")
     vdd = wave.real("vdd")
 
-    # Peak of every boosted net
+    # Peak of every boosted net, and of every bootstrapped one for the record
     peaks = []
-    for net in sorted(boosted):
+    for net in sorted(boosted | bootstrapped):
         level = wave.real(net)
         peak = float(np.max(level))
-        peaks.append(peak)
+        if net in boosted:
+            peaks.append(peak)
         progress(TOOL, f"{net} peaks at {peak:.4f} V at {time[np.argmax(level)] * 1e9:.2f} ns")
         figure(f"{figure_name(net)}_max_v", peak)
 
-    # Worst gate voltages of the devices on boosted nets
-    worst, checked = device_stress(wave, devices, boosted)
-    progress(TOOL, f"{checked} devices have a terminal on a boosted net")
+    # Worst terminal voltages of the devices on those nets
+    worst, checked = device_stress(wave, devices, boosted | bootstrapped, net_list(args.shielded))
+    progress(TOOL, f"{checked} devices have a terminal on a boosted or bootstrapped net")
     for key, (value, name) in worst.items():
+        if name is None:
+            continue
         progress(TOOL, f"worst {key} {value:.4f} V on {name}")
         figure(f"{key}_max_v", value)
 
@@ -188,7 +206,12 @@ def measure(argv):
         progress(TOOL, f"{line} lowest of {count} on levels read {READ_BEFORE_FALL * 1e9:g} ns before it falls")
         figure(f"{figure_name(line.lower())}_on_v", level)
 
-    figure("peak_v", max(peaks + [value for value, _ in worst.values()]))
+    # Gate pairs against the 1.6 V rating, lines and drain-source against 1.5 V. The junction
+    # pairs are printed only: the kit's cards give the same 1.6 V VDB_MAX and VSB_MAX to its
+    # 3.3 V devices, whose drains reach 3.0 V over a grounded bulk in normal use.
+    rated = [worst[key][0] for key in ("vgs", "vgd", "vgb")]
+    figure("peak_v", max(peaks + rated))
+    figure("line_v", max(peaks + [worst["vds"][0]]))
 
 
 if __name__ == "__main__":

@@ -7,10 +7,10 @@
 + o1p o1n vref1 vb1 vcmo vb2 vdd vss
 
 * clocks and power-down
-xclk p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pda pdab vdd vss cmrh cmxh ophab_clkgen
+xclk p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pda pdab vdd vss cmrh cmxh vclamp ophab_clkgen
 
-* bias, its two loop pins closed on vb1 and vcmi
-xbias iref modeq pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vb1 vcmi vdd vss ophab_bias
+* bias, its two loop pins closed on vb1 and vcmi, and the clamp level of the boosted lines
+xbias iref modeq pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vb1 vcmi vdd vss vclamp ophab_bias
 
 * amplifier and common-mode loops, the CMFB NMOS gates on the boosted cmrh and cmxh
 xota gp gn voutp voutn o1p o1n ctl1i ctl2i vbpt vbn vbnc vbpl pdab vdd vss ophab_ota

@@ -9,7 +9,7 @@ vmode mode 0 {vdd}
 vpda pda 0 0
 vpdab pdab 0 {vdd}
 
-xbias iref mode pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vb1 vcmi vdd 0 ophab_bias
+xbias iref mode pda pdab vbpt vb1 vbn vbnc vbpl vref1 vb2 vcmo vcmi vb1 vcmi vdd 0 vclamp ophab_bias
 xota inp inn outp outn o1p o1n ctl1 ctl2 vbpt vbn vbnc vbpl pdab vdd 0 ophab_ota
 
 * Stand in for the clocked loops in this operating point only: the

@@ -19,7 +19,10 @@ vpd pd 0 pwl(0 {vdd} 548n {vdd} 548.2n 0 1270n 0 1270.2n {vdd} 1899.5n {vdd} 189
 * drop mode while asleep and raise it while running
 vmode mode 0 pwl(0 {vdd} 1500n {vdd} 1500.2n 0 2230n 0 2230.2n {vdd})
 
-xdut p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pda pdab vddcell 0 cmrh cmxh ophab_clkgen
+* clamp gate of the boosted lines near the level that ophab_bias gives it at ss_cold
+vvclamp vclamp 0 0.9
+
+xdut p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pda pdab vddcell 0 cmrh cmxh vclamp ophab_clkgen
 
 * load the outputs, the boosted lines with the NMOS gates of both CMFBs
 cl1 p1e 0 50f

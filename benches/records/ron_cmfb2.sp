@@ -14,9 +14,9 @@ cmset mset 0 100f
 * bias in both modes
 vpda pda 0 0
 vpdab pdab 0 {vdd}
-xbiasfast iref vdd pda pdab vbptf vb1f vbnf vbncf vbplf vref1f vb2f vcmof vcmif vb1f vcmif vdd 0 ophab_bias
+xbiasfast iref vdd pda pdab vbptf vb1f vbnf vbncf vbplf vref1f vb2f vcmof vcmif vb1f vcmif vdd 0 vclampf ophab_bias
 xmrc ireflp mset vrefsupply vrefsupply sg13_lv_pmos w=4u l=1u ng=1
-xbiaslp ireflp 0 pda pdab vbptl vb1l vbnl vbncl vbpll vref1l vb2l vcmol vcmil vb1l vcmil vdd 0 ophab_bias
+xbiaslp ireflp 0 pda pdab vbptl vb1l vbnl vbncl vbpll vref1l vb2l vcmol vcmil vb1l vcmil vdd 0 vclampl ophab_bias
 
 * copy the bias levels, so the readings do not load the bias cell
 evb2f vb2fc 0 vb2f 0 1
@@ -31,8 +31,8 @@ vp1 p1 0 pulse(0 {vdd} 0 0.2n 0.2n 47.6n 100n)
 vp2 p2 0 pulse(0 {vdd} 50n 0.2n 0.2n 47.6n 100n)
 vpd pd 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
 vmode mode 0 {vdd}
-xclkf p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pdaf pdabf vdd 0 cmrh cmxh ophab_clkgen
-xclkl p1 p2 mode pd p1e2 p1eb2 p1d2 p1db2 p2d2 p2db2 cmrl cmrbl cmxl cmxbl modeq2 modeqb2 pdal pdabl vdd 0 cmrhl cmxhl ophab_clkgen
+xclkf p1 p2 mode pd p1e p1eb p1d p1db p2d p2db cmr cmrb cmx cmxb modeq modeqb pdaf pdabf vdd 0 cmrh cmxh vclampf ophab_clkgen
+xclkl p1 p2 mode pd p1e2 p1eb2 p1d2 p1db2 p2d2 p2db2 cmrl cmrbl cmxl cmxbl modeq2 modeqb2 pdal pdabl vdd 0 cmrhl cmxhl vclampl ophab_clkgen
 
 * swept terminal, 0.1 to 1.0 V, one level in each period from 400 ns
 vlevel level 0 pwl(0 0.1

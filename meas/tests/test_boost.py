@@ -40,7 +40,7 @@ def line_wave(time, level, starts, length):
     return line
 
 
-def write_case(folder, line_peak=1.5, bst_peak=1.45, ab_low=0.0, levels=(1.45, 1.40), drop=None):
+def write_case(folder, line_peak=1.5, bst_peak=1.45, ab_low=0.0, levels=(1.45, 1.40), drop=None, out_on=0.0):
     (folder / "cell.spice").write_text(CELL)
     (folder / "deck.sp").write_text(DECK)
     time = np.arange(0, 300.0001, 0.05) * NS
@@ -55,7 +55,7 @@ def write_case(folder, line_peak=1.5, bst_peak=1.45, ab_low=0.0, levels=(1.45, 1
     bst = np.where(line > 0.6, np.minimum(line, 1.45), 1.2)
     bst[np.argmin(np.abs(time - 150 * NS))] = bst_peak
     ab = np.where(line > 0.6, ab_low, 1.2)
-    columns = {"vdd": vdd, "line": line, "ab": ab, "a": 1.2 - ab, "xdut.bst": bst, "xdut.out": np.where(line > 0.6, 0.0, 1.2)}
+    columns = {"vdd": vdd, "line": line, "ab": ab, "a": 1.2 - ab, "xdut.bst": bst, "xdut.out": np.where(line > 0.6, out_on, 1.2)}
     columns.pop(drop, None)
     write_wave(folder / "boost.txt", ("time", time), columns)
 
@@ -155,3 +155,54 @@ def test_missing_netlist(tmp_path):
                  "--boosted", "line", "--line", "line")
     assert result.returncode != 0
     assert result.figures == {}
+
+
+def test_drain_source_against_line_rating(tmp_path):
+    # The inverter output undershoots to -0.4 V while its PMOS source sits at 1.2 V
+    write_case(tmp_path, out_on=-0.4)
+    result = measure(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["vds_max_v"] == pytest.approx(1.6)
+    assert result.figures["line_v"] == pytest.approx(1.6)
+
+    # The inverter NMOS sees the 1.5 V line on its gate against the -0.4 V drain
+    assert result.figures["vgd_max_v"] == pytest.approx(1.9)
+    assert result.figures["peak_v"] == pytest.approx(1.9)
+
+
+def test_line_rating_takes_the_line_peak(tmp_path):
+    write_case(tmp_path, line_peak=1.55)
+    result = measure(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["line_v"] == pytest.approx(1.55)
+
+
+def test_bootstrapped_net_counts_through_its_devices(tmp_path):
+    # A node riding at 1.7 V is read, and its NMOS drain reaches both ratings
+    write_case(tmp_path, out_on=1.7)
+    result = measure(tmp_path, "--bootstrapped", "xdut.out")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["out_max_v"] == pytest.approx(1.7)
+    assert result.figures["vds_max_v"] == pytest.approx(1.7)
+    assert result.figures["vdb_max_v"] == pytest.approx(1.7)
+    assert result.figures["line_v"] == pytest.approx(1.7)
+
+    # The drain-bulk junction is printed, not held: the gate pairs stay at the 1.5 V line
+    assert result.figures["peak_v"] == pytest.approx(1.5)
+
+
+def test_shielded_gate_to_bulk_is_left_out(tmp_path):
+    write_case(tmp_path, line_peak=1.8)
+    plain = measure(tmp_path)
+    shielded = measure(tmp_path, "--shielded", "xload,xdut.xinv.xn")
+    assert plain.returncode == 0 and shielded.returncode == 0, shielded.stderr
+    assert plain.figures["vgb_max_v"] == pytest.approx(1.8)
+    assert shielded.figures["vgb_shielded_max_v"] == pytest.approx(1.8)
+    assert shielded.figures["vgb_max_v"] == pytest.approx(1.45)
+
+
+def test_unknown_shielded_device(tmp_path):
+    write_case(tmp_path)
+    result = measure(tmp_path, "--shielded", "xdut.xnone")
+    assert result.returncode != 0
+    assert "peak_v" not in result.figures
