@@ -629,10 +629,10 @@ C {lab_pin.sym} 2640 -830 0 1 {name=l_MPCL_s lab=vdd}
 C {lab_pin.sym} 2640 -800 0 1 {name=l_MPCL_b lab=vdd}
 C {lab_pin.sym} 2640 -770 0 1 {name=l_MPCL_d lab=vclamp}
 T {mirrors 5 uA into RCL, long for a small change of current with its drain} 2660 -760 0 0 0.12 0.12 {}
-C {sg13g2_pr/rppd.sym} 2640 -600 0 0 {name=RCL model=rppd body=vss w=0.5u l=340u b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2640 -600 0 0 {name=RCL model=rppd body=vss w=0.5u l=330u b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 2640 -630 0 0 {name=l_RCL_p lab=vclamp}
 C {lab_pin.sym} 2640 -570 0 0 {name=l_RCL_m lab=vss}
-T {177 kohm, rppd for its small temperature coefficient,
+T {172 kohm, rppd for its small temperature coefficient,
 sets vclamp near 0.9 V at ss_cold} 2660 -590 0 0 0.12 0.12 {}
 C {sg13g2_pr/cap_cmim.sym} 2640 -400 0 0 {name=CCL model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {lab_pin.sym} 2640 -430 0 0 {name=l_CCL_p lab=vclamp}

@@ -282,8 +282,9 @@ C {lab_pin.sym} 320 120 0 0 {name=l_MKR_g lab=vclamp}
 C {lab_pin.sym} 360 90 0 1 {name=l_MKR_s lab=cmrbst}
 C {lab_pin.sym} 360 120 0 1 {name=l_MKR_b lab=cmrbst}
 C {lab_pin.sym} 360 150 0 1 {name=l_MKR_d lab=vdd}
-T {clamp of the boost node to vclamp, with MCR it holds
-the line at 1.5 V or less from 1.08 to 1.32 V} 380 160 0 0 0.12 0.12 {}
+T {clamp of the boost node, and through MUR of the line, to vclamp,
+at 1.5 V or less from 1.08 to 1.32 V. Nothing clamps the line to vdd,
+because with vclamp fixed a clamp there would conduct from vdd into the off line} 380 160 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 80 0 0 {name=MUR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 80 0 0 {name=l_MUR_g lab=cmrb}
 C {lab_pin.sym} 580 50 0 1 {name=l_MUR_s lab=cmrbst}
@@ -319,8 +320,7 @@ C {lab_pin.sym} 320 370 0 0 {name=l_MKX_g lab=vclamp}
 C {lab_pin.sym} 360 340 0 1 {name=l_MKX_s lab=cmxbst}
 C {lab_pin.sym} 360 370 0 1 {name=l_MKX_b lab=cmxbst}
 C {lab_pin.sym} 360 400 0 1 {name=l_MKX_d lab=vdd}
-T {clamp of the boost node to vclamp, with MCX it holds
-the line at 1.5 V or less from 1.08 to 1.32 V} 380 410 0 0 0.12 0.12 {}
+T {clamp of the boost node, and through MUX of the line, to vclamp} 380 410 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 330 0 0 {name=MUX l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 330 0 0 {name=l_MUX_g lab=cmxb}
 C {lab_pin.sym} 580 300 0 1 {name=l_MUX_s lab=cmxbst}
@@ -381,20 +381,6 @@ C {lab_pin.sym} 800 370 0 1 {name=l_MQX_b lab=cmxbst}
 C {lab_pin.sym} 800 400 0 1 {name=l_MQX_d lab=cmxbst}
 T {holds the boost node, and so cmxh, at vdd asleep,
 where the off pull-down would drain it} 820 410 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 120 0 0 {name=MCR l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 120 0 0 {name=l_MCR_g lab=vclamp}
-C {lab_pin.sym} 1120 90 0 1 {name=l_MCR_s lab=cmrh}
-C {lab_pin.sym} 1120 120 0 1 {name=l_MCR_b lab=cmrbst}
-C {lab_pin.sym} 1120 150 0 1 {name=l_MCR_d lab=vdd}
-T {clamp on the line itself, which the cmrb edge
-kicks through the CMFB layouts at turn-off} 1140 160 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 370 0 0 {name=MCX l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 370 0 0 {name=l_MCX_g lab=vclamp}
-C {lab_pin.sym} 1120 340 0 1 {name=l_MCX_s lab=cmxh}
-C {lab_pin.sym} 1120 370 0 1 {name=l_MCX_b lab=cmxbst}
-C {lab_pin.sym} 1120 400 0 1 {name=l_MCX_d lab=vdd}
-T {clamp on the line itself, which the cmxb edge
-kicks through the CMFB layouts at turn-off} 1140 410 0 0 0.12 0.12 {}
 T {Clamp gate level} 1460 20 0 0 0.25 0.25 {}
 T {vclamp comes from a fixed current into a poly resistor in ophab_bias, so the clamp
 level does not follow vdd. It sits near 0.9 V at ss_cold, where the lines then reach
