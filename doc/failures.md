@@ -178,3 +178,13 @@ The boosted CMFB gate lines peaked at 1.69 V (cmrh) and 1.75 V (cmxh) at ff_hot,
 
 With the extracted core CI took 264.5 CPU minutes (clean clone of 4475d91) against the aim of 200. The second attempt set ngspice's usual tolerance of 1e-3 in the decks that read averages or levels at the end of a phase (transfer, offset, the supply decks and the loop transients), gave settle_fast 4 ns steps through its held phases, cut the transfer deck to four warm-up cycles and two cycles a level, and ended the wake decks at phase twelve. The figures moved by little at tt (gain 1.9967 against 1.997, offset of two samples within 0.002 mV, idd_fast 0.581 against 0.5806 mA, loop_fast 67.72 against 67.71 degrees; signoff sim of each bench at tt). Shorter warm-ups elsewhere moved the figures and were not kept: settle_fast with four alternating cycles read 0.0325 % at ss_hot against 0.0385 % with six, the wake decks with four cycles before their held references read 0.0058 % at tt against 0.00097 %, and loop_fast with 12 cycles moved pm_fast by 0.9 degrees at ss_cold, because the common modes are still settling there. The CI run of 8803ba9 then took 224.9 CPU minutes, with the new boost testbench, the larger replica and make ron and make sleep running beside it. The three wake decks cost about 37 minutes each, half of it in their 5 us of sleep, where the bench's next-stage switches still switch every period.
 
+
+## Boosted lines followed vdd
+
+At 1.32 V the boosted CMFB lines passed the kit's rating, because the clamp gate sat a tenth of vdd below vdd and the clamp added a PMOS threshold that grows in the cold. On 846af06 the boost testbench read 1.775 V on cmxh at ss_cold and 1.32 V (on level 1.596 V), 1.62 V at ss_hot and tt, and at ss_cold and 1.08 V a peak of 1.53 V against an on level of 1.355 V (signoff sim boost --at vdd=1.08,1.32 at each corner). The 0.18 V between that peak and the on level came at the turn-off, not from the boost: the inverters driven by cmxb lift their outputs by about 0.15 V through their gate-drain capacitance before their NMOS conducts at ss_cold, and those outputs (the bottom plate and cmx) kick the line and the boost node up while the pull-down on cmxb is still off. A pull-down on cmxoff (cmrn for the refresh line), one gate ahead of cmxb, removed the spike. A stiff clamp gate at a fixed level then showed the 0.2 V that the line falls over a phase as the clamp conducts in weak inversion, and a 40 kohm resistor in series with each bottom plate cut the overshoot at the turn-on from about 0.19 to 0.09 V (trial netlists of ophab_clkgen with the gate from an ideal source, not kept).
+
+The fixed level is a current into a poly resistor in ophab_bias. The first cut mirrored the fixed leg of vbpf with an uncascoded 2 um by 1 um PMOS, and vclamp read 0.81 V at 1.08 V and 0.99 V at 1.32 V at ss_cold, because the mirror ran out of headroom at the low supply and the uncascoded leg gained current at the high one. The leg is now two cascoded units of the iref mirror into a wide 16 um by 2 um PMOS pair, and vclamp reads within 0.11 V over the supply range, of which the bench's own reference mirror gives about half.
+
+With vclamp fixed, the clamps on the lines themselves conducted from vdd into each line while it was off, since vdd then sat more than a threshold above their gates. supply_pd read 3.34 mA at ff_hot, from the first point on. Those two clamps are removed, and the boost-node clamps hold the lines through their pull-ups, with the turn-off kick now taken by the early pull-downs.
+
+The bootstrapped switches joined the testbench at the top of their signal range. The cascode MOFF2 carried a + vdd - vth across drain and source while on, 1.64 V at ss_cold and 1.32 V. A PMOS now holds its source node at vdd while on, and MOFF1 at 0.5 um lets that node fall no faster than the gate at turn-off, which brought the transient from 1.57 V (MOFF1 at 1 um) to 1.49 V. The gate of a bootstrapped switch reaches 2.10 V against vss there, so MOFF2's drain junction and the conducting devices' gate-to-bulk voltage are printed apart (see the boost rows).
