@@ -182,3 +182,12 @@ With the extracted core CI took 264.5 CPU minutes (clean clone of 4475d91) again
 ## Inner nets of the merged core
 
 The merged netlists are made from Magic's own extraction of each layout, where only the port labels name nets, so the first ones named the inner nets of the OTA and the CMFBs after their positions (a_186_6060# and the like). The loop decks seed xdut.xota.tail, fn, fp, m13 and m14 from the end of their transient, and the boost testbench saves xcmfb1.ap, an, bp and bn, which signoff's own extraction had named after the schematic through its match. The layout scripts now label those nets without making them ports, and signoff extract still matches all three blocks uniquely. Magic also lists the ports in the order of their labels, not of the schematic, so the merge script takes the port order from the schematic netlist and fails when the two sets differ.
+## Boosted lines followed vdd
+
+At 1.32 V the boosted CMFB lines passed the kit's rating, because the clamp gate sat a tenth of vdd below vdd and the clamp added a PMOS threshold that grows in the cold. On 846af06 the boost testbench read 1.775 V on cmxh at ss_cold and 1.32 V (on level 1.596 V), 1.62 V at ss_hot and tt, and at ss_cold and 1.08 V a peak of 1.53 V against an on level of 1.355 V (signoff sim boost --at vdd=1.08,1.32 at each corner). The 0.18 V between that peak and the on level came at the turn-off, not from the boost: the inverters driven by cmxb lift their outputs by about 0.15 V through their gate-drain capacitance before their NMOS conducts at ss_cold, and those outputs (the bottom plate and cmx) kick the line and the boost node up while the pull-down on cmxb is still off. A pull-down on cmxoff (cmrn for the refresh line), one gate ahead of cmxb, removed the spike. A stiff clamp gate at a fixed level then showed the 0.2 V that the line falls over a phase as the clamp conducts in weak inversion, and a 40 kohm resistor in series with each bottom plate cut the overshoot at the turn-on from about 0.19 to 0.09 V (trial netlists of ophab_clkgen with the gate from an ideal source, not kept).
+
+The fixed level is a current into a poly resistor in ophab_bias. The first cut mirrored the fixed leg of vbpf with an uncascoded 2 um by 1 um PMOS, and vclamp read 0.81 V at 1.08 V and 0.99 V at 1.32 V at ss_cold, because the mirror ran out of headroom at the low supply and the uncascoded leg gained current at the high one. The leg is now two cascoded units of the iref mirror into a wide 16 um by 2 um PMOS pair, and vclamp reads within 0.11 V over the supply range, of which the bench's own reference mirror gives about half.
+
+With vclamp fixed, the clamps on the lines themselves conducted from vdd into each line while it was off, since vdd then sat more than a threshold above their gates. supply_pd read 3.34 mA at ff_hot, from the first point on. Those two clamps are removed, and the boost-node clamps hold the lines through their pull-ups, with the turn-off kick now taken by the early pull-downs.
+
+The bootstrapped switches joined the testbench at the top of their signal range. The cascode MOFF2 carried a + vdd - vth across drain and source while on, 1.64 V at ss_cold and 1.32 V. A PMOS now holds its source node at vdd while on, and MOFF1 at 0.5 um lets that node fall no faster than the gate at turn-off, which brought the transient from 1.57 V (MOFF1 at 1 um) to 1.49 V. The gate of a bootstrapped switch reaches 2.10 V against vss there, so MOFF2's drain junction and the conducting devices' gate-to-bulk voltage are printed apart (see the boost rows).
