@@ -44,6 +44,9 @@ build/layout/%.mag build/layout/%.gds: layout/%.tcl
 	  || { cat build/layout/$*.log; echo "magic wrote no layout for $*"; exit 1; }
 	@grep '^$*:' build/layout/$*.log
 
+# The second-stage CMFB is drawn by the first-stage script
+build/layout/ophab_cmfb2.mag build/layout/ophab_cmfb2.gds: layout/ophab_cmfb1.tcl
+
 # Extract each drawn block as signoff's Magic run does (flat, capacitance only), then merge the
 # fingers of each device into one instance for the benches
 build/merged/%.spice: build/layout/%.mag build/netlist/%.spice tools/extract.tcl tools/merge_fingers.py
