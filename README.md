@@ -35,6 +35,78 @@ The amplifier is a hybrid class A/AB OTA. A PMOS-input folded cascode drives a c
 | ophab_clkgen | early and late phases, refresh hold after release counted in six static latches, boosted CMFB gate lines with clamps under the kit's rating, mode synchroniser of four static latches loaded from the pin while asleep, bias gate behind an RC delay |
 | ophab (top/ophab.spice) | hand-written top level, with ophab_core exposing the loop-break points for the loop benches |
 
+## Using the stage
+
+You drive the stage with two non-overlapping clocks, a mode pin, a power-down pin and a reference current, and you load each output with the sampling capacitor of the next stage. The stage rows named below are in the Results table, with the run that gives them.
+
+### Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | the one supply of the stage |
+| vss | supply | 0 V | ground |
+| vinp, vinn | input | vdd/2 common mode, 0.5 Vpp differential full scale | tracked onto Cs (1 pF per side) while p1 is high and sampled as p1 falls |
+| voutp, voutn | output | vdd/2 common mode, 1.0 Vpp differential full scale | voutp - voutn = +2 (vinp - vinn), read by the next stage during p2. The outputs are shorted together while p1 is high |
+| p1 | input | CMOS, 0 to vdd | sampling phase, active high |
+| p2 | input | CMOS, 0 to vdd | amplification phase, active high |
+| mode | input | CMOS, 0 to vdd | 1 for fast mode (10 MS/s), 0 for low-power mode (2.5 MS/s), synchronised inside to p1 |
+| pd | input | CMOS, 0 to vdd | 1 powers the stage down. It gates every bias current, stops every internal clock edge and holds the CMFB charge |
+| iref | input | 10 uA into the pin | reference of every bias current, opened inside while pd is high |
+
+The ready output, which is to rise once the stage has recovered after a release or a mode change, is not built yet and stands in `signoff/pending` as ophab_ctrl.
+
+### Timing
+
+Drive p1 and p2 as non-overlapping CMOS clocks from 0 to vdd, each high for half a period less the non-overlap. Every testbench drives them from kit buffers (sg13g2_buf_4) on a supply at vdd, with 0.2 ns edges at the buffer inputs and 2 ns between the middle of one phase's fall and the middle of the other's rise. Give at least 2 ns, because a smaller non-overlap, or overlapping clocks, was not run. Inside, ophab_clkgen lets p1 pass only after the p2 switch line has fallen and p2 only after the late p1 line has fallen, and opens the input switches on the late p1 after the top-plate switches have opened on the early p1, which gives bottom-plate sampling. The table below gives these internal gaps.
+
+Each phase passes again only from its first rising edge after pd falls, and a release inside a phase therefore never gives a short phase. The bias gate opens within a fraction of a nanosecond. The CMFB refresh stays held, with each refresh capacitor across its sense capacitor, until the third fall of p1 after the release, and the first refresh comes in the p1 that follows. A release just before p1 rises gives the shortest hold. The bias lines are designed to return within two phases, ahead of that first refresh, but their recovery has no figure of its own (not run). The rows wake, wake_release_p1 and wake_mode_change judge the output from the fourth amplification phase after the release. Release pd with the clocks running, as every wake row does.
+
+modeq, the mode that the bias and the refresh use, follows the pin at the second rising edge of p1 after a change, so a change made while the clocks run lands at the start of a sampling phase. If you change the clock rate at the same time, up to two phases run at the new rate on the old bias. A mode change while the clocks run has no stage testbench yet (bench_mode_change in `signoff/pending`). While pd is high the synchroniser passes the pin straight through. You may therefore change mode while asleep, and the stage wakes in the new mode. The row wake_mode_change sleeps in low-power mode and raises mode and the clock rate while asleep.
+
+Keep pd high while vdd ramps and until the clocks run. The refresh hold counter, the phase release latches and the mode synchroniser are static latches with no power-on clear, and pd puts each of them in its sleep state. A ramp with pd high followed by a release was not run (bench_wake_pd_ramp in `signoff/pending`). The rows startup and startup_lp ramp vdd from 0 V in 1 us with pd low and the clocks running, and show that the analog stage settles from whatever state the latches take.
+
+When pd rises, ophab_clkgen first opens every signal switch and puts the CMFB capacitors in their held state, and only then gates the bias through an RC delay (pda), so that no held capacitor sees a moving bias line. Asleep, no internal clock edge runs whether or not p1 and p2 toggle.
+
+| figure | target | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| non-overlap of the p1 and p2 switch lines, clk_gap (ns) | at least 0.5 | 1.534 | 1.387 | 1.283 | 1.629 |
+| late p1 behind early p1, clk_lag (ns) | at least 0.2 | 0.615 | 0.876 | 0.970 | 0.508 |
+| non-overlap of the CMFB refresh and sharing lines, clk_cm_gap (ns) | at least 0.05 | 0.336 | 0.593 | 0.562 | 0.237 |
+| refresh hold after a release 0.5 ns before p1 rises, clk_hold (ns) | at least 300 | 301.1 | 301.5 | 301.5 | 301.0 |
+| refresh hold after a release 25 ns into p2 (ns) | | 325.6 | 326.0 | 326.0 | 325.5 |
+| refresh hold after a release as p1 falls (ns) | | 352.6 | 353.0 | 353.0 | 352.5 |
+| bias released after pd falls (ns) | | 0.199 | 0.288 | 0.289 | 0.152 |
+| bias gated after pd rises (ns) | | 3.678 | 6.558 | 4.308 | 2.071 |
+| bias gated after the last switch line settles, clk_bias_order (ns) | at least 0.5 | 2.689 | 5.135 | 2.798 | 1.290 |
+| p1 rising edges from a mode change to modeq | | 2 | 2 | 2 | 2 |
+| modeq behind that p1 edge (ns) | | 0.580 | 0.932 | 0.923 | 0.436 |
+| internal clock edges asleep with the clocks running, clk_quiet | 0 | 0 | 0 | 0 | 0 |
+
+The figures come from `signoff sim records/crossings.toml clkgen --corner tt` and `signoff sim records/crossings.toml clkgen --corner ss_cold,ss_hot,ff_hot -j 2` on commit 340a9aa, 2026-12-26. That block testbench runs ophab_clkgen as a schematic with estimated wire loads, at 10 MS/s from kit buffers, with its clamp gate held at 0.9 V and each output loaded with an estimate of the switches that it drives. It sleeps three times, changes mode once while asleep and once while running (in p1), and met every target at the four corners. At the six crossing corners of `make crossings` on the same commit (`signoff sim records/crossings.toml clkgen --corner ss_cold_high,ss_cold_bcs,ss_hot_bcs,ff_hot_low,ff_hot_wcs,ff_cold -j 2`) it met every target as well, with clk_gap at 1.283 ns and clk_hold at 300.9 ns at the least. The testbench runs no low-power clock rate, and the hold at 2.5 MS/s, also three falls of p1, was not run.
+
+### Operating conditions
+
+| condition | value | as run |
+|---|---|---|
+| supply | 1.08 to 1.32 V | tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C, ss_hot at 1.08 V and 125 C, ff_hot at 1.32 V and 125 C (the CI run of the Results), and the fast-mode stage benches and the block benches at six crossing corners, among them ss at 1.32 V and ff at 1.08 V, where every row but the stretch DC gain was met (`make crossings` on c7694ac) |
+| temperature | -40 to 125 C | as for the supply |
+| reference current | 10 uA into iref | from a PMOS mirror (two 4 um by 1 um devices) on a supply of its own at vdd. While pd is high the stage opens the pin with an NMOS switch in series with its input diode, and your source must tolerate that open load. The supply rows count the current into iref. No other value was run |
+| clock rate | 10 MS/s in fast mode, 2.5 MS/s in low-power mode | every testbench |
+| load | per output, a 1 pF cap_cmim next-stage sampling capacitor through an ophab_bsw closed in p2, reset to vdd/2 through a second ophab_bsw in p1 | every stage testbench, with the switches on a supply of their own. No larger load was run |
+| source impedance | 200 ohm per side | every stage testbench, from ideal sources |
+| input common mode | vdd/2 | every stage testbench. No other level was run |
+| input full scale | 0.5 Vpp differential | transfer at five levels across it, the settling rows at its ends |
+| output common mode | vcmo, vdd/2 from a divider in ophab_bias, held by CMFB2 | not printed as a figure by any testbench |
+| output full scale | 1.0 Vpp differential | settle_fast and settle_lp at its ends |
+| clocks while asleep | running or stopped | only running clocks were judged on a wake, see below |
+
+While pd is high the stage blocks p1 and p2 at its inputs. The design needs nothing of the clocks asleep, and you may stop them. What was run with a sleep:
+- The wake rows sleep for 5 us with the clocks running, at the four corners in the CI run of the Results.
+- `make sleep` sleeps for 50 us with the clocks running at ff_hot, on 38db6a4 (the record Wake after a long sleep).
+- Every stage testbench starts with 198 ns of pd high and both clocks held low, from CMFB charges that the deck seeds near their bias values, and releases pd before the first p1. That start is not judged as a wake.
+
+A wake after a sleep with the clocks stopped, held low or high, was not run, nor was any sleep longer than 50 us. Asleep, the held CMFB2 charge drifts with the outputs, which float between the next-stage samples (held_charge in `signoff/pending`). With the clocks stopped the next stage of the testbench would stop sampling too, and that drift has no run. The ready count, which is to cover a sleep with the clocks running or stopped, waits for ophab_ctrl.
+
 ## Results
 
 <!-- results begin -->
