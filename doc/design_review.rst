@@ -71,7 +71,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A mode change made while asleep reaches the applied mode only after two p1 edges following release, just as the refresh resumes, so the refresh samples bias lines of the other mode.
      - medium
      - While pd is high, ophab_clkgen loads the mode pin straight into both mode flops, so the bias wakes in the new mode.
-     - wake_mode sleeps in low-power mode, raises mode and the clock rate while asleep, and holds phases four to twelve to 0.1 %. The ready count after such a wake waits for ophab_ctrl.
+     - The mode case of the wake testbench sleeps in low-power mode, raises mode and the clock rate while asleep, and holds every phase from the fourth to the end of its window to 0.1 % (row wake_mode_change). The ready count after such a wake waits for ophab_ctrl.
    * - W3
      - supply_pd leaves out ophab_ctrl, whose clocked flops could add 2 uA or more at ff_hot.
      - medium
@@ -81,7 +81,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A release just before p1 rises gives the first p1 edges about 50 ns earlier than a release just before p2, which shortens a refresh hold counted on p1 edges and can make a phase count one phase early.
      - medium
      - The hold counts three falling edges of p1, at least 300 ns from any release instant in the block bench. The ready count must be sized for the earliest capture.
-     - wake_p1 releases pd 2 ns before p1 rises and holds phases four to twelve to 0.1 %.
+     - The p1 case of the wake testbench releases pd 2 ns before p1 rises and holds every phase from the fourth to the end of its window to 0.1 % (row wake_release_p1).
    * - W5
      - After the user raises mode and the clock rate together, one or two phases run at 10 MS/s on low-power bias while ready stays high.
      - medium
@@ -135,7 +135,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L10
      - Measurement tests missed a factor of 2 in noise, a wrong skip count, a held phase shorter than 1 us, and wake judged phases 4 to 12 only.
      - medium
-     - The noise test reads an inoise that is not onoise / 2, transfer has an exact skip test, settle and phases refuse a reference shorter than 1 us and the stimuli hold exactly 1 us, wake judges every phase from the fourth to the end. The clock checks are meas.clkgen with tests.
+     - The noise test reads an inoise that is not onoise / 2, transfer has an exact skip test, settle and phases refuse a reference shorter than 1 us and the stimuli hold exactly 1 us, wake judges every phase from the fourth to the end of each case, and each case runs until ctl1, ctl2, vb1 and vb2 are back within 1 mV of their levels before its sleep. The clock checks are meas.clkgen with tests.
      - ``make test``.
    * - L11
      - The README's test command needed pytest that only CI installed, figures did not name their run, noise was not called an estimate.

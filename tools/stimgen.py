@@ -14,6 +14,10 @@ SLEEP = 5e-6
 START = 200e-9
 DIGITS = 4
 
+# Phases run after each wake release, at least twice the latest recovery of each
+# case at tt and ff_hot (phases 5, 4 and 10, as the wake testbench prints them)
+WAKE_WINDOWS = (14, 12, 22)
+
 
 class StimulusError(Exception):
     pass
@@ -120,42 +124,53 @@ def settle(period):
                  "then one amplification phase of each sign held 1 us")
 
 
-def wake(release, mode_change=False):
-    seq = Sequence()
-    seq.alternate(8)
-    seq.held_pair()
-    seq.alternate(2, first=FULL)
+def sleep(seq, sign, release, window, mode_change=False, length=None):
+    # Sleep with the clocks running, in low-power mode first where the mode changes
+    length = SLEEP if length is None else length
     period = FAST
     if mode_change:
         seq.level("mode", seq.time, 0)
-        seq.alternate(4, SLOW)
+        sign = seq.alternate(4, SLOW, sign)
         period = SLOW
     sleep_start = seq.time + 10e-9
     seq.level("pd", sleep_start, 1)
-    sign = FULL
     lead = FAST / 2 - GAP if release == "p2" else FAST - GAP
-    while seq.time + lead < sleep_start + SLEEP:
+    while seq.time + lead < sleep_start + length:
         if mode_change and seq.time > sleep_start + 1e-6 and period == SLOW:
             seq.level("mode", seq.time + 20e-9, 1)
             period = FAST
         seq.cycle(sign, period)
         sign = -sign
+
+    # Release, and run the window counting the phase of the release as the first
     start = seq.cycle(sign, FAST)
+    sign = -sign
     if release == "p2":
         seq.level("pd", start + FAST / 2 - GAP, 0)
+        window -= 1
     else:
         seq.level("pd", seq.time - GAP, 0)
-    # Run to phase twelve, counting the phase of the release as the first
-    sign = -sign
-    for _ in range(11):
-        seq.cycle(sign)
-        sign = -sign
-    where = "2 ns before p2 rises" if release == "p2" else "2 ns before p1 rises"
-    note = f"fast mode, held references, 5 us of power-down with clocks running, release {where}"
-    if mode_change:
-        note = ("held references in fast mode, then low-power mode at 2.5 MS/s, power-down, "
-                f"mode and clock rate raised to fast while asleep, release {where}")
-    return seq, "200 ns of power-down at the start, then " + note
+    return seq.alternate(window, FAST, sign)
+
+
+def wake(windows, length=None):
+    # One warm-up and one pair of held references serve every case in turn. The held
+    # phases pull ctl2 off its level, so eight cycles settle it before the first sleep,
+    # whose level the recovery is measured against.
+    seq = Sequence()
+    seq.alternate(8)
+    seq.held_pair()
+    sign = seq.alternate(8, first=FULL)
+    cases = (("p2", False), ("p1", False), ("p2", True))
+    for (release, mode_change), window in zip(cases, windows):
+        sign = sleep(seq, sign, release, window, mode_change, length)
+    sleep_us = (SLEEP if length is None else length) * 1e6
+    notes = ["release 2 ns before p2 rises", "release 2 ns before p1 rises",
+             "low-power mode at 2.5 MS/s before the sleep, mode and clock rate raised to fast while asleep, "
+             "release 2 ns before p2 rises"]
+    cases = "; ".join(f"{note}, {window} phases" for note, window in zip(notes, windows))
+    return seq, (f"200 ns of power-down at the start, then fast mode, held references, and {len(windows)} "
+                 f"cases of {sleep_us:g} us of power-down with clocks running: {cases}")
 
 
 def startup(period):
@@ -185,9 +200,7 @@ def main(out_dir):
     write("transfer", *transfer(), out_dir)
     write("settle_fast", *settle(FAST), out_dir)
     write("settle_lp", *settle(SLOW), out_dir)
-    write("wake", *wake("p2"), out_dir)
-    write("wake_p1", *wake("p1"), out_dir)
-    write("wake_mode", *wake("p2", mode_change=True), out_dir)
+    write("wake", *wake(WAKE_WINDOWS), out_dir)
     write("startup", *startup(FAST), out_dir)
     write("startup_lp", *startup(SLOW), out_dir)
     write("supply_fast", steady(30, FAST), "fast mode, 200 ns of power-down, alternating full scale", out_dir)

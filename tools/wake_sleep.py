@@ -17,7 +17,9 @@ BENCH = "wake_sleep"
 CONFIG = "signoff/ophab.toml"
 DECK = os.path.join(ROOT, "benches", "records", "wake_sleep.sp")
 STIMULUS = os.path.join(ROOT, "build", "records", "wake_sleep.inc")
-FIGURES = ["err_pct", "err_phase", "held1_drift_mv", "held2_drift_mv"]
+# Give the recovery about four times the phases that the 5 us sleeps needed at ff_hot
+WINDOW = 40
+FIGURES = ["err_pct", "err_phase", "recovery_phase", "recovery_us", "held1_drift_mv", "held2_drift_mv"]
 
 
 class RecordError(Exception):
@@ -38,9 +40,8 @@ def pwl(points, scale):
     return "\n".join("+ " + " ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4))
 
 
-def write_stimulus():
-    stimgen.SLEEP = SLEEP
-    seq, _ = stimgen.wake("p2")
+def write_stimulus(path=STIMULUS):
+    seq, _ = stimgen.wake((WINDOW,), length=SLEEP)
     logic = lambda v: "{vdd}" if v else "0"
     lines = [f"* wake stimulus with {SLEEP * 1e6:g} us of power-down, typed by tools/wake_sleep.py",
              f"* ends at {seq.time * 1e9:.1f} ns"]
@@ -50,20 +51,20 @@ def write_stimulus():
                                               ("vmodes", "modes", seq.mode, logic, logic(seq.mode[0][1])),
                                               ("vids", "vid", seq.vid, lambda v: f"{v:g}", "0")):
         lines += [f"{source} {node} 0 dc {held} pwl(", pwl(points, scale) + " )"]
-    os.makedirs(os.path.dirname(STIMULUS), exist_ok=True)
-    with open(STIMULUS, "w") as handle:
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return seq.time
 
 
-def check_deck(end):
+def check_deck(end, deck=DECK):
     # Refuse a deck whose transient stops short of the stimulus
-    with open(DECK) as handle:
+    with open(deck) as handle:
         match = re.search(r"^tran\s+\S+\s+(\d+)n(\s+0\s+\S+)?\s*$", handle.read(), re.M)
     if not match:
-        raise RecordError(f"{DECK} has no 'tran STEP STOPn [0 MAXSTEP]' line")
+        raise RecordError(f"{deck} has no 'tran STEP STOPn [0 MAXSTEP]' line")
     if abs(float(match.group(1)) * 1e-9 - end) > 1e-9:
-        raise RecordError(f"{DECK} stops at {match.group(1)} ns, the stimulus ends at {end * 1e9:.1f} ns")
+        raise RecordError(f"{deck} stops at {match.group(1)} ns, the stimulus ends at {end * 1e9:.1f} ns")
 
 
 def run():
@@ -71,12 +72,20 @@ def run():
     print("wake_sleep: " + " ".join(command), file=sys.stderr, flush=True)
     result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     sys.stderr.write(result.stdout)
-    line = next((text for text in result.stdout.splitlines() if text.startswith(f"{BENCH} {CORNER}:")), "")
+    return parse(result.stdout, result.returncode), " ".join(command)
+
+
+def parse(output, returncode):
+    # Read the figures from the result line of the run
+    line = next((text for text in output.splitlines() if text.startswith(f"{BENCH} {CORNER}:")), "")
     values = dict(re.findall(r"(\w+)=(\S+?),?(?=\s|$)", line))
     missing = [name for name in FIGURES if name not in values]
-    if result.returncode != 0 or missing:
-        raise RecordError(f"the run printed no {', '.join(missing) or 'clean result'} (exit {result.returncode})")
-    return {name: float(values[name]) for name in FIGURES}, " ".join(command)
+    if returncode != 0 or missing:
+        raise RecordError(f"the run printed no {', '.join(missing) or 'clean result'} (exit {returncode})")
+    try:
+        return {name: float(values[name]) for name in FIGURES}
+    except ValueError:
+        raise RecordError(f"the result line holds a figure that is not a number: {line}") from None
 
 
 def report(values, command, where):
@@ -86,15 +95,20 @@ def report(values, command, where):
              f"Run by `make sleep` on {where}, with `{command}`.", "",
              "# Wake after a long sleep", "",
              f"The stage runs in fast mode with held references, sleeps for {SLEEP * 1e6:g} us with the clocks "
-             "running, and is released 2 ns before p2 rises, as in the wake testbench but with ten times its "
-             f"sleep. The corner is {CORNER}, where leakage is highest. The error is the worst of phases four to "
-             "twelve after release, in percent of the settled value. The drifts are the movement of the held "
-             "common-mode differences of CMFB1 (o1 against ctl1) and CMFB2 (outputs against ctl2) over the sleep.",
+             "running, and is released 2 ns before p2 rises, as in the wake case of the wake testbench but with "
+             f"ten times its sleep. The corner is {CORNER}, where leakage is highest. The run goes on for {WINDOW} "
+             "phases after release, and must be back within 1 mV of its pre-sleep ctl1, ctl2, vb1 and vb2 for "
+             "at least its last three. The error is the worst of every phase from the fourth to the end, in "
+             "percent of the settled value. The recovery is the first phase from which all four levels stay "
+             "within 1 mV. The drifts are the movement of the held common-mode differences of CMFB1 (o1 against "
+             "ctl1) and CMFB2 (outputs against ctl2) over the sleep.",
              "",
              "| figure | value | limit |",
              "|---|---|---|",
-             f"| error, phases 4 to 12 (%) | {error:.4f} | 0.1 |",
+             f"| error, phases 4 to {WINDOW} (%) | {error:.4f} | 0.1 |",
              f"| worst phase | {values['err_phase']:.0f} | |",
+             f"| recovery phase | {values['recovery_phase']:.0f} | |",
+             f"| recovery after release (us) | {values['recovery_us']:.3f} | |",
              f"| CMFB1 held drift (mV) | {values['held1_drift_mv']:.2f} | |",
              f"| CMFB2 held drift (mV) | {values['held2_drift_mv']:.2f} | |",
              ""]

@@ -22,11 +22,15 @@ xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
 .control
 set wr_singlescale
 set wr_vecnames
-save voutp voutn vid p2 pd xdut.o1p xdut.o1n xdut.ctl1 xdut.ctl2
-tran 0.5n 54504n 0 4n
+save voutp voutn vid p2 pd mode xdut.o1p xdut.o1n xdut.ctl1 xdut.ctl2 xdut.vb1 xdut.vb2
+tran 0.5n 57904n 0 4n
 let vod = v(voutp) - v(voutn)
 let h1 = (v(xdut.o1p) + v(xdut.o1n))/2 - v(xdut.ctl1)
 let h2 = (v(voutp) + v(voutn))/2 - v(xdut.ctl2)
-wrdata phases.txt vod vid p2 pd h1 h2
+let ctl1 = v(xdut.ctl1)
+let ctl2 = v(xdut.ctl2)
+let vb1 = v(xdut.vb1)
+let vb2 = v(xdut.vb2)
+wrdata phases.txt vod vid p2 pd mode h1 h2 ctl1 ctl2 vb1 vb2
 .endc
 .end

@@ -21,11 +21,43 @@ def times(path):
 def test_every_time_rises(tmp_path):
     # Past 10 us, 0.2 ns edges must stay apart in every source
     stimgen.main(str(tmp_path))
-    for name in ("wake_mode", "wake", "startup_lp"):
+    for name in ("wake", "startup_lp"):
         for series in times(tmp_path / f"{name}.inc"):
             assert all(later > earlier for earlier, later in zip(series, series[1:])), name
-    last = max(max(series) for series in times(tmp_path / "wake_mode.inc"))
-    assert last > 11000
+    last = max(max(series) for series in times(tmp_path / "wake.inc"))
+    assert last > 25000
+
+
+def edges(points):
+    rises = [time for (time, value), (_, before) in zip(points[1:], points) if value and not before]
+    falls = [time for (time, value), (_, before) in zip(points[1:], points) if before and not value]
+    return rises, falls
+
+
+def test_wake_deck_stops_with_its_stimulus():
+    seq, _ = stimgen.wake(stimgen.WAKE_WINDOWS)
+    with open(os.path.join(ROOT, "benches", "wake.sp")) as handle:
+        stop = re.search(r"^tran\s+\S+\s+(\d+)n", handle.read(), re.M)
+    assert stop and float(stop.group(1)) == pytest.approx(seq.time * 1e9, abs=0.01)
+
+
+def test_wake_cases():
+    # Three sleeps of 5 us, each window counted from the phase of the release
+    seq, _ = stimgen.wake((12, 11, 12))
+    rises, falls = edges(seq.pd)
+    assert len(rises) == 3 and len(falls) == 4
+    falls = falls[1:]
+    for rise, fall in zip(rises, falls):
+        assert 5e-6 <= fall - rise < 5.2e-6
+    p2_rises, _ = edges(seq.p2)
+    p1_rises, _ = edges(seq.p1)
+    for fall, edge, window, end in zip(falls, ("p2", "p1", "p2"), (12, 11, 12), rises[1:] + [seq.time]):
+        next_edge = min(time for time in (p2_rises if edge == "p2" else p1_rises) if time > fall)
+        assert next_edge - fall == pytest.approx(2e-9)
+        assert len([time for time in p2_rises if fall < time < end]) >= window
+    mode = [(time, value) for time, value in seq.mode]
+    assert [value for _, value in mode] == [1, 1, 0, 0, 1]
+    assert rises[1] < mode[2][0] < rises[2] < mode[4][0] < falls[2]
 
 
 def test_start_in_power_down(tmp_path):

@@ -178,3 +178,7 @@ The boosted CMFB gate lines peaked at 1.69 V (cmrh) and 1.75 V (cmxh) at ff_hot,
 
 With the extracted core CI took 264.5 CPU minutes (clean clone of 4475d91) against the aim of 200. The second attempt set ngspice's usual tolerance of 1e-3 in the decks that read averages or levels at the end of a phase (transfer, offset, the supply decks and the loop transients), gave settle_fast 4 ns steps through its held phases, cut the transfer deck to four warm-up cycles and two cycles a level, and ended the wake decks at phase twelve. The figures moved by little at tt (gain 1.9967 against 1.997, offset of two samples within 0.002 mV, idd_fast 0.581 against 0.5806 mA, loop_fast 67.72 against 67.71 degrees; signoff sim of each bench at tt). Shorter warm-ups elsewhere moved the figures and were not kept: settle_fast with four alternating cycles read 0.0325 % at ss_hot against 0.0385 % with six, the wake decks with four cycles before their held references read 0.0058 % at tt against 0.00097 %, and loop_fast with 12 cycles moved pm_fast by 0.9 degrees at ss_cold, because the common modes are still settling there. The CI run of 8803ba9 then took 224.9 CPU minutes, with the new boost testbench, the larger replica and make ron and make sleep running beside it. The three wake decks cost about 37 minutes each, half of it in their 5 us of sleep, where the bench's next-stage switches still switch every period.
 
+
+## Wake recovery measured against an unsettled level
+
+The first cut of the single wake testbench kept two cycles between the held references and the first sleep, as the wake deck had. At ff_hot its wake case never came back within 1 mV in 40 phases after release: ctl2 settled 0.97 and 1.73 mV (the two input signs) from its pre-sleep level and stayed there (signoff sim wake at ff_hot, 40-phase windows). The held phases stop the CMFB2 refresh for 1 us each and pull ctl2 off its level, so two cycles later it still sat 1.1 to 1.8 mV above the 0.2400 V that the other cases found before their sleeps. At tt the same offset was 0.2 to 0.3 mV and the case passed. Eight cycles now follow the held references, so the first sleep starts from a settled ctl2.
