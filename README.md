@@ -90,6 +90,16 @@ The drawn core alone, from signoff/ophab_amp.toml in the same run (verdict PASS,
 
 Every binding row of the stage is met at all four corners in that run, and signoff/ophab.toml ends OPEN only on rows that stand in signoff/pending (the model and the ready logic, not built yet, and the Miller compensation fault, which the design tolerates). signoff/ophab_amp.toml ends with SIGNOFF PASS: DRC, LVS and extraction of the three drawn blocks, amp_pm and the planted layout fault. The wake decks also print the drift of the held CMFB voltages over the 5 us of power-down. CMFB1 holds within 0.9 mV at every corner in that run, and CMFB2 reads up to 14.7 mV (wake) and 56.7 mV (wake_mode) at ff_hot, against the 5 mV of the plan, which stands in signoff/pending as held_charge. CI took 224.9 CPU minutes, still over the aim of 200 (ci_cpu in signoff/pending). make ron and make sleep ran beside it on the same machine for most of the run, so its figures read somewhat above a run alone. After commit 8803ba9 only documents, records and one tidy-up of meas/boost.py changed; the tidy-up gives the same figures on that run's ff_hot boost folder and passes make test, and was not run through CI.
 
+Since that run the three wake decks are one wake testbench (benches/wake.sp). It shares one warm-up and one pair of held references among the wake, wake_release_p1 and wake_mode_change cases, which it runs in turn. Each case runs 14, 12 or 22 phases after its release, at least twice the phase at which ctl1, ctl2, vb1 and vb2 came back within 1 mV of their levels before its sleep, and fails if they are not back for its last three phases. Each level is compared at the sampling instant of a phase with the level in the last phase of the same input sign before the sleep, and in the mode case with the last fast-mode phases before its low-power cycles. Every phase from the fourth to the end of the case is judged. One `signoff sim signoff/ophab.toml wake --corner tt,ff_hot --samples 0` run on commit 8f5abbb gave these figures:
+
+| case | tt (%) | tt recovery phase | ff_hot (%) | ff_hot recovery phase | CMFB2 held drift at ff_hot (mV) |
+|---|---|---|---|---|---|
+| wake | 0.002562 | 4 | 0.004657 | 5 | 14.9 |
+| wake_release_p1 | 0.002527 | 3 | 0.004655 | 4 | 0.64 |
+| wake_mode_change | 0.007219 | 9 | 0.006409 | 10 | 54.7 |
+
+The testbench ran for 2122 s at tt and 2064 s at ff_hot, side by side on a machine that other runs shared, against 533, 558 and 568 s for the three decks at tt in the table below. It takes 63103 time points at tt. At the points per microsecond of each part of a longer trial of this testbench, the three decks come to about 67000, so it costs about a tenth less, because each case now runs to its recovery with margin. The 15 us of sleep take half of its points, because the clocks and the next-stage switches keep running asleep.
+
 ## Running it
 
 On a fresh machine with the PDK, xschem, ngspice and signoff installed, the main job runs fast-mode settling at typical and writes its plot to `doc/settle_fast_tt.png` (the plot needs NumPy and matplotlib):

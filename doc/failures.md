@@ -181,4 +181,4 @@ With the extracted core CI took 264.5 CPU minutes (clean clone of 4475d91) again
 
 ## Wake recovery measured against an unsettled level
 
-The first cut of the single wake testbench kept two cycles between the held references and the first sleep, as the wake deck had. At ff_hot its wake case never came back within 1 mV in 40 phases after release: ctl2 settled 0.97 and 1.73 mV (the two input signs) from its pre-sleep level and stayed there (signoff sim wake at ff_hot, 40-phase windows). The held phases stop the CMFB2 refresh for 1 us each and pull ctl2 off its level, so two cycles later it still sat 1.1 to 1.8 mV above the 0.2400 V that the other cases found before their sleeps. At tt the same offset was 0.2 to 0.3 mV and the case passed. Eight cycles now follow the held references, so the first sleep starts from a settled ctl2.
+The first cut of the single wake testbench kept two cycles between the held references and the first sleep, as the wake deck had. At ff_hot its wake case never came back within 1 mV in 40 phases after release: ctl2 settled 0.97 and 1.73 mV (the two input signs) from its pre-sleep level and stayed there (signoff sim wake at ff_hot, 40-phase windows). The held phases stop the CMFB2 refresh for 1 us each and pull ctl2 off its level, so two cycles later it still sat 1.1 to 1.8 mV above the 0.2400 V that the other cases found before their sleeps. At tt the same offset was 0.2 to 0.3 mV and the case passed. Eight cycles now follow the held references, so the first sleep starts from a settled ctl2, and the wake case at ff_hot is back within 1 mV from phase 5 (signoff sim wake at tt and ff_hot).
