@@ -191,3 +191,6 @@ The fixed level is a current into a poly resistor in ophab_bias. The first cut m
 With vclamp fixed, the clamps on the lines themselves conducted from vdd into each line while it was off, since vdd then sat more than a threshold above their gates. supply_pd read 3.34 mA at ff_hot, from the first point on. Those two clamps are removed, and the boost-node clamps hold the lines through their pull-ups, with the turn-off kick now taken by the early pull-downs.
 
 The bootstrapped switches joined the testbench at the top of their signal range. The cascode MOFF2 carried a + vdd - vth across drain and source while on, 1.64 V at ss_cold and 1.32 V. A PMOS now holds its source node at vdd while on, and MOFF1 at 0.5 um lets that node fall no faster than the gate at turn-off, which brought the transient from 1.57 V (MOFF1 at 1 um) to 1.49 V. The gate of a bootstrapped switch reaches 2.10 V against vss there, so MOFF2's drain junction and the conducting devices' gate-to-bulk voltage are printed apart (see the boost rows).
+## Wake recovery measured against an unsettled level
+
+The first cut of the single wake testbench kept two cycles between the held references and the first sleep, as the wake deck had. At ff_hot its wake case never came back within 1 mV in 40 phases after release: ctl2 settled 0.97 and 1.73 mV (the two input signs) from its pre-sleep level and stayed there (signoff sim wake at ff_hot, 40-phase windows). The held phases stop the CMFB2 refresh for 1 us each and pull ctl2 off its level, so two cycles later it still sat 1.1 to 1.8 mV above the 0.2400 V that the other cases found before their sleeps. At tt the same offset was 0.2 to 0.3 mV and the case passed. Eight cycles now follow the held references, so the first sleep starts from a settled ctl2, and the wake case at ff_hot is back within 1 mV from phase 5 (signoff sim wake at tt and ff_hot).
