@@ -107,7 +107,7 @@ spread: netlists layout
 	$(PYTHON) tools/branch_spread.py doc/branch_spread.md
 
 crossings: netlists layout
-	$(PYTHON) tools/record.py records/crossings.toml doc/crossings.md bsw scnet clkgen settle_fast loop_fast
+	$(PYTHON) tools/record.py records/crossings.toml doc/crossings.md bsw scnet clkgen boost settle_fast loop_fast
 
 mismatch: netlists layout
 	$(PYTHON) tools/record.py records/mismatch.toml doc/lp_mismatch.md settle_lp loop_lp --corners tt,ss_cold --samples 10

@@ -25,14 +25,14 @@ def corners_of(path, names):
     return [by_name[name] for name in names]
 
 
-def spread(texts):
-    # Give one figure as printed, and samples as their range and count
+def spread(texts, kind="samples"):
+    # Give one figure as printed, and samples or supply points as their range and count
     if not texts:
         return "no figure"
     if len(texts) == 1:
         return texts[0]
     numbers = sorted(float(text) for text in texts)
-    return f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(numbers)} samples)"
+    return f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(numbers)} {kind})"
 
 
 def main(argv):
@@ -89,10 +89,14 @@ def main(argv):
     for entry in values:
         if entry["row"] not in rows:
             rows.append(entry["row"])
-    found = {}
+    # A row with an 'at' sweep is placed as "corner vdd=1.32", so group its points under the corner
+    found, kinds = {}, {}
     for entry in values:
-        corner = entry["where"].split(" sample ")[0]
+        place = entry["where"].split(" sample ")[0]
+        corner = place.split(" ")[0]
         found.setdefault((entry["row"], corner), []).append(entry["value"])
+        if " sample " not in entry["where"] and place != corner:
+            kinds[entry["row"], corner] = "supply points"
     problems = [line for line in run.stdout.splitlines() + run.stderr.splitlines()
                 if line.startswith("row ") and ", met" not in line]
 
@@ -115,7 +119,8 @@ def main(argv):
               "| row | " + " | ".join(corner["name"] for corner in corners) + " |",
               "|---|" + "---|" * len(corners)]
     for row in rows:
-        cells = [spread(found.get((row, corner["name"]), [])) for corner in corners]
+        cells = [spread(found.get((row, corner["name"]), []), kinds.get((row, corner["name"]), "samples"))
+                 for corner in corners]
         lines.append(f"| {row} | " + " | ".join(cells) + " |")
     # Give the figures of rows that signoff left out because a run at some corner gave none
     printed = []
