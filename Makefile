@@ -112,9 +112,9 @@ crossings: netlists layout
 mismatch: netlists layout
 	$(PYTHON) tools/record.py records/mismatch.toml doc/lp_mismatch.md settle_lp loop_lp --corners tt,ss_cold --samples 10
 
-# CPU table from a whole run: make cputime RUN="folders" WALL=s CPU=s NAME="the run"
+# CPU table from a whole run: make cputime RUN="folders" WALL=s CPU=s CORES=n FACTOR=f NAME="the run"
 cputime:
-	$(PYTHON) tools/cputime.py $(RUN) --wall $(WALL) --cpu $(CPU) --name "$(NAME)"
+	$(PYTHON) tools/cputime.py $(RUN) --wall $(WALL) --cpu $(CPU) --cores $(CORES) --factor $(FACTOR) --name "$(NAME)"
 
 # README table of results from the last whole signoff run
 results:
