@@ -29,10 +29,10 @@ The amplifier is a hybrid class A/AB OTA. A PMOS-input folded cascode drives a c
 |---|---|
 | ophab_ota | PMOS input pair, folded cascode, class AB drivers and mirrors, Ahuja capacitors, Mc1 and Mc2 with their power-down source switch, power-down clamps |
 | ophab_cmfb1, ophab_cmfb2 | sense and refresh capacitors, switches gated from the boosted lines (NMOS only toward vb1 and vb2), charge-cancelling dummies |
-| ophab_bias | mode-scaled bias from iref with cascoded diodes and legs, a second tail diode in low-power mode, replica level vref1, full-size first-stage replica that gives the CMFB1 reference vb1, vcmi follower, vcmo divider, power-down pulls, loop-break pins for the bias loop testbench |
-| ophab_bsw | bootstrapped NMOS switch for every mid-supply signal switch |
+| ophab_bias | mode-scaled bias from iref with cascoded diodes and legs, a second tail diode in low-power mode, replica level vref1, full-size first-stage replica that gives the CMFB1 reference vb1, vcmi follower, vcmo divider, the clamp level vclamp of the boosted lines from a fixed current into a poly resistor, power-down pulls, loop-break pins for the bias loop testbench |
+| ophab_bsw | bootstrapped NMOS switch for every mid-supply signal switch, its turn-off cascode held at vdd while on |
 | ophab_scnet | Cs, Cf and the switches that reset the summing nodes to vcmi |
-| ophab_clkgen | early and late phases, refresh hold after release counted in six static latches, boosted CMFB gate lines with clamps under the kit's rating, mode synchroniser of four static latches loaded from the pin while asleep, bias gate behind an RC delay |
+| ophab_clkgen | early and late phases, refresh hold after release counted in six static latches, boosted CMFB gate lines clamped to a level from ophab_bias that does not follow vdd, with early pull-downs, mode synchroniser of four static latches loaded from the pin while asleep, bias gate behind an RC delay |
 | ophab (top/ophab.spice) | hand-written top level, with ophab_core exposing the loop-break points for the loop benches |
 
 ## Using the stage
