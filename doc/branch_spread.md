@@ -4,11 +4,11 @@
 
 Operating points of ophab_ota with ophab_bias (the bias_op testbench) over 30 fixed-seed mismatch samples, run through signoff at each corner on the schematics, with the differential loop replaced by an ideal stand-in and each CMFB by its switched-capacitor law at DC, so that o1 moves with ctl1 - vb1 as it does in the stage. Mc1 carries I9 - I15, so its spread is that of the class AB branch, and design review R9 asks for a mean of at least four sigma in low-power mode.
 
-Run by `make spread` on commit 7326a36, 2026-12-26.
+Run by `make spread` on commit 359092a, 2026-12-26.
 
 | corner | mode | ctl1 - vb1 sigma (mV) | I9 mean (uA) | Mc1 mean (uA) | Mc1 sigma (uA) | mean / sigma | Mc1 lowest (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | fast | 10.5 | 156.4 | 63.4 | 10.47 | 6.1 | 43.0 |
-| tt | low power | 5.7 | 44.7 | 14.4 | 3.08 | 4.7 | 9.3 |
-| ss_cold | fast | 10.6 | 146.3 | 67.4 | 12.41 | 5.4 | 43.6 |
-| ss_cold | low power | 5.9 | 40.1 | 16.5 | 3.91 | 4.2 | 9.9 |
+| tt | fast | 11.1 | 157.9 | 65.0 | 11.44 | 5.7 | 46.5 |
+| tt | low power | 6.1 | 45.2 | 15.1 | 2.89 | 5.2 | 11.3 |
+| ss_cold | fast | 11.6 | 148.3 | 69.2 | 13.93 | 5.0 | 48.0 |
+| ss_cold | low power | 6.5 | 40.8 | 17.2 | 3.86 | 4.4 | 12.3 |
