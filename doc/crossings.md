@@ -2,9 +2,9 @@
 
 # Crossing corners
 
-Each block's shortest bench and the fast-mode stage benches are run once at the crossings that the specification's ranges allow beside the four locked corners, with ophab_ota, ophab_cmfb1 and ophab_cmfb2 extracted from their layouts and the other blocks as schematics with estimated wire loads and no mismatch. The stage rows are held to the specification's limits, the block rows to their design targets.
+Each block's shortest bench and the fast-mode stage benches are run once at the crossings that the specification's ranges allow beside the four locked corners, with ophab_ota, ophab_cmfb1 and ophab_cmfb2 extracted from their layouts, each device's fingers merged, and the other blocks as schematics with estimated wire loads and no mismatch. The stage rows are held to the specification's limits, the block rows to their design targets, and the two rows of the boost testbench run at 1.08 and 1.32 V at each corner, as they do in CI.
 
-Run on commit c7694ac, 2026-12-25: `signoff sim records/crossings.toml bsw scnet clkgen settle_fast loop_fast --corner ss_cold_high,ss_cold_bcs,ss_hot_bcs,ff_hot_low,ff_hot_wcs,ff_cold --samples 0 -j 3`, exit 0.
+Run on commit fe7aa39, 2026-12-26: `signoff sim records/crossings.toml bsw scnet clkgen boost settle_fast loop_fast --corner ss_cold_high,ss_cold_bcs,ss_hot_bcs,ff_hot_low,ff_hot_wcs,ff_cold --samples 0 -j 4`, exit 0.
 
 | corner | MOS | vdd (V) | temperature (C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -19,44 +19,48 @@ Run on commit c7694ac, 2026-12-25: `signoff sim records/crossings.toml bsw scnet
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| fast mode, full-scale differential output step, error 40 ns into amplification against the same phase held 1 us | at most 0.1 | 0.030662 | % | ss_cold_bcs | 0.00055362 | 0.030662 | met on the schematic |
-| differential loop phase margin at the gain-of-two feedback factor, fast mode | at least 55 | 63.305 | deg | ff_cold | 63.305 | 69.01 | met on the schematic |
-| first-stage common-mode loop phase margin, fast mode | at least 45 | 87.363 | deg | ss_cold_bcs | 87.363 | 95.963 | met on the schematic |
-| second-stage common-mode loop phase margin, fast mode | at least 45 | 108.62 | deg | ss_cold_high | 108.62 | 115.47 | met on the schematic |
-| open-loop differential DC gain, fast mode | at least 66 | 62.935 | dB | ff_hot_low | 62.935 | 71.855 | missed on the schematic (stretch) |
-| first-stage common-mode loop phase margin in the p1 state, fast mode | at least 45 | 93.257 | deg | ss_cold_bcs | 93.257 | 97.519 | met on the schematic |
-| second-stage common-mode loop phase margin in the p1 state, where the outputs drive only Cf and the CMFB2 sense capacitors, fast mode | at least 45 | 119.57 | deg | ss_cold_high | 119.57 | 125.24 | met on the schematic |
-| bootstrapped switch on-resistance at 0.9 V, the top of the signal range | at most 300 | 257.81 | ohm | ss_cold_bcs | 105.67 | 257.81 | met on the schematic |
-| capacitor network gain around a two-stage stand-in amplifier | at least 1.96, at most 2.04 | 1.9973 | V/V | ss_hot_bcs | 1.9973 | 1.9993 | met on the schematic |
-| late p1 opens after the early p1, for bottom-plate sampling | at least 0.2 | 0.4114 | ns | ff_cold | 0.4114 | 0.97236 | met on the schematic |
-| non-overlap between the p1 and p2 switch lines | at least 0.5 | 1.2031 | ns | ss_hot_bcs | 1.2031 | 1.6703 | met on the schematic |
-| non-overlap between the CMFB refresh and sharing lines | at least 0.05 | 0.15014 | ns | ff_cold | 0.15014 | 0.37821 | met on the schematic |
-| refresh held at least 300 ns after a release just before p1 | at least 300 | 300.93 | ns | ff_cold | 300.93 | 301.48 | met on the schematic |
+| fast mode, full-scale differential output step, error 40 ns into amplification against the same phase held 1 us | at most 0.1 | 0.014063 | % | ss_hot_bcs | 0.00051775 | 0.014063 | met on the schematic |
+| differential loop phase margin at the gain-of-two feedback factor, fast mode | at least 55 | 62.516 | deg | ff_cold | 62.516 | 69.473 | met on the schematic |
+| first-stage common-mode loop phase margin, fast mode | at least 45 | 87.269 | deg | ss_cold_bcs | 87.269 | 95.072 | met on the schematic |
+| second-stage common-mode loop phase margin, fast mode | at least 45 | 107.62 | deg | ss_cold_bcs | 107.62 | 115.8 | met on the schematic |
+| open-loop differential DC gain, fast mode | at least 66 | 62.913 | dB | ff_hot_low | 62.913 | 71.796 | missed on the schematic (stretch) |
+| first-stage common-mode loop phase margin in the p1 state, fast mode | at least 45 | 93.258 | deg | ss_cold_bcs | 93.258 | 96.832 | met on the schematic |
+| second-stage common-mode loop phase margin in the p1 state, where the outputs drive only Cf and the CMFB2 sense capacitors, fast mode | at least 45 | 119.48 | deg | ss_cold_high | 119.48 | 125.45 | met on the schematic |
+| highest voltage over a wake and a few fast-mode cycles of the boosted CMFB gate lines and their boost nodes, and the gate-source, gate-drain and gate-bulk voltages of every device on them and on the bootstrapped nodes of an o1 and an output switch, against the 1.6 V rating of the kit's low-voltage MOS; the gate-bulk voltage of a bootstrapped switch's conducting devices is printed apart, because their inverted channel holds the oxide at about vdd | at most 1.6 | 1.4762 | V | ss_cold_high vdd=1.32 | 1.1655 | 1.4762 | met on the schematic |
+| highest voltage of the boosted CMFB gate lines and their boost nodes, and the drain-source voltage of every device on them and on the bootstrapped switch nodes, against the 1.5 V drain-source maximum of the kit's low-voltage MOS | at most 1.5 | 1.4889 | V | ss_cold_high vdd=1.32 | 1.1387 | 1.4889 | met on the schematic |
+| bootstrapped switch on-resistance at 0.9 V, the top of the signal range | at most 300 | 237.81 | ohm | ss_cold_bcs | 101.83 | 237.81 | met on the schematic |
+| capacitor network gain around a two-stage stand-in amplifier | at least 1.96, at most 2.04 | 1.9978 | V/V | ss_hot_bcs | 1.9978 | 1.9993 | met on the schematic |
+| late p1 opens after the early p1, for bottom-plate sampling | at least 0.2 | 0.40991 | ns | ff_cold | 0.40991 | 0.96928 | met on the schematic |
+| non-overlap between the p1 and p2 switch lines | at least 0.5 | 1.2828 | ns | ss_hot_bcs | 1.2828 | 1.7042 | met on the schematic |
+| non-overlap between the CMFB refresh and sharing lines | at least 0.05 | 0.2129 | ns | ff_cold | 0.2129 | 0.58686 | met on the schematic |
+| refresh held at least 300 ns after a release just before p1 | at least 300 | 300.94 | ns | ff_cold | 300.94 | 301.49 | met on the schematic |
 | clock edges while asleep | at most 0 | 0 |  | ss_cold_high | 0 | 0 | met on the schematic |
 | switch and bias lines out of their state while asleep or held | at most 0 | 0 |  | ss_cold_high | 0 | 0 | met on the schematic |
-| bias gated only after every switch line has settled at pd entry | at least 0.5 | 0.89277 | ns | ff_cold | 0.89277 | 2.0316 | met on the schematic |
+| bias gated only after every switch line has settled at pd entry | at least 0.5 | 1.0727 | ns | ss_hot_bcs | 1.0727 | 4.5686 | met on the schematic |
 
 ## Figures by corner
 
 | row | ss_cold_high | ss_cold_bcs | ss_hot_bcs | ff_hot_low | ff_hot_wcs | ff_cold |
 |---|---|---|---|---|---|---|
-| settle_fast | 0.00400206 | 0.0306619 | 0.0198399 | 0.008676 | 0.00567571 | 0.000553617 |
-| pm_fast | 67.872 | 67.4829 | 69.0102 | 66.5094 | 66.4784 | 63.3049 |
-| cm1_pm_fast | 89.4237 | 87.3633 | 90.6836 | 94.1969 | 95.9627 | 90.6069 |
-| cm2_pm_fast | 108.625 | 108.807 | 112.165 | 115.472 | 112.783 | 114.182 |
-| dc_gain_fast | 71.8549 | 69.1111 | 63.6211 | 62.9347 | 65.6712 | 71.0862 |
-| cm1_pm_p1_fast | 93.7366 | 93.257 | 96.2711 | 97.5187 | 97.4313 | 93.9254 |
-| cm2_pm_p1_fast | 119.571 | 124.391 | 124.69 | 125.238 | 120.832 | 123.209 |
-| bsw_ron | 114.601 | 257.812 | 254.309 | 191.946 | 123.4 | 105.67 |
-| scnet_gain | 1.99926 | 1.99801 | 1.99735 | 1.99802 | 1.99895 | 1.99857 |
-| clk_lag | 0.558302 | 0.879268 | 0.972357 | 0.671939 | 0.509235 | 0.411403 |
-| clk_gap | 1.52992 | 1.30292 | 1.20315 | 1.47144 | 1.58998 | 1.67027 |
-| clk_cm_gap | 0.222986 | 0.37821 | 0.369266 | 0.225585 | 0.162843 | 0.150143 |
-| clk_hold | 301.076 | 301.479 | 301.46 | 301.154 | 300.972 | 300.932 |
+| settle_fast | 0.000642302 | 0.000517749 | 0.0140633 | 0.00861436 | 0.00715618 | 0.00113357 |
+| pm_fast | 67.5662 | 65.5662 | 69.4729 | 66.9328 | 66.916 | 62.5159 |
+| cm1_pm_fast | 89.0424 | 87.2695 | 90.0992 | 93.4447 | 95.0721 | 90.3746 |
+| cm2_pm_fast | 108.669 | 107.623 | 112.424 | 115.799 | 113.052 | 114.142 |
+| dc_gain_fast | 71.7963 | 69.2349 | 63.5557 | 62.9129 | 65.691 | 71.0311 |
+| cm1_pm_p1_fast | 93.4052 | 93.2583 | 95.8675 | 96.8316 | 96.6527 | 93.6071 |
+| cm2_pm_p1_fast | 119.483 | 123.386 | 124.722 | 125.451 | 120.969 | 123.066 |
+| boost_peak | 1.332 to 1.476 (2 supply points) | 1.255 to 1.467 (2 supply points) | 1.198 to 1.423 (2 supply points) | 1.165 to 1.409 (2 supply points) | 1.201 to 1.41 (2 supply points) | 1.202 to 1.43 (2 supply points) |
+| boost_line | 1.332 to 1.489 (2 supply points) | 1.284 to 1.463 (2 supply points) | 1.208 to 1.389 (2 supply points) | 1.139 to 1.384 (2 supply points) | 1.201 to 1.374 (2 supply points) | 1.223 to 1.397 (2 supply points) |
+| bsw_ron | 110.114 | 237.807 | 237.477 | 182.104 | 120.129 | 101.829 |
+| scnet_gain | 1.99927 | 1.99831 | 1.99785 | 1.99827 | 1.99909 | 1.99858 |
+| clk_lag | 0.557412 | 0.875595 | 0.969278 | 0.669552 | 0.507768 | 0.409908 |
+| clk_gap | 1.57471 | 1.38736 | 1.28275 | 1.52563 | 1.62928 | 1.70421 |
+| clk_cm_gap | 0.326415 | 0.586861 | 0.55336 | 0.324589 | 0.236908 | 0.2129 |
+| clk_hold | 301.098 | 301.488 | 301.473 | 301.159 | 300.985 | 300.939 |
 | clk_quiet | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | clk_states | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| clk_bias_order | 1.0364 | 1.43642 | 2.03161 | 1.62147 | 1.29523 | 0.892775 |
+| clk_bias_order | 4.56858 | 2.42481 | 1.07268 | 1.12968 | 2.91845 | 2.15624 |
 
 ## Rows not met
 
-- row dc_gain_fast, missed on the schematic: 62.9347 dB (at least 66) at ff_hot_low; 6 values from 62.935 to 71.855, 3 outside
+- row dc_gain_fast, missed on the schematic: 62.9129 dB (at least 66) at ff_hot_low; 6 values from 62.913 to 71.796, 3 outside
