@@ -25,7 +25,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R3
      - In an operating point of the p2 state ctl1, ctl2 and the summing nodes touch only capacitors and open switches, so leakage places them and the loop margins come from a wrong bias.
      - high
-     - The loop benches hold each switched-capacitor node with a DC path to its converged value (1 Mohm in series with 1e12 H, open in the transient), with the CMFB charge offsets measured at the end of the transient, and force the clock logic to its p2 state. At ss_cold the held operating point still does not converge, so the loop rows there stay listed.
+     - The loop benches hold each switched-capacitor node with a DC path to its converged value (1 Mohm in series with 1e12 H, open in the transient), with the CMFB charge offsets measured at the end of the transient, and force the clock logic to its p2 state. The held operating points converge at every corner, ss_cold included, since the decks start in power-down and seed them from their own transient (L2).
      - loop_fast and loop_lp fail when the AC operating point is more than 5 mV from the clocked transient at o1, the outputs, ctl1 or ctl2 (figure op_diff_mv).
    * - R4
      - A bench whose iref mirror and clock buffers share vdd reads at least 11 uA at power-down against the 5 uA limit.
@@ -55,7 +55,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R9
      - Mc1 and Mc2 only sink, so when I15 exceeds I9 by more than the standing current of Mc the output common mode leaves its range, about one sample in seven in low-power mode with Mc at a quarter of the branch.
      - medium
-     - Mc1 and Mc2 stand at 61 uA in fast mode and 12.5 uA in low-power mode at tt (mirror ratio 2.5, L = 0.4 um mirror devices to cut the spread). The spread of ctl1 - vb1, which CMFB1 carries onto o1, came mostly from the quarter-size vb1 replica, which is now a full-size half of the folded cascode, and in low-power mode MT2 carries two thirds of the tail. ``make spread`` (30 fixed-seed samples of the bias_op testbench through signoff sim, with each CMFB replaced by its switched-capacitor law) reads a mean of 4.7 sigma at tt and 4.2 sigma at ss_cold in low-power mode, so the four-sigma aim is met. The earlier 5.0 sigma came from stand-ins with a gain of 20 and did not hold.
+     - Mc1 stands at a mean of 65.0 uA in fast mode and 15.1 uA in low-power mode at tt over 30 samples (mirror ratio 2.5, L = 0.4 um mirror devices to cut the spread). The spread of ctl1 - vb1, which CMFB1 carries onto o1, came mostly from the quarter-size vb1 replica, which is now a full-size half of the folded cascode, and in low-power mode MT2 carries two thirds of the tail. ``make spread`` (30 fixed-seed samples of the bias_op testbench through signoff sim, with each CMFB replaced by its switched-capacitor law) reads a mean of 5.2 sigma at tt and 4.4 sigma at ss_cold in low-power mode on commit 359092a, so the four-sigma aim is met. The earlier 5.0 sigma came from stand-ins with a gain of 20 and did not hold.
      - ``make spread`` writes ``doc/branch_spread.md``. ``make mismatch`` writes ``doc/lp_mismatch.md`` (settle_lp and loop_lp over 10 samples at tt and ss_cold, on the extracted core), which meets every row in all 20 samples on commit e2d02d6, pm_lp at 66.9 degrees at least.
    * - R10
      - The CPU time of the longest runs was not costed, and a held reference per wake phase would cost about 80 us of simulation per corner.
@@ -90,8 +90,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - L1
      - The CMFB transmission gates read 250 to 265 kohm at ss_cold over 0.43 to 0.55 V, so their time constant with 200 fF is longer than a fast p1 and settle_fast carries a slow tail there.
      - high
-     - A gate-boosted version that took its charge from vb1 and vb2 kicked them at every edge and was taken out again. Every NMOS of the CMFB refresh and sharing switches is now gated from boosted lines (cmrh, cmxh) that ophab_clkgen makes from vdd, and the vb1 and vb2 refresh switches are NMOS only (doc/failures.md). The lines are clamped under the kit's 1.6 V rating (row boost_peak). Every path meets at ss_cold, but at ff_hot the clamps hold the lines near vdd and the vb1 path is slow, which is listed as cmfb_refresh_ff_hot.
-     - ``make ron`` judges every CMFB path against a seventh of the fast p1, through signoff sim at the four corners (doc/switch_ron.md). settle_fast at ss_cold and boost_peak at every corner in CI.
+     - A gate-boosted version that took its charge from vb1 and vb2 kicked them at every edge and was taken out again. Every NMOS of the CMFB refresh and sharing switches is now gated from boosted lines (cmrh, cmxh) that ophab_clkgen makes from vdd, and the vb1 and vb2 refresh switches are NMOS only (doc/failures.md). The lines are clamped to a level that does not follow vdd, at 1.5 V or less (rows boost_peak and boost_line, D1). Every path meets at ss_cold, but at tt and ff_hot the clamp level sits below vdd, the lines stay at vdd and the vb1 path is slow, which is listed as cmfb_refresh_tt_ff_hot.
+     - ``make ron`` judges every CMFB path against a seventh of the fast p1, through signoff sim at the four corners (doc/switch_ron.md). settle_fast at ss_cold, and boost_peak and boost_line at every corner in CI.
    * - L2
      - Every transient deck started by source stepping from arbitrary CMFB charges, and at ss_cold settle_lp and the held loop operating point had no solution.
      - high
@@ -152,6 +152,36 @@ The plan was reviewed before design by reviewers who had only the specification 
      - high until measured
      - With the defined start the step is monotonic, and loop_fast reads 70.4 degrees at ss_cold, so the differential margin needed no repair. The first-stage CM loop there was positive at DC through the tail's output conductance, which the 1 um tail devices removed (doc/failures.md).
      - settle_fast and loop_fast at ss_cold, loop_lp at ss_cold (74.6 degrees).
+   * - D1
+     - At 1.32 V the boosted CMFB lines passed the kit's rating (1.775 V on cmxh at ss_cold, 1.62 V at ss_hot and tt), because the clamp gate followed vdd and the clamp added a threshold that grows in the cold. No row read a drain-source voltage or the bootstrapped switches.
+     - high
+     - ophab_bias makes the clamp gate vclamp from two cascoded units of the iref mirror into a 172 kohm poly resistor, so it does not follow vdd. ophab_clkgen pulls each line down one gate before its inverted phase rises, drives each boost capacitor through 40 kohm, and has no clamp from the lines to vdd. In ophab_bsw a PMOS holds the turn-off cascode's source at vdd while on, and MOFF1 is 0.5 um (doc/failures.md). At tt and ff_hot the clamp level then sits below vdd, so the lines stay at vdd there and the NMOS-only refresh from vb1 is slow at tt too (listed as cmfb_refresh_tt_ff_hot). The gate of a conducting bootstrapped switch sits at its input plus vdd, 2.10 V against vss at ss_cold and 1.32 V, which its inverted channel keeps off the oxide (stated in the cell), and the drain junction of MOFF2 sees the same. The kit's cards give the same 1.6 V VDB_MAX to their 3.3 V devices, whose drains reach 3.0 V over a grounded bulk in normal use, so the junction pairs are printed and not held to it.
+     - boost_peak (gate-source, gate-drain, gate-bulk at most 1.6 V) and boost_line (lines, boost nodes and every drain-source voltage at most 1.5 V) at 1.08 and 1.32 V at every corner in CI, with an o1 and an output switch in the boost testbench at the top of their range. ``make ron`` on 6f71963 reads the CMFB paths at ss_cold at 4.62, 5.40 and 6.69 ns at most, against 6.71 ns.
+   * - D2
+     - The wake decks ended at phase twelve, so the wake rows judged nine phases while the CMFB2 charge still moved.
+     - medium
+     - One wake testbench runs the wake, release-before-p1 and mode-change cases in turn, each until ctl1, ctl2, vb1 and vb2 are back within 1 mV of their levels before its sleep, with at least twice the recovery phase found at tt and ff_hot, and judges every phase from the fourth to its end. A case that is not back for its last three phases fails.
+     - The wake rows in CI print the recovery phase and time of each case. ``make sleep`` judges the 50 us sleep the same way, over 40 phases.
+   * - D3
+     - The crossings record predated the boost and had no boost testbench.
+     - medium
+     - ``make crossings`` runs the boost testbench too, with its rows at both supplies.
+     - doc/crossings.md on commit fe7aa39: every binding and block row met at the six crossings, boost_line at 1.489 V at most (ss_cold and 1.32 V). The stretch row dc_gain_fast reads 62.9 to 65.6 dB at ss_hot_bcs, ff_hot_low and ff_hot_wcs.
+   * - D4
+     - CI took about 215 minutes on two cores of the slowest machine against 120.
+     - high
+     - ophab_clkgen in 198 transistors from 408 (static latches for the refresh hold and the mode synchroniser, an RC bias delay), the drawn core simulated with one instance per device from the merged extraction (68 from 258), and one wake testbench for the three wake cases.
+     - The two-core CI run on a clean clone, scaled by the calibration deck, in the README's CPU table.
+   * - D5
+     - No table gave the pins, iref, the timing after a release, the clocks asleep or the load.
+     - medium
+     - The README gives pin, timing and operating-condition tables, each figure with its run, and says which sleep cases were not run.
+     - Reading of the README; the clock figures from the clkgen block bench at the four corners and the crossings on 340a9aa.
+   * - D6
+     - Review rows and the README had drifted from the design, and the class AB driver pair and Mc1 and Mc2 were drawn apart.
+     - low
+     - R3 and R9 restated from their runs, R7 from the CI run, the README's Cc1 and Cc2 read from the drawing. M11 and M12 share an exact common centroid in two crossed rows. Mc1 and Mc2 are interleaved in one row, A BB AA BB AA B, because five fingers each on shared strips cannot balance exactly, which the layout script says.
+     - ``signoff run signoff/ophab_amp.toml`` (DRC, LVS, amp_pm) on 2e4d6fa and in CI; ``make spread`` on 359092a.
    * - D7
      - On a fresh clone ``make settle`` stopped on a missing ``build/layout/ophab_ota.mag``, because the bench targets built the netlists but not the layouts that signoff simulates.
      - medium
@@ -162,3 +192,13 @@ The plan was reviewed before design by reviewers who had only the specification 
      - high
      - ``make layout`` extracts each drawn block with Magic and merges its fingers from the present layout, so the fault build (``make netlists layout`` or ``make layout``) rebuilds it. Nothing merged is stored.
      - ``signoff run signoff/ophab.toml --only faults`` (crossed_compensation) and ``signoff run signoff/ophab_amp.toml`` (ota_crossed_finger).
+   * - P1
+     - CI times taken on a fast machine hide a slow one.
+     - high
+     - Every CI time is scaled by the calibration deck to the slowest machine seen, and the CPU table gives the factor.
+     - The README's CPU table.
+   * - P4
+     - boost_peak held the lines at 1.6 V where the plan asks for 1.5 V.
+     - medium
+     - A second row, boost_line, holds the lines, boost nodes and every drain-source voltage on a boosted or bootstrapped node at 1.5 V, and both rows run at 1.08 and 1.32 V.
+     - boost_line and boost_peak at every corner in CI.
