@@ -24,7 +24,7 @@ xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
 set wr_singlescale
 set wr_vecnames
 save voutp voutn vid p2 pd mode xdut.o1p xdut.o1n xdut.ctl1 xdut.ctl2 xdut.vb1 xdut.vb2
-tran 0.5n 25404n 0 10n
+tran 0.5n 25404n 0 4n
 let vod = v(voutp) - v(voutn)
 let h1 = (v(xdut.o1p) + v(xdut.o1n))/2 - v(xdut.ctl1)
 let h2 = (v(voutp) + v(voutn))/2 - v(xdut.ctl2)
