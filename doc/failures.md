@@ -194,3 +194,7 @@ The bootstrapped switches joined the testbench at the top of their signal range.
 ## Wake recovery measured against an unsettled level
 
 The first cut of the single wake testbench kept two cycles between the held references and the first sleep, as the wake deck had. At ff_hot its wake case never came back within 1 mV in 40 phases after release: ctl2 settled 0.97 and 1.73 mV (the two input signs) from its pre-sleep level and stayed there (signoff sim wake at ff_hot, 40-phase windows). The held phases stop the CMFB2 refresh for 1 us each and pull ctl2 off its level, so two cycles later it still sat 1.1 to 1.8 mV above the 0.2400 V that the other cases found before their sleeps. At tt the same offset was 0.2 to 0.3 mV and the case passed. Eight cycles now follow the held references, so the first sleep starts from a settled ctl2, and the wake case at ff_hot is back within 1 mV from phase 5 (signoff sim wake at tt and ff_hot).
+
+## CI cost, third attempt
+
+ophab_clkgen in 198 transistors, the drawn core merged to one instance per device and one wake testbench for the three wake cases halve the MOS instances of a stage deck (about 440 with the bench's own, from about 840). Three cuts in time steps moved their figures and were not kept. startup with a 4 ns maximum step instead of 1 ns read 0.00291 % at tt against 0.00336 % and 0.00723 % at ss_cold against 0.00528 % (signoff sim startup at each corner). The offset deck cut to five cycles read -0.885, -0.205 and 1.017 mV on the first three samples against -0.789, -0.219 and 0.997 mV. settle_fast with a 10 ns maximum step read the same 0.00295 % at tt but 0.00122 % at ss_hot against 0.00388 %, so the held phases are not as quiet as they look there.
