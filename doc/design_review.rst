@@ -45,8 +45,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R7
      - Floating refresh capacitors leak through their open switches during sleep, and the first refresh after release samples moving bias lines.
      - medium
-     - Asleep, each refresh capacitor sits across its sense capacitor with its reference side open. The refresh stays held for three falling edges of p1 after release, at least two whole periods for any release instant.
-     - wake prints held1_drift_mv and held2_drift_mv, the movement of the held sense voltages over the 5 us of sleep: 0.7 and 1.3 mV at tt, 1.5 and 11.9 mV at ss_hot, 53.3 and 71.0 mV at ff_hot, where the wake row still reads 0.0088 % (CI run of 2b778d9). The 5 mV aim is missed at ff_hot and listed. ``make sleep`` ran once, on a CMFB that was taken out again, and is listed.
+     - Asleep, each refresh capacitor sits across its sense capacitor with its reference side open. After a release the refresh stays held for at least 300 ns, two whole periods for any release instant (clk_hold in the clkgen block bench).
+     - The wake testbench prints the held drifts of each case over its 5 us of sleep and the phase at which ctl1, ctl2, vb1 and vb2 are back within 1 mV. In the CI run of f4b7606 CMFB1 holds within 1.04 mV everywhere, CMFB2 moves by up to 19.5 mV (wake case) and 61.7 mV (mode-change case) at ff_hot, every case is back by phase 9, and the wake rows read at most 0.047 %. The 5 mV aim is missed at ff_hot and listed as held_charge. ``make sleep`` on 38db6a4 recorded the 50 us sleep at ff_hot (doc/wake_sleep.md) and was not rerun on this circuit.
    * - R8
      - Flops without reset let ready be high at the first phase after power-up, or survive sleep.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The CPU time of the longest runs was not costed, and a held reference per wake phase would cost about 80 us of simulation per corner.
      - medium
      - wake and startup use steady-state held references in the same transient, the logic appears only where ready is judged, and planted faults aim at short rows.
-     - ``make cputime`` tallies the ngspice runs of a whole CI run into the README's CPU table. The CI run of 8803ba9 took 224.9 CPU minutes against the aim of 200, which is listed as ci_cpu.
+     - ``make cputime`` tallies the ngspice runs of a whole CI run into the README's CPU table. The CI run of f4b7606, pinned to two cores, took 87.5 minutes, 119.0 scaled to the reference machine, against the aim of 80, which is listed as ci_cpu after three attempts.
    * - W1
      - After a supply ramp with pd high, or a long sleep, ready rises at the fourth phase while the CMFB capacitors are still far from their bias values.
      - medium
@@ -171,7 +171,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - CI took about 215 minutes on two cores of the slowest machine against 120.
      - high
      - ophab_clkgen in 198 transistors from 408 (static latches for the refresh hold and the mode synchroniser, an RC bias delay), the drawn core simulated with one instance per device from the merged extraction (68 from 258), and one wake testbench for the three wake cases.
-     - The two-core CI run on a clean clone, scaled by the calibration deck, in the README's CPU table.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of f4b7606: 87.5 minutes and 170.4 CPU minutes, 119.0 minutes scaled by the calibration deck (factor 1.36 right after it), against the aim of 80, so ci_cpu stays listed after three attempts. The wake testbench is 62.5 of the CPU minutes.
    * - D5
      - No table gave the pins, iref, the timing after a release, the clocks asleep or the load.
      - medium

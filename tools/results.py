@@ -54,7 +54,19 @@ def limit_text(row):
         text = f"stretch, {text}"
     if "corners" in row:
         text += f" ({', '.join(row['corners'])} only)"
+    for name, values in sorted(row.get("at", {}).items()):
+        values = values if isinstance(values, list) else [values]
+        text += f", at {name} = {' and '.join(f'{value:g}' for value in values)}"
     return text
+
+
+def sweep_folders(row, corner):
+    """The run folders of a row with an 'at' sweep at one corner, named as signoff names them."""
+    combos = [[]]
+    for name, values in sorted(row.get("at", {}).items()):
+        values = values if isinstance(values, list) else [values]
+        combos = [combo + [f"{name}_{value:g}"] for combo in combos for value in values]
+    return ["_".join([corner] + combo) for combo in combos]
 
 
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -134,8 +146,15 @@ def main(out, run_name="the last `signoff run signoff/ophab.toml` in build/signo
         bench, figure = row["figure"].split(".", 1)
         if row.get("samples"):
             continue
-        cells = [cell(bench, corner, figure) if corner in row.get("corners", CORNERS) else "not run"
-                 for corner in CORNERS]
+        cells = []
+        for corner in CORNERS:
+            if corner not in row.get("corners", CORNERS):
+                cells.append("not run")
+            elif "at" in row:
+                # One figure for each point of the sweep, in the order of the limit column
+                cells.append(" / ".join(cell(bench, folder, figure) for folder in sweep_folders(row, corner)))
+            else:
+                cells.append(cell(bench, corner, figure))
         lines.append(row_line(row, cells, items))
     for row in spec_rows():
         if not row.get("samples"):
