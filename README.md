@@ -185,7 +185,7 @@ python3 -m pip install -r requirements.txt && make check
 
 ![Fast-mode settling at tt](doc/settle_fast_tt.png)
 
-The plot comes from the command above on a clean clone of commit f949ce7: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run with the OTA and both CMFBs extracted and their fingers merged (0.00264 % at 40 ns, the worse of the two signs), plotted by `tools/plot_settle.py`. The CI run of 8803ba9 simulated them finger by finger and read 0.00223 % there.
+The plot comes from `make settle` on commit 182c406, whose circuit and benches are those of the CI run of f4b7606: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run with the OTA and both CMFBs extracted and their fingers merged (0.00295 % at 40 ns, the worse of the two signs), plotted by `tools/plot_settle.py`.
 
 ## Layout
 
