@@ -88,7 +88,7 @@ The figures come from `signoff sim records/crossings.toml clkgen --corner tt` an
 
 | condition | value | as run |
 |---|---|---|
-| supply | 1.08 to 1.32 V | tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C, ss_hot at 1.08 V and 125 C, ff_hot at 1.32 V and 125 C (the CI run of the Results), and the fast-mode stage benches and the block benches at six crossing corners, among them ss at 1.32 V and ff at 1.08 V, where every row but the stretch DC gain was met (`make crossings` on c7694ac) |
+| supply | 1.08 to 1.32 V | tt at 1.2 V and 27 C, ss_cold at 1.08 V and -40 C, ss_hot at 1.08 V and 125 C, ff_hot at 1.32 V and 125 C (the CI run of the Results), and the fast-mode stage benches and the block benches at six crossing corners, among them ss at 1.32 V and ff at 1.08 V, where every binding and block row was met and the stretch DC gain missed 66 dB at three (`make crossings` on fe7aa39, with the boost testbench at 1.08 and 1.32 V) |
 | temperature | -40 to 125 C | as for the supply |
 | reference current | 10 uA into iref | from a PMOS mirror (two 4 um by 1 um devices) on a supply of its own at vdd. While pd is high the stage opens the pin with an NMOS switch in series with its input diode, and your source must tolerate that open load. The supply rows count the current into iref. No other value was run |
 | clock rate | 10 MS/s in fast mode, 2.5 MS/s in low-power mode | every testbench |
