@@ -167,7 +167,7 @@ The wake testbench runs the wake, wake_release_p1 and wake_mode_change cases in 
 
 The boosted CMFB lines are clamped to a level that does not follow vdd, so they stay at 1.5 V or less from 1.08 to 1.32 V, and the boost testbench holds the drain-source voltages and the bootstrapped o1 and output switches to the same rows. The gate of a conducting bootstrapped switch, and the drain junction of its turn-off cascode, reach 2.10 V against vss. They are printed as vgb_shielded_max_v and vdb_max_v and not held to the kit's 1.6 V card values (boost_junctions in signoff/pending gives the reason). The clamp level lies below vdd at tt and ff_hot, so the lines stay at vdd there and the NMOS-only CMFB1 refresh from vb1 is slow at those corners (cmfb_refresh_tt_ff_hot in signoff/pending). doc/crossings.md repeats the block benches, the boost testbench and the fast-mode stage benches at six crossing corners on commit fe7aa39, where every binding and block row is met.
 
-CI took 119.0 minutes on two cores, scaled to the reference machine, against the aim of 80 (ci_cpu in signoff/pending). The one wake testbench is 62.5 of the 170 CPU minutes. After commit f4b7606 only documents, records and the results and CPU scripts changed, and they were not run through CI again.
+CI took 119.0 minutes on two cores, scaled to the reference machine, against the aim of 80 (ci_cpu in signoff/pending). The one wake testbench is 62.5 of the 170 CPU minutes. The eight-core wall time of this tree was not measured, because the two-core run was the one whole CI run of this work. After commit f4b7606 only documents, records and the results and CPU scripts changed, and they were not run through CI again.
 
 ## Running it
 
