@@ -54,17 +54,21 @@ def limit_text(row):
         text = f"stretch, {text}"
     if "corners" in row:
         text += f" ({', '.join(row['corners'])} only)"
-    for name, values in sorted(row.get("at", {}).items()):
-        values = values if isinstance(values, list) else [values]
+    for name, values in sweep(row):
         text += f", at {name} = {' and '.join(f'{value:g}' for value in values)}"
     return text
+
+
+def sweep(row):
+    """The parameters of a row's 'at' sweep in name order, each with its list of values."""
+    return [(name, values if isinstance(values, list) else [values])
+            for name, values in sorted(row.get("at", {}).items())]
 
 
 def sweep_folders(row, corner):
     """The run folders of a row with an 'at' sweep at one corner, named as signoff names them."""
     combos = [[]]
-    for name, values in sorted(row.get("at", {}).items()):
-        values = values if isinstance(values, list) else [values]
+    for name, values in sweep(row):
         combos = [combo + [f"{name}_{value:g}"] for combo in combos for value in values]
     return ["_".join([corner] + combo) for combo in combos]
 
