@@ -197,6 +197,16 @@ The plan was reviewed before design by reviewers who had only the specification 
      - high
      - Every CI time is scaled by the calibration deck to the slowest machine seen, and the CPU table gives the factor.
      - The README's CPU table.
+   * - P3
+     - A bench with no corner cannot fill the model from the circuit, benches share no results, and the locked sfdr row names no corners, so the model would have to be filled at every corner by each bench that uses it.
+     - high
+     - One characterisation script (``meas/characterise.py``) runs at the bench's corner through the corner header and netlist that signoff gives it, and measures the loop, the gain against output swing, slew, offset and wake-up delay. The model bench runs it at every corner and compares the model with the extracted transistors at tt. The logic bench will run the same script at tt before Verilator and Icarus.
+     - The model bench at every corner in CI (model_agreement, model_step and model_pm at tt, sfdr printed at each corner). The logic bench is not built yet (ophab_ctrl in ``signoff/pending``).
+   * - P5
+     - The model is filled from the circuit that it is compared with, so a circuit fault moves both sides of the agreement, and a fault run judges no stretch row.
+     - medium
+     - The second planted circuit fault shrinks both compensation capacitors to a third of their area in the schematic and the layout script. It moves the model's filled gain-bandwidth, and the own binding row model_pm holds the phase margin computed from the filled parameters at 55 degrees or more at tt.
+     - Fault small_compensation, caught by model_pm.
    * - P4
      - boost_peak held the lines at 1.6 V where the plan asks for 1.5 V.
      - medium
