@@ -17,7 +17,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists layout rules layout-plots stimulus check-stimulus test check settle ron sleep spread crossings mismatch cputime results clean
+.PHONY: all netlists layout rules layout-plots stimulus check-stimulus model transfer-model test check settle ron sleep spread crossings mismatch cputime results clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -73,18 +73,35 @@ stimulus:
 check-stimulus:
 	@rm -rf build/stimcheck && mkdir -p build/stimcheck
 	@$(PYTHON) tools/stimgen.py build/stimcheck >/dev/null
-	@for file in build/stimcheck/*.inc; do \
+	@for file in build/stimcheck/*.inc build/stimcheck/*.tbl; do \
 	  cmp -s $$file benches/stim/$$(basename $$file) || { echo "benches/stim/$$(basename $$file) differs from tools/stimgen.py"; exit 1; }; \
 	done
-	@for file in benches/stim/*.inc; do \
+	@for file in benches/stim/*.inc benches/stim/*.tbl; do \
 	  test -f build/stimcheck/$$(basename $$file) || { echo "$$file is not typed by tools/stimgen.py"; exit 1; }; \
 	done; echo "check-stimulus: stimuli match tools/stimgen.py"
 
-test:
+# Real-number model in Verilator, built on two jobs beside the other designers' runs
+MODEL := build/model/ophab_model
+
+model: $(MODEL)
+
+$(MODEL): model/ophab.sv model/main.cpp
+	@rm -rf build/model/obj && mkdir -p build/model
+	verilator --cc --exe --build -j 2 -Wall --top-module ophab --Mdir build/model/obj -o ../ophab_model \
+	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" model/ophab.sv model/main.cpp >build/model/build.log 2>&1 \
+	  || { cat build/model/build.log; exit 1; }
+	@test -x $@ || { echo "verilator built no $@"; exit 1; }
+
+# Model transfer over the whole input range: make transfer-model PARAMS=path/to/model_params.txt
+transfer-model: $(MODEL)
+	@test -n "$(PARAMS)" || { echo "transfer-model: give the parameter file as PARAMS=path"; exit 1; }
+	$(PYTHON) tools/model_transfer.py $(PARAMS) --model $(MODEL) --record records/model_transfer.md --plot doc/model_transfer.png
+
+test: $(MODEL)
 	$(PYTHON) -m pytest -q meas/tests tests
 
 # Whole check, as CI runs it
-check: netlists layout check-stimulus test
+check: netlists layout check-stimulus model test
 	@status=0; $(MAKE) --no-print-directory rules || status=1; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \

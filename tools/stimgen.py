@@ -106,6 +106,54 @@ def write(name, seq, note, out_dir, held=False):
     print(f"stimgen: {name}: {seq.time * 1e6:.3f} us")
 
 
+def changes(points):
+    # Place each logic change at the middle of its edge
+    found = [(0.0, points[0][1])]
+    for (before_time, before), (time, value) in zip(points, points[1:]):
+        if value != before:
+            found.append(((before_time + time) / 2, value))
+    return found
+
+
+def level_at(changes_list, time):
+    value = changes_list[0][1]
+    for change_time, change_value in changes_list:
+        if change_time > time:
+            break
+        value = change_value
+    return value
+
+
+def write_table(name, seq, note, out_dir):
+    # Type the model's table from the same sequence, one row at each change point.
+    # Times are printed to 0.1 ps, and checked as printed like the decks' sources.
+    logic = {source: changes(getattr(seq, source)) for source in ("p1", "p2", "mode", "pd")}
+    vid_times = [time for time, _ in seq.vid]
+    vid_values = [value for _, value in seq.vid]
+    times = sorted({time for series in logic.values() for time, _ in series} | set(vid_times) | {seq.time})
+    printed = [f"{time * 1e9:.{DIGITS}f}e-9" for time in times]
+    for index in range(1, len(printed)):
+        if float(printed[index][:-3]) <= float(printed[index - 1][:-3]):
+            raise StimulusError(f"{name} table: time {printed[index]} repeats or goes back after {printed[index - 1]}")
+    lines = [f"# {name} stimulus table, typed by tools/stimgen.py, edit that file",
+             f"# {note}", f"# ends at {seq.time * 1e9:.1f} ns", "# time_s p1 p2 mode pd vid"]
+    for time, text in zip(times, printed):
+        levels = " ".join(str(level_at(logic[source], time)) for source in ("p1", "p2", "mode", "pd"))
+        vid = interpolate(vid_times, vid_values, time)
+        lines.append(f"{text} {levels} {vid:.9g}")
+    with open(os.path.join(out_dir, name + ".tbl"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"stimgen: {name}.tbl: {len(times)} rows")
+
+
+def interpolate(times, values, time):
+    for index in range(1, len(times)):
+        if time <= times[index]:
+            start, end = times[index - 1], times[index]
+            return values[index - 1] + (values[index] - values[index - 1]) * (time - start) / (end - start)
+    return values[-1]
+
+
 def transfer():
     # Each p1 resets the network, so two cycles a level give two settled samples of it
     seq = Sequence()
@@ -197,9 +245,9 @@ def steady(count, period, vid=FULL, pd=0):
 
 def main(out_dir):
     os.makedirs(out_dir, exist_ok=True)
-    write("transfer", *transfer(), out_dir)
-    write("settle_fast", *settle(FAST), out_dir)
-    write("settle_lp", *settle(SLOW), out_dir)
+    for name, (seq, note) in (("transfer", transfer()), ("settle_fast", settle(FAST)), ("settle_lp", settle(SLOW))):
+        write(name, seq, note, out_dir)
+        write_table(name, seq, note, out_dir)
     write("wake", *wake(WAKE_WINDOWS), out_dir)
     write("startup", *startup(FAST), out_dir)
     write("startup_lp", *startup(SLOW), out_dir)

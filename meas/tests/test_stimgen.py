@@ -78,3 +78,17 @@ def test_decreasing_time_fails():
     seq.cycle(stimgen.FULL)
     with pytest.raises(stimgen.StimulusError):
         seq.level("pd", 100e-9, 1)
+
+
+def test_table_changes_at_edge_middles(tmp_path):
+    # Logic switches at the middle of each 0.2 ns edge, and vid follows its ramp
+    seq = stimgen.steady(2, stimgen.FAST)
+    stimgen.write_table("case", seq, "case", str(tmp_path))
+    rows = [line.split() for line in (tmp_path / "case.tbl").read_text().splitlines() if not line.startswith("#")]
+    rows = {round(float(row[0]) * 1e9, 4): row[1:] for row in rows}
+    assert rows[0.0] == ["0", "0", "1", "1", "0"]
+    assert rows[198.1] == ["0", "0", "1", "0", "0"]
+    assert rows[200.1] == ["1", "0", "1", "0", "0.025"]
+    assert rows[248.1][:2] == ["0", "0"] and rows[250.1][:2] == ["0", "1"]
+    assert rows[301.0][4] == "-0.25"
+    assert max(rows) == pytest.approx(seq.time * 1e9)

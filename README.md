@@ -187,6 +187,46 @@ python3 -m pip install -r requirements.txt && make check
 
 The plot comes from `make settle` on commit 182c406, whose circuit and benches are those of the CI run of f4b7606: one `signoff sim signoff/ophab.toml settle_fast --corner tt --samples 0` run with the OTA and both CMFBs extracted and their fingers merged (0.00295 % at 40 ns, the worse of the two signs), plotted by `tools/plot_settle.py`.
 
+## Model
+
+The real-number model in `model/ophab.sv` carries the differential output (v = voutp - voutn) of the stage through its two phases. In p1 it tracks the input and resets the OTA and the output, and the input held at p1's fall is the sample vs. In p2 the OTA is a two-pole amplifier in the feedback loop, with these state equations:
+
+```
+e       = beta * ((cs/cf) * (vs + vos) - vo)
+1/A(vo) = ginv0 + ginv1*vo + ginv2*vo^2
+dy/dt   = 2*pi*gbw * (e - y/A(vo)),   |dy/dt| <= slew
+dvo/dt  = 2*pi*p2 * (y - vo)
+```
+
+The mode pin selects the fast or low-power parameter set as p1 rises, which is when the stage's synchroniser takes it. While pd is high the output and the OTA state are held at zero, and after pd falls the OTA does not integrate for t_wake (the fast-mode figure is used in both modes). The load cload is already inside the measured gbw and slew, so it is only printed. The model is stepped at 10 ps with forward Euler for y and the exact pole response for vo.
+
+`make model` builds `build/model/ophab_model` with Verilator 5. It is run as
+
+```
+build/model/ophab_model +params=FILE +stim=FILE [+out=FILE] [+dt=10e-12] [+outstep=50e-12]
+```
+
+and prints one line per amplification phase (`phase N rise_s T end_vo V`), with end_vo taken at p2's fall, where the next stage samples. The optional output file holds `time vo` rows every outstep.
+
+The parameter file has one `name value` line per parameter in SI units, and `#` starts a comment. Every name must be present exactly once, and the model stops with a message naming the line or the key on a missing, repeated, unknown or unparsed entry.
+
+| name | unit | meaning |
+|---|---|---|
+| corner | text | corner name, printed only |
+| vdd | V | supply of the run |
+| cs, cf, cload | F | sampling, feedback and next-stage load capacitance, one side |
+| beta_fast, beta_lp | 1 | feedback factor of the p2 loop |
+| gbw_fast, gbw_lp | Hz | OTA unity-gain frequency in the stage's p2 configuration |
+| p2_fast, p2_lp | Hz | second pole of the loop |
+| slew_fast, slew_lp | V/s | differential output slew rate |
+| ginv0, ginv1, ginv2 (each _fast and _lp) | 1, 1/V, 1/V^2 | inverse DC gain against the output, 1/A(v) = ginv0 + ginv1*v + ginv2*v^2 |
+| vos | V | input-referred offset, added to the sample |
+| t_wake | s | delay from pd falling to a running OTA |
+
+A stimulus table has rows of `time_s p1 p2 mode pd vid` at each change point, starting at time 0. Logic holds its value from its row, and vid is linear between rows. `make stimulus` types `benches/stim/settle_fast.tbl`, `settle_lp.tbl` and `transfer.tbl` from the same sequences as the benches' sources, with each logic change at the middle of its 0.2 ns edge, and `make check-stimulus` compares them with their generator.
+
+Two records come from the model. `python3 -m meas.spectrum PARAMS` runs a full-scale sine of 2047 cycles in 4096 samples at 10 MS/s (4.998 MHz), takes vo at the end of every p2 and prints `sfdr_db` from a rectangular window, since the sampling is coherent. It takes about 4 s. `make transfer-model PARAMS=FILE` runs 41 input levels from -250 to +250 mV, two cycles each, and writes the residual vo - 2*vin of the second cycle to `records/model_transfer.md` and `doc/model_transfer.png`. Both need a parameter file from the characterisation of the stage at its corner.
+
 ## Layout
 
 The OTA and both CMFBs are drawn, each by a short Magic Tcl script in `layout/` that places the kit's generated devices and wires them with explicit rectangles and vias. `make layout` writes each block's .mag and .gds in `build/layout`, then extracts each block with Magic (flat, capacitance only, as signoff extracts it) and merges the fingers of each device into one instance with `tools/merge_fingers.py`, which writes `build/merged/CELL.spice`. The stage benches of `signoff/ophab.toml` and `signoff/ophab_amp.toml` simulate these merged netlists through signoff's `extracted` key, and signoff checks that each one matches its schematic. The merge keeps every capacitor and sums w, ad, as, pd and ps, with ng the finger count, so the OTA runs as 28 instances instead of 218. `doc/extraction_merge.md` compares it with the finger-by-finger netlist. A fault that patches a layout rebuilds its merged netlist with `make layout`. The layout scripts also label the inner nets that the testbenches seed or save (fn, fp, tail, m13, m14 and mcs in the OTA, ap, an, bp and bn in the CMFBs). The other blocks are still schematics with estimated wire loads.

@@ -198,3 +198,9 @@ The first cut of the single wake testbench kept two cycles between the held refe
 ## CI cost, third attempt
 
 ophab_clkgen in 198 transistors, the drawn core merged to one instance per device and one wake testbench for the three wake cases halve the MOS instances of a stage deck (about 440 with the bench's own, from about 840). Three cuts in time steps moved their figures and were not kept. startup with a 4 ns maximum step instead of 1 ns read 0.00291 % at tt against 0.00336 % and 0.00723 % at ss_cold against 0.00528 % (signoff sim startup at each corner). The offset deck cut to five cycles read -0.885, -0.205 and 1.017 mV on the first three samples against -0.789, -0.219 and 0.997 mV. settle_fast with a 10 ns maximum step read the same 0.00295 % at tt but 0.00122 % at ss_hot against 0.00388 %, so the held phases are not as quiet as they look there. The CI run of f4b7606 pinned to two cores then took 87.5 minutes and 170.4 CPU minutes, 119.0 minutes on the reference machine by the calibration deck run right after it (factor 1.36 on core 0; the same deck read a factor of 1.05 at the start of the session, so this machine's speed varies by about a quarter), against the aim of 80. The wake testbench took 62.5 of those CPU minutes, because running each case to its recovery with margin cost most of what the shared warm-up saved, and half of its time points lie in its three 5 us sleeps.
+
+## Model phases lost to the time grid
+
+The first cut of the model harness switched each logic input when the step time, the step count times 10 ps, reached the time of its row. 290210 steps came out just below 2902.1 ns, so the last p2 fall of the settle_fast table was never seen and the run reported seven amplification phases instead of eight. Each row now takes effect at the step nearest its time (its time over the step, rounded), and every table ends at the end of its sequence, 1.9 ns after the last fall, so the last phase is reported.
+
+The first cut of `make transfer-model` took an output of exactly zero after the warm-up as a sign that the OTA was still waking, which the zero input level also gives at zero offset. It now compares the rise of the first kept phase with the pd release plus t_wake.
