@@ -214,8 +214,8 @@ def measure(argv):
     figure("err_pct", max(100 * abs(error) / FULL_SCALE for _, error in model_errors))
 
     # Long spectrum near Nyquist
-    spectrum = subprocess.run([sys.executable, "-m", "meas.spectrum", "--params", params_path, "--model", MODEL,
-                               "--dir", folder], cwd=ROOT, capture_output=True, text=True)
+    spectrum = subprocess.run([sys.executable, "-m", "meas.spectrum", params_path, "--model", MODEL],
+                              cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(spectrum.stdout)
     if spectrum.returncode:
         raise MeasError(f"meas.spectrum failed:\n{spectrum.stderr[-2000:]}")

@@ -36,7 +36,7 @@ def run(params, table, model=MODEL, out=None):
     if not os.path.isfile(model):
         raise MeasError(f"model binary {model} not found (make model)")
     command = [model, f"+params={params}", f"+stim={table}"] + ([f"+out={out}"] if out else [])
-    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasError(f"model failed: {result.stderr.strip() or result.returncode}")
     return phases(result.stdout)

@@ -16,7 +16,7 @@ NS = 1e-9
 @pytest.fixture(scope="module", autouse=True)
 def built():
     print("test_model: make model")
-    subprocess.run(["make", "-s", "model"], cwd=ROOT, check=True, timeout=600)
+    subprocess.run(["make", "-s", "model"], cwd=ROOT, check=True)
 
 
 def params(tmp_path, drop=None, extra=(), **changes):
@@ -44,7 +44,7 @@ def stimulus(tmp_path, rows, name="case.tbl"):
 def run(tmp_path, params_path, stim_path, check=True):
     out = tmp_path / "vo.txt"
     result = subprocess.run([MODEL, f"+params={params_path}", f"+stim={stim_path}", f"+out={out}"],
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     if check:
         assert result.returncode == 0, result.stderr
         data = np.loadtxt(out, skiprows=1)

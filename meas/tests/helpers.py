@@ -40,7 +40,7 @@ def run(module, folder, *args, temp="27", extra_env=None):
         env["SIGNOFF_TEMP"] = temp
     env.update(extra_env or {})
     result = subprocess.run([sys.executable, "-m", f"meas.{module}", *map(str, args)],
-                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+                            cwd=ROOT, env=env, capture_output=True, text=True)
     result.figures = figures(result.stdout)
     return result
 

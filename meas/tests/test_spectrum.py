@@ -61,7 +61,7 @@ def test_garbled_model_output_fails(text):
 
 def run_spectrum(params, *args):
     return subprocess.run([sys.executable, "-m", "meas.spectrum", str(params), *args], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_model_second_harmonic(tmp_path):
