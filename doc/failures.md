@@ -198,3 +198,11 @@ The first cut of the single wake testbench kept two cycles between the held refe
 ## CI cost, third attempt
 
 ophab_clkgen in 198 transistors, the drawn core merged to one instance per device and one wake testbench for the three wake cases halve the MOS instances of a stage deck (about 440 with the bench's own, from about 840). Three cuts in time steps moved their figures and were not kept. startup with a 4 ns maximum step instead of 1 ns read 0.00291 % at tt against 0.00336 % and 0.00723 % at ss_cold against 0.00528 % (signoff sim startup at each corner). The offset deck cut to five cycles read -0.885, -0.205 and 1.017 mV on the first three samples against -0.789, -0.219 and 0.997 mV. settle_fast with a 10 ns maximum step read the same 0.00295 % at tt but 0.00122 % at ss_hot against 0.00388 %, so the held phases are not as quiet as they look there. The CI run of f4b7606 pinned to two cores then took 87.5 minutes and 170.4 CPU minutes, 119.0 minutes on the reference machine by the calibration deck run right after it (factor 1.36 on core 0; the same deck read a factor of 1.05 at the start of the session, so this machine's speed varies by about a quarter), against the aim of 80. The wake testbench took 62.5 of those CPU minutes, because running each case to its recovery with margin cost most of what the shared warm-up saved, and half of its time points lie in its three 5 us sleeps.
+
+## Model characterisation without the seed transient
+
+The held p2 operating point of the model characterisation, started with no seed and the CMFB offsets at 0, landed at tt with voutp at 0.5 mV and voutn at 1.19 V, a valid but railed solution of the high-gain loop. Nodesets on o1, the outputs and the two control lines at their tt levels (as fractions of vdd) bring it to the clocked stage's p2 state, and the loop then crosses at 58.48 MHz with 68.3 degrees against 58.11 MHz and 67.7 degrees of loop_fast at tt. The output levels were first set by seven separate operating points with opposite Cf offsets. Each started again from the nodesets, one of the seven fell back on a transient operating point and failed, and the deck took 114 s. A current from xp into xn through the two 1 Mohm Cf paths now sets the level in two DC sweeps that step outwards from zero, and the whole deck takes about 10 s.
+
+The largest rate of change of vod at the start of a full-scale p2 read 440 to 950 V/us at tt in fast mode and more in low-power mode, because the switching of the bottom plates and summing nodes kicks the output by about 0.06 V in half a nanosecond, as fast in a zero-input phase (about 320 V/us). The zero-input phase is now subtracted from each full-scale phase and the first nanosecond skipped, which leaves the slew of the output itself.
+
+The OTA tail current, read as the sum of the PSP ids of the two tail sources (the model reads ids positive in either orientation of drain and source), jumps by about 10 % at every clock edge and moves with the signal, so the last time it left a 10 % band lay 400 ns after the release. It is now read 1 ns before the end of each phase and compared with the end of the last phase of the same clock.
