@@ -204,3 +204,11 @@ ophab_clkgen in 198 transistors, the drawn core merged to one instance per devic
 The first cut of the model harness switched each logic input when the step time, the step count times 10 ps, reached the time of its row. 290210 steps came out just below 2902.1 ns, so the last p2 fall of the settle_fast table was never seen and the run reported seven amplification phases instead of eight. Each row now takes effect at the step nearest its time (its time over the step, rounded), and every table ends at the end of its sequence, 1.9 ns after the last fall, so the last phase is reported.
 
 The first cut of `make transfer-model` took an output of exactly zero after the warm-up as a sign that the OTA was still waking, which the zero input level also gives at zero offset. It now compares the rise of the first kept phase with the pd release plus t_wake.
+
+## Model characterisation without the seed transient
+
+The held p2 operating point of the model characterisation, started with no seed and the CMFB offsets at 0, landed at tt with voutp at 0.5 mV and voutn at 1.19 V, a valid but railed solution of the high-gain loop. Nodesets on o1, the outputs and the two control lines at their tt levels (as fractions of vdd) bring it to the clocked stage's p2 state, and the loop then crosses at 58.48 MHz with 68.3 degrees against 58.11 MHz and 67.7 degrees of loop_fast at tt. The output levels were first set by seven separate operating points with opposite Cf offsets. Each started again from the nodesets, one of the seven fell back on a transient operating point and failed, and the deck took 114 s. A current from xp into xn through the two 1 Mohm Cf paths now sets the level in two DC sweeps that step outwards from zero, and the whole deck takes about 10 s.
+
+The largest rate of change of vod at the start of a full-scale p2 read 440 to 950 V/us at tt in fast mode and more in low-power mode, because the switching of the bottom plates and summing nodes kicks the output by about 0.06 V in half a nanosecond, as fast in a zero-input phase (about 320 V/us). The zero-input phase is now subtracted from each full-scale phase and the first nanosecond skipped, which leaves the slew of the output itself.
+
+The OTA tail current, read as the sum of the PSP ids of the two tail sources (the model reads ids positive in either orientation of drain and source), jumps by about 10 % at every clock edge and moves with the signal, so the last time it left a 10 % band lay 400 ns after the release. It is now read 1 ns before the end of each phase and compared with the end of the last phase of the same clock.
