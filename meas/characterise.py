@@ -35,6 +35,10 @@ FIT_MIN_OUTPUT = 0.05
 WAKE_BAND = 0.1
 SLEW_SKIP = 1e-9
 TWO_POLE_ITERATIONS = 50
+# Delays of the start of integration tried against the stage transient
+CLOCK_GRID = 0.05e-9
+CLOCK_STEPS = 60
+MODEL = os.path.join(ROOT, "build", "model", "ophab_model")
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Lines of an ngspice log that void a run
@@ -43,7 +47,8 @@ FAILURES = re.compile(r"^\s*error|simulation\(s\) aborted|dc solution failed|tim
 
 PARAMETERS = ["corner", "vdd", "cs", "cf", "cload",
               "beta_fast", "beta_lp", "gbw_fast", "gbw_lp", "p2_fast", "p2_lp", "slew_fast", "slew_lp",
-              "ginv0_fast", "ginv1_fast", "ginv2_fast", "ginv0_lp", "ginv1_lp", "ginv2_lp", "vos", "t_wake"]
+              "ginv0_fast", "ginv1_fast", "ginv2_fast", "ginv0_lp", "ginv1_lp", "ginv2_lp", "vos", "t_wake",
+              "t_clock"]
 
 
 def progress(text):
@@ -190,13 +195,18 @@ def run_deck(name, template, fields, folder):
     check_log(text, name)
 
 
-def input_source(period, full, zero):
+def input_points(period, full, zero):
     # Alternate full scale from the first cycle on, then hold zero
     points = [(0.0, 0.0)]
     for index in range(full + zero):
         level = (FULL if index % 2 == 0 else -FULL) if index < full else 0.0
         start = START + index * period
         points += [(start, points[-1][1]), (start + INPUT_RAMP, level)]
+    return points
+
+
+def input_source(period, full, zero):
+    points = input_points(period, full, zero)
     pairs = [f"{time * 1e9:.4f}n {level:g}" for time, level in points]
     return "\n".join("+ " + " ".join(pairs[index:index + 4]) for index in range(0, len(pairs), 4))
 
@@ -350,6 +360,60 @@ def wake_delay(time, pd, p1, p2, tail):
     return entry - release, (settled["p1"] + settled["p2"]) / 2
 
 
+# Start of slewing
+
+def stage_table(path, time, p1, p2, pd, points, mode):
+    """Type the stage transient's own clock edges and input as a stimulus table for the model."""
+    rows = [(time_point, None, None, None, level) for time_point, level in points]
+    for name, wave, column in (("p1", p1, 1), ("p2", p2, 2), ("pd", pd, 3)):
+        rises, falls = edges(time, wave, name)
+        rows += [(float(edge), column, 1, None, None) for edge in rises]
+        rows += [(float(edge), column, 0, None, None) for edge in falls]
+    rows.sort(key=lambda row: row[0])
+    state = {1: 0, 2: 0, 3: 1}
+    level = 0.0
+    lines = ["# model bench: the stage transient of the characterisation, typed by meas/characterise.py"]
+    for time_point, column, value, _, vid in rows:
+        if column is not None:
+            state[column] = value
+        if vid is not None:
+            level = vid
+        lines.append(f"{time_point:.12e} {state[1]} {state[2]} {mode} {state[3]} {level:.9g}")
+    lines[1] = lines[1].replace(lines[1].split()[0], f"{0.0:.12e}", 1)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def clock_delay(params_path, values, table, time, vod, pairs, steps, model):
+    """Delay of the start of integration that best matches the stage's full-scale steps.
+
+    The model is run over a grid of delays on the stage transient's own clocks and input,
+    and the delay with the smallest largest difference from 5 to 40 ns after p2 rises wins.
+    """
+    best = None
+    out = os.path.join(os.path.dirname(params_path), "clock_fit.txt")
+    for index in range(CLOCK_STEPS + 1):
+        delay = index * CLOCK_GRID
+        write_params(params_path, dict(values, t_clock=delay))
+        result = subprocess.run([model, f"+params={params_path}", f"+stim={table}", f"+out={out}"],
+                                capture_output=True, text=True)
+        if result.returncode:
+            raise MeasError(f"the model failed on {table}: {result.stderr.strip()}")
+        wave = WaveFile(out)
+        model_time, model_vo = wave.axis("time"), wave.real("vo")
+        worst = 0.0
+        for step in steps:
+            rise = pairs[step][0]
+            grid = rise + np.linspace(5 * NS, 40 * NS, 351)
+            worst = max(worst, float(np.max(np.abs(np.interp(grid, model_time, model_vo)
+                                                   - np.interp(grid, time, vod)))))
+        if best is None or worst < best[1]:
+            best = (delay, worst)
+    if best[0] in (0.0, CLOCK_STEPS * CLOCK_GRID):
+        raise MeasError(f"the best clock delay {best[0] * 1e9:.2f} ns lies at the end of the searched range")
+    return best
+
+
 def read_stage(folder, mode):
     wave = WaveFile(os.path.join(folder, f"stage_{mode}.txt"))
     time = wave.axis("time")
@@ -374,7 +438,10 @@ def arguments(argv):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--out")
+    parser.add_argument("--model", default=MODEL)
     args = parser.parse_args(argv)
+    if not os.path.isfile(args.model):
+        raise MeasError(f"model binary {args.model} not found (make model)")
     for name in ("header", "netlist", "dir", "corner"):
         if not getattr(args, name):
             raise MeasError(f"no {name}: give --{name} or set SIGNOFF_{name.upper()}")
@@ -479,6 +546,18 @@ def characterise(argv):
             values["vos"] = sample(time, vod, pairs[-1][1] - NS, "vod") / 2
             values["t_wake"], settled = wake_delay(time, pd, p1, p2, tail)
             progress(f"fast: settled tail current {settled * 1e6:.2f} uA")
+
+    # Start of slewing, from the model run on the fast stage transient
+    setting = MODES["fast"]
+    time, vod, p1, p2, pd, _ = read_stage(folder, "fast")
+    pairs = phases(time, p2, "p2")
+    table = os.path.join(folder, "stage_fast.tbl")
+    stage_table(table, time, p1, p2, pd, input_points(setting["period"], setting["full"], setting["zero"]),
+                setting["mode"])
+    values["t_clock"], residual = clock_delay(args.out, values, table, time, vod, pairs,
+                                              range(1, setting["full"]), args.model)
+    progress(f"fast: slewing starts {values['t_clock'] * 1e9:.2f} ns after p2 rises, "
+             f"largest difference {residual * 1e3:.2f} mV from 5 to 40 ns")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime

@@ -24,10 +24,10 @@ SETTLE_DECK = os.path.join(ROOT, "benches", "settle_fast.sp")
 STDCELLS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
 
-def run(command, log_name, folder):
+def run(command, log_name, folder, cwd=None):
     progress(TOOL, f"running {' '.join(command)}")
     with open(os.path.join(folder, log_name), "w") as log:
-        status = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, cwd=cwd or folder, stdout=log, stderr=subprocess.STDOUT).returncode
     if status:
         with open(os.path.join(folder, log_name)) as log:
             tail = log.read()[-2000:]
@@ -188,8 +188,9 @@ def measure(argv):
         raise MeasError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
 
     # Fill the model at this corner
+    run(["make", "-s", "-C", ROOT, "model"], "make_model.log", folder)
     params_path = os.path.join(folder, "model_params.txt")
-    run([sys.executable, "-m", "meas.characterise", "--out", params_path], "characterise.log", folder)
+    run([sys.executable, "-m", "meas.characterise", "--out", params_path], "characterise.log", folder, ROOT)
     with open(os.path.join(folder, "characterise.log")) as log:
         sys.stdout.write(log.read())
     params = read_params(params_path)
@@ -204,13 +205,13 @@ def measure(argv):
         figure(f"dc_gain_{mode}_db", -20 * math.log10(number(params, f"ginv0_{mode}")))
     figure("vos_mv", number(params, "vos") * 1e3)
     figure("t_wake_ns", number(params, "t_wake") * 1e9)
+    figure("t_clock_ns", number(params, "t_clock") * 1e9)
 
     # Settling of the model on the settle_fast stimulus
-    run(["make", "-s", "-C", ROOT, "model"], "make_model.log", folder)
     model_out = os.path.join(folder, "model_settle.txt")
     run([MODEL, f"+params={params_path}", f"+stim={SETTLE_STIM}", f"+out={model_out}"], "model_settle.log", folder)
     model = model_wave(model_out, SETTLE_STIM)
-    model_errors = held_errors(*model, "model")
+    model_errors = held_errors(*model, "model run")
     figure("err_pct", max(100 * abs(error) / FULL_SCALE for _, error in model_errors))
 
     # Long spectrum near Nyquist
@@ -228,7 +229,7 @@ def measure(argv):
     run(["ngspice", "-b", deck], "settle_transistors.log", folder)
     wave = WaveFile(os.path.join(folder, "settle.txt"))
     transistors = (wave.axis("time"), wave.real("vod"), wave.real("p2"))
-    transistor_errors = held_errors(*transistors, "transistors")
+    transistor_errors = held_errors(*transistors, "transistor run")
     figure("err_transistors_pct", max(100 * abs(error) / FULL_SCALE for _, error in transistor_errors))
     figure("agree_pct", max(100 * abs(m_error - t_error) / FULL_SCALE
                             for (_, m_error), (_, t_error) in zip(model_errors, transistor_errors)))

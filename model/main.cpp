@@ -41,7 +41,7 @@ const std::vector<std::pair<std::string, Bound>> KEYS = {
     {"ginv1_fast", Bound::any},       {"ginv2_fast", Bound::any},
     {"ginv0_lp", Bound::any},         {"ginv1_lp", Bound::any},
     {"ginv2_lp", Bound::any},         {"vos", Bound::any},
-    {"t_wake", Bound::non_negative},
+    {"t_wake", Bound::non_negative},  {"t_clock", Bound::non_negative},
 };
 
 std::string where(const std::string& path, int line) {
@@ -169,6 +169,7 @@ void load(Vophab& model, const Params& params) {
     model.cf = v.at("cf");
     model.vos = v.at("vos");
     model.t_wake = v.at("t_wake");
+    model.t_clock = v.at("t_clock");
     model.beta_fast = v.at("beta_fast");
     model.gbw_fast = v.at("gbw_fast");
     model.p2_fast = v.at("p2_fast");
@@ -200,6 +201,7 @@ int run(int argc, char** argv) {
     std::printf("ophab_model: corner %s, vdd %g V, cs %g F, cf %g F, cload %g F, vos %g V, t_wake %g s\n",
                 params.corner.c_str(), v.at("vdd"), v.at("cs"), v.at("cf"), v.at("cload"), v.at("vos"),
                 v.at("t_wake"));
+    std::printf("ophab_model: the OTA integrates from %g s after p2 rises\n", v.at("t_clock"));
     for (const char* mode : {"fast", "lp"}) {
         const std::string s = mode;
         std::printf("ophab_model: %s beta %g, gbw %g Hz, p2 %g Hz, slew %g V/s, 1/A %g %+g*v %+g*v^2\n", mode,

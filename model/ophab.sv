@@ -18,6 +18,9 @@ module ophab (
     input  real  vos,
     input  real  t_wake,
 
+    // start of amplification
+    input  real  t_clock,
+
     // OTA, fast mode
     input  real  beta_fast,
     input  real  gbw_fast,
@@ -46,14 +49,18 @@ module ophab (
     //      dvo/dt  = 2*pi*p2 * (y - vo)
     // pd:  y = 0, vo = 0, and the OTA stays off for t_wake after pd falls
     //
+    // The OTA starts to integrate t_clock after p2 rises at the pin. The delay stands for
+    // the clock generator, the turn-on of the bottom-plate switch and the first stage,
+    // which start the transistors' slewing later than a two-pole amplifier would.
+    //
     // y takes forward Euler steps and vo the exact response of its pole to the new y.
     // The harness steps at 10 ps, under 1 % of 1/(2*pi*p2) and of 1/(2*pi*beta*gbw), which
     // moves the settling error by about 0.3 % of itself against a 1 ps step.
 
     localparam real PI = 3.14159265358979323846;
 
-    real vs, y, vo_state, waking;
-    logic low_power, p1_last, synced;
+    real vs, y, vo_state, waking, since_p2;
+    logic low_power, p1_last, p2_last, synced;
 
     real beta, gbw, pole, slew, ginv0, ginv1, ginv2;
 
@@ -67,7 +74,9 @@ module ophab (
         waking = 0.0;
         low_power = 1'b0;
         p1_last = 1'b0;
+        p2_last = 1'b0;
         synced = 1'b0;
+        since_p2 = 0.0;
     end
 
     // Select the mode's parameter set
@@ -83,6 +92,8 @@ module ophab (
 
     always_ff @(posedge step) begin
         p1_last <= p1;
+        p2_last <= p2;
+        since_p2 <= (p2 && p2_last) ? since_p2 + dt : 0.0;
 
         // Take the mode pin as p1 rises, as the synchroniser does, and from the first step
         if (!synced || (p1 && !p1_last)) begin
@@ -103,7 +114,7 @@ module ophab (
             y <= 0.0;
             vo_state <= 0.0;
             waking <= waking - dt;
-        end else if (p2 && waking <= 0.0) begin
+        end else if (p2 && since_p2 + dt > t_clock && waking <= 0.0) begin
             automatic real error = beta * ((cs / cf) * (vs + vos) - vo_state);
             automatic real inverse_gain = ginv0 + ginv1 * vo_state + ginv2 * vo_state * vo_state;
             automatic real rate = 2.0 * PI * gbw * (error - y * inverse_gain);

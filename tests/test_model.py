@@ -174,3 +174,45 @@ def test_bad_stimulus_fails(tmp_path, rows, message):
 def test_missing_files_fail(tmp_path):
     result = run(tmp_path, tmp_path / "none.txt", stimulus(tmp_path, one_phase(0.1)), check=False)
     assert result.returncode != 0 and "cannot be read" in result.stderr
+
+
+def test_clock_delay_holds_the_output_until_the_OTA_starts(tmp_path):
+    # The output stays at its reset value for t_clock after p2 rises, then moves
+    early = run(tmp_path, params(tmp_path), stimulus(tmp_path, one_phase(0.25)))
+    late = run(tmp_path, params(tmp_path, t_clock="2e-9"), stimulus(tmp_path, one_phase(0.25)))
+    start = 50.1 * NS
+    at = lambda result, t: float(np.interp(start + t, result.time, result.vo))
+    assert at(late, 1.9 * NS) == 0.0
+    assert at(late, 2.5 * NS) > 0.0
+    assert at(early, 1.0 * NS) > 0.0
+    # Once slewing, the late output is the early one 2 ns later
+    assert at(late, 6 * NS) == pytest.approx(at(early, 4 * NS), rel=0.02)
+
+
+def test_characterisation_recovers_a_clock_delay(tmp_path):
+    # Fit the model to its own output with a known delay on a short stage-like table
+    from meas import characterise
+    from meas.clocks import phases
+
+    rows = [(0, 0, 0, 1, 1, 0), (198.1 * NS, 0, 0, 1, 0, 0)]
+    for index in range(4):
+        start = 200 * NS + index * 100 * NS
+        level = 0.25 if index % 2 == 0 else -0.25
+        rows += [(start + 0.1 * NS, 1, 0, 1, 0, level), (start + 48.1 * NS, 0, 0, 1, 0, level),
+                 (start + 50.1 * NS, 0, 1, 1, 0, level), (start + 98.1 * NS, 0, 0, 1, 0, level)]
+    table = stimulus(tmp_path, rows, "stage.tbl")
+    truth = run(tmp_path, params(tmp_path, t_clock="1.2e-9", t_wake="0"), table)
+    p2 = np.zeros_like(truth.time)
+    for start in [200 * NS + index * 100 * NS for index in range(4)]:
+        p2[(truth.time >= start + 50.1 * NS) & (truth.time < start + 98.1 * NS)] = 1.0
+    pairs = phases(truth.time, p2, "p2")
+    values = {}
+    with open(params(tmp_path, t_wake="0")) as handle:
+        for line in handle:
+            fields = line.split("#")[0].split()
+            if len(fields) == 2:
+                values[fields[0]] = fields[1] if fields[0] == "corner" else float(fields[1])
+    delay, residual = characterise.clock_delay(str(tmp_path / "fit.txt"), values, table, truth.time, truth.vo,
+                                               pairs, range(1, 4), MODEL)
+    assert delay == pytest.approx(1.2e-9, abs=1e-12)
+    assert residual < 1e-6

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from meas import characterise
 from meas.characterise import (capacitor_sizes, fill, fit_inverse_gain, check_log, read_sweeps, slew_rate,
                                spice_number, tail_devices, two_pole, wake_delay)
 from meas.tests.helpers import clock, write_wave
@@ -198,3 +199,23 @@ def test_wake_that_never_settles_fails():
     time, pd, p1, p2, tail = wake_wave(150e-9)
     with pytest.raises(MeasError):
         wake_delay(time, pd, p1, p2, tail * (1 + 0.2 * np.sign(np.sin(np.pi * time / 100e-9))))
+
+
+def test_stage_table_types_the_transient_edges(tmp_path):
+    # Square clocks with edges at known times, and an input that steps once
+    time = np.arange(0, 400e-9, 0.05e-9)
+    p1 = ((time > 200.1e-9) & (time < 248.1e-9)).astype(float)
+    p2 = ((time > 250.1e-9) & (time < 298.1e-9)).astype(float)
+    pd = (time < 198.1e-9).astype(float)
+    path = tmp_path / "stage.tbl"
+    characterise.stage_table(path, time, p1, p2, pd, [(0.0, 0.0), (200e-9, 0.0), (201e-9, 0.25)], 1)
+    rows = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert rows[0] == ["0.000000000000e+00", "0", "0", "1", "1", "0"]
+    changes = [(round(float(row[0]) * 1e9, 1), row[1], row[2], row[4], row[5]) for row in rows]
+    assert (198.1, "0", "0", "0", "0") in changes
+    assert (200.1, "1", "0", "0", "0") in changes
+    assert (201.0, "1", "0", "0", "0.25") in changes
+    assert (248.1, "0", "0", "0", "0.25") in changes
+    assert (250.1, "0", "1", "0", "0.25") in changes
+    assert (298.1, "0", "0", "0", "0.25") in changes
+    assert [float(row[0]) for row in rows] == sorted(float(row[0]) for row in rows)
