@@ -92,10 +92,13 @@ $(MODEL): model/ophab.sv model/main.cpp
 	  || { cat build/model/build.log; exit 1; }
 	@test -x $@ || { echo "verilator built no $@"; exit 1; }
 
-# Model transfer over the whole input range: make transfer-model PARAMS=path/to/model_params.txt
-transfer-model: $(MODEL)
-	@test -n "$(PARAMS)" || { echo "transfer-model: give the parameter file as PARAMS=path"; exit 1; }
-	$(PYTHON) tools/model_transfer.py $(PARAMS) --model $(MODEL) --record records/model_transfer.md --plot doc/model_transfer.png
+# Model transfer over the whole input range, filled at tt by the model bench unless PARAMS names a file
+TRANSFER_RUN := build/signoff/model_transfer
+transfer-model: netlists layout $(MODEL)
+	@if [ -z "$(PARAMS)" ]; then rm -rf $(TRANSFER_RUN) && \
+	  signoff sim signoff/ophab.toml model --corner tt --out $(TRANSFER_RUN); fi
+	$(PYTHON) tools/model_transfer.py $(or $(PARAMS),$(TRANSFER_RUN)/ophab/spec/model/tt/model_params.txt) \
+	  --model $(MODEL) --record records/model_transfer.md --plot doc/model_transfer.png
 
 test: $(MODEL)
 	$(PYTHON) -m pytest -q meas/tests tests

@@ -554,8 +554,12 @@ def characterise(argv):
     table = os.path.join(folder, "stage_fast.tbl")
     stage_table(table, time, p1, p2, pd, input_points(setting["period"], setting["full"], setting["zero"]),
                 setting["mode"])
-    values["t_clock"], residual = clock_delay(args.out, values, table, time, vod, pairs,
-                                              range(1, setting["full"]), args.model)
+    # Compare only full-scale phases that start after the model's own wake-up
+    _, release = edges(time, pd, "pd")
+    awake = [index for index in range(1, setting["full"]) if pairs[index][0] > release[0] + values["t_wake"]]
+    if not awake:
+        raise MeasError("no full-scale phase of the fast stage transient starts after the model's wake-up")
+    values["t_clock"], residual = clock_delay(args.out, values, table, time, vod, pairs, awake, args.model)
     progress(f"fast: slewing starts {values['t_clock'] * 1e9:.2f} ns after p2 rises, "
              f"largest difference {residual * 1e3:.2f} mV from 5 to 40 ns")
 
