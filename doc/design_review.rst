@@ -205,8 +205,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - P5
      - The model is filled from the circuit that it is compared with, so a circuit fault moves both sides of the agreement, and a fault run judges no stretch row.
      - medium
-     - The second planted circuit fault shrinks both compensation capacitors to a third of their area in the schematic and the layout script. It moves the model's filled gain-bandwidth, and the own binding row model_pm holds the phase margin computed from the filled parameters at 55 degrees or more at tt.
-     - Fault small_compensation, caught by model_pm.
+     - The second planted circuit fault shrinks both compensation capacitors to a third of their area in the schematic and the layout script. The own binding row model_pm holds the phase margin that the model's filled parameters give at 55 degrees or more at tt.
+     - Fault small_compensation, caught by model_pm. Before it was planted, one ``signoff sim signoff/ophab.toml model --corner tt`` on a copy with the patch applied read a filled gain-bandwidth of 564 MHz against 216 MHz and a second pole of 77 MHz against 147 MHz, and a margin of 37.8 degrees against 68.3.
    * - P4
      - boost_peak held the lines at 1.6 V where the plan asks for 1.5 V.
      - medium

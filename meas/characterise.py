@@ -409,7 +409,8 @@ def clock_delay(params_path, values, table, time, vod, pairs, steps, model):
                                                    - np.interp(grid, time, vod)))))
         if best is None or worst < best[1]:
             best = (delay, worst)
-    if best[0] in (0.0, CLOCK_STEPS * CLOCK_GRID):
+    # A delay of zero is a stage that slews as early as the two-pole model, but the far end is no fit
+    if best[0] >= CLOCK_STEPS * CLOCK_GRID:
         raise MeasError(f"the best clock delay {best[0] * 1e9:.2f} ns lies at the end of the searched range")
     return best
 

@@ -193,6 +193,7 @@ def test_characterisation_recovers_a_clock_delay(tmp_path):
     # Fit the model to its own output with a known delay on a short stage-like table
     from meas import characterise
     from meas.clocks import phases
+    from meas.wavefile import MeasError
 
     rows = [(0, 0, 0, 1, 1, 0), (198.1 * NS, 0, 0, 1, 0, 0)]
     for index in range(4):
@@ -216,3 +217,13 @@ def test_characterisation_recovers_a_clock_delay(tmp_path):
                                                pairs, range(1, 4), MODEL)
     assert delay == pytest.approx(1.2e-9, abs=1e-12)
     assert residual < 1e-6
+
+    # A stage that slews as early as the model fits at zero, and one later than the grid fails
+    early = run(tmp_path, params(tmp_path, t_clock="0", t_wake="0"), table)
+    delay, _ = characterise.clock_delay(str(tmp_path / "fit.txt"), values, table, early.time, early.vo,
+                                        pairs, range(1, 4), MODEL)
+    assert delay == 0.0
+    late = run(tmp_path, params(tmp_path, t_clock="4e-9", t_wake="0"), table)
+    with pytest.raises(MeasError):
+        characterise.clock_delay(str(tmp_path / "fit.txt"), values, table, late.time, late.vo,
+                                 pairs, range(1, 4), MODEL)

@@ -198,6 +198,8 @@ dy/dt   = 2*pi*gbw * (e - y/A(vo)),   |dy/dt| <= slew
 dvo/dt  = 2*pi*p2 * (y - vo)
 ```
 
+The OTA starts to integrate t_clock after p2 rises at the pin. This delay stands for the clock generator, the turn-on of the bottom-plate switch and the first stage, which start the transistors' slewing about a nanosecond later than a two-pole amplifier would.
+
 The mode pin selects the fast or low-power parameter set as p1 rises, which is when the stage's synchroniser takes it. While pd is high the output and the OTA state are held at zero, and after pd falls the OTA does not integrate for t_wake (the fast-mode figure is used in both modes). The load cload is already inside the measured gbw and slew, so it is only printed. The model is stepped at 10 ps with forward Euler for y and the exact pole response for vo.
 
 `make model` builds `build/model/ophab_model` with Verilator 5. It is run as
@@ -222,10 +224,25 @@ The parameter file has one `name value` line per parameter in SI units, and `#` 
 | ginv0, ginv1, ginv2 (each _fast and _lp) | 1, 1/V, 1/V^2 | inverse DC gain against the output, 1/A(v) = ginv0 + ginv1*v + ginv2*v^2 |
 | vos | V | input-referred offset, added to the sample |
 | t_wake | s | delay from pd falling to a running OTA |
+| t_clock | s | delay from p2 rising at the pin to the start of integration |
 
 A stimulus table has rows of `time_s p1 p2 mode pd vid` at each change point, starting at time 0. Logic holds its value from its row, and vid is linear between rows. `make stimulus` types `benches/stim/settle_fast.tbl`, `settle_lp.tbl` and `transfer.tbl` from the same sequences as the benches' sources, with each logic change at the middle of its 0.2 ns edge, and `make check-stimulus` compares them with their generator.
 
-Two records come from the model. `python3 -m meas.spectrum PARAMS` runs a full-scale sine of 2047 cycles in 4096 samples at 10 MS/s (4.998 MHz), takes vo at the end of every p2 and prints `sfdr_db` from a rectangular window, since the sampling is coherent. It takes about 4 s. `make transfer-model PARAMS=FILE` runs 41 input levels from -250 to +250 mV, two cycles each, and writes the residual vo - 2*vin of the second cycle to `records/model_transfer.md` and `doc/model_transfer.png`. Both need a parameter file from the characterisation of the stage at its corner.
+### Filling the model
+
+`meas/characterise.py` writes the parameter file at the corner of its run, from simulations of the netlist that signoff gives the model bench: the OTA and both CMFBs extracted with their fingers merged, the other blocks from their schematics.
+
+| parameters | simulation |
+|---|---|
+| cs, cf, cload | a 1 MHz AC run of each capacitor at the corner |
+| beta, gbw, p2 | the p2 configuration held by DC paths (as in the loop testbenches, but from fixed starting levels and with the CMFB offsets at zero), the loop's return ratio fitted with two poles |
+| ginv0, ginv1, ginv2 | DC sweeps of the output from -0.6 to +0.6 V in the same held state, the OTA's input against its output |
+| slew, vos, t_wake | a transient of the stage from power-down, four full-scale and three zero-input cycles in fast mode, three and one in low-power mode |
+| t_clock | the model run on the fast transient's own clocks and input, over delays from 0 to 3 ns in 0.05 ns steps, keeping the one that matches the full-scale steps best from 5 to 40 ns |
+
+The model bench (bench model in `signoff/ophab.toml`, `python3 -m meas.model`) fills the model at every corner, runs it on the settle_fast stimulus and on the spectrum, and at tt also runs the settle_fast testbench on the transistors. Its rows are model_agreement (the 40 ns errors of the model and the transistors within 0.05 % of full scale), model_step (the largest difference of the two outputs from 5 to 40 ns after p2 rises, within 5 % of full scale), model_pm (the margin that the filled parameters give, at least 55 degrees) and the stretch row sfdr. The stage will be the integrator of a second-order modulator, which is designed with the model at shorter phases too, so the model must place the transistors' step in time: 5 % of full scale at the largest slew rate of 0.14 V/ns is 0.35 ns, an eighth of the closed-loop time constant of 2.7 ns, which keeps the settling error that the model predicts for any phase from 5 ns on within about 14 % of the transistors'.
+
+Two records come from the model. `python3 -m meas.spectrum PARAMS` runs a full-scale sine of 2047 cycles in 4096 samples at 10 MS/s (4.998 MHz), takes vo at the end of every p2 and prints `sfdr_db` from a rectangular window, since the sampling is coherent. It takes about 4 s. `make transfer-model` fills the model at tt with one run of the model bench, then runs 41 input levels from -250 to +250 mV, two cycles each, and writes the residual vo - 2*vin of the second cycle to `records/model_transfer.md` and `doc/model_transfer.png` (`PARAMS=FILE` takes a parameter file instead).
 
 ## Layout
 
