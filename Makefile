@@ -97,8 +97,9 @@ TRANSFER_RUN := build/signoff/model_transfer
 transfer-model: netlists layout $(MODEL)
 	@if [ -z "$(PARAMS)" ]; then rm -rf $(TRANSFER_RUN) && \
 	  signoff sim signoff/ophab.toml model --corner tt --out $(TRANSFER_RUN); fi
-	$(PYTHON) tools/model_transfer.py $(or $(PARAMS),$(TRANSFER_RUN)/ophab/spec/model/tt/model_params.txt) \
-	  --model $(MODEL) --record records/model_transfer.md --plot doc/model_transfer.png
+	$(PYTHON) tools/model_transfer.py $(or $(PARAMS),$(TRANSFER_RUN)/spec/model/tt/model_params.txt) \
+	  --model $(MODEL) --record records/model_transfer.md --plot doc/model_transfer.png \
+	  --run "$(if $(PARAMS),$(PARAMS),the model bench at tt on commit $$(git rev-parse --short HEAD))"
 
 test: $(MODEL)
 	$(PYTHON) -m pytest -q meas/tests tests

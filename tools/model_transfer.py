@@ -38,6 +38,8 @@ def main():
     parser.add_argument("--record", required=True)
     parser.add_argument("--plot", required=True)
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "model_transfer"))
+    parser.add_argument("--run", default="a parameter file given to make transfer-model",
+                        help="the run that filled the parameter file, for the record")
     args = parser.parse_args()
 
     # Type the table and run the model
@@ -66,8 +68,8 @@ def main():
     lines = ["# Model transfer", "",
              f"The real-number model's output at the end of the second of two amplification phases at each of "
              f"{LEVELS} input levels, fast mode, from the parameter file {os.path.basename(args.params)} "
-             f"(corner {corner}). The residual is vo - 2*vin. This record is written by tools/model_transfer.py "
-             f"(make transfer-model PARAMS=...).", "",
+             f"(corner {corner}), filled by {args.run}. The residual is vo - 2*vin. This record is written by "
+             f"tools/model_transfer.py (make transfer-model).", "",
              f"The best straight line has a gain of {slope:.6f} and an output offset of {intercept * 1e3:.4f} mV, "
              f"and the output departs from it by {np.abs(line_error).max() * 1e3:.4f} mV at most.", "",
              "| vin (mV) | vo (V) | vo - 2*vin (mV) |", "|---:|---:|---:|"]
