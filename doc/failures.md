@@ -215,6 +215,6 @@ The OTA tail current, read as the sum of the PSP ids of the two tail sources (th
 
 ## Model step ahead of the transistors
 
-The first model bench at tt read model_step 8.44 % against its 5 % (signoff sim model at tt): the model's output led the transistors' by 49 mV and 84 mV at 5 ns into the two held phases. The two-pole model starts to slew as soon as p2 rises, where the transistors first see the clock generator's delay (0.24 ns from p2 at the pin to p2d), the turn-on of the bottom-plate switch, a kick of about 0.14 V against the step in the negative phase, and a first stage that must move o1 before the class AB stage reaches its full current. A pedestal and a kick at the start of p2, taken from the transient, made the match worse (7.3 % with the kick against 2.7 % without it, both with a 1 ns delay), so the model keeps one delay, t_clock, before the OTA integrates. The characterisation fits it by running the model on the stage transient's own clocks and input over a 0.05 ns grid, and model_step then read 2.87 % at tt with t_clock at 1.00 ns.
+The first model bench at tt read model_step 8.44 % against its 5 % (signoff sim model at tt): the model's output led the transistors' by 49 mV and 84 mV at 5 ns into the two held phases. The two-pole model starts to slew as soon as p2 rises, where the transistors first see the clock generator's delay (0.24 ns from p2 at the pin to p2d), the turn-on of the bottom-plate switch, a kick of about 0.14 V against the step in the negative phase, and a first stage that must move o1 before the class AB stage reaches its full current. A pedestal and a kick at the start of p2, read from the transient, made the match worse (3.12 % with them against 2.66 % without, both with a 1 ns delay, model runs against the transistor run of that bench), so the model keeps one delay, t_clock, before the OTA integrates. The characterisation fits it by running the model on the stage transient's own clocks and input over a 0.05 ns grid, and model_step then read 2.87 % at tt with t_clock at 1.00 ns.
 
 At ss_cold the first fit chose no delay, because the model was still waking in the first full-scale phases, where its t_wake (178 ns, tail current within 10 %) is later than the stage's first good phase. The fit now uses only the phases that start after the model's wake-up, and reads 1.85 ns there. With the compensation capacitors at a third of their size the stage slews as early as the model, so the fit lands at zero, which is now taken as a delay and not as a failed fit; only the far end of the grid fails.
