@@ -2,7 +2,7 @@
 """Results table of the README from a finished `signoff run signoff/ophab.toml`.
 
 Reads the figures that each bench's measurement printed at each corner
-(build/signoff/ophab/spec/BENCH/CORNER/post.log) and the verdict of each row in
+(build/signoff/ophab/spec/BENCH/CORNER/post.log, or command.log for a command bench) and the verdict of each row in
 build/signoff/ophab/report.json, and writes the table into README.md between
 its results markers. A row whose figure
 is missing at a corner shows why, from report.json; nothing is filled in.
@@ -76,9 +76,18 @@ def sweep_folders(row, corner):
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
+def printout(bench, corner, run=RUN):
+    """The log that holds a run's figures: the measurement's, or a command bench's own."""
+    folder = os.path.join(run, "spec", bench, corner)
+    for name in ("post.log", "command.log"):
+        if os.path.exists(os.path.join(folder, name)):
+            return os.path.join(folder, name)
+    return None
+
+
 def figures(bench, corner, run=RUN):
-    path = os.path.join(run, "spec", bench, corner, "post.log")
-    if not os.path.exists(path):
+    path = printout(bench, corner, run)
+    if path is None:
         return None
     values = {}
     with open(path) as handle:
@@ -104,7 +113,7 @@ def cell(bench, corner, figure, run=RUN):
 
 def failed_post(bench, corner, run=RUN):
     """Whether the measurement of a run stopped with an error after printing some of its figures."""
-    with open(os.path.join(run, "spec", bench, corner, "post.log")) as handle:
+    with open(printout(bench, corner, run)) as handle:
         return any(re.match(r"^\w+: error:", line) for line in handle)
 
 
