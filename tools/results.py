@@ -20,7 +20,11 @@ CONFIG = "signoff/ophab.toml"
 CORE_RUN = os.path.join("build", "signoff", "ophab_amp")
 CORE_CONFIG = "signoff/ophab_amp.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-LABELS = {"noise": "noise, a .noise estimate"}
+LABELS = {"noise": "noise, a .noise estimate",
+          "model_agreement": "model_agreement, model against extracted transistors",
+          "model_step": "model_step, model against extracted transistors",
+          "model_pm": "model_pm, from the model's parameters",
+          "sfdr": "sfdr, from the model"}
 
 
 def config_entries(key, path=CONFIG, root="."):
