@@ -218,3 +218,7 @@ The OTA tail current, read as the sum of the PSP ids of the two tail sources (th
 The first model bench at tt read model_step 8.44 % against its 5 % (signoff sim model at tt): the model's output led the transistors' by 49 mV and 84 mV at 5 ns into the two held phases. The two-pole model starts to slew as soon as p2 rises, where the transistors first see the clock generator's delay (0.24 ns from p2 at the pin to p2d), the turn-on of the bottom-plate switch, a kick of about 0.14 V against the step in the negative phase, and a first stage that must move o1 before the class AB stage reaches its full current. A pedestal and a kick at the start of p2, read from the transient, made the match worse (3.12 % with them against 2.66 % without, both with a 1 ns delay, model runs against the transistor run of that bench), so the model keeps one delay, t_clock, before the OTA integrates. The characterisation fits it by running the model on the stage transient's own clocks and input over a 0.05 ns grid, and model_step then read 2.87 % at tt with t_clock at 1.00 ns.
 
 At ss_cold the first fit chose no delay, because the model was still waking in the first full-scale phases, where its t_wake (178 ns, tail current within 10 %) is later than the stage's first good phase. The fit now uses only the phases that start after the model's wake-up, and reads 1.85 ns there. With the compensation capacitors at a third of their size the stage slews as early as the model, so the fit lands at zero, which is now taken as a delay and not as a failed fit; only the far end of the grid fails.
+
+## Where CI's time goes
+
+An analysis of the time points of the CI run of f4b7606 shows why the cuts so far could not reach the aim. In the settle_fast deck at tt, 380 of the 442 time points of a fast cycle lie within about 1.5 ns of the four clock edges, where the bench's next-stage bootstrapped switches, the stage's own and the clock generator's gates switch at 10 to 50 ps, and the steps between edges already reach 3 to 4 ns. In the wake testbench asleep, each edge still costs about 45 time points, almost all in the next stage's four bootstrapped switches, which the bench clocks whether the stage sleeps or not, so the three 5 us sleeps hold half of its 61763 points. A stopped transient resumed with a looser reltol or trtol took the same time points, because ngspice does not apply a changed option to a running analysis (tt, 4.4 us of the wake testbench). The tolerance itself moves the settling figures, which lie at the numerical floor: settle_fast at tt read 0.00295 % and 0.00143 % (the two signs) with the decks' reltol of 1e-4 and 4 ns steps in 52 s, 0.00347 % and 0.00175 % with reltol 1e-5 and 1 ns steps in 123 s, 0.00174 % and 0.00063 % with reltol 1e-3 in 28 s, 0.00140 % and 0.00001 % with 3e-4 in 37 s, 0.00142 % and 0.00035 % with trtol 20 in 41 s, and 0.00327 % and 0.00117 % with the trapezoidal rule in 43 s (runs of the CI run's deck, one thread each, side by side). None of these was kept.
