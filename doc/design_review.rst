@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The CPU time of the longest runs was not costed, and a held reference per wake phase would cost about 80 us of simulation per corner.
      - medium
      - wake and startup use steady-state held references in the same transient, the logic appears only where ready is judged, and planted faults aim at short rows.
-     - ``make cputime`` tallies the ngspice runs of a whole CI run into the README's CPU table. The CI run of f4b7606, pinned to two cores, took 87.5 minutes, 119.0 scaled to the reference machine, against the aim of 80, which is listed as ci_cpu after three attempts.
+     - ``make cputime`` tallies the ngspice runs of a whole CI run into the README's CPU table. The CI run of f4b7606, pinned to two cores, took 87.5 minutes, 119.0 scaled to the reference machine, against the aim of 80, and the CI run of d4564da with the model bench 77.4 minutes, 126.9 scaled, against the aim of 90, which is listed as ci_cpu after three attempts.
    * - W1
      - After a supply ramp with pd high, or a long sleep, ready rises at the fourth phase while the CMFB capacitors are still far from their bias values.
      - medium
@@ -171,7 +171,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - CI took about 215 minutes on two cores of the slowest machine against 120.
      - high
      - ophab_clkgen in 198 transistors from 408 (static latches for the refresh hold and the mode synchroniser, an RC bias delay), the drawn core simulated with one instance per device from the merged extraction (68 from 258), and one wake testbench for the three wake cases.
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of f4b7606: 87.5 minutes and 170.4 CPU minutes, 119.0 minutes scaled by the calibration deck (factor 1.36 right after it), against the aim of 80, so ci_cpu stays listed after three attempts. The wake testbench is 62.5 of the CPU minutes.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of f4b7606: 87.5 minutes and 170.4 CPU minutes, 119.0 minutes scaled by the calibration deck (factor 1.36 right after it), against the aim of 80, so ci_cpu stays listed after three attempts. The wake testbench is 62.5 of the CPU minutes. With the model bench, the CI run of d4564da took 77.4 minutes and 152.9 CPU minutes, 126.9 minutes scaled (factor 1.64 right after it), over CI's 120.
    * - D5
      - No table gave the pins, iref, the timing after a release, the clocks asleep or the load.
      - medium
