@@ -201,12 +201,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A bench with no corner cannot fill the model from the circuit, benches share no results, and the locked sfdr row names no corners, so the model would have to be filled at every corner by each bench that uses it.
      - high
      - One characterisation script (``meas/characterise.py``) runs at the bench's corner through the corner header and netlist that signoff gives it, and measures the loop, the gain against output swing, slew, offset and wake-up delay. The model bench runs it at every corner and compares the model with the extracted transistors at tt. The logic bench will run the same script at tt before Verilator and Icarus.
-     - The model bench at every corner in CI (model_agreement, model_step and model_pm at tt, sfdr printed at each corner). The logic bench is not built yet (ophab_ctrl in ``signoff/pending``).
+     - The model bench at every corner in CI (model_agreement, model_step and model_pm at tt, sfdr printed at each corner), all met in the CI run of d4564da. The logic bench is not built yet (ophab_ctrl in ``signoff/pending``).
    * - P5
      - The model is filled from the circuit that it is compared with, so a circuit fault moves both sides of the agreement, and a fault run judges no stretch row.
      - medium
      - The second planted circuit fault shrinks both compensation capacitors to a third of their area in the schematic and the layout script. The own binding row model_pm holds the phase margin that the model's filled parameters give at 55 degrees or more at tt.
-     - Fault small_compensation, caught by model_pm. Before it was planted, one ``signoff sim signoff/ophab.toml model --corner tt`` on a copy with the patch applied read a filled gain-bandwidth of 564 MHz against 216 MHz and a second pole of 77 MHz against 147 MHz, and a margin of 37.8 degrees against 68.3.
+     - Fault small_compensation, caught by model_pm in the CI run of d4564da. Before it was planted, one ``signoff sim signoff/ophab.toml model --corner tt`` on a copy with the patch applied read a filled gain-bandwidth of 564 MHz against 216 MHz and a second pole of 77 MHz against 147 MHz, and a margin of 37.8 degrees against 68.3.
    * - P4
      - boost_peak held the lines at 1.6 V where the plan asks for 1.5 V.
      - medium
