@@ -13,6 +13,7 @@ import numpy as np
 
 from meas.clocks import NS, edges, phases, sample
 from meas.loop import margin, return_ratio
+from meas.modelrun import MODEL, run as run_model
 from meas.wavefile import MeasError, WaveFile, read_values
 
 TOOL = "characterise"
@@ -38,7 +39,6 @@ TWO_POLE_ITERATIONS = 50
 # Delays of the start of integration tried against the stage transient
 CLOCK_GRID = 0.05e-9
 CLOCK_STEPS = 60
-MODEL = os.path.join(ROOT, "build", "model", "ophab_model")
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Lines of an ngspice log that void a run
@@ -364,22 +364,21 @@ def wake_delay(time, pd, p1, p2, tail):
 
 def stage_table(path, time, p1, p2, pd, points, mode):
     """Type the stage transient's own clock edges and input as a stimulus table for the model."""
-    rows = [(time_point, None, None, None, level) for time_point, level in points]
+    rows = [(time_point, None, None, level) for time_point, level in points]
     for name, wave, column in (("p1", p1, 1), ("p2", p2, 2), ("pd", pd, 3)):
         rises, falls = edges(time, wave, name)
-        rows += [(float(edge), column, 1, None, None) for edge in rises]
-        rows += [(float(edge), column, 0, None, None) for edge in falls]
+        rows += [(float(edge), column, 1, None) for edge in rises]
+        rows += [(float(edge), column, 0, None) for edge in falls]
     rows.sort(key=lambda row: row[0])
     state = {1: 0, 2: 0, 3: 1}
     level = 0.0
     lines = ["# model bench: the stage transient of the characterisation, typed by meas/characterise.py"]
-    for time_point, column, value, _, vid in rows:
+    for time_point, column, value, vid in rows:
         if column is not None:
             state[column] = value
         if vid is not None:
             level = vid
         lines.append(f"{time_point:.12e} {state[1]} {state[2]} {mode} {state[3]} {level:.9g}")
-    lines[1] = lines[1].replace(lines[1].split()[0], f"{0.0:.12e}", 1)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -395,10 +394,7 @@ def clock_delay(params_path, values, table, time, vod, pairs, steps, model):
     for index in range(CLOCK_STEPS + 1):
         delay = index * CLOCK_GRID
         write_params(params_path, dict(values, t_clock=delay))
-        result = subprocess.run([model, f"+params={params_path}", f"+stim={table}", f"+out={out}"],
-                                capture_output=True, text=True)
-        if result.returncode:
-            raise MeasError(f"the model failed on {table}: {result.stderr.strip()}")
+        run_model(params_path, table, model, out)
         wave = WaveFile(out)
         model_time, model_vo = wave.axis("time"), wave.real("vo")
         worst = 0.0

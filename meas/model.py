@@ -9,7 +9,9 @@ import sys
 
 import numpy as np
 
+from meas.characterise import STDCELLS, check_log
 from meas.clocks import NS, held_phases, phases, sample
+from meas.modelrun import MODEL
 from meas.runner import figure, main, progress, run_dir
 from meas.wavefile import MeasError, WaveFile
 
@@ -18,10 +20,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FULL_SCALE = 1.0
 SETTLE_AT = 40 * NS
 STEP_FROM = 5 * NS
-MODEL = os.path.join(ROOT, "build", "model", "ophab_model")
 SETTLE_STIM = os.path.join(ROOT, "benches", "stim", "settle_fast.tbl")
 SETTLE_DECK = os.path.join(ROOT, "benches", "settle_fast.sp")
-STDCELLS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
 
 def run(command, log_name, folder, cwd=None):
@@ -227,6 +227,8 @@ def measure(argv):
         return
     deck = transistor_deck(folder, header, netlist)
     run(["ngspice", "-b", deck], "settle_transistors.log", folder)
+    with open(os.path.join(folder, "settle_transistors.log")) as log:
+        check_log(log.read(), "settle_transistors")
     wave = WaveFile(os.path.join(folder, "settle.txt"))
     transistors = (wave.axis("time"), wave.real("vod"), wave.real("p2"))
     transistor_errors = held_errors(*transistors, "transistor run")
