@@ -206,7 +206,7 @@ dy/dt   = 2*pi*gbw * (e - y/A(vo)),   |dy/dt| <= slew
 dvo/dt  = 2*pi*p2 * (y - vo)
 ```
 
-The OTA starts to integrate t_clock after p2 rises at the pin. This delay stands for the clock generator, the turn-on of the bottom-plate switch and the first stage, which start the transistors' slewing about a nanosecond later than a two-pole amplifier would.
+The OTA starts to integrate t_clock after p2 rises at the pin. This delay stands for the clock generator, the turn-on of the bottom-plate switch and the first stage, which start the transistors' slewing later than a two-pole amplifier would. The characterisation fitted it at 1.00 ns at tt and from 0.85 to 1.85 ns over the four corners in the CI run of d4564da.
 
 The mode pin selects the fast or low-power parameter set as p1 rises, which is when the stage's synchroniser takes it. While pd is high the output and the OTA state are held at zero, and after pd falls the OTA does not integrate for t_wake (the fast-mode figure is used in both modes). The load cload is already inside the measured gbw and slew, so it is only printed. The model is stepped at 10 ps with forward Euler for y and the exact pole response for vo.
 
@@ -248,9 +248,9 @@ A stimulus table has rows of `time_s p1 p2 mode pd vid` at each change point, st
 | slew, vos, t_wake | a transient of the stage from power-down, four full-scale and three zero-input cycles in fast mode, three and one in low-power mode |
 | t_clock | the model run on the fast transient's own clocks and input, over delays from 0 to 3 ns in 0.05 ns steps, keeping the one that matches the full-scale steps best from 5 to 40 ns |
 
-The model bench (bench model in `signoff/ophab.toml`, `python3 -m meas.model`) fills the model at every corner, runs it on the settle_fast stimulus and on the spectrum, and at tt also runs the settle_fast testbench on the transistors. Its rows are model_agreement (the 40 ns errors of the model and the transistors within 0.05 % of full scale), model_step (the largest difference of the two outputs from 5 to 40 ns after p2 rises, within 5 % of full scale), model_pm (the margin that the filled parameters give, at least 55 degrees) and the stretch row sfdr. The stage will be the integrator of a second-order modulator, which is designed with the model at shorter phases too, so the model must place the transistors' step in time: 5 % of full scale at the largest slew rate of 0.14 V/ns is 0.35 ns, an eighth of the closed-loop time constant of 2.7 ns, which keeps the settling error that the model predicts for any phase from 5 ns on within about 14 % of the transistors'.
+The model bench (bench model in `signoff/ophab.toml`, `python3 -m meas.model`) fills the model at every corner, runs it on the settle_fast stimulus and on the spectrum, and at tt also runs the settle_fast testbench on the transistors. Its rows are model_agreement (the 40 ns errors of the model and the transistors within 0.05 % of full scale), model_step (the largest difference of the two outputs from 5 to 40 ns after p2 rises, within 5 % of full scale), model_pm (the margin that the filled parameters give, at least 55 degrees) and the stretch row sfdr. The stage will be the integrator of a second-order modulator, which is designed with the model at shorter phases too, so the model must place the transistors' step in time: 5 % of full scale at the largest slew rate of 0.14 V/ns is 0.35 ns, an eighth of the closed-loop time constant of 2.7 ns (the fast-mode slew and the 58.5 MHz crossover that the model bench filled at tt in the CI run of d4564da), which keeps the settling error that the model predicts for any phase from 5 ns on within about 14 % of the transistors'.
 
-Two records come from the model. `python3 -m meas.spectrum PARAMS` runs a full-scale sine of 2047 cycles in 4096 samples at 10 MS/s (4.998 MHz), takes vo at the end of every p2 and prints `sfdr_db` from a rectangular window, since the sampling is coherent. It takes about 4 s. The spectrum holds only the distortion that the model carries, the fall of the gain with swing and the settling with its slew, and not that of the switches' charge injection and on-resistance. `make transfer-model` fills the model at tt with one run of the model bench, then runs 41 input levels from -250 to +250 mV, two cycles each, and writes the residual vo - 2*vin of the second cycle to `records/model_transfer.md` and `doc/model_transfer.png` (`PARAMS=FILE` takes a parameter file instead).
+Two records come from the model. `python3 -m meas.spectrum PARAMS` runs a full-scale sine of 2047 cycles in 4096 samples at 10 MS/s (4.998 MHz), takes vo at the end of every p2 and prints `sfdr_db` from a rectangular window, since the sampling is coherent. It took 4.7 s on the test parameter file in tests/cases/model. The spectrum holds only the distortion that the model carries, the fall of the gain with swing and the settling with its slew, and not that of the switches' charge injection and on-resistance. `make transfer-model` fills the model at tt with one run of the model bench, then runs 41 input levels from -250 to +250 mV, two cycles each, and writes the residual vo - 2*vin of the second cycle to `records/model_transfer.md` and `doc/model_transfer.png` (`PARAMS=FILE` takes a parameter file instead).
 
 ## Layout
 
