@@ -20,7 +20,9 @@ xdut vinp vinn voutp voutn p1 p2 mode pd iref vdd 0 ophab
 set wr_singlescale
 set wr_vecnames
 save voutp voutn vid p2
-tran 0.5n 8804n 0 4n
+* 1 ns maximum step, as in the startup bench: at 4 ns the ramp at ss_cold
+* stops on a time step too small for some element orders of the extraction
+tran 0.5n 8804n 0 1n
 let vod = v(voutp) - v(voutn)
 wrdata phases.txt vod vid p2
 .endc

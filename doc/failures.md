@@ -222,3 +222,7 @@ At ss_cold the first fit chose no delay, because the model was still waking in t
 ## Where CI's time goes
 
 An analysis of the time points of the CI run of f4b7606 shows why the cuts so far could not reach the aim. In the settle_fast deck at tt, 380 of the 442 time points of a fast cycle lie within about 1.5 ns of the four clock edges, where the bench's next-stage bootstrapped switches, the stage's own and the clock generator's gates switch at 10 to 50 ps, and the steps between edges already reach 3 to 4 ns. In the wake testbench asleep, each edge still costs about 45 time points, almost all in the next stage's four bootstrapped switches, which the bench clocks whether the stage sleeps or not, so the three 5 us sleeps hold half of its 61763 points. A stopped transient resumed with a looser reltol or trtol took the same time points, because ngspice does not apply a changed option to a running analysis (tt, 4.4 us of the wake testbench). The tolerance itself moves the settling figures, which lie at the numerical floor: settle_fast at tt read 0.00295 % and 0.00143 % (the two signs) with the decks' reltol of 1e-4 and 4 ns steps in 52 s, 0.00347 % and 0.00175 % with reltol 1e-5 and 1 ns steps in 123 s, 0.00174 % and 0.00063 % with reltol 1e-3 in 28 s, 0.00140 % and 0.00001 % with 3e-4 in 37 s, 0.00142 % and 0.00035 % with trtol 20 in 41 s, and 0.00327 % and 0.00117 % with the trapezoidal rule in 43 s (runs of the CI run's deck, one thread each, side by side). None of these was kept.
+
+## startup_lp stopped at 4 ns time steps
+
+The CI run of 3ff3591 failed on startup_lp at ss_cold: the deck stopped on a time step too small at 555 ns of its supply ramp (trouble with node mset), where the CI run of d4564da had read 0.000235 %. No circuit or deck had changed. Magic writes the extracted devices and capacitors of the drawn core in a different order, and a capacitor's two nodes in either order, on each build, and the merged netlists of the two builds hold the same elements in different orders; ngspice's step control at the ramp then differs. At 4 ns maximum step the bench had no margin at ss_cold, as startup before it. Cause: the time step, not the circuit. Fix: startup_lp now runs at 1 ns, as startup does. On the same build as the failing run it reads 0.000242 % at ss_cold and 0.000315 % at tt (signoff sim startup_lp), at about 1.25 times the run time. The order of Magic's extraction is not fixed by the build, so figures of the extracted core differ slightly between builds of one commit.
