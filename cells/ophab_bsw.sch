@@ -7,7 +7,8 @@ E {}
 T {Bootstrapped NMOS switch} -1200 -760 0 0 0.5 0.5 {}
 T {While on, the gates of MS, MIN and MPD2 sit vdd + a above vss (2.0 V at ff_hot and a = 0.85 V).
 The inverted channel holds their oxide at about vdd, so of their voltages only the gate-to-bulk one exceeds the kit's rating.
-At 1.32 V, MPD1's gate-source and MPU's drain-source voltages also exceed the kit's 1.6 V and 1.5 V ratings at turn-on.} -1200 -690 0 0 0.18 0.18 {}
+At 1.32 V, MPD1's gate-source and MPU's drain-source voltages also exceed the kit's 1.6 V and 1.5 V ratings at turn-on,
+and MIN's drain-source voltage exceeds 1.5 V in the o1 switch at the first p1 after a release, which closes it on o1 held at vdd.} -1200 -690 0 0 0.18 0.18 {}
 T {Pass-device gate drive} -800 -560 0 0 0.25 0.25 {}
 T {Boost capacitor} -340 -560 0 0 0.25 0.25 {}
 T {Boost pass device} 240 -560 0 0 0.25 0.25 {}

@@ -155,7 +155,7 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - D1
      - At 1.32 V the boosted CMFB lines passed the kit's rating (1.775 V on cmxh at ss_cold, 1.62 V at ss_hot and tt), because the clamp gate followed vdd and the clamp added a threshold that grows in the cold. No row read a drain-source voltage or the bootstrapped switches.
      - high
-     - ophab_bias makes the clamp gate vclamp from two cascoded units of the iref mirror into a 172 kohm poly resistor, so it does not follow vdd. ophab_clkgen pulls each line down one gate before its inverted phase rises, drives each boost capacitor through 40 kohm, and has no clamp from the lines to vdd. In ophab_bsw a PMOS holds the turn-off cascode's source at vdd while on, and MOFF1 is 0.5 um (doc/failures.md). At tt and ff_hot the clamp level then sits below vdd, so the lines stay at vdd there and the NMOS-only refresh from vb1 is slow at tt too (listed as cmfb_refresh_tt_ff_hot). The gate of a conducting bootstrapped switch sits at its input plus vdd, 2.10 V against vss at ss_cold and 1.32 V in the boost testbench, and more at the first p1 after a release, which its inverted channel keeps off the oxide (stated in the cell), and the drain junction of MOFF2 sees the same. The kit's cards give the same 1.6 V VDB_MAX to their 3.3 V devices, whose drains reach 3.0 V over a grounded bulk in normal use, so the junction pairs are printed and not held to it.
+     - ophab_bias makes the clamp gate vclamp from two cascoded units of the iref mirror into a 172 kohm poly resistor, so it does not follow vdd. ophab_clkgen pulls each line down one gate before its inverted phase rises, drives each boost capacitor through 40 kohm, and has no clamp from the lines to vdd. In ophab_bsw a PMOS holds the turn-off cascode's source at vdd while on, and MOFF1 is 0.5 um (doc/failures.md). At tt and ff_hot the clamp level then sits below vdd, so the lines stay at vdd there and the NMOS-only refresh from vb1 is slow at tt too (listed as cmfb_refresh_tt_ff_hot). The gate of a conducting bootstrapped switch sits at its input plus vdd, 2.10 V against vss at ss_cold and 1.32 V in the boost testbench, which its inverted channel keeps off the oxide (stated in the cell), and the drain junction of MOFF2 sees the same; both rise further at the first p1 after a release (D8). The kit's cards give the same 1.6 V VDB_MAX to their 3.3 V devices, whose drains reach 3.0 V over a grounded bulk in normal use, so the junction pairs are printed and not held to it.
      - boost_peak (gate-source, gate-drain, gate-bulk at most 1.6 V) and boost_line (lines, boost nodes and every drain-source voltage at most 1.5 V) at 1.08 and 1.32 V at every corner in CI, with an o1 and an output switch in the boost testbench at the top of their range. ``make ron`` on 6f71963 reads the CMFB paths at ss_cold at 4.62, 5.40 and 6.69 ns at most, against 6.71 ns.
    * - D2
      - The wake decks ended at phase twelve, so the wake rows judged nine phases while the CMFB2 charge still moved.

@@ -169,7 +169,7 @@ Every binding row of the stage is met at all four corners in that run, with the 
 
 The wake testbench runs the wake, wake_release_p1 and wake_mode_change cases in turn after one warm-up and one pair of held references. Each case runs 14, 12 or 22 phases after its release, at least twice the phase at which ctl1, ctl2, vb1 and vb2 came back within 1 mV of their levels before its sleep, and fails if they are not back for its last three phases. In the CI run the cases came back at phase 4 to 6 (wake), 3 to 5 (release before p1) and 8 to 9 (mode change) over the four corners, and every phase from the fourth to the end of each case is judged. It also prints the drift of the held CMFB voltages over each 5 us sleep. CMFB1 holds within 1.04 mV in every case at every corner. CMFB2 reads up to 19.5 mV in the wake case and 61.7 mV in the mode-change case at ff_hot, against the 5 mV of the plan, which stands in signoff/pending as held_charge.
 
-The boosted CMFB lines are clamped to a level that does not follow vdd, so they stay at 1.5 V or less from 1.08 to 1.32 V. The boost rows also read the devices on the gate and top-plate nodes of an o1 and an output switch in running cycles from mid-range inputs, where the gate of a conducting switch and the drain junction of its turn-off cascode reach 2.10 V against vss. They do not cover the whole switch. At 1.32 V, MPD1 and MPU of each bootstrapped switch exceed the kit's 1.6 V gate-source and 1.5 V drain-source values at every turn-on. At the first p1 after a release, the o1 switch closes on o1 held at vdd, so its MIN exceeds 1.5 V drain-source and its gate and MOFF2's drain junction rise above 2.10 V. The gate-to-bulk and junction figures of the boost testbench are printed as vgb_shielded_max_v and vdb_max_v and not held to the kit's 1.6 V card values (boost_junctions in signoff/pending gives the reason). The clamp level lies below vdd at tt and ff_hot, so the lines stay at vdd there and the NMOS-only CMFB1 refresh from vb1 is slow at those corners (cmfb_refresh_tt_ff_hot in signoff/pending). doc/crossings.md repeats the block benches, the boost testbench and the fast-mode stage benches at six crossing corners on commit fe7aa39, where every binding and block row is met.
+The boosted CMFB lines are clamped to a level that does not follow vdd, so they stay at 1.5 V or less from 1.08 to 1.32 V. The boost rows also read the devices on the gate and top-plate nodes of an o1 and an output switch in running cycles from mid-range inputs, where the gate of a conducting switch and the drain junction of its turn-off cascode reach 2.10 V against vss at ss_cold and 1.32 V (signoff sim boost at ss_cold on e0b434a). They do not cover the whole switch. In the stage run that the message of commit 3ff3591 describes, at 1.32 V, MPD1 and MPU of each bootstrapped switch exceed the kit's 1.6 V gate-source and 1.5 V drain-source values at every turn-on. At the first p1 after a release, the o1 switch closes on o1 held at vdd, so its MIN exceeds 1.5 V drain-source and its gate and MOFF2's drain junction rise above 2.10 V. The gate-to-bulk and junction figures of the boost testbench are printed as vgb_shielded_max_v and vdb_max_v and not held to the kit's 1.6 V card values (boost_junctions in signoff/pending gives the reason). The clamp level lies below vdd at tt and ff_hot, so the lines stay at vdd there and the NMOS-only CMFB1 refresh from vb1 is slow at those corners (cmfb_refresh_tt_ff_hot in signoff/pending). doc/crossings.md repeats the block benches, the boost testbench and the fast-mode stage benches at six crossing corners on commit fe7aa39, where every binding and block row is met.
 
 The model rows compare the real-number model, filled at each corner from the transistors, with the extracted transistors at tt. Its settling error at 40 ns differs from theirs by 0.0015 % of full scale, its output stays within 2.87 % of full scale of theirs from 5 ns on, and the margin of its filled loop is 68.3 degrees. The plot below shows both held phases of that comparison, from the model bench at tt in the same CI run (`tools/plot_model.py` on its run folder).
 
